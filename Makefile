@@ -1,0 +1,31 @@
+# Ramtine receive clock
+PYTHON ?= python3
+CONFIG := signoff/ramtine.toml
+
+.PHONY: all setup loop test plots behavioural clean
+
+all: test
+
+setup:
+	scripts/setup
+
+# typical-corner closed loop on transistors, printing its figures
+loop: setup
+	signoff sim $(CONFIG) loop --corner tt
+
+# unit tests, the whole sign-off run and the pending list
+test: setup
+	scripts/test
+
+# lock transient plot from a typical-corner loop run
+plots: setup
+	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) doc/plots/lock_transient.py
+
+# loop on behavioural blocks that set the loop's numbers
+behavioural:
+	benches/ngrun tt benches/loop_behavioural.sp
+	$(PYTHON) benches/behavioural_summary.py $${TMPDIR:-/tmp}/ramtine-runs/loop_behavioural-tt/behavioural.txt
+
+clean:
+	rm -rf build
