@@ -14,14 +14,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # input frequency of each corner's run
 FREQUENCY = {"tt": 4.0e9, "ss_hot": 4.0e9, "ff_cold": 3.2e9}
 
-# control window and preset levels as fractions of VDD, set by the pump's divider
-WINDOW = (0.43, 0.71)
+# control window as fractions of VDD, the pump's comparator thresholds
+WINDOW = (3 / 7, 9 / 14)
 
 START_ERROR = 10e-12
 SETTLE = 20e-9
 HOLD_CYCLES = 32
-SEARCH_CYCLES = 6
-STEP = 0.5e-12
+SEARCH_CYCLES = 5
+# 125 steps a cycle at 4 GHz: on a 3 ns stretch of the tt loop, 1 ps moved the error by 0.12 ps
+STEP = 2e-12
 
 PI_CODE = {"SELE0": 1, "SELO0": 1}
 
@@ -81,7 +82,7 @@ cpad ckin 0 60f
 {LOADS}
 {extra}
 .options method=trap
-.tran {STEP:g} {stop:.6g} 0 {STEP:g}
+.tran 1e-12 {stop:.6g} 0 {STEP:g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -192,7 +193,8 @@ def main():
                          f"{table['v(xcore.vctrl)'][index]:.5f}\n")
 
     print(f"locked = {int(locked)}")
-    print(f"static_error_ps = {static * 1e12:.3f}")
+    print(f"static_error_ps = {abs(static) * 1e12:.3f}")
+    print(f"static_error_signed_ps = {static * 1e12:.3f}")
     print(f"error_pp_ps = {spread * 1e12:.3f}")
     print(f"worst_error_ps = {worst * 1e12:.3f}")
     print(f"vctrl_lock_v = {sum(vctrl) / len(vctrl):.4f}")

@@ -1,0 +1,308 @@
+delay line bench: P8 - P0 over bands and VCTRL, tap spacing, power
+.include header.spice
+.include spice/delay_line.sp
+
+.param vctrl=0.40 per=250p
+.param b0=0 b1=0 b2=0
+.options method=trap
+
+* supplies and controls
+Vdd vdd 0 {vdd}
+Vreg vreg 0 {0.88*vdd}
+Vctrl vctrl 0 {vctrl}
+Vb0 band0 0 {b0*vdd}
+Vb1 band1 0 {b1*vdd}
+Vb2 band2 0 {b2*vdd}
+
+* reference through receiver-like inverters on VDD
+Vra ra 0 pulse(0 {vdd} {0.5*per} 15p 15p {0.5*per-15p} {per})
+Vrb rb 0 pulse({vdd} 0 {0.5*per} 15p 15p {0.5*per-15p} {per})
+Nrap refl ra vdd vdd pmos_slvt l=20n nfin=4 $ receiver output inverter
+Nran refl ra 0 0 nmos_slvt l=20n nfin=4 $ receiver output inverter
+Nrbp reflb rb vdd vdd pmos_slvt l=20n nfin=4 $ receiver output inverter
+Nrbn reflb rb 0 0 nmos_slvt l=20n nfin=4 $ receiver output inverter
+
+Xline refl reflb vctrl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 p8 ps vreg 0 delay_line
+
+* tap loads: detector, interpolator pair and sampler, sampler clocks
+Cl0 p0 0 {0.6f*cap_scale}
+Cl1 p1 0 {0.8f*cap_scale}
+Cl2 p2 0 {0.8f*cap_scale}
+Cl3 p3 0 {0.8f*cap_scale}
+Cl4 p4 0 {0.8f*cap_scale}
+Cl5 p5 0 {0.8f*cap_scale}
+Cl6 p6 0 {0.8f*cap_scale}
+Cl7 p7 0 {0.8f*cap_scale}
+Cl8 p8 0 {1.4f*cap_scale}
+Cls ps 0 {1.0f*cap_scale}
+
+.control
+set noaskquit
+
+* Vectors made after the first tran live in its plot and vanish with the next one,
+* so everything kept across runs is made here, in the constant plot.
+let failures = 0
+let vlo = 0.30
+let vhi = 0.45
+let vmid = (vlo + vhi)/2
+let limit_fast_ps = 240
+let limit_slow_ps = 325
+let limit_overlap_pct = 10
+let fast = vector(8)
+let slow = vector(8)
+let tq = vector(9)
+let gap = vector(8)
+let vpts = vector(3)
+let tmid = vector(3)
+let code = 0
+let side = 0
+let n = 0
+let k = 0
+let j = 0
+let vc = 0
+let tstart = 0
+let tl = 0
+let worst = 1000
+let narrow = 0
+let ov = 0
+let spread_worst = 0
+let spread = 0
+echo "vlo_v = $&vlo"
+echo "vhi_v = $&vhi"
+
+* band sweep at 3.2 GHz, the low end of the input range
+alterparam per = 312.5p
+let code = 0
+while code < 8
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  let side = 0
+  while side < 2
+    let tl = -1
+    if side = 0
+      let vc = vhi
+      alterparam vctrl = $&vc
+      reset
+      tran 1p 1.15n 0 1p
+    else
+      let vc = vlo
+      alterparam vctrl = $&vc
+      reset
+      tran 1p 1.4n 0 1p
+    end
+    * taps walked one by one from the second REFL rise on: each is the first rise after the one before
+    let vm = v(vreg)[0]/2
+    let tstart = 625e-12
+    meas tran tp0 when v(p0)=$&vm rise=1 td=$&tstart
+    meas tran tp1 when v(p1)=$&vm rise=1 td=$&tp0
+    meas tran tp2 when v(p2)=$&vm rise=1 td=$&tp1
+    meas tran tp3 when v(p3)=$&vm rise=1 td=$&tp2
+    meas tran tp4 when v(p4)=$&vm rise=1 td=$&tp3
+    meas tran tp5 when v(p5)=$&vm rise=1 td=$&tp4
+    meas tran tp6 when v(p6)=$&vm rise=1 td=$&tp5
+    meas tran tp7 when v(p7)=$&vm rise=1 td=$&tp6
+    meas tran tp8 when v(p8)=$&vm rise=1 td=$&tp7
+    * a tap that never rises leaves tl at -1, set before the run
+    let tl = (tp8 - tp0)*1e12
+    if tl < 0
+      echo "ERROR: band $&code at VCTRL = $&vc V does not carry the 3.2 GHz clock to P8"
+      let failures = failures + 1
+    end
+    let tq[0] = tp0
+    let tq[1] = tp1
+    let tq[2] = tp2
+    let tq[3] = tp3
+    let tq[4] = tp4
+    let tq[5] = tp5
+    let tq[6] = tp6
+    let tq[7] = tp7
+    let tq[8] = tp8
+    let k = 0
+    while k < 8
+      let gap[k] = (tq[k+1] - tq[k])*1e12
+      let k = k + 1
+    end
+    let spread = vecmax(gap) - vecmin(gap)
+    if spread > spread_worst
+      let spread_worst = spread
+    end
+    if side = 0
+      let fast[code] = tl
+      echo "d_b{$&code}_fast_ps = $&tl"
+    else
+      let slow[code] = tl
+      echo "d_b{$&code}_slow_ps = $&tl"
+    end
+    let side = side + 1
+  end
+  let code = code + 1
+end
+echo "spacing_spread_worst_3g2_ps = $&spread_worst"
+if spread_worst > 20
+  echo "ERROR: a tap spacing is off by more than 20 ps, the tap walk has skipped an edge"
+  let failures = failures + 1
+end
+
+* range and overlap
+let k = 0
+while k < 7
+  let j = k + 1
+  if slow[k] > 0 & slow[j] > 0 & fast[k] > 0 & fast[j] > 0
+    let narrow = slow[k] - fast[k]
+    if slow[j] - fast[j] < narrow
+      let narrow = slow[j] - fast[j]
+    end
+    let ov = 100*(slow[k] - fast[j])/narrow
+    echo "overlap_b{$&k}_b{$&j}_pct = $&ov"
+    if ov < worst
+      let worst = ov
+    end
+  else
+    echo "ERROR: overlap of bands $&k and $&j not measured"
+  end
+  if fast[j] <= fast[k]
+    echo "ERROR: band $&j is not slower than band $&k"
+    let failures = failures + 1
+  end
+  let k = k + 1
+end
+echo "overlap_worst_pct = $&worst"
+if fast[0] > limit_fast_ps
+  echo "ERROR: band 0 at VHI is above the fast limit"
+  let failures = failures + 1
+end
+if slow[7] < limit_slow_ps
+  echo "ERROR: band 7 at VLO is below the slow limit"
+  let failures = failures + 1
+end
+if worst < limit_overlap_pct
+  echo "ERROR: worst band overlap is below the limit"
+  let failures = failures + 1
+end
+
+* band 3 inside the window, still at 3.2 GHz
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam b2 = 0
+let vpts[0] = vlo + 0.04
+let vpts[1] = vmid
+let vpts[2] = vhi - 0.04
+let n = 0
+while n < 3
+  let vc = vpts[n]
+  alterparam vctrl = $&vc
+  reset
+  tran 1p 1.15n 0 1p
+  let vm = v(vreg)[0]/2
+  let tstart = 625e-12
+  meas tran tp0 when v(p0)=$&vm rise=1 td=$&tstart
+  meas tran tp1 when v(p1)=$&vm rise=1 td=$&tp0
+  meas tran tp2 when v(p2)=$&vm rise=1 td=$&tp1
+  meas tran tp3 when v(p3)=$&vm rise=1 td=$&tp2
+  meas tran tp4 when v(p4)=$&vm rise=1 td=$&tp3
+  meas tran tp5 when v(p5)=$&vm rise=1 td=$&tp4
+  meas tran tp6 when v(p6)=$&vm rise=1 td=$&tp5
+  meas tran tp7 when v(p7)=$&vm rise=1 td=$&tp6
+  meas tran tp8 when v(p8)=$&vm rise=1 td=$&tp7
+  let tmid[n] = (tp8 - tp0)*1e12
+  let tl = tmid[n]
+  echo "d_b3_v{$&vc}_ps = $&tl"
+  let n = n + 1
+end
+
+* band 2 at 4.0 GHz, middle of the window, near where tt locks: spacing, PS skew, settling and power
+alterparam per = 250p
+alterparam b0 = 0
+alterparam b1 = 1
+alterparam b2 = 0
+alterparam vctrl = $&vmid
+reset
+tran 1p 1.9n 0 1p
+let vm = v(vreg)[0]/2
+let tstart = 750e-12
+meas tran tp0 when v(p0)=$&vm rise=1 td=$&tstart
+meas tran tp1 when v(p1)=$&vm rise=1 td=$&tp0
+meas tran tp2 when v(p2)=$&vm rise=1 td=$&tp1
+meas tran tp3 when v(p3)=$&vm rise=1 td=$&tp2
+meas tran tp4 when v(p4)=$&vm rise=1 td=$&tp3
+meas tran tp5 when v(p5)=$&vm rise=1 td=$&tp4
+meas tran tp6 when v(p6)=$&vm rise=1 td=$&tp5
+meas tran tp7 when v(p7)=$&vm rise=1 td=$&tp6
+meas tran tp8 when v(p8)=$&vm rise=1 td=$&tp7
+let tl = (tp8 - tp0)*1e12
+echo "d_b2_v{$&vmid}_4g0_ps = $&tl"
+let tq[0] = tp0
+let tq[1] = tp1
+let tq[2] = tp2
+let tq[3] = tp3
+let tq[4] = tp4
+let tq[5] = tp5
+let tq[6] = tp6
+let tq[7] = tp7
+let tq[8] = tp8
+let k = 0
+while k < 8
+  let gap[k] = (tq[k+1] - tq[k])*1e12
+  let j = k + 1
+  let g = gap[k]
+  echo "spacing_{$&j}_ps = $&g"
+  let k = k + 1
+end
+let spread = vecmax(gap) - vecmin(gap)
+echo "spacing_spread_ps = $&spread"
+meas tran tps when v(ps)=$&vm rise=1 td=$&tstart
+let skew = (tps - tp0)*1e12
+echo "ps_skew_ps = $&skew"
+
+* one period later the line must read the same
+let tstart = 1000e-12
+meas tran tr0 when v(p0)=$&vm rise=1 td=$&tstart
+meas tran tr8 when v(p8)=$&vm rise=1 td=$&tp8
+let settle = (tr8 - tr0)*1e12 - tl
+echo "settle_error_ps = $&settle"
+if abs(settle) > 0.5
+  echo "ERROR: the line has not settled by the fourth REFL edge"
+  let failures = failures + 1
+end
+meas tran ireg avg i(vreg) from=0.9n to=1.9n
+let pw = -ireg*v(vreg)[0]*1e3
+echo "power_vreg_mw = $&pw"
+
+* K_DL at the window's ends and middle, and the relative gain -(dT/dV)/T,
+* which is the line's view of gm/I of its starving current
+let kslow = (tmid[0] - slow[3])/0.04
+let kmid = (tmid[2] - tmid[0])/(vpts[2] - vpts[0])
+let kfast = (fast[3] - tmid[2])/0.04
+echo "kdl_b3_slow_ps_per_v = $&kslow"
+echo "kdl_b3_mid_ps_per_v = $&kmid"
+echo "kdl_b3_fast_ps_per_v = $&kfast"
+let gslow = ln(slow[3]/tmid[0])/0.04
+let gmid = ln(tmid[0]/tmid[2])/(vpts[2] - vpts[0])
+let gfast = ln(tmid[2]/fast[3])/0.04
+echo "rel_gain_b3_slow_per_v = $&gslow"
+echo "rel_gain_b3_mid_per_v = $&gmid"
+echo "rel_gain_b3_fast_per_v = $&gfast"
+let gmax = gslow
+let gmin = gslow
+if gmid > gmax
+  let gmax = gmid
+end
+if gfast > gmax
+  let gmax = gfast
+end
+if gmid < gmin
+  let gmin = gmid
+end
+if gfast < gmin
+  let gmin = gfast
+end
+let gspread = 100*(gmax - gmin)/(gmax + gmin)
+echo "rel_gain_b3_spread_pm_pct = $&gspread"
+
+echo "failures = $&failures"
+.endc
+.end

@@ -1,0 +1,180 @@
+Design failures
+===============
+
+Each entry is a failure met while designing a block or closing the loop, with its cause
+and the fix that went in. Figures are from schematic simulation with the block's own bench
+unless an entry says otherwise.
+
+Receiver and divider
+--------------------
+
+REFLB stuck near 0.45 V
+   The pass gate that makes REFLB had its device terminals in the wrong order, so a gate sat
+   on the output. Fixed the terminal order.
+
+REFL and REFLB 1.46 ps apart at ss_hot
+   The REFL rising edge went through two PMOS pull-ups against one on the REFLB side. The
+   first inverter's PMOS went from 2 to 3 fins, the cross-coupled pair from 1 to 2 and the
+   input PMOS from 4 to 5. The skew is now 0.24 ps or less at every corner.
+
+Divider did not find a DC point at ff_cold
+   The TSPC stages held X, Y and OUT by leakage alone, so the operating point was singular.
+   Weak keepers were added, which raised the divider's power at tt from 5.6 to 13.6 µW.
+
+Divider stopped with a full keeper on Y
+   At the rising clock edge the keeper discharged Y while OUT still held its old value. Y
+   now has a pull-up keeper only.
+
+Divider bench passed with no CKDIV edges
+   A failed measurement left no value, so nothing was counted. Edge times now start at -1
+   so a missing edge counts as bad, and the failure count is a control variable.
+
+Delay line
+----------
+
+No operating point with the bands off
+   The band capacitors' far ends floated behind open switches, and the transient
+   operating point failed at ff_cold. Each now has a 100 MΩ park resistor.
+
+VCTRL tuned the line by only 1.11 times over 0.3 to 0.5 V
+   The replica diode was too small (VBP 0.14 to 0.2 V) and the series switches limited the
+   current. A larger mirror, 6- and 8-fin switches and longer starving devices fixed it.
+
+Gain at VLO twice the gain at VHI
+   The tuning device's g_m/I falls about three times from 0.3 to 0.5 V. A fixed parallel
+   device now carries about half the current, and the window was narrowed to 0.30 to
+   0.45 V. The relative gain now stays within ±7.6% over it at every corner.
+
+ss_hot to ff_cold delay ratio of about 2
+   Ideal band capacitors scale by 1.2 and 0.8 with the passives, on top of the devices'
+   own spread. The bands now use channel capacitors, which run against device speed, for
+   a ratio of about 1.3.
+
+Tap spacing alternating between 32 and 41 ps
+   NMOS-only channel capacitors load only the lower half of the swing, so rising edges
+   were slower than falling ones. PMOS capacitors on the inverted band bits and 80 nm
+   keepers balance them.
+
+P8 about 2 ps late
+   P8 carried 1.4 fF against 0.8 fF on the other taps through a 3-fin buffer. Its output
+   stage is now 6 fins.
+
+Slow bands stop passing the clock at ss_hot (open)
+   At ss_hot with VCTRL at the window's slow edge, bands 6 and 7 do not pass 3.2 GHz to P8:
+   a stage transition takes about 55 ps and no longer finishes in the 156 ps half period.
+   Not fixed yet. A lighter band 7 or a higher minimum starving current is the likely fix.
+
+Phase detector
+--------------
+
+CLKLOSS high from power-up, and firing at 3.2 GHz
+   The discharge pulse could not empty the 5 fF, 340 kΩ timer. The timer is now 1 fF with
+   1.05 MΩ, discharged by a five-inverter pulse into a 3-fin LVT stack.
+
+CLKLOSS never fired with P0 stuck high
+   The pulse chain had an even number of inversions, so P0's level rather than its edge
+   reset the timer. The pulse is now taken from inverters one and six of the chain.
+
+Timer never discharged
+   A hysteresis PMOS on the timer node was stronger than the discharge pulse. It was
+   removed.
+
+UP peaked at 0.73 VDD near lock
+   The pass-gate output stage was slow and the reset came straight off the state node, so
+   the gain near zero error was 1.37. Faster outputs and a 4-fin clock pull-down fixed it.
+
+Reset pulse of 26 to 29 ps at ss_hot
+   Two added delay inverters made the reset path too long for the 25 ps budget. The delay
+   now comes from the reset NOR's 30 nm, one-fin pull-up, for 21.5 ps at ss_hot.
+
+Arming took 28.3 ps at ss_hot against 31 ps
+   The arming latch sat behind an auxiliary buffer and drove a three-high PMOS stack. The
+   latch is now clocked from the input inverter, and its output acts on the flip-flops
+   directly (14.0 ps at ss_hot).
+
+Singular operating point from dummy loads
+   The P8 side's dummy gate capacitors had drain, source and body on one rail. They are now
+   paired into small inverters.
+
+Charge pump
+-----------
+
+Up and down currents 11% apart at 0.5 V
+   Plain mirrors suffer from channel-length modulation, and 0.7 V leaves no room for
+   cascodes. A replica-bias loop now sets the PMOS bias at the present VCTRL.
+
+Comparator hysteresis of 15 mV and more
+   The output latch loaded the StrongARM nodes differently in each state. Inverters now
+   stand between the StrongARM and a NOR latch.
+
+70 nA into VCTRL at ss_hot
+   Open preset switches leaked from taps that floated near VDD, worth about 2 ps of static
+   error at 4 GHz. Outside preset the taps are parked on the dummy node (0.7 nA left).
+
+1.7% mismatch at ss_hot
+   The replica amplifier had 8 mV of systematic offset because its loads ran at another
+   current density than the up source. Resized to the up source's density (0.2% left).
+
+Preset took 17 ns to settle
+   A high-impedance shared divider fed two transmission gates in series. A separate 10.5 kΩ
+   preset chain, powered only in preset, now feeds one switch per tap.
+
+False-lock detector
+-------------------
+
+Sampling offset of 18 ps
+   With a two-inverter tap buffer, PS reached the samplers about 24 ps later than the taps
+   (12 ps through the clock gate and driver, 12 ps for the StrongARM to decide). A
+   five-inverter chain on each tap now matches that path, for 1 to 5.5 ps at every corner.
+
+Singular operating point from forced latch nodes
+   An ``.ic`` at the rails on the latch nodes made the operating point singular. The bench
+   uses ``.nodeset`` 50 mV inside the rails.
+
+Retiming margin missed at ss_hot in the bench
+   The three CKDIV phases the bench tried all missed the enable flip-flop's worst phase,
+   which moves with the corner. The bench now prints a bound that holds for every phase and
+   checks the measured gaps against it.
+
+Interpolator
+------------
+
+S-shaped delay against code, INL 2.7 ps
+   Two-fin pairs and a 4-fin tail switch could not carry 16 units of 7 to 14 µA, so the
+   common tail fell to 0.05 V and the sinks left saturation. Units are now 4 µA with 4-fin
+   pairs and an 8-fin tail switch, and the tail stays at 0.11 V or more.
+
+Delay drifting 0.3 ps a cycle
+   The first buffer was AC-coupled and self-biased (200 kΩ with 20 fF) and still settling
+   from the operating point. It was replaced by a DC-coupled pair with a mirror load.
+
+INL of 4.25 ps at ff_cold, 3.2 GHz
+   Passives at 0.8 times nominal shortened the summing time constant to 0.64 times. The
+   load went from 4 kΩ and 16 fF to 5 kΩ and 23 fF a side.
+
+Regulator
+---------
+
+VREG at 0.68 V
+   A 4-fin RVT mirror held its node at 0.25 V and pushed the input pair into triode. The
+   mirror is SLVT now.
+
+Reference 5 mV low
+   The divider's top switch had 1.6 kΩ on. It went to 16 fins, and the top resistor was
+   trimmed by 0.4 kΩ.
+
+VREG rising toward VDD at no load, 105 C
+   SLVT pass-device leakage beat the bleed. An LVT pass device (a third of the leakage for
+   the same drive) and a 16 µA bleed fixed it under load. At no load VREG is still 5.7% high
+   at 105 C, which matters only while the line is stopped.
+
+Start-up of 55 ns at ss_hot
+   The reference filter was too slow even with FAST. It is now 240 kΩ with 0.12 pF.
+
+Dropout failed at ss_cold
+   An LVT input pair left the gate-side input device near triode, so the loop gain was
+   low. An RVT pair gave 8 dB more, with a 7-fin mirror and the decoupling capacitor raised
+   to 300 pF for phase margin.
+
+Closed loop
+-----------

@@ -1,0 +1,197 @@
+* Ramtine charge pump: steered current pump, preset and window comparators
+
+* clocked window comparator: strong-arm latch into a NOR set-reset latch
+* Q goes high when INP is above INN at the rising CK edge and holds for the cycle
+.subckt charge_pump_comparator INP INN CK Q VDD VSS
+
+* strong-arm core, precharged high while CK is low
+Nn_tail tail CK VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: decides in well under half a CKDIV period
+Nn_inp sp INP tail VSS nmos_slvt l=20n nfin=4 $ 4 fins: 10 mV threshold sigma each, speed
+Nn_inn sn INN tail VSS nmos_slvt l=20n nfin=4 $ 4 fins: pairs with Nn_inp
+Nn_xp xp xn sp VSS nmos_slvt l=20n nfin=2 $ 2 fins: latch regeneration
+Nn_xn xn xp sn VSS nmos_slvt l=20n nfin=2 $ 2 fins: pairs with Nn_xp
+Np_xp xp xn VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: latch regeneration
+Np_xn xn xp VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: pairs with Np_xp
+Np_rxp xp CK VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: reset has half a period
+Np_rxn xn CK VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: reset has half a period
+Np_rsp sp CK VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: clears the memory of the last decision
+Np_rsn sn CK VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: clears the memory of the last decision
+
+* output inverters: the strong-arm nodes see the same load whatever the latch holds
+Np_s s xp VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: equal light load on xp and xn
+Nn_s s xp VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: equal light load on xp and xn
+Np_r r xn VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: equal light load on xp and xn
+Nn_r r xn VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: equal light load on xp and xn
+
+* NOR set-reset latch; s sets Q, r clears it, both low holds
+Np_q1 nq r VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: stacked pair
+Np_q2 Q qb nq VDD pmos_slvt l=20n nfin=2 $ 2 fins: stacked pair
+Nn_q1 Q r VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: drives only the output inverter
+Nn_q2 Q qb VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: keeper side
+Np_qb1 nqb s VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: stacked pair
+Np_qb2 qb Q nqb VDD pmos_slvt l=20n nfin=2 $ 2 fins: stacked pair
+Nn_qb1 qb s VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: mirror of the Q side
+Nn_qb2 qb Q VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: mirror of the Q side
+
+Cw_tail tail VSS {wire_c}
+Cw_sp sp VSS {wire_c}
+Cw_sn sn VSS {wire_c}
+Cw_xp xp VSS {wire_c}
+Cw_xn xn VSS {wire_c}
+Cw_s s VSS {wire_c}
+Cw_r r VSS {wire_c}
+Cw_nq nq VSS {wire_c}
+Cw_qb qb VSS {wire_c}
+Cw_nqb nqb VSS {wire_c}
+.ends charge_pump_comparator
+
+.subckt charge_pump UP UPB DN DNB PRESET FASTSEL CKDIV VCTRL VHI VLO VDD VSS
+
+* reference current, the one value to change for I_CP
+* I_CP = 2*(VDD - VGS(Nn_ref))/rref with VGS about 0.23 V at 10 uA: 47k gives about 20 uA at tt
+.param rref=47k
+Rref VDD nref {rref*res_scale}
+Nn_ref nref nref VSS VSS nmos_slvt l=160n nfin=16 $ 16 fins, 8x L: 5 uA diode, sets every sink below
+Cw_nref nref VSS {wire_c}
+
+* down current and its steering pair
+* The current sources are long and wide for matching: their 3.5 to 5 mV threshold
+* sigma sets the random up/down mismatch, since the replica loop corrects only the mean.
+Nn_sink nsrc nref VSS VSS nmos_slvt l=160n nfin=32 $ 32 fins, 8x L: 2x the diode, 10 uA, 3.5 mV sigma
+Nn_dn nsrc DN VCTRL VSS nmos_slvt l=20n nfin=2 $ 2 fins: 3 mV drop at 10 uA, little injection
+Nn_dnd nsrc DNB dummy VSS nmos_slvt l=20n nfin=2 $ 2 fins: pairs with Nn_dn
+Cw_nsrc nsrc VSS {wire_c}
+
+* up current and its steering pair; pbias comes from the replica loop
+Np_src psrc pbias VDD VDD pmos_slvt l=160n nfin=32 $ 32 fins, 8x L: 10 uA with 0.15 V of headroom, 3.5 mV sigma
+Np_up psrc UPB VCTRL VDD pmos_slvt l=20n nfin=2 $ 2 fins: 3 mV drop at 10 uA, little injection
+Np_upd psrc UP dummy VDD pmos_slvt l=20n nfin=2 $ 2 fins: pairs with Np_up
+Cw_psrc psrc VSS {wire_c}
+
+* replica branch at half current, both switches on
+* The loop below sets pbias so that this branch balances with its midpoint at VCTRL,
+* which makes the up current equal the down current at the present VCTRL.
+Np_rsrc rp pbias VDD VDD pmos_slvt l=160n nfin=16 $ 16 fins: half of Np_src, 5 mV sigma
+Np_rsw rmid VSS rp VDD pmos_slvt l=20n nfin=1 $ 1 fin: half of Np_up, same drop
+Nn_rsw rmid VDD rn VSS nmos_slvt l=20n nfin=1 $ 1 fin: half of Nn_dn, same drop
+Nn_rsink rn nref VSS VSS nmos_slvt l=160n nfin=16 $ 16 fins: half of Nn_sink, 5 mV sigma
+Crmid rmid VSS {20f*cap_scale}
+Cw_rp rp VSS {wire_c}
+Cw_rn rn VSS {wire_c}
+Cw_rmid rmid VSS {wire_c}
+
+* replica amplifier: rmid above VCTRL raises pbias
+* Its loads run at the current density of Np_src, so bd sits at pbias and the
+* amplifier has no systematic offset even with little gain.
+Nn_btail btail nref VSS VSS nmos_slvt l=160n nfin=8 $ 8 fins: 2.5 uA tail, same L as the diode
+Nn_bp bd rmid btail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: offset sets the current match
+Nn_bn pbias VCTRL btail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: pairs with Nn_bp
+Np_bd bd bd VDD VDD pmos_slvt l=160n nfin=4 $ 4 fins, 8x L: the current density of Np_src
+Np_bo pbias bd VDD VDD pmos_slvt l=160n nfin=4 $ 4 fins, 8x L: pairs with Np_bd
+* series resistor puts a zero under the crossover of this two-pole loop
+Rbz pbias bz {30k*res_scale}
+Cbz bz VDD {200f*cap_scale}
+Cw_btail btail VSS {wire_c}
+Cw_bd bd VSS {wire_c}
+Cw_pbias pbias VSS {wire_c}
+Cw_bz bz VSS {wire_c}
+
+* dummy buffer: two stages, holds the dummy node at VCTRL
+Nn_atail atail nref VSS VSS nmos_slvt l=160n nfin=8 $ 8 fins: 2.5 uA tail, same L as the diode
+Nn_ap ad dummy atail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: low VGS keeps the input range low
+Nn_an ao VCTRL atail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: pairs with Nn_ap
+Np_ad ad ad VDD VDD pmos_slvt l=40n nfin=2 $ 2 fins, 2x L: mirror load
+Np_ao ao ad VDD VDD pmos_slvt l=40n nfin=2 $ 2 fins, 2x L: pairs with Np_ad
+Np_aout dummy ao VDD VDD pmos_slvt l=40n nfin=20 $ 20 fins: 10x the load at 10x its current, no systematic offset
+Nn_aout dummy nref VSS VSS nmos_slvt l=160n nfin=40 $ 40 fins: 12.5 uA, sinks the whole up current while DN is on
+* Miller compensation with a nulling resistor; Cdummy takes the steering transients
+Cac ao acz {30f*cap_scale}
+Raz acz dummy {5k*res_scale}
+Cdummy dummy VSS {100f*cap_scale}
+Cw_atail atail VSS {wire_c}
+Cw_ad ad VSS {wire_c}
+Cw_ao ao VSS {wire_c}
+Cw_acz acz VSS {wire_c}
+Cw_dummy dummy VSS {wire_c}
+
+* loop capacitor
+Clf VCTRL VSS {150f*cap_scale}
+
+* window thresholds, always on: VHI at 9/14 VDD, VLO at 3/7 VDD, about 1 uA
+* A threshold moves with its share of the 700k chain.
+Rt_top VDD vthhi {250k*res_scale}
+Rt_mid vthhi vthlo {150k*res_scale}
+Rt_bot vthlo VSS {300k*res_scale}
+Cthhi vthhi VSS {200f*cap_scale}
+Cthlo vthlo VSS {200f*cap_scale}
+Cw_vthhi vthhi VSS {wire_c}
+Cw_vthlo vthlo VSS {wire_c}
+
+* preset taps, powered only while PRESET is high: VFAST at 9/14 VDD, VMID at 15/28
+* The chain is 10.5k so that VCTRL settles in about 10 ns; it draws 67 uA, but only in preset.
+Np_pdiv ptop presetb VDD VDD pmos_slvt l=20n nfin=24 $ 24 fins: its drop matches the bottom switch's
+Rp_top ptop vfast {3.75k*res_scale}
+Rp_mid vfast vmid {1.125k*res_scale}
+Rp_bot vmid pbot {5.625k*res_scale}
+Nn_pdiv pbot PRESET VSS VSS nmos_slvt l=20n nfin=8 $ 8 fins: a few hundred ohms beside 10.5k
+Cw_ptop ptop VSS {wire_c}
+Cw_pbot pbot VSS {wire_c}
+Cw_vfast vfast VSS {wire_c}
+Cw_vmid vmid VSS {wire_c}
+
+* preset enables: one gate per tap, so that only one switch sits in series
+Np_pri presetb PRESET VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: static control
+Nn_pri presetb PRESET VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: static control
+Np_fsi fastb FASTSEL VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: static select
+Nn_fsi fastb FASTSEL VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: static select
+Np_fna enfb PRESET VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: static control
+Np_fnb enfb FASTSEL VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: static control
+Nn_fna enfb PRESET fnab VSS nmos_slvt l=20n nfin=2 $ 2 fins: stacked pair
+Nn_fnb fnab FASTSEL VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: stacked pair
+Np_fen enf enfb VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: 8 fins of switch gate
+Nn_fen enf enfb VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: 8 fins of switch gate
+Np_mna enmb PRESET VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: static control
+Np_mnb enmb fastb VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: static control
+Nn_mna enmb PRESET mnab VSS nmos_slvt l=20n nfin=2 $ 2 fins: stacked pair
+Nn_mnb mnab fastb VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: stacked pair
+Np_men enm enmb VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: 8 fins of switch gate
+Nn_men enm enmb VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: 8 fins of switch gate
+Cw_presetb presetb VSS {wire_c}
+Cw_fastb fastb VSS {wire_c}
+Cw_enfb enfb VSS {wire_c}
+Cw_fnab fnab VSS {wire_c}
+Cw_enf enf VSS {wire_c}
+Cw_enmb enmb VSS {wire_c}
+Cw_mnab mnab VSS {wire_c}
+Cw_enm enm VSS {wire_c}
+
+* tap parking: out of preset both taps sit on the dummy node, at VCTRL, so the
+* hot leakage of the open preset switches puts no current on VCTRL
+Nn_pkf vfast presetb dummy VSS nmos_slvt l=20n nfin=1 $ 1 fin: only holds the floating tap
+Np_pkf vfast PRESET dummy VDD pmos_slvt l=20n nfin=1 $ 1 fin: only holds the floating tap
+Nn_pkm vmid presetb dummy VSS nmos_slvt l=20n nfin=1 $ 1 fin: only holds the floating tap
+Np_pkm vmid PRESET dummy VDD pmos_slvt l=20n nfin=1 $ 1 fin: only holds the floating tap
+
+* preset switches, tap straight to VCTRL
+Nn_tgf vfast enf VCTRL VSS nmos_slvt l=20n nfin=8 $ 8 fins: under 1k beside the 2.1 to 2.6k tap
+Np_tgf vfast enfb VCTRL VDD pmos_slvt l=20n nfin=8 $ 8 fins: carries the high tap and the rise from 0
+Nn_tgm vmid enm VCTRL VSS nmos_slvt l=20n nfin=8 $ 8 fins: under 1k beside the 2.1 to 2.6k tap
+Np_tgm vmid enmb VCTRL VDD pmos_slvt l=20n nfin=8 $ 8 fins: carries the high tap and the rise from 0
+
+* window comparators read the buffered dummy node, so their kick stays off VCTRL
+Xcmp_hi dummy vthhi CKDIV qhi VDD VSS charge_pump_comparator
+Xcmp_lo vthlo dummy CKDIV qlo VDD VSS charge_pump_comparator
+Np_hi1 qhib qhi VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: light load on the latch
+Nn_hi1 qhib qhi VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: light load on the latch
+Np_hi2 VHI qhib VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: drives the control logic
+Nn_hi2 VHI qhib VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: drives the control logic
+Np_lo1 qlob qlo VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: light load on the latch
+Nn_lo1 qlob qlo VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: light load on the latch
+Np_lo2 VLO qlob VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: drives the control logic
+Nn_lo2 VLO qlob VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: drives the control logic
+Cw_qhi qhi VSS {wire_c}
+Cw_qhib qhib VSS {wire_c}
+Cw_qlo qlo VSS {wire_c}
+Cw_qlob qlob VSS {wire_c}
+
+.ends charge_pump

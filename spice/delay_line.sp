@@ -1,0 +1,205 @@
+* Ramtine delay line: eight pseudo-differential starved stages on VREG with band capacitors
+
+* one starved inverter
+.subckt delay_line_inverter IN OUT VCTRL VBP VREG VSS
+Npu pdrive VBP VREG VREG pmos_slvt l=40n nfin=16 $ 16 fins: 4x the replica diode, 5 mV sigma
+Npsw OUT IN pdrive VREG pmos_slvt l=20n nfin=8 $ 8 fins: switch well stronger than the starving current
+Nnsw OUT IN ndrive VSS nmos_slvt l=20n nfin=6 $ 6 fins: switch well stronger than the starving current
+Nnctl ndrive VCTRL VSS VSS nmos_slvt l=120n nfin=4 $ long, 4 fins: tuning share, 10 mV sigma
+Nnfix ndrive VREG VSS VSS nmos_slvt l=180n nfin=4 $ long, 4 fins: fixed share that flattens the gain
+Cw_pdrive pdrive VSS {wire_c}
+Cw_ndrive ndrive VSS {wire_c}
+.ends delay_line_inverter
+
+* band capacitors on one line node
+* Each capacitor is the channel of a long device whose gate is its band bit: an NMOS loads the
+* lower part of the swing and a PMOS, on the inverted bit, the upper part, so rise and fall see
+* the same load. Channel capacitors rather than ideal ones: their SS and FF values lean against
+* the device speed. A shorted channel (drain and source on one net) makes the operating point
+* singular in this kit's models, so each far end is a stub held by a park resistor.
+.subckt delay_line_band OUT BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS
+Nncap0 OUT BAND0 nstub0 VSS nmos_slvt l=100n nfin=2 $ unit: 2 fins on each side
+Nncap1 OUT BAND1 nstub1 VSS nmos_slvt l=100n nfin=4 $ twice the unit
+Nncap2 OUT BAND2 nstub2 VSS nmos_slvt l=100n nfin=8 $ four times the unit
+Npcap0 OUT BANDB0 pstub0 VREG pmos_slvt l=100n nfin=2 $ unit: 2 fins on each side
+Npcap1 OUT BANDB1 pstub1 VREG pmos_slvt l=100n nfin=4 $ twice the unit
+Npcap2 OUT BANDB2 pstub2 VREG pmos_slvt l=100n nfin=8 $ four times the unit
+Rnpark0 nstub0 VSS {100meg*res_scale} $ 100 Mohm: no load at the clock rate
+Rnpark1 nstub1 VSS {100meg*res_scale} $ 100 Mohm: no load at the clock rate
+Rnpark2 nstub2 VSS {100meg*res_scale} $ 100 Mohm: no load at the clock rate
+Rppark0 pstub0 VREG {100meg*res_scale} $ 100 Mohm: no load at the clock rate
+Rppark1 pstub1 VREG {100meg*res_scale} $ 100 Mohm: no load at the clock rate
+Rppark2 pstub2 VREG {100meg*res_scale} $ 100 Mohm: no load at the clock rate
+Cw_nstub0 nstub0 VSS {wire_c}
+Cw_nstub1 nstub1 VSS {wire_c}
+Cw_nstub2 nstub2 VSS {wire_c}
+Cw_pstub0 pstub0 VSS {wire_c}
+Cw_pstub1 pstub1 VSS {wire_c}
+Cw_pstub2 pstub2 VSS {wire_c}
+.ends delay_line_band
+
+* one stage: true and complement inverters, weak cross-coupled pair, bands on both outputs
+.subckt delay_line_stage IT IC OT OC VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS
+Xtrue IT OT VCTRL VBP VREG VSS delay_line_inverter
+Xcomp IC OC VCTRL VBP VREG VSS delay_line_inverter
+Nkp1 OC OT VREG VREG pmos_slvt l=80n nfin=1 $ weak keeper: one fin, 80 nm
+Nkn1 OC OT VSS VSS nmos_slvt l=80n nfin=1 $ weak keeper: one fin, 80 nm
+Nkp2 OT OC VREG VREG pmos_slvt l=80n nfin=1 $ weak keeper: one fin, 80 nm
+Nkn2 OT OC VSS VSS nmos_slvt l=80n nfin=1 $ weak keeper: one fin, 80 nm
+Nnfixt OT VREG nstubt VSS nmos_slvt l=100n nfin=2 $ fixed channel capacitor, lower swing
+Nnfixc OC VREG nstubc VSS nmos_slvt l=100n nfin=2 $ fixed channel capacitor, lower swing
+Npfixt OT VSS pstubt VREG pmos_slvt l=100n nfin=2 $ fixed channel capacitor, upper swing
+Npfixc OC VSS pstubc VREG pmos_slvt l=100n nfin=2 $ fixed channel capacitor, upper swing
+Rnparkt nstubt VSS {100meg*res_scale} $ 100 Mohm: no load at the clock rate
+Rnparkc nstubc VSS {100meg*res_scale} $ 100 Mohm: no load at the clock rate
+Rpparkt pstubt VREG {100meg*res_scale} $ 100 Mohm: no load at the clock rate
+Rpparkc pstubc VREG {100meg*res_scale} $ 100 Mohm: no load at the clock rate
+Cw_nstubt nstubt VSS {wire_c}
+Cw_nstubc nstubc VSS {wire_c}
+Cw_pstubt pstubt VSS {wire_c}
+Cw_pstubc pstubc VSS {wire_c}
+Xbandt OT BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_band
+Xbandc OC BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_band
+.ends delay_line_stage
+
+* tap buffer
+.subckt delay_line_buffer IN OUT VREG VSS
+Np1 mid IN VREG VREG pmos_slvt l=20n nfin=3 $ 3 fins: drives the 6-fin output stage
+Nn1 mid IN VSS VSS nmos_slvt l=20n nfin=3 $ 3 fins: drives the 6-fin output stage
+Np2 OUT mid VREG VREG pmos_slvt l=20n nfin=6 $ 6 fins: 0.8 fF of tap load difference moves the edge under 1 ps
+Nn2 OUT mid VSS VSS nmos_slvt l=20n nfin=6 $ 6 fins: 0.8 fF of tap load difference moves the edge under 1 ps
+Cw_mid mid VSS {wire_c}
+.ends delay_line_buffer
+
+.subckt delay_line REFL REFLB VCTRL BAND0 BAND1 BAND2 P0 P1 P2 P3 P4 P5 P6 P7 P8 PS VREG VSS
+
+* pull-up bias replica
+Nrpd VBP VBP VREG VREG pmos_slvt l=40n nfin=4 $ diode, a quarter of a stage pull-up
+Nrctl VBP VCTRL VSS VSS nmos_slvt l=120n nfin=1 $ a quarter of a stage tuning device
+Nrfix VBP VREG VSS VSS nmos_slvt l=180n nfin=1 $ a quarter of a stage fixed device
+Cbp VBP VREG {50f*cap_scale} $ 50 fF: holds VBP against the kick of 576 pull-up fins
+
+* inverted band bits on VREG for the PMOS capacitors
+Nbi0p BANDB0 BAND0 VREG VREG pmos_slvt l=20n nfin=1 $ static, one fin
+Nbi0n BANDB0 BAND0 VSS VSS nmos_slvt l=20n nfin=1 $ static, one fin
+Nbi1p BANDB1 BAND1 VREG VREG pmos_slvt l=20n nfin=1 $ static, one fin
+Nbi1n BANDB1 BAND1 VSS VSS nmos_slvt l=20n nfin=1 $ static, one fin
+Nbi2p BANDB2 BAND2 VREG VREG pmos_slvt l=20n nfin=1 $ static, one fin
+Nbi2n BANDB2 BAND2 VSS VSS nmos_slvt l=20n nfin=1 $ static, one fin
+
+* input stage, so that P0 sees the same edges as P1..P8
+Xs0 REFL REFLB t0 c0 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
+
+* eight stages of the line
+Xs1 t0 c0 t1 c1 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
+Xs2 t1 c1 t2 c2 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
+Xs3 t2 c2 t3 c3 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
+Xs4 t3 c3 t4 c4 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
+Xs5 t4 c4 t5 c5 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
+Xs6 t5 c5 t6 c6 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
+Xs7 t6 c6 t7 c7 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
+Xs8 t7 c7 t8 c8 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
+
+* dummy stage, so that stage 8 drives the same load as the others
+Xs9 t8 c8 t9 c9 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
+
+* taps: after an odd count of inversions the complement line rises with REFL
+Xtap0 c0 P0 VREG VSS delay_line_buffer
+Xtaps c0 PS VREG VSS delay_line_buffer
+Xtap1 t1 P1 VREG VSS delay_line_buffer
+Xtap2 c2 P2 VREG VSS delay_line_buffer
+Xtap3 t3 P3 VREG VSS delay_line_buffer
+Xtap4 c4 P4 VREG VSS delay_line_buffer
+Xtap5 t5 P5 VREG VSS delay_line_buffer
+Xtap6 c6 P6 VREG VSS delay_line_buffer
+Xtap7 t7 P7 VREG VSS delay_line_buffer
+Xtap8 c8 P8 VREG VSS delay_line_buffer
+
+* dummy buffers: every line node carries two buffer inputs, as c0 does with P0 and PS
+Xdum_t0a t0 dt0a VREG VSS delay_line_buffer
+Xdum_t0b t0 dt0b VREG VSS delay_line_buffer
+Xdum_t1a t1 dt1a VREG VSS delay_line_buffer
+Xdum_c1a c1 dc1a VREG VSS delay_line_buffer
+Xdum_c1b c1 dc1b VREG VSS delay_line_buffer
+Xdum_t2a t2 dt2a VREG VSS delay_line_buffer
+Xdum_t2b t2 dt2b VREG VSS delay_line_buffer
+Xdum_c2a c2 dc2a VREG VSS delay_line_buffer
+Xdum_t3a t3 dt3a VREG VSS delay_line_buffer
+Xdum_c3a c3 dc3a VREG VSS delay_line_buffer
+Xdum_c3b c3 dc3b VREG VSS delay_line_buffer
+Xdum_t4a t4 dt4a VREG VSS delay_line_buffer
+Xdum_t4b t4 dt4b VREG VSS delay_line_buffer
+Xdum_c4a c4 dc4a VREG VSS delay_line_buffer
+Xdum_t5a t5 dt5a VREG VSS delay_line_buffer
+Xdum_c5a c5 dc5a VREG VSS delay_line_buffer
+Xdum_c5b c5 dc5b VREG VSS delay_line_buffer
+Xdum_t6a t6 dt6a VREG VSS delay_line_buffer
+Xdum_t6b t6 dt6b VREG VSS delay_line_buffer
+Xdum_c6a c6 dc6a VREG VSS delay_line_buffer
+Xdum_t7a t7 dt7a VREG VSS delay_line_buffer
+Xdum_c7a c7 dc7a VREG VSS delay_line_buffer
+Xdum_c7b c7 dc7b VREG VSS delay_line_buffer
+Xdum_t8a t8 dt8a VREG VSS delay_line_buffer
+Xdum_t8b t8 dt8b VREG VSS delay_line_buffer
+Xdum_c8a c8 dc8a VREG VSS delay_line_buffer
+Xdum_t9a t9 dt9a VREG VSS delay_line_buffer
+Xdum_t9b t9 dt9b VREG VSS delay_line_buffer
+Xdum_c9a c9 dc9a VREG VSS delay_line_buffer
+Xdum_c9b c9 dc9b VREG VSS delay_line_buffer
+
+* wire load on internal nets
+Cw_vbp VBP VSS {wire_c}
+Cw_bandb0 BANDB0 VSS {wire_c}
+Cw_bandb1 BANDB1 VSS {wire_c}
+Cw_bandb2 BANDB2 VSS {wire_c}
+Cw_t0 t0 VSS {wire_c}
+Cw_c0 c0 VSS {wire_c}
+Cw_t1 t1 VSS {wire_c}
+Cw_c1 c1 VSS {wire_c}
+Cw_t2 t2 VSS {wire_c}
+Cw_c2 c2 VSS {wire_c}
+Cw_t3 t3 VSS {wire_c}
+Cw_c3 c3 VSS {wire_c}
+Cw_t4 t4 VSS {wire_c}
+Cw_c4 c4 VSS {wire_c}
+Cw_t5 t5 VSS {wire_c}
+Cw_c5 c5 VSS {wire_c}
+Cw_t6 t6 VSS {wire_c}
+Cw_c6 c6 VSS {wire_c}
+Cw_t7 t7 VSS {wire_c}
+Cw_c7 c7 VSS {wire_c}
+Cw_t8 t8 VSS {wire_c}
+Cw_c8 c8 VSS {wire_c}
+Cw_t9 t9 VSS {wire_c}
+Cw_c9 c9 VSS {wire_c}
+Cw_dt0a dt0a VSS {wire_c}
+Cw_dt0b dt0b VSS {wire_c}
+Cw_dt1a dt1a VSS {wire_c}
+Cw_dc1a dc1a VSS {wire_c}
+Cw_dc1b dc1b VSS {wire_c}
+Cw_dt2a dt2a VSS {wire_c}
+Cw_dt2b dt2b VSS {wire_c}
+Cw_dc2a dc2a VSS {wire_c}
+Cw_dt3a dt3a VSS {wire_c}
+Cw_dc3a dc3a VSS {wire_c}
+Cw_dc3b dc3b VSS {wire_c}
+Cw_dt4a dt4a VSS {wire_c}
+Cw_dt4b dt4b VSS {wire_c}
+Cw_dc4a dc4a VSS {wire_c}
+Cw_dt5a dt5a VSS {wire_c}
+Cw_dc5a dc5a VSS {wire_c}
+Cw_dc5b dc5b VSS {wire_c}
+Cw_dt6a dt6a VSS {wire_c}
+Cw_dt6b dt6b VSS {wire_c}
+Cw_dc6a dc6a VSS {wire_c}
+Cw_dt7a dt7a VSS {wire_c}
+Cw_dc7a dc7a VSS {wire_c}
+Cw_dc7b dc7b VSS {wire_c}
+Cw_dt8a dt8a VSS {wire_c}
+Cw_dt8b dt8b VSS {wire_c}
+Cw_dc8a dc8a VSS {wire_c}
+Cw_dt9a dt9a VSS {wire_c}
+Cw_dt9b dt9b VSS {wire_c}
+Cw_dc9a dc9a VSS {wire_c}
+Cw_dc9b dc9b VSS {wire_c}
+.ends delay_line
