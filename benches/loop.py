@@ -2,12 +2,11 @@
 """Closed loop on transistors at one corner: band choice on the core, then settle and hold."""
 
 import os
-import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopmeasure as lm  # noqa: E402
+import spicerun  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -16,6 +15,9 @@ FREQUENCY = {"tt": 4.0e9, "ss_hot": 4.0e9, "ff_cold": 3.2e9}
 
 # control window as fractions of VDD, the pump's comparator thresholds
 WINDOW = (3 / 7, 9 / 14)
+
+# preset level of the band search, inside the fast edge
+SEARCH = 5 / 8
 
 START_ERROR = 10e-12
 SETTLE = 20e-9
@@ -80,14 +82,20 @@ cpad ckin 0 60f
 {control_lines}
 {CORE}
 {LOADS}
+* VREG starts at its regulated level: at 105 C the unloaded regulator sits 5.7% high, and
+* the 300 pF decoupling would take longer than a search run to pull it back once the line
+* loads it.
+.ic v(xcore.vreg)={{0.88*vdd}}
 {extra}
-.options method=trap
+* A 1 Gohm shunt on every node lets the core's operating point converge; without it the op
+* failed at some stop times, since ngspice's stepping depends on them.
+.options method=trap rshunt=1e9
 .tran 1e-12 {stop:.6g} 0 {STEP:g}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata out.txt v(xcore.p0) v(xcore.p8) v(xcore.vctrl) i(vdd)
+wrdata out.txt v(xcore.p0) v(xcore.p8) v(xcore.vctrl) v(xcore.vreg) i(vdd)
 .endc
 .end
 """
@@ -95,26 +103,10 @@ wrdata out.txt v(xcore.p0) v(xcore.p8) v(xcore.vctrl) i(vdd)
 
 def simulate(folder, name, text):
     """Run one deck in its own folder and return its table and CPU seconds."""
-    run = os.path.join(folder, name)
-    os.makedirs(run, exist_ok=True)
-    with open(os.path.join(run, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n"
-                     f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
-    with open(os.path.join(run, "deck.sp"), "w") as handle:
-        handle.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(os.path.join(run, "run.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    with open(os.path.join(run, "run.log")) as log:
-        failure = lm.log_failure(log.read())
-    if failure:
-        raise lm.MeasureError(f"{name}: ngspice says '{failure}' (see {run}/run.log)")
-    if status:
-        raise lm.MeasureError(f"{name}: ngspice exit {status} (see {run}/run.log)")
-    table = lm.read_table(os.path.join(run, "out.txt"),
-                          ["time", "v(xcore.p0)", "v(xcore.p8)", "v(xcore.vctrl)", "i(vdd)"])
+    _, seconds = spicerun.run(folder, name, text)
+    table = lm.read_table(os.path.join(folder, name, "out.txt"),
+                          ["time", "v(xcore.p0)", "v(xcore.p8)", "v(xcore.vctrl)", "v(xcore.vreg)",
+                           "i(vdd)"])
     return table, seconds
 
 
@@ -134,13 +126,13 @@ def main():
     low, high = (fraction * vdd for fraction in WINDOW)
     cpu = 0.0
 
-    # band search at the fast edge, as the controller runs it
+    # band search at the pump's search level, as the controller runs it
     measured = {}
 
     def line_delay(band, fastsel):
         nonlocal cpu
         if (band, fastsel) not in measured:
-            name = f"line_b{band}_{'fast' if fastsel else 'mid'}"
+            name = f"line_b{band}_{'search' if fastsel else 'mid'}"
             text = deck(f"Ramtine line delay, band {band}, {corner}", period, vdd,
                         controls(vdd, band, en=0, preset=1, fastsel=fastsel),
                         SEARCH_CYCLES * period + 100e-12)
@@ -152,7 +144,7 @@ def main():
 
     band = lm.band_search(lambda code: line_delay(code, 1), period)
     for (code, fastsel), delay in sorted(measured.items()):
-        print(f"line_b{code}_{'fast' if fastsel else 'mid'}_ps = {delay * 1e12:.2f}")
+        print(f"line_b{code}_{'search' if fastsel else 'mid'}_ps = {delay * 1e12:.2f}")
     if band is None:
         print("cal_fail = 1")
         print("locked = 0")
@@ -160,7 +152,7 @@ def main():
         return 0
 
     # start within START_ERROR of lock, on the slow side
-    points = [(high, line_delay(band, 1)), (0.5 * (low + high), line_delay(band, 0))]
+    points = [(SEARCH * vdd, line_delay(band, 1)), (0.5 * (low + high), line_delay(band, 0))]
     start = lm.interpolate_control(points, period + START_ERROR)
     start = min(max(start, low), high)
     print(f"band = {band}")
@@ -178,6 +170,7 @@ def main():
     hold_start = errors[-HOLD_CYCLES][0] - period
     time = table["time"]
     vctrl = [v for t, v in zip(time, table["v(xcore.vctrl)"]) if t >= hold_start]
+    vreg = [v for t, v in zip(time, table["v(xcore.vreg)"]) if t >= hold_start]
     locked, static, spread, worst = lm.lock_decision(errors, vctrl, period, (low, high),
                                                      HOLD_CYCLES)
     supply = [-current for current in table["i(vdd)"]]
@@ -198,6 +191,7 @@ def main():
     print(f"error_pp_ps = {spread * 1e12:.3f}")
     print(f"worst_error_ps = {worst * 1e12:.3f}")
     print(f"vctrl_lock_v = {sum(vctrl) / len(vctrl):.4f}")
+    print(f"vreg_v = {sum(vreg) / len(vreg):.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"cpu_s = {cpu:.0f}")
     return 0

@@ -141,9 +141,10 @@ end
 * one overlap event (UP and DN both high for 25 ps) and, as known answers, a
 * 25 ps UP-only and DN-only pulse; charge into the held VCTRL
 alter @vupi[pwl] = [ 0 $vddv 1.5n $vddv 1.51n 0 1.525n 0 1.535n $vddv 2.7n $vddv 2.71n 0 2.725n 0 2.735n $vddv ]
-alter @vupbi[pwl] = [ 0 0 1.5n 0 1.51n $vddv 1.525n $vddv 1.535n 0 2.7n 0 2.71n $vddv 2.725n $vddv 2.735n 0 ]
+* the complements lag by 2.5 ps, as the detector's UPB and DNB do
+alter @vupbi[pwl] = [ 0 0 1.5025n 0 1.5125n $vddv 1.5275n $vddv 1.5375n 0 2.7025n 0 2.7125n $vddv 2.7275n $vddv 2.7375n 0 ]
 alter @vdni[pwl] = [ 0 $vddv 1.5n $vddv 1.51n 0 1.525n 0 1.535n $vddv 3.9n $vddv 3.91n 0 3.925n 0 3.935n $vddv ]
-alter @vdnbi[pwl] = [ 0 0 1.5n 0 1.51n $vddv 1.525n $vddv 1.535n 0 3.9n 0 3.91n $vddv 3.925n $vddv 3.935n 0 ]
+alter @vdnbi[pwl] = [ 0 0 1.5025n 0 1.5125n $vddv 1.5275n $vddv 1.5375n 0 3.9025n 0 3.9125n $vddv 3.9275n $vddv 3.9375n 0 ]
 foreach vc 0.3 0.4 0.5
   alter vhold dc=$vc
   alter @vhold[pwl] = [ 0 $vc 1 $vc ]
@@ -189,11 +190,11 @@ alter vpresetb dc=0
 alter vfastb dc=0
 op
 let tap_fast = v(xpump.vfast)
-let tap_mv = 1000 * (tap_fast - 9 / 14 * $vddv)
+let tap_mv = 1000 * (tap_fast - 5 / 8 * $vddv)
 set tapfast = "$&tap_fast"
 echo "pump.vfast_error_mv = $&tap_mv"
 if abs(tap_mv) > 10
-  echo "error: VFAST is $&tap_mv mV off 9/14 of VDD"
+  echo "error: the search level is $&tap_mv mV off 5/8 of VDD"
   let nf = $nfail + 1
   set nfail = "$&nf"
 end

@@ -20,8 +20,9 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
      - high
      - A band search at mid-window kept, at 3.51 GHz, a band that reaches 283 ps against a
        285 ps period, and left VCTRL outside the window for about 44% of input frequencies.
-     - Search with VCTRL preset to the window's fast edge and keep the slowest band whose delay
-       there is at most T. Overlap then guarantees the band reaches T. Release at mid-window.
+     - Search with VCTRL preset near the window's fast edge and keep the slowest band whose
+       delay there is at most T. Overlap then guarantees the band reaches T. Release at
+       mid-window. (The search level later moved inside the edge, see P1.)
      - The loop bench runs this search on the transistor core at each corner before it closes
        the loop. Model sweep and controller cases: pending ``model``, ``logic``.
    * - R2
@@ -103,10 +104,12 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
      - The search keeps a band whose fast-edge delay may equal T, so lock can sit on the
        window's fast edge. A 1% supply droop then pushes VCTRL past it, VHI trips and the
        link recalibrates.
-     - Search at a level inside the fast edge by the drift margin, and size the bands and
-       overlap so the chosen band keeps margin both ways over full supply and temperature
-       drift. A drift-after-lock case goes into the model bench.
-     - Pending ``case-drift-margin``.
+     - Held, and seen: at ff_cold the loop settled 1 mV outside the window. The pump's search
+       preset now sits 1/56 of VDD inside the fast edge (about 6 ps of line delay), which
+       covers the static error. Margin for full supply and temperature drift needs more band
+       overlap than the line has (17% at ff_cold), and the drift-after-lock model case is not
+       built.
+     - The loop bench's ``locked`` at every corner. Pending ``case-drift-margin``.
    * - P2
      - high
      - A 3 ps sampler offset near a band boundary makes the search keep a band that cannot
@@ -119,9 +122,12 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
      - high
      - Pump mismatch from 20 mV/√nfin on 16-fin sources gives about 1.8 ps sigma of static
        error over a 25 ps reset, which the nominal loop bench and a ±1 ps line_mc cannot see.
-     - Run the detector with the pump over fixed mismatch seeds, hold the worst static error
-       to 5 ps, and feed that measured error into line_mc.
-     - Pending ``case-pump-mismatch``.
+     - Held. The detector with the pump over ten fixed seeds gave −4.6 ps with no mismatch
+       and −9.8 ps at worst. The systematic part came from the pump's steering pairs (see
+       the design failures) and is now −1.8 ps. Longer current sources cut the worst seed to
+       −5.9 ps, still over 5 ps. The measured error is not yet fed into line_mc.
+     - Project row ``pd_cp_static_error`` on the ``pd_cp`` bench, pending with its best
+       figure. ``case-pump-mismatch`` for line_mc.
    * - P4
      - medium
      - The ripple bench names no interpolator code or input frequency, so a code near P1 hides

@@ -178,3 +178,48 @@ Dropout failed at ss_cold
 
 Closed loop
 -----------
+
+Loop too slow to settle in the bench's span
+   With the pump's first C_LF of 600 fF and 10 µA, the loop's time constant was about
+   30 ns, since the line's relative gain is only about 1.9 /V (K_DL near 450 to 580 ps/V),
+   far below the 10 /V the behavioural loop assumed. The pump now gives 20 µA into 150 fF,
+   for about 40 MHz at the window's middle.
+
+Lock outside the control window
+   The first transistor loop at tt locked with VCTRL at 0.49 V. The window had been taken as
+   0.30 to 0.50 V before the line was finished, and the line's window came out as 0.30 to
+   0.45 V. The pump's thresholds and preset levels now follow the line's window (3/7 and
+   9/14 of VDD, VMID at 15/28), so the band search runs at the right fast edge.
+
+Operating point of the whole core failed
+   At some stop times the core's DC point failed through gmin and source stepping, and the
+   transient operating point gave up with a timestep too small. A 1 TΩ shunt on every node
+   (``rshunt``) cured one deck but not the next. 1 GΩ converged on every failing deck we
+   tried at tt and ff_cold. It leaks 0.4 nA from VCTRL, worth 0.005 ps of static error.
+
+Static error of −4.6 ps from the pump's steering
+   The detector's UPB and DNB lag UP and DN by a gate, and the pump drove each steering
+   pair from both phases. The up source was then left floating for a gate's delay at the
+   start of each pulse and dumped that charge onto VCTRL, while the down source's gap at the
+   end of its pulse refilled from the dummy node. The loop settled 4.1 ps (closed loop) to
+   4.6 ps (detector and pump alone) early. Each dummy switch now follows its VCTRL switch
+   by one local gate, so both pairs overlap as a pulse starts and the gap as it ends empties
+   into the dummy node. The detector and pump alone then settle at −1.9 ps (tt, no
+   mismatch). The pump's own bench switches both gates of a pair at the same instant and
+   cannot show this, so the detector-and-pump bench ``pd_cp`` now covers it.
+
+Static error over 5 ps under mismatch
+   Over ten fixed seeds at tt, the detector with the pump settled as far as −9.8 ps in its
+   first cut and −6.9 ps after the steering fix. Zeroing groups of devices showed the
+   pump's four current sources dominate, the 16-fin replica halves most of all. The current
+   sources and everything mirrored with them went from 160 nm to 320 nm, for more overdrive
+   against the same threshold spread, and the worst seed came to −5.9 ps. The row stays
+   open with that figure. Wider sources are the next step, at the cost of the sources'
+   node capacitance.
+
+Band search fooled by an unloaded regulator
+   A search run starts from the DC point, where the line draws nothing, and at 105 C the
+   unloaded regulator sits 5.7% high. The 300 pF decoupling then held VREG high through the
+   five-cycle run, so the line measured fast and the search kept a band one step too slow.
+   At ss_hot the loop then settled with VCTRL above the window. The loop bench now starts
+   VREG at its regulated level, as the start-up sequence leaves it with the line running.

@@ -51,30 +51,53 @@ Cw_nqb nqb VSS {wire_c}
 * I_CP = 2*(VDD - VGS(Nn_ref))/rref with VGS about 0.23 V at 10 uA: 47k gives about 20 uA at tt
 .param rref=47k
 Rref VDD nref {rref*res_scale}
-Nn_ref nref nref VSS VSS nmos_slvt l=160n nfin=16 $ 16 fins, 8x L: 5 uA diode, sets every sink below
+Nn_ref nref nref VSS VSS nmos_slvt l=320n nfin=16 $ 16 fins, 16x L: 10 uA diode, sets every sink below
 Cw_nref nref VSS {wire_c}
 
 * down current and its steering pair
 * The current sources are long and wide for matching: their 3.5 to 5 mV threshold
 * sigma sets the random up/down mismatch, since the replica loop corrects only the mean.
-Nn_sink nsrc nref VSS VSS nmos_slvt l=160n nfin=32 $ 32 fins, 8x L: 2x the diode, 10 uA, 3.5 mV sigma
-Nn_dn nsrc DN VCTRL VSS nmos_slvt l=20n nfin=2 $ 2 fins: 3 mV drop at 10 uA, little injection
-Nn_dnd nsrc DNB dummy VSS nmos_slvt l=20n nfin=2 $ 2 fins: pairs with Nn_dn
+Nn_sink nsrc nref VSS VSS nmos_slvt l=320n nfin=32 $ 32 fins, 16x L: 2x the diode, 20 uA; long for overdrive, so 3.5 mV sigma moves little current
+Nn_dn nsrc DN VCTRL VSS nmos_slvt l=20n nfin=2 $ 2 fins: 6 mV drop at 20 uA, little injection
+Nn_dnd nsrc dng dummy VSS nmos_slvt l=20n nfin=2 $ 2 fins: pairs with Nn_dn
 Cw_nsrc nsrc VSS {wire_c}
 
 * up current and its steering pair; pbias comes from the replica loop
-Np_src psrc pbias VDD VDD pmos_slvt l=160n nfin=32 $ 32 fins, 8x L: 10 uA with 0.15 V of headroom, 3.5 mV sigma
-Np_up psrc UPB VCTRL VDD pmos_slvt l=20n nfin=2 $ 2 fins: 3 mV drop at 10 uA, little injection
-Np_upd psrc UP dummy VDD pmos_slvt l=20n nfin=2 $ 2 fins: pairs with Np_up
+Np_src psrc pbias VDD VDD pmos_slvt l=320n nfin=32 $ 32 fins, 16x L: 20 uA, long for overdrive against its 3.5 mV sigma
+Np_up psrc UPB VCTRL VDD pmos_slvt l=20n nfin=2 $ 2 fins: 6 mV drop at 20 uA, little injection
+Np_upd psrc upg dummy VDD pmos_slvt l=20n nfin=2 $ 2 fins: pairs with Np_up
 Cw_psrc psrc VSS {wire_c}
+
+* dummy-side gates, one gate behind the VCTRL-side ones
+* The detector's UPB and DNB lag UP and DN by a gate. Driving each pair from both phases
+* left the up source floating at the start of a pulse, and that charge went onto VCTRL
+* (4.6 ps of static error). Now each dummy switch follows its VCTRL switch by one local
+* gate, so both pairs overlap as a pulse starts and the gap as it ends empties into the
+* dummy node, for up and down alike.
+Np_ug upg UPB VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: one 2-fin switch gate
+Nn_ug upg UPB VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: one 2-fin switch gate
+Np_dg dng DN VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: one 2-fin switch gate
+Nn_dg dng DN VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: one 2-fin switch gate
+Cw_upg upg VSS {wire_c}
+Cw_dng dng VSS {wire_c}
+
+* the same gate load on UP and DNB, so the detector's outputs stay balanced
+Np_ul uload UP VDD VDD pmos_slvt l=20n nfin=1 $ copies Np_ug
+Nn_ul uload UP VSS VSS nmos_slvt l=20n nfin=1 $ copies Nn_ug
+Np_dl dload DNB VDD VDD pmos_slvt l=20n nfin=1 $ copies Np_dg
+Nn_dl dload DNB VSS VSS nmos_slvt l=20n nfin=1 $ copies Nn_dg
+Np_ulc uload UP VDD VDD pmos_slvt l=20n nfin=2 $ stands for the 2-fin switch gate UP drove
+Nn_dlc dload DNB VSS VSS nmos_slvt l=20n nfin=2 $ stands for the 2-fin switch gate DNB drove
+Cw_uload uload VSS {wire_c}
+Cw_dload dload VSS {wire_c}
 
 * replica branch at half current, both switches on
 * The loop below sets pbias so that this branch balances with its midpoint at VCTRL,
 * which makes the up current equal the down current at the present VCTRL.
-Np_rsrc rp pbias VDD VDD pmos_slvt l=160n nfin=16 $ 16 fins: half of Np_src, 5 mV sigma
+Np_rsrc rp pbias VDD VDD pmos_slvt l=320n nfin=16 $ 16 fins: half of Np_src, 5 mV sigma
 Np_rsw rmid VSS rp VDD pmos_slvt l=20n nfin=1 $ 1 fin: half of Np_up, same drop
 Nn_rsw rmid VDD rn VSS nmos_slvt l=20n nfin=1 $ 1 fin: half of Nn_dn, same drop
-Nn_rsink rn nref VSS VSS nmos_slvt l=160n nfin=16 $ 16 fins: half of Nn_sink, 5 mV sigma
+Nn_rsink rn nref VSS VSS nmos_slvt l=320n nfin=16 $ 16 fins: half of Nn_sink, 5 mV sigma
 Crmid rmid VSS {20f*cap_scale}
 Cw_rp rp VSS {wire_c}
 Cw_rn rn VSS {wire_c}
@@ -83,11 +106,11 @@ Cw_rmid rmid VSS {wire_c}
 * replica amplifier: rmid above VCTRL raises pbias
 * Its loads run at the current density of Np_src, so bd sits at pbias and the
 * amplifier has no systematic offset even with little gain.
-Nn_btail btail nref VSS VSS nmos_slvt l=160n nfin=8 $ 8 fins: 2.5 uA tail, same L as the diode
+Nn_btail btail nref VSS VSS nmos_slvt l=320n nfin=8 $ 8 fins: 5 uA tail, same L as the diode
 Nn_bp bd rmid btail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: offset sets the current match
 Nn_bn pbias VCTRL btail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: pairs with Nn_bp
-Np_bd bd bd VDD VDD pmos_slvt l=160n nfin=4 $ 4 fins, 8x L: the current density of Np_src
-Np_bo pbias bd VDD VDD pmos_slvt l=160n nfin=4 $ 4 fins, 8x L: pairs with Np_bd
+Np_bd bd bd VDD VDD pmos_slvt l=320n nfin=4 $ 4 fins, 16x L: the current density of Np_src
+Np_bo pbias bd VDD VDD pmos_slvt l=320n nfin=4 $ 4 fins, 16x L: pairs with Np_bd
 * series resistor puts a zero under the crossover of this two-pole loop
 Rbz pbias bz {30k*res_scale}
 Cbz bz VDD {200f*cap_scale}
@@ -97,13 +120,13 @@ Cw_pbias pbias VSS {wire_c}
 Cw_bz bz VSS {wire_c}
 
 * dummy buffer: two stages, holds the dummy node at VCTRL
-Nn_atail atail nref VSS VSS nmos_slvt l=160n nfin=8 $ 8 fins: 2.5 uA tail, same L as the diode
+Nn_atail atail nref VSS VSS nmos_slvt l=320n nfin=8 $ 8 fins: 5 uA tail, same L as the diode
 Nn_ap ad dummy atail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: low VGS keeps the input range low
 Nn_an ao VCTRL atail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: pairs with Nn_ap
 Np_ad ad ad VDD VDD pmos_slvt l=40n nfin=2 $ 2 fins, 2x L: mirror load
 Np_ao ao ad VDD VDD pmos_slvt l=40n nfin=2 $ 2 fins, 2x L: pairs with Np_ad
 Np_aout dummy ao VDD VDD pmos_slvt l=40n nfin=20 $ 20 fins: 10x the load at 10x its current, no systematic offset
-Nn_aout dummy nref VSS VSS nmos_slvt l=160n nfin=40 $ 40 fins: 12.5 uA, sinks the whole up current while DN is on
+Nn_aout dummy nref VSS VSS nmos_slvt l=320n nfin=40 $ 40 fins: 25 uA, sinks the whole up current while DN is on
 * Miller compensation with a nulling resistor; Cdummy takes the steering transients
 Cac ao acz {30f*cap_scale}
 Raz acz dummy {5k*res_scale}
@@ -127,11 +150,14 @@ Cthlo vthlo VSS {200f*cap_scale}
 Cw_vthhi vthhi VSS {wire_c}
 Cw_vthlo vthlo VSS {wire_c}
 
-* preset taps, powered only while PRESET is high: VFAST at 9/14 VDD, VMID at 15/28
+* preset taps, powered only while PRESET is high: the search level at 5/8 VDD, VMID at 15/28
+* The search level sits 1/56 VDD inside the window's fast edge (9/14), about 6 ps of line
+* delay, so a band chosen there still locks inside the window after the loop's static error
+* and a little drift. At the edge itself ff_cold locked 1 mV outside it.
 * The chain is 10.5k so that VCTRL settles in about 10 ns; it draws 67 uA, but only in preset.
 Np_pdiv ptop presetb VDD VDD pmos_slvt l=20n nfin=24 $ 24 fins: its drop matches the bottom switch's
-Rp_top ptop vfast {3.75k*res_scale}
-Rp_mid vfast vmid {1.125k*res_scale}
+Rp_top ptop vfast {3.9375k*res_scale}
+Rp_mid vfast vmid {0.9375k*res_scale}
 Rp_bot vmid pbot {5.625k*res_scale}
 Nn_pdiv pbot PRESET VSS VSS nmos_slvt l=20n nfin=8 $ 8 fins: a few hundred ohms beside 10.5k
 Cw_ptop ptop VSS {wire_c}

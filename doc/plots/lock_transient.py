@@ -14,7 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-DEFAULT = os.path.join(ROOT, "build", "signoff", "ramtine", "spec", "loop", "tt", "loop_errors.csv")
+DEFAULT = os.path.join(ROOT, "build", "signoff", "ramtine.sim.loop", "spec", "loop", "tt",
+                       "loop_errors.csv")
 RUN = "signoff sim signoff/ramtine.toml loop --corner tt (schematic, 4.0 GHz)"
 
 
