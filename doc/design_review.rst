@@ -125,7 +125,8 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
      - Held. The detector with the pump over ten fixed seeds gave −4.6 ps with no mismatch
        and −9.8 ps at worst. The systematic part came from the pump's steering pairs (see
        the design failures) and is now −1.8 ps. Longer current sources cut the worst seed to
-       −5.9 ps, still over 5 ps. The measured error is not yet fed into line_mc.
+       −5.9 ps at tt (−7.1 ps at ss_hot), still over 5 ps. The measured error is not yet fed
+       into line_mc.
      - Project row ``pd_cp_static_error`` on the ``pd_cp`` bench, pending with its best
        figure. ``case-pump-mismatch`` for line_mc.
    * - P4

@@ -213,8 +213,8 @@ Static error over 5 ps under mismatch
    first cut and −6.9 ps after the steering fix. Zeroing groups of devices showed the
    pump's four current sources dominate, the 16-fin replica halves most of all. The current
    sources and everything mirrored with them went from 160 nm to 320 nm, for more overdrive
-   against the same threshold spread, and the worst seed came to −5.9 ps. The row stays
-   open with that figure. Wider sources are the next step, at the cost of the sources'
+   against the same threshold spread, and the worst seed came to −5.9 ps at tt and −7.1 ps
+   at ss_hot. The row stays open with those figures. Wider sources are the next step, at the cost of the sources'
    node capacitance.
 
 Band search fooled by an unloaded regulator

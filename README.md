@@ -40,17 +40,18 @@ from an extracted layout or from the model yet.
 | Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop bench |
 | Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 1.93 | 2.18 | 1.56 | loop bench |
 | Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 0.672 | 0.516 | 0.897 | loop bench |
-| Detector and pump static error, worst of ten mismatch seeds (project row) | ≤ 5 ps | 5.91, unmet | | | pd_cp bench |
+| Detector and pump static error, worst of ten mismatch seeds (project row) | ≤ 5 ps | 5.91 | 7.14 | 4.90 | pd_cp bench, unmet |
 
 The loop bench runs at 4.0 GHz at tt and ss_hot and at 3.2 GHz at ff_cold. It chose band
 2, 0 and 5, and settled with VCTRL at 0.386, 0.324 and 0.413 V. In every case P8 settles
 early (the signed error is negative), and the error moved less than 0.41 ps peak to peak
 over the judged 32 cycles. Power counts the whole VDD supply of the core (the controller
-is not built, so its share is missing). Each loop run took 14.7 to 15.5 minutes of CPU
-on one thread, under the 20 minutes a corner the plan allows. These figures come from
-`signoff sim signoff/ramtine.toml loop --corner CORNER` on the schematic, and the pd_cp
-figure from `signoff sim signoff/ramtine.toml pd_cp --corner tt`; CI's `signoff run`
-repeats both at every corner. The other rows of the specification wait on benches and
+is not built, so its share is missing). Alone on the machine, each loop run took 14.7 to
+15.5 minutes of CPU on one thread, under the 20 minutes a corner the plan allows, and
+17 to 19 minutes with CI's six runs sharing eight cores. The figures come from the whole
+`signoff run signoff/ramtine.toml` that `make test` makes, on the schematic, and equal
+those of `signoff sim signoff/ramtine.toml loop --corner CORNER` run by hand. The whole
+of `make test` took 19 minutes on eight cores. The other rows of the specification wait on benches and
 parts that are not built yet, listed with their reasons in `signoff/pending`.
 
 The loop bench first runs the band search on the transistor core, then starts the closed
