@@ -110,13 +110,13 @@ def simulate(folder, name, text):
     return table, seconds
 
 
-def edges(table, start=0.0):
+def edges(table):
     swing = max(table["v(xcore.p0)"])
     if swing < 0.2:
         raise lm.MeasureError("P0 never rises")
     time = table["time"]
-    p0 = [t for t in lm.crossings(time, table["v(xcore.p0)"], swing / 2) if t >= start]
-    p8 = [t for t in lm.crossings(time, table["v(xcore.p8)"], swing / 2) if t >= start]
+    p0 = lm.crossings(time, table["v(xcore.p0)"], swing / 2)
+    p8 = lm.crossings(time, table["v(xcore.p8)"], swing / 2)
     return p0, p8
 
 

@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopmeasure as lm  # noqa: E402
+import corners  # noqa: E402
 import mismatch  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -20,15 +21,6 @@ SEEDS = list(range(11))
 
 # control window and its middle as fractions of VDD
 WINDOW = {"low": 3 / 7, "mid": 15 / 28, "high": 9 / 14}
-
-# same corner table as benches/ngrun
-CORNERS = {
-    "tt": ("TT", 0.70, 25, 1.0),
-    "ss_hot": ("SS", 0.665, 105, 1.2),
-    "ff_cold": ("FF", 0.735, 0, 0.8),
-    "ss_cold": ("SS", 0.665, 0, 1.2),
-    "ff_hot": ("FF", 0.665, 105, 0.8),
-}
 
 # skews of the first two runs, and the settling and averaging spans of each run
 PROBE = (-3e-12, 3e-12)
@@ -62,19 +54,16 @@ def zero_crossing(points):
 
 
 def hand_environment(corner, folder):
-    """Header and netlist for a run by hand, written as benches/ngrun writes them."""
-    if corner not in CORNERS:
-        raise lm.MeasureError(f"unknown corner '{corner}'")
-    if not os.environ.get("PDK_ROOT"):
-        raise lm.MeasureError("PDK_ROOT is not set")
-    process, vdd, temp, scale = CORNERS[corner]
+    """Header and netlist for a run by hand, from the corner table that benches/ngrun uses too."""
+    try:
+        text = corners.header(corner)
+        vdd = corners.corners()[corner][1]
+    except corners.CornerError as error:
+        raise lm.MeasureError(str(error)) from error
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
-        handle.write(f"* {corner}\n"
-                     f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/7nm_{process}.pm\n"
-                     f".temp {temp}\n.param vdd={vdd}\n.param res_scale={scale}\n"
-                     f".param cap_scale={scale}\n.param wire_c=0.15e-15\n")
+        handle.write(text)
     netlist = os.path.join(folder, "blocks.sp")
     with open(netlist, "w") as handle:
         for block in BLOCKS:
