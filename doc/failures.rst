@@ -29,6 +29,10 @@ Divider bench passed with no CKDIV edges
    A failed measurement left no value, so nothing was counted. Edge times now start at -1
    so a missing edge counts as bad, and the failure count is a control variable.
 
+Receiver supply shift read 0.03 ps per 20 mV
+   The bench measured rising edges only, where the input threshold's shift cancels the
+   faster chain. It now measures both edges. The falling one is the worse, 0.66 ps at tt.
+
 Delay line
 ----------
 
@@ -58,6 +62,10 @@ Tap spacing alternating between 32 and 41 ps
 P8 about 2 ps late
    P8 carried 1.4 fF against 0.8 fF on the other taps through a 3-fin buffer. Its output
    stage is now 6 fins.
+
+Slow-band delays read wrong in the bench
+   Counting edges from time zero took in start-up edges (jumps of 580 ps, missing P8
+   edges). The bench now walks the taps from a settled edge.
 
 Slow bands stop passing the clock at ss_hot (open)
    At ss_hot with VCTRL at the window's slow edge, bands 6 and 7 do not pass 3.2 GHz to P8:
@@ -119,6 +127,9 @@ Preset took 17 ns to settle
    A high-impedance shared divider fed two transmission gates in series. A separate 10.5 kΩ
    preset chain, powered only in preset, now feeds one switch per tap.
 
+Preset tap 14 mV low
+   The preset chain's power switches dropped too much. The PMOS switch went to 24 fins.
+
 False-lock detector
 -------------------
 
@@ -152,6 +163,10 @@ INL of 4.25 ps at ff_cold, 3.2 GHz
    Passives at 0.8 times nominal shortened the summing time constant to 0.64 times. The
    load went from 4 kΩ and 16 fF to 5 kΩ and 23 fF a side.
 
+Singular operating point from a MOS summing capacitor
+   A gate capacitor with drain, source and body on VSS made every operating point singular.
+   It was removed, and the ideal 23 fF kept.
+
 Regulator
 ---------
 
@@ -176,8 +191,30 @@ Dropout failed at ss_cold
    low. An RVT pair gave 8 dB more, with a 7-fin mirror and the decoupling capacitor raised
    to 300 pF for phase margin.
 
+Full-load VREG 1% low at ss_hot
+   The mirror's balanced gate level sat above the gate level that full load needs. The
+   mirror has fewer fins now.
+
+VREG sagging 50 mV in the ripple bench
+   An ngspice PULSE with zero width takes the width as the whole run, so the load peaks
+   that should average to zero acted as 2.8 mA of DC load. The width is now 1 fs.
+
 Closed loop
 -----------
+
+Behavioural loop ran to minimum delay
+   The first behavioural deck armed its detector at time zero. The first P0 edge then set
+   UP and waited a whole period for P8, so the detector paired each P0 edge with the P8
+   edge of the same cycle and drove VCTRL up without end. This is the stuck-at-minimum case
+   of hand-sized loops. Arming one gate after P0's first fall, as the real detector does,
+   made it lock. XSPICE delays below 1 ps had also been replaced by the 1 ns default,
+   with only a warning, so they are now 1 ps or more.
+
+Loop bench too slow for the 20 minutes a corner
+   The first transistor loop at tt took 25 minutes with a 0.5 ps step. The step is now at
+   most 2 ps, 125 a cycle at 4 GHz, which on a 3 ns stretch moved the error by 0.12 ps
+   against a 1 ps step. The search runs are five cycles long. The bench takes 15 minutes
+   a corner.
 
 Loop too slow to settle in the bench's span
    With the pump's first C_LF of 600 fF and 10 µA, the loop's time constant was about
@@ -194,7 +231,7 @@ Lock outside the control window
 Operating point of the whole core failed
    At some stop times the core's DC point failed through gmin and source stepping, and the
    transient operating point gave up with a timestep too small. A 1 TΩ shunt on every node
-   (``rshunt``) cured one deck but not the next. 1 GΩ converged on every failing deck we
+   (``rshunt``) cured one deck but not the next, and KLU failed the operating point too. 1 GΩ converged on every failing deck we
    tried at tt and ff_cold. It leaks 0.4 nA from VCTRL, worth 0.005 ps of static error.
 
 Static error of −4.6 ps from the pump's steering
@@ -223,3 +260,9 @@ Band search fooled by an unloaded regulator
    five-cycle run, so the line measured fast and the search kept a band one step too slow.
    At ss_hot the loop then settled with VCTRL above the window. The loop bench now starts
    VREG at its regulated level, as the start-up sequence leaves it with the line running.
+
+Lock 1 mV outside the window at ff_cold
+   With the search preset on the window's fast edge, ff_cold at 3.2 GHz kept band 6, whose
+   edge delay was 3.5 ps under the period. The loop's static error then pushed VCTRL 1 mV
+   past the edge. The search level now sits 1/56 of VDD inside the edge, and ff_cold
+   keeps band 5 and locks at 0.413 V.

@@ -51,7 +51,7 @@ is not built, so its share is missing). Alone on the machine, each loop run took
 17 to 19 minutes with CI's six runs sharing eight cores. The figures come from the whole
 `signoff run signoff/ramtine.toml` that `make test` makes, on the schematic, and equal
 those of `signoff sim signoff/ramtine.toml loop --corner CORNER` run by hand. The whole
-of `make test` took 19 minutes on eight cores. The other rows of the specification wait on benches and
+of `make test` took 15 to 19 minutes on eight cores, over two runs. The other rows of the specification wait on benches and
 parts that are not built yet, listed with their reasons in `signoff/pending`.
 
 The loop bench first runs the band search on the transistor core, then starts the closed
