@@ -12,6 +12,7 @@ import loopmeasure as lm  # noqa: E402
 import corners  # noqa: E402
 import mismatch  # noqa: E402
 import spicerun  # noqa: E402
+import window  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ["phase_detector", "charge_pump"]
@@ -20,7 +21,7 @@ FREQUENCY = 4.0e9
 SEEDS = list(range(11))
 
 # control window and its middle as fractions of VDD
-WINDOW = {"low": 3 / 7, "mid": 15 / 28, "high": 9 / 14}
+WINDOW = {"low": window.LOW, "mid": window.MID, "high": window.HIGH}
 
 # skews of the first two runs, and the settling and averaging spans of each run
 PROBE = (-3e-12, 3e-12)
