@@ -190,11 +190,11 @@ alter vpresetb dc=0
 alter vfastb dc=0
 op
 let tap_fast = v(xpump.vfast)
-let tap_mv = 1000 * (tap_fast - 5 / 8 * $vddv)
+let tap_mv = 1000 * (tap_fast - 41 / 70 * $vddv)
 set tapfast = "$&tap_fast"
 echo "pump.vfast_error_mv = $&tap_mv"
 if abs(tap_mv) > 10
-  echo "error: the search level is $&tap_mv mV off 5/8 of VDD"
+  echo "error: the search level is $&tap_mv mV off 41/70 of VDD"
   let nf = $nfail + 1
   set nfail = "$&nf"
 end

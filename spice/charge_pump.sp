@@ -150,15 +150,16 @@ Cthlo vthlo VSS {200f*cap_scale}
 Cw_vthhi vthhi VSS {wire_c}
 Cw_vthlo vthlo VSS {wire_c}
 
-* preset taps, powered only while PRESET is high: the search level at 5/8 VDD, VMID at 15/28
-* The search level sits 1/56 VDD inside the window's fast edge (9/14), about 6 ps of line
-* delay, so a band chosen there still locks inside the window after the loop's static error
-* and a little drift. At the edge itself ff_cold locked 1 mV outside it.
-* The chain is 10.5k so that VCTRL settles in about 10 ns; it draws 67 uA, but only in preset.
-Np_pdiv ptop presetb VDD VDD pmos_slvt l=20n nfin=24 $ 24 fins: its drop matches the bottom switch's
-Rp_top ptop vfast {3.9375k*res_scale}
-Rp_mid vfast vmid {0.9375k*res_scale}
-Rp_bot vmid pbot {5.625k*res_scale}
+* preset taps, powered only while PRESET is high: the search level at 41/70 VDD, VMID at 15/28
+* The search level sits 2/35 VDD (40 mV at 0.7 V) inside the window's fast edge, which
+* covers the loop's static error, the VHI comparator's offset and drift.
+* The chain is 10.5k so that VCTRL settles in about 10 ns; it draws 60 uA, but only in preset.
+* The taps are trimmed for the power switches, about 270 and 630 ohms at every corner, which
+* would otherwise lift VMID 9 mV.
+Np_pdiv ptop presetb VDD VDD pmos_slvt l=20n nfin=24 $ 24 fins: under 300 ohms beside 10.5k
+Rp_top ptop vfast {4.45k*res_scale}
+Rp_mid vfast vmid {0.57k*res_scale}
+Rp_bot vmid pbot {5.48k*res_scale}
 Nn_pdiv pbot PRESET VSS VSS nmos_slvt l=20n nfin=8 $ 8 fins: a few hundred ohms beside 10.5k
 Cw_ptop ptop VSS {wire_c}
 Cw_pbot pbot VSS {wire_c}
