@@ -20,7 +20,8 @@ SYNTHESIS = ("read_slang {rtl}; synth -top {top}; check -assert; "
 
 SEQUENCE_CASES = [
     "normal_280ps", "normal_250ps", "normal_312ps", "slow_input_460ps", "window_4",
-    "fast_input_200ps", "restart", "slow_input_600ps", "stopped_low", "stopped_high",
+    "fast_input_200ps", "restart", "slow_input_600ps", "slow_input_700ps", "stopped_low",
+    "stopped_high",
     "pinned_fast_edge", "pinned_slow_edge", "override_band_2", "before_step", "after_step",
     "before_false_lock", "after_false_lock", "before_clock_loss", "after_clock_loss",
 ]

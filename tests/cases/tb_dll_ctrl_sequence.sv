@@ -198,6 +198,12 @@ module tb_dll_ctrl_sequence;
     expect_cal_fail("slow_input_600ps");
     check(band == 3'd7, "slow_input_600ps: band");
 
+    // far below the range every band is under T/2 at the search level, which reads as a
+    // stopped line, so the search ends on band 0 and the check fails
+    start(700.0);
+    expect_cal_fail("slow_input_700ps");
+    check(band == 3'd0, "slow_input_700ps: band");
+
     // dead line, stopped low and stopped high
     start(280.0);
     dead_line = -1;
