@@ -1,0 +1,196 @@
+"""Known answers of the event-driven model on hand-written tables, and its failures on bad input."""
+import csv
+import math
+import os
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CASES = os.path.join(ROOT, "tests", "cases")
+MODEL = os.path.join(ROOT, "build", "model", "ramtine_model")
+LINEAR = os.path.join(CASES, "model_linear")
+HAND = os.path.join(CASES, "model_hand")
+
+# model_linear: T_L = T + 300 ps/V (0.375 V - VCTRL), Q = 0.04 fC/ps x skew, C_LF = 150 fF
+DECAY = 300 * 0.04 / 150
+FREQUENCIES = [3.2, 3.4, 3.6, 3.8, 4.0]
+
+
+@pytest.fixture(scope="session")
+def model():
+    for tool in ("make", "g++", "verilator"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    result = subprocess.run(["make", "-C", "model"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return MODEL
+
+
+def run(*arguments, cwd=ROOT):
+    return subprocess.run(list(arguments), cwd=cwd, capture_output=True, text=True)
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        values.setdefault(name, []).append(float(value))
+    return values
+
+
+def step_rows(model, tmp_path, vctrl, cycles=40, freq=4.0, band=3):
+    out = tmp_path / "step.txt"
+    result = run(model, "step", LINEAR, "--freq", str(freq), "--band", str(band), "--vctrl", str(vctrl),
+                 "--cycles", str(cycles), "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
+    assert len(rows) == cycles
+    return [[float(value) for value in row] for row in rows]
+
+
+@pytest.fixture(scope="session")
+def linear_sweep(model, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sweep")
+    table = folder / "sweep.csv"
+    result = run(model, "sweep", LINEAR, "--csv", str(table))
+    assert result.returncode == 0, result.stderr
+    with open(table) as handle:
+        return figures(result.stdout), list(csv.DictReader(handle))
+
+
+# loop alone
+
+def test_step_decays_by_the_table_gain(model, tmp_path):
+    rows = step_rows(model, tmp_path, 0.375 - 10 / 300)
+    errors = [row[1] for row in rows]
+    assert errors[0] == pytest.approx(10, abs=0.05)
+    ratios = [errors[n + 1] / errors[n] for n in range(1, 30)]
+    decay = 1 - sum(ratios) / len(ratios)
+    assert decay == pytest.approx(DECAY, rel=0.02)
+
+
+def test_step_late_edge_raises_vctrl(model, tmp_path):
+    rows = step_rows(model, tmp_path, 0.375 - 10 / 300)
+    vctrl = [row[2] for row in rows]
+    assert all(b > a for a, b in zip(vctrl, vctrl[1:]))
+    assert all(row[1] > 0 for row in rows)
+
+
+def test_step_early_edge_lowers_vctrl(model, tmp_path):
+    rows = step_rows(model, tmp_path, 0.375 + 10 / 300)
+    assert rows[0][1] == pytest.approx(-10, abs=0.05)
+    assert rows[-1][1] > rows[0][1]
+    assert rows[-1][2] < rows[0][2]
+
+
+def test_step_rows_are_one_period_apart(model, tmp_path):
+    rows = step_rows(model, tmp_path, 0.375, freq=3.2)
+    spacing = [b[0] - a[0] for a, b in zip(rows, rows[1:])]
+    assert all(value == pytest.approx(1 / 3.2, abs=1e-4) for value in spacing)
+
+
+# sweep from reset
+
+def test_sweep_bandwidth_matches_the_table_gain(linear_sweep):
+    values, _ = linear_sweep
+    assert len(values["bw_mhz"]) == len(FREQUENCIES)
+    for measured, freq in zip(values["bw_mhz"], FREQUENCIES):
+        assert measured == pytest.approx(-math.log(1 - DECAY) * freq * 1000 / (2 * math.pi), rel=0.02)
+
+
+def test_sweep_locks_every_start(linear_sweep):
+    values, rows = linear_sweep
+    locks = [row for row in rows if row["kind"] == "lock"]
+    assert len(locks) == 5 * 16
+    assert values["wrong_cycle_locks"] == [0]
+    assert values["lock_ns"] == [pytest.approx(max(float(row["lock_ns"]) for row in locks), abs=0.01)]
+    assert values["lock_ns"][0] < 600
+
+
+def test_sweep_spans_offsets_and_rails(linear_sweep):
+    _, rows = linear_sweep
+    locks = [row for row in rows if row["kind"] == "lock"]
+    starts = {float(row["vctrl0_v"]) for row in locks}
+    assert min(starts) == 0 and max(starts) == pytest.approx(0.7)
+    assert {row["sampler_set"] for row in locks} > {"nominal", "late", "early"}
+    assert {float(row["vhi_offset_mv"]) for row in locks} == {0, 6, -6}
+
+
+def drift_trip_mv(freq, direction):
+    """Supply change at which the locked VCTRL meets the comparator level that scales with VDD."""
+    period = 1000 / freq
+
+    def margin(share):
+        scale = 1 + direction * share
+        delay = period / (1 - 0.9 * (scale - 1))
+        vctrl = 0.375 + (delay - period) / 300 * -1
+        return (vctrl - 0.300 * scale) if direction > 0 else (0.450 * scale - vctrl)
+
+    low, high = 0.0, 0.2
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if margin(middle) > 0 else (low, middle)
+    return low * 700
+
+
+def test_drift_trips_at_the_computed_supply(linear_sweep):
+    _, rows = linear_sweep
+    for row in rows:
+        if row["kind"].startswith("drift") and float(row["freq_ghz"]) == 4.0:
+            direction = 1 if row["kind"] == "drift_up" else -1
+            assert float(row["drift_mv"]) == pytest.approx(drift_trip_mv(4.0, direction), rel=0.05)
+
+
+def test_hand_table_sweep_is_fast_and_complete(model, tmp_path):
+    result = run(model, "sweep", HAND, "--csv", str(tmp_path / "hand.csv"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert set(values) == {"lock_ns", "wrong_cycle_locks", "bw_mhz", "drift_margin_mv"}
+    assert len(values["bw_mhz"]) == 5
+
+
+# bad tables
+
+@pytest.mark.parametrize("folder, says", [
+    ("model_missing_key", "missing key 'c_lf_ff'"),
+    ("model_garbled", "227,5"),
+    ("model_missing_file", "detector.txt: cannot open"),
+    ("model_nan", "not a finite number"),
+])
+def test_bad_tables_fail(model, tmp_path, folder, says):
+    sweep = run(model, "sweep", os.path.join(CASES, folder), "--csv", str(tmp_path / "x.csv"))
+    assert sweep.returncode != 0 and says in sweep.stderr
+    assert sweep.stdout == ""
+    step = run(model, "step", os.path.join(CASES, folder), "--freq", "4", "--band", "0", "--vctrl", "0.4",
+               "--cycles", "5", "--out", str(tmp_path / "y.txt"))
+    assert step.returncode != 0 and says in step.stderr
+
+
+def test_step_without_out_fails(model):
+    result = run(model, "step", LINEAR, "--freq", "4", "--band", "0", "--vctrl", "0.4", "--cycles", "5")
+    assert result.returncode != 0
+
+
+# summary of a per-run table
+
+@pytest.mark.parametrize("name", ["model_summary_order_a.csv", "model_summary_order_b.csv"])
+def test_summary_picks_the_worst_in_either_order(model, name):
+    result = run(model, "summary", os.path.join(CASES, name))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["lock_ns"] == [520.25]
+    assert values["wrong_cycle_locks"] == [1]
+    assert values["bw_mhz"] == [36.5, 61.25]
+    assert values["drift_margin_mv"] == [18.75]
+
+
+def test_summary_fails_on_a_garbled_number(model):
+    result = run(model, "summary", os.path.join(CASES, "model_summary_garbled.csv"))
+    assert result.returncode != 0 and "3x.5" in result.stderr
+
+
+def test_summary_fails_on_an_unmeasured_bandwidth(model):
+    result = run(model, "summary", os.path.join(CASES, "model_summary_unmeasured.csv"))
+    assert result.returncode != 0 and "could not be measured" in result.stderr
