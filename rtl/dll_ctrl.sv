@@ -166,6 +166,7 @@ module dll_ctrl #(
   logic [2:0] trial_q, trial_d;
   logic [6:0] slow_q, slow_d;
   logic [1:0] retry_q, retry_d;
+  logic       relock_q, relock_d;
   logic [4:0] good_run_q, good_run_d;
   logic [LOSS_SPAN-1:0] bad_history_q, bad_history_d;
   logic [LOSS_SPAN-1:0] false_history_q, false_history_d;
@@ -213,6 +214,7 @@ module dll_ctrl #(
     trial_d         = trial_q;
     slow_d          = slow_q;
     retry_d         = retry_q;
+    relock_d        = relock_q;
     good_run_d      = good_run_q;
     bad_history_d   = bad_history_q;
     false_history_d = false_history_q;
@@ -304,8 +306,17 @@ module dll_ctrl #(
           loss_event  = state_q == LOCKED;
           false_event = false_trip;
           timer_d     = '0;
-          if (retry_q == RETRY_LIMIT) state_d = CAL_FAIL;
-          else begin
+          if (state_q == LOCKED) relock_d = 1'b1;
+          if (retry_q == RETRY_LIMIT) begin
+            // After a loss of lock the input may have moved by more bands than the retries
+            // can step, so their first exhaustion searches again instead of failing.
+            if (relock_q) begin
+              state_d  = PRESET;
+              retry_d  = '0;
+              relock_d = 1'b0;
+            end else
+              state_d = CAL_FAIL;
+          end else begin
             retry_d = retry_q + 2'd1;
             state_d = PRESET;
             // A loop pinned at a window edge moves to the next band and is released again.
@@ -320,9 +331,10 @@ module dll_ctrl #(
             end
           end
         end else if (state_q == ACQUIRE && good_sample && good_run_q == LOCK_COUNT - 5'd1) begin
-          state_d = LOCKED;
-          timer_d = '0;
-          retry_d = '0;
+          state_d  = LOCKED;
+          timer_d  = '0;
+          retry_d  = '0;
+          relock_d = 1'b0;
         end
       end
 
@@ -336,19 +348,22 @@ module dll_ctrl #(
 
     // Clock loss, restart and disable
     if (clock_lost_q && calibrating) begin
-      state_d = PRESET;
-      timer_d = '0;
-      retry_d = '0;
+      state_d  = PRESET;
+      timer_d  = '0;
+      retry_d  = '0;
+      relock_d = 1'b0;
     end
     if (restart && (calibrating || state_q == CAL_FAIL)) begin
-      state_d = PRESET;
-      timer_d = '0;
-      retry_d = '0;
+      state_d  = PRESET;
+      timer_d  = '0;
+      retry_d  = '0;
+      relock_d = 1'b0;
     end
     if (!enable_q || disable_write) begin
-      state_d = OFF;
-      timer_d = '0;
-      retry_d = '0;
+      state_d  = OFF;
+      timer_d  = '0;
+      retry_d  = '0;
+      relock_d = 1'b0;
     end
   end
 
@@ -360,6 +375,7 @@ module dll_ctrl #(
       trial_q         <= 3'b100;
       slow_q          <= '0;
       retry_q         <= '0;
+      relock_q        <= 1'b0;
       good_run_q      <= '0;
       bad_history_q   <= '0;
       false_history_q <= '0;
@@ -370,6 +386,7 @@ module dll_ctrl #(
       trial_q         <= trial_d;
       slow_q          <= slow_d;
       retry_q         <= retry_d;
+      relock_q        <= relock_d;
       good_run_q      <= good_run_d;
       bad_history_q   <= bad_history_d;
       false_history_q <= false_history_d;
