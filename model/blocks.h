@@ -27,8 +27,8 @@ public:
     double vlo_level_v(double vdd_v) const;
 
 private:
-    LineDelay band_delay(const std::vector<struct LinePoint> &points, double vctrl_v) const;
-    double skew_charge(const std::vector<struct SkewPoint> &points, double skew_ps) const;
+    LineDelay band_delay(const std::vector<LinePoint> &points, double vctrl_v) const;
+    double skew_charge(const std::vector<SkewPoint> &points, double skew_ps) const;
     double level_charge(const std::map<double, std::vector<SkewPoint>> &levels, double skew_ps, double vctrl_v) const;
 
     Tables tables_;

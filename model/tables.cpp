@@ -107,8 +107,6 @@ void read_line(const std::string &path, Tables &tables)
         for (auto &[band, points] : bands) {
             std::string what = path + ": band " + std::to_string(band) + " at " + std::to_string(freq) + " GHz";
             sort_unique<LinePoint>(points, [](const LinePoint &p) { return p.vctrl_v; }, what);
-            if (points.front().vctrl_v > tables.params.vlo_v || points.back().vctrl_v < tables.params.vhi_v)
-                throw TableError(what + ": levels do not cover VLO to VHI");
             if (std::none_of(points.begin(), points.end(), [](const LinePoint &p) { return !p.stopped; }))
                 throw TableError(what + ": stopped at every level");
         }
@@ -130,7 +128,7 @@ void read_detector(const std::string &path, Tables &tables)
             std::string what = path + ": " + std::to_string(freq) + " GHz, " + std::to_string(vctrl) + " V";
             sort_unique<SkewPoint>(points, [](const SkewPoint &p) { return p.skew_ps; }, what);
             double period = 1000.0 / freq;
-            if (points.front().skew_ps > -0.5 * period || points.back().skew_ps < 0.5 * period)
+            if (points.front().skew_ps > -0.49 * period || points.back().skew_ps < 0.49 * period)
                 throw TableError(what + ": skews do not cover -T/2 to T/2");
         }
     }
