@@ -393,6 +393,13 @@ Outcome registers()
     bare.write(0, 0x1);
     expect("CTRL enabled", bare.read(0), 0x0001);
     expect("STATUS state after enable", status_state(bare.read(1)) != 0, 1);
+    bare.inputs.clkloss = true;
+    bare.logic.settle(bare.inputs);
+    bare.inputs.clkloss = false;
+    bare.cycle();
+    expect("STATUS clock loss seen", (bare.read(1) >> 2) & 1, 1);
+    bare.write(1, 1 << 2);
+    expect("STATUS clock loss cleared", (bare.read(1) >> 2) & 1, 0);
     std::string detail = "CTRL, STATUS, BAND, PICODE and WINDOW";
     for (const std::string &item : wrong)
         detail += "; " + item;
