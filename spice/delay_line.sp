@@ -71,12 +71,22 @@ Nn2 OUT mid VSS VSS nmos_slvt l=20n nfin=6 $ 6 fins: 0.8 fF of tap load differen
 Cw_mid mid VSS {wire_c}
 .ends delay_line_buffer
 
+* dummy tap load: a buffer's input stage, its output loaded like the buffer's middle node
+* An unloaded output stage here gave edges of a few ps that stopped the core's transient
+* at steps above 3 ps, so the dummy ends at the input stage.
+.subckt delay_line_dummy IN VREG VSS
+Np1 mid IN VREG VREG pmos_slvt l=20n nfin=3 $ same input stage as a tap buffer
+Nn1 mid IN VSS VSS nmos_slvt l=20n nfin=3 $ same input stage as a tap buffer
+Cmid mid VSS {0.7f*cap_scale} $ 0.7 fF: input charge of the 6-fin output stage at tt
+Cw_mid mid VSS {wire_c}
+.ends delay_line_dummy
+
 .subckt delay_line REFL REFLB VCTRL BAND0 BAND1 BAND2 P0 P1 P2 P3 P4 P5 P6 P7 P8 PS VREG VSS
 
 * pull-up bias replica
-Nrpd VBP VBP VREG VREG pmos_slvt l=40n nfin=4 $ diode, a quarter of a stage pull-up
-Nrctl VBP VCTRL VSS VSS nmos_slvt l=120n nfin=1 $ a quarter of a stage tuning device
-Nrfix VBP VREG VSS VSS nmos_slvt l=180n nfin=1 $ a quarter of a stage fixed device
+Nrpd VBP VBP VREG VREG pmos_slvt l=40n nfin=16 $ diode, one stage pull-up: VBP settles within two cycles of a VCTRL step
+Nrctl VBP VCTRL VSS VSS nmos_slvt l=120n nfin=4 $ one stage tuning device
+Nrfix VBP VREG VSS VSS nmos_slvt l=180n nfin=4 $ one stage fixed device
 Cbp VBP VREG {50f*cap_scale} $ 50 fF: holds VBP against the kick of 576 pull-up fins
 
 * inverted band bits on VREG for the PMOS capacitors
@@ -116,36 +126,36 @@ Xtap7 t7 P7 VREG VSS delay_line_buffer
 Xtap8 c8 P8 VREG VSS delay_line_buffer
 
 * dummy buffers: every line node carries two buffer inputs, as c0 does with P0 and PS
-Xdum_t0a t0 dt0a VREG VSS delay_line_buffer
-Xdum_t0b t0 dt0b VREG VSS delay_line_buffer
-Xdum_t1a t1 dt1a VREG VSS delay_line_buffer
-Xdum_c1a c1 dc1a VREG VSS delay_line_buffer
-Xdum_c1b c1 dc1b VREG VSS delay_line_buffer
-Xdum_t2a t2 dt2a VREG VSS delay_line_buffer
-Xdum_t2b t2 dt2b VREG VSS delay_line_buffer
-Xdum_c2a c2 dc2a VREG VSS delay_line_buffer
-Xdum_t3a t3 dt3a VREG VSS delay_line_buffer
-Xdum_c3a c3 dc3a VREG VSS delay_line_buffer
-Xdum_c3b c3 dc3b VREG VSS delay_line_buffer
-Xdum_t4a t4 dt4a VREG VSS delay_line_buffer
-Xdum_t4b t4 dt4b VREG VSS delay_line_buffer
-Xdum_c4a c4 dc4a VREG VSS delay_line_buffer
-Xdum_t5a t5 dt5a VREG VSS delay_line_buffer
-Xdum_c5a c5 dc5a VREG VSS delay_line_buffer
-Xdum_c5b c5 dc5b VREG VSS delay_line_buffer
-Xdum_t6a t6 dt6a VREG VSS delay_line_buffer
-Xdum_t6b t6 dt6b VREG VSS delay_line_buffer
-Xdum_c6a c6 dc6a VREG VSS delay_line_buffer
-Xdum_t7a t7 dt7a VREG VSS delay_line_buffer
-Xdum_c7a c7 dc7a VREG VSS delay_line_buffer
-Xdum_c7b c7 dc7b VREG VSS delay_line_buffer
-Xdum_t8a t8 dt8a VREG VSS delay_line_buffer
-Xdum_t8b t8 dt8b VREG VSS delay_line_buffer
-Xdum_c8a c8 dc8a VREG VSS delay_line_buffer
-Xdum_t9a t9 dt9a VREG VSS delay_line_buffer
-Xdum_t9b t9 dt9b VREG VSS delay_line_buffer
-Xdum_c9a c9 dc9a VREG VSS delay_line_buffer
-Xdum_c9b c9 dc9b VREG VSS delay_line_buffer
+Xdum_t0a t0 VREG VSS delay_line_dummy
+Xdum_t0b t0 VREG VSS delay_line_dummy
+Xdum_t1a t1 VREG VSS delay_line_dummy
+Xdum_c1a c1 VREG VSS delay_line_dummy
+Xdum_c1b c1 VREG VSS delay_line_dummy
+Xdum_t2a t2 VREG VSS delay_line_dummy
+Xdum_t2b t2 VREG VSS delay_line_dummy
+Xdum_c2a c2 VREG VSS delay_line_dummy
+Xdum_t3a t3 VREG VSS delay_line_dummy
+Xdum_c3a c3 VREG VSS delay_line_dummy
+Xdum_c3b c3 VREG VSS delay_line_dummy
+Xdum_t4a t4 VREG VSS delay_line_dummy
+Xdum_t4b t4 VREG VSS delay_line_dummy
+Xdum_c4a c4 VREG VSS delay_line_dummy
+Xdum_t5a t5 VREG VSS delay_line_dummy
+Xdum_c5a c5 VREG VSS delay_line_dummy
+Xdum_c5b c5 VREG VSS delay_line_dummy
+Xdum_t6a t6 VREG VSS delay_line_dummy
+Xdum_t6b t6 VREG VSS delay_line_dummy
+Xdum_c6a c6 VREG VSS delay_line_dummy
+Xdum_t7a t7 VREG VSS delay_line_dummy
+Xdum_c7a c7 VREG VSS delay_line_dummy
+Xdum_c7b c7 VREG VSS delay_line_dummy
+Xdum_t8a t8 VREG VSS delay_line_dummy
+Xdum_t8b t8 VREG VSS delay_line_dummy
+Xdum_c8a c8 VREG VSS delay_line_dummy
+Xdum_t9a t9 VREG VSS delay_line_dummy
+Xdum_t9b t9 VREG VSS delay_line_dummy
+Xdum_c9a c9 VREG VSS delay_line_dummy
+Xdum_c9b c9 VREG VSS delay_line_dummy
 
 * wire load on internal nets
 Cw_vbp VBP VSS {wire_c}
@@ -172,34 +182,4 @@ Cw_t8 t8 VSS {wire_c}
 Cw_c8 c8 VSS {wire_c}
 Cw_t9 t9 VSS {wire_c}
 Cw_c9 c9 VSS {wire_c}
-Cw_dt0a dt0a VSS {wire_c}
-Cw_dt0b dt0b VSS {wire_c}
-Cw_dt1a dt1a VSS {wire_c}
-Cw_dc1a dc1a VSS {wire_c}
-Cw_dc1b dc1b VSS {wire_c}
-Cw_dt2a dt2a VSS {wire_c}
-Cw_dt2b dt2b VSS {wire_c}
-Cw_dc2a dc2a VSS {wire_c}
-Cw_dt3a dt3a VSS {wire_c}
-Cw_dc3a dc3a VSS {wire_c}
-Cw_dc3b dc3b VSS {wire_c}
-Cw_dt4a dt4a VSS {wire_c}
-Cw_dt4b dt4b VSS {wire_c}
-Cw_dc4a dc4a VSS {wire_c}
-Cw_dt5a dt5a VSS {wire_c}
-Cw_dc5a dc5a VSS {wire_c}
-Cw_dc5b dc5b VSS {wire_c}
-Cw_dt6a dt6a VSS {wire_c}
-Cw_dt6b dt6b VSS {wire_c}
-Cw_dc6a dc6a VSS {wire_c}
-Cw_dt7a dt7a VSS {wire_c}
-Cw_dc7a dc7a VSS {wire_c}
-Cw_dc7b dc7b VSS {wire_c}
-Cw_dt8a dt8a VSS {wire_c}
-Cw_dt8b dt8b VSS {wire_c}
-Cw_dc8a dc8a VSS {wire_c}
-Cw_dt9a dt9a VSS {wire_c}
-Cw_dt9b dt9b VSS {wire_c}
-Cw_dc9a dc9a VSS {wire_c}
-Cw_dc9b dc9b VSS {wire_c}
 .ends delay_line

@@ -1,0 +1,222 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import linemeasure as line  # noqa: E402
+import loopmeasure as lm  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+T = 312.5e-12
+LEVELS = [0.300, 0.375, 0.410, 0.450]
+
+
+def taps_for(delays_by_span, spans, period=T, first=150e-12, stop_at=None):
+    """Rising edges of P0, P2, P4, P6 and P8 for a line whose delay is set per span.
+
+    An edge takes the delay of the span in which it leaves P0, spread evenly over the
+    four segments. With stop_at, no edge leaving P0 after that time gets past P4.
+    """
+    stop = spans[-1][2]
+    p0 = []
+    moment = first
+    while moment < stop:
+        p0.append(moment)
+        moment += period
+    taps = [p0, [], [], [], []]
+    for start in p0:
+        delay = delays_by_span[0]
+        for (step, _, _), value in zip(spans, delays_by_span):
+            if start >= step:
+                delay = value
+        for segment in range(1, 5):
+            if stop_at is not None and start > stop_at and segment > 2:
+                break
+            arrival = start + segment * delay / 4
+            if arrival < stop:
+                taps[segment].append(arrival)
+    return taps
+
+
+# schedule
+def test_levels_run_fastest_first_and_spans_follow_on():
+    order, spans, stop = line.schedule(LEVELS, T)
+    assert order == [3, 2, 1, 0]
+    assert spans[0][0] == 0.0
+    for (_, _, end), (step, _, _) in zip(spans, spans[1:]):
+        assert step == end
+    assert stop == spans[-1][2]
+    for step, ready, end in spans[1:]:
+        assert ready - step == pytest.approx(line.SETTLE_CYCLES * T)
+        assert end - ready == pytest.approx((line.READ_PAIRS + line.FLIGHT_CYCLES) * T)
+
+
+def test_schedule_needs_levels_and_a_period():
+    with pytest.raises(lm.MeasureError):
+        line.schedule([], T)
+    with pytest.raises(lm.MeasureError):
+        line.schedule(LEVELS, 0)
+
+
+def test_vctrl_steps_down_at_each_span():
+    order, spans, _ = line.schedule(LEVELS, T)
+    text = line.vctrl_source(LEVELS, order, spans)
+    assert text.startswith("vforce xcore.vctrl 0 pwl(0 0.45 ")
+    numbers = [float(field) for field in text[text.index("(") + 1:text.index(")")].split()]
+    times, values = numbers[0::2], numbers[1::2]
+    assert values[-1] == pytest.approx(0.300)
+    assert times[-2] == pytest.approx(spans[-1][0])
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+
+
+# walk
+def test_walk_lands_on_the_edge_at_p8():
+    taps = [[100e-12], [180e-12], [260e-12], [340e-12], [420e-12]]
+    assert line.walk(100e-12, taps, T, 2e-9) == pytest.approx(420e-12)
+
+
+def test_walk_takes_the_first_edge_after_the_previous_tap():
+    # P8 carries an edge of the cycle before, which must not be taken
+    taps = [[400e-12], [480e-12], [560e-12], [640e-12], [300e-12, 720e-12]]
+    assert line.walk(400e-12, taps, T, 2e-9) == pytest.approx(720e-12)
+
+
+def test_walk_stops_where_a_tap_has_no_edge():
+    taps = [[100e-12], [180e-12], [], [340e-12], [420e-12]]
+    assert line.walk(100e-12, taps, T, 2e-9) is None
+
+
+def test_walk_past_the_end_of_the_run_is_late_not_stopped():
+    taps = [[100e-12], [180e-12], [260e-12], [], []]
+    with pytest.raises(line.LateEdge):
+        line.walk(100e-12, taps, T, 400e-12)
+
+
+# level delays
+def test_known_delays_come_back_per_level():
+    _, spans, stop = line.schedule(LEVELS, T)
+    wanted = [250e-12, 270e-12, 290e-12, 340e-12]
+    delays = line.level_delays(taps_for(wanted, spans), spans, T, stop)
+    assert delays == pytest.approx(wanted, abs=1e-15)
+
+
+def test_delays_above_one_period_are_paired_with_their_own_edge():
+    _, spans, stop = line.schedule(LEVELS, 250e-12)
+    wanted = [380e-12, 400e-12, 420e-12, 450e-12]
+    delays = line.level_delays(taps_for(wanted, spans, 250e-12), spans, 250e-12, stop)
+    assert delays == pytest.approx(wanted, abs=1e-15)
+
+
+def test_swapped_p0_and_p8_do_not_read_as_a_delay():
+    _, spans, stop = line.schedule(LEVELS, T)
+    taps = taps_for([250e-12, 270e-12, 290e-12, 340e-12], spans)
+    swapped = [taps[4], taps[3], taps[2], taps[1], taps[0]]
+    with pytest.raises(lm.MeasureError):
+        line.level_delays(swapped, spans, T, stop)
+
+
+def test_a_line_that_stops_at_the_slow_level_reads_none_there_only():
+    _, spans, stop = line.schedule(LEVELS, T)
+    taps = taps_for([250e-12, 270e-12, 290e-12, 340e-12], spans, stop_at=spans[3][0])
+    delays = line.level_delays(taps, spans, T, stop)
+    assert delays[:3] == pytest.approx([250e-12, 270e-12, 290e-12], abs=1e-15)
+    assert delays[3] is None
+
+
+def test_a_delay_that_keeps_moving_reads_none():
+    _, spans, stop = line.schedule(LEVELS, T)
+    taps = taps_for([250e-12] * 4, spans)
+    # every other edge reaches P8 2 ps later than the one before
+    taps[4] = [edge + (2e-12 if index % 2 else 0.0) for index, edge in enumerate(taps[4])]
+    delays = line.level_delays(taps, spans, T, stop)
+    assert delays == [None] * 4
+
+
+def test_p0_off_the_input_period_reads_none():
+    _, spans, stop = line.schedule(LEVELS, T)
+    taps = taps_for([250e-12] * 4, spans)
+    late = [edge for edge in taps[0] if spans[2][1] <= edge < spans[2][2]][1]
+    taps[0] = [edge for edge in taps[0] if edge != late]
+    delays = line.level_delays(taps, spans, T, stop)
+    assert delays[2] is None
+    assert delays[3] == pytest.approx(250e-12, abs=1e-15)
+
+
+def test_a_delay_longer_than_the_schedule_allows_is_an_error():
+    _, spans, stop = line.schedule(LEVELS, 250e-12)
+    taps = taps_for([700e-12] * 4, spans, 250e-12)
+    with pytest.raises(lm.MeasureError):
+        line.level_delays(taps, spans, 250e-12, stop)
+
+
+def test_level_delays_need_both_ends_and_a_period():
+    _, spans, stop = line.schedule(LEVELS, T)
+    with pytest.raises(lm.MeasureError):
+        line.level_delays([[1e-10]], spans, T, stop)
+    with pytest.raises(lm.MeasureError):
+        line.level_delays([[1e-10], [2e-10]], spans, -T, stop)
+
+
+# tap edges
+def table_with(delay, vreg=0.6, period=T, cycles=6, step=1e-12):
+    """Square taps with 10 ps ramps, each tap a quarter of delay after the one before."""
+    time = [index * step for index in range(int(cycles * period / step))]
+    table = {"time": time, "v(xcore.vreg)": [vreg] * len(time)}
+    for position, tap in enumerate(line.TAPS):
+        offset = 100e-12 + position * delay / 4
+        values = []
+        for moment in time:
+            phase = (moment - offset) % period
+            if moment < offset:
+                level = 0.0
+            elif phase < 10e-12:
+                level = phase / 10e-12
+            elif phase < period / 2:
+                level = 1.0
+            elif phase < period / 2 + 10e-12:
+                level = 1.0 - (phase - period / 2) / 10e-12
+            else:
+                level = 0.0
+            values.append(vreg * level)
+        table[f"v(xcore.{tap})"] = values
+    return table
+
+
+def test_tap_edges_are_rising_edges_at_half_vreg():
+    taps = line.tap_edges(table_with(300e-12))
+    assert taps[0][0] == pytest.approx(105e-12, abs=1e-15)
+    assert taps[4][0] == pytest.approx(405e-12, abs=1e-15)
+    assert taps[4][1] - taps[4][0] == pytest.approx(T, abs=1e-15)
+
+
+def test_tap_edges_fail_with_the_regulator_off():
+    with pytest.raises(lm.MeasureError):
+        line.tap_edges(table_with(300e-12, vreg=0.05))
+
+
+# files and set-up
+def test_a_garbled_or_missing_file_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.read_table(os.path.join(CASES, "wrdata_garbled.txt"), ["time"])
+    with pytest.raises(lm.MeasureError):
+        lm.read_table(os.path.join(CASES, "no_such_file.txt"), line.COLUMNS)
+
+
+def test_a_run_without_the_walked_taps_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.read_table(os.path.join(CASES, "wrdata_good.txt"), line.COLUMNS)
+
+
+def test_line_table_needs_the_signoff_files(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(lm.MeasureError):
+        line.line_table(str(tmp_path), 0.7, [0], [3 / 7], 3.2e9)
+
+
+def test_line_table_refuses_a_band_out_of_range(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(lm.MeasureError):
+        line.line_table(str(tmp_path), 0.7, [8], [3 / 7], 3.2e9)
