@@ -12,7 +12,7 @@ import window  # noqa: E402
 # reduced characterisation: line levels around lock, detector skews near zero
 REDUCED_OFFSETS = (-0.02, -0.01, 0.0, 0.01, 0.02)
 REDUCED_FRESH = (-0.60,)
-REDUCED_SKEWS = (-0.40, -0.15, 0.15, 0.40)
+REDUCED_SKEWS = (-0.40, -0.15, 0.15, 0.35)
 REDUCED_FINE = (-30e-12, -15e-12, -6e-12, -2e-12, 2e-12, 6e-12, 15e-12, 30e-12)
 REDUCED_DETECTOR = (-0.015, 0.015)
 

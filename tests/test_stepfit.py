@@ -5,6 +5,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import characterise as ch  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 import stepfit  # noqa: E402
 
@@ -142,6 +143,10 @@ def test_reduced_skews_cover_the_model_reader_range():
     assert min(fresh + swept) <= -0.49 * T
     assert max(swept) + 0.0 < 0.5 * T
     assert any(abs(skew) <= 2e-12 for skew in swept)
+    # with their images one period on, no two rows land on one skew
+    points = [(skew, 0.0) for skew in fresh + swept]
+    assert len(ch.detector_rows(4e9, 0.38, points)) > len(points)
+    assert len(ch.detector_rows(3.2e9, 0.38, [(skew * 1.25, 0.0) for skew, _ in points])) > 0
 
 
 def test_reduced_tables_refuse_a_lock_outside_the_window(tmp_path):
