@@ -499,11 +499,73 @@ clo vlo 0 {{1f*cap_scale}}
 """
 
 
-# The starving gates of the line's twenty inverters and its replica, 4 fins each and one,
-# all 120 nm long, with their drains at the low level they sit at for most of a cycle.
-LINE_GATES = """vgate gdrain 0 0.05
-Nline gdrain vctrl 0 0 nmos_slvt l=120n nfin=81
-"""
+def subcircuits(netlist):
+    """{cell: (ports, body lines)} of a netlist, names in lower case, comments and
+    continuation lines joined."""
+    lines = []
+    for raw in netlist.splitlines():
+        code = raw.split(" $ ")[0].rstrip()
+        if code.lstrip().startswith("+") and lines:
+            lines[-1] += " " + code.lstrip()[1:]
+        elif code.strip() and not code.lstrip().startswith("*"):
+            lines.append(code.strip())
+    cells = {}
+    current = None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = words[1]
+            cells[current] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            cells[current][1].append(words)
+    return cells
+
+
+def gate_load(netlist, cell, net):
+    """Gates on one net of a cell and everything below it: {length: fins}."""
+    cells = subcircuits(netlist)
+    if cell.lower() not in cells:
+        raise lm.MeasureError(f"no subcircuit {cell} in the netlist")
+
+    def walk(name, node, depth):
+        if depth > 10:
+            raise lm.MeasureError(f"subcircuit {name} nests too deep")
+        found = {}
+        for words in cells[name][1]:
+            if words[0].startswith("n") and len(words) > 2 and words[2] == node:
+                length = re.search(r"\bl=(\S+)", " ".join(words))
+                fins = re.search(r"\bnfin=(\d+)\b", " ".join(words))
+                if not (length and fins):
+                    raise lm.MeasureError(f"{name}: {words[0]} has no l and nfin")
+                found[length.group(1)] = found.get(length.group(1), 0) + int(fins.group(1))
+            elif words[0].startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word]
+                child = nodes[-1]
+                if child not in cells:
+                    raise lm.MeasureError(f"{name}: {words[0]} instantiates unknown {child}")
+                ports = cells[child][0]
+                for port, connected in zip(ports, nodes[:-1]):
+                    if connected == node:
+                        for length, fins in walk(child, port, depth + 1).items():
+                            found[length] = found.get(length, 0) + fins
+        return found
+
+    found = walk(cell.lower(), net.lower(), 0)
+    if not found:
+        raise lm.MeasureError(f"no gate on {net} in {cell}")
+    return found
+
+
+def line_gates(netlist):
+    """The line's gates on VCTRL as NMOS devices of the same length and fin count, their
+    drains at the low level a starving device sits at for most of a cycle."""
+    devices = "".join(f"Nline{index} gdrain vctrl 0 0 nmos_slvt l={length} nfin={fins}\n"
+                      for index, (length, fins) in
+                      enumerate(sorted(gate_load(netlist, "delay_line", "VCTRL").items())))
+    return "vgate gdrain 0 0.05\n" + devices
 
 
 def loop_capacitance_plan(period):
@@ -522,7 +584,7 @@ def loop_capacitance_plan(period):
     return windows, rise, off, presets, stop
 
 
-def loop_capacitance_deck(vdd, period, start, step=STEP):
+def loop_capacitance_deck(vdd, period, start, gates, step=STEP):
     windows, rise, off, presets, stop = loop_capacitance_plan(period)
     current = pwl_text("iclf", "0", [(0.0, 0.0), (rise, 0.0), (rise + 20e-12, CLF_CURRENT),
                                      (off, CLF_CURRENT), (off + 20e-12, 0.0)], other="vctrl")
@@ -532,7 +594,8 @@ def loop_capacitance_deck(vdd, period, start, step=STEP):
 {includes()}
 vdd vdd 0 {vdd:.6g}
 {controls}
-{LINE_GATES}
+* the line's starving gates
+{gates}
 * current step into VCTRL, which floats on the pump while PRESET is low
 {current}.ic v(vctrl)={start:.6f}
 
@@ -615,7 +678,7 @@ def slowest_preset(taus):
     return max(tau for _, _, tau in taus)
 
 
-def preset_levels_deck(vdd):
+def preset_levels_deck(vdd, gates):
     return f"""Ramtine pump: preset levels
 {includes()}
 vdd vdd 0 {vdd:.6g}
@@ -629,7 +692,7 @@ vfast fasti 0 0
 vck cki 0 {vdd:.6g}
 {inverters("vddb", *IDLE_DETECTOR, *CONTROL_INVERTERS)}
 xcp up upb dn dnb preset fastsel ckdiv vctrl vhi vlo vdd 0 charge_pump
-{LINE_GATES}
+{gates}
 .control
 op
 let level = v(vctrl)
@@ -1247,9 +1310,10 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
                 detectors[name] = runs.deck(name, [
                     (step, detector_deck(plan, vdd, level * vdd, step))
                     for step in (DETECTOR_STEP, STEP)], DETECTOR_COLUMNS)
-        presets = runs.deck("preset_levels", preset_levels_deck(vdd), None)
+        gates = line_gates(netlist)
+        presets = runs.deck("preset_levels", preset_levels_deck(vdd, gates), None)
         capacitance = runs.deck("loop_capacitance", [
-            (step, loop_capacitance_deck(vdd, base, window.LOW * vdd, step))
+            (step, loop_capacitance_deck(vdd, base, window.LOW * vdd, gates, step))
             for step in (PUMP_STEP, STEP)], ["v(vctrl)"])
         comparators = runs.deck("comparators", [
             (step, comparator_deck(vdd, base, step)) for step in (PUMP_STEP, STEP)],

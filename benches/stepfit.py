@@ -160,8 +160,10 @@ def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
             detectors[name] = runs.deck(name, [
                 (step, ch.detector_deck(plan, vdd, level, step))
                 for step in (ch.DETECTOR_STEP, ch.STEP)], ch.DETECTOR_COLUMNS)
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            gates = ch.line_gates(handle.read())
         capacitance = runs.deck("reduced_loop_capacitance", [
-            (step, ch.loop_capacitance_deck(vdd, base, window.LOW * vdd, step))
+            (step, ch.loop_capacitance_deck(vdd, base, window.LOW * vdd, gates, step))
             for step in (ch.PUMP_STEP, ch.STEP)], ["v(vctrl)"])
 
         detector_rows = []

@@ -723,3 +723,45 @@ def test_run_model_fails_clearly_without_the_binary(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "MODEL", str(tmp_path / "nokit_model"))
     with pytest.raises(lm.MeasureError, match="make -C model"):
         model.run_model(str(tmp_path), str(tmp_path))
+
+
+LINE = """* a two-stage line
+.subckt inv IN OUT VCTRL VSS
+Nsw OUT IN mid VSS nmos_slvt l=20n nfin=6 $ switch
+Nctl mid VCTRL VSS VSS nmos_slvt l=120n
++ nfin=4
+.ends inv
+.subckt stage I O VC VSS
+Xa I m VC VSS inv
+Xb m O VC VSS inv
+.ends stage
+.subckt delay_line IN OUT VCTRL VSS
+Xs1 IN n1 VCTRL VSS stage
+Xs2 n1 OUT VCTRL VSS stage
+Nrep r VCTRL VSS VSS nmos_slvt l=120n nfin=1
+Ncap r VCTRL VSS VSS nmos_slvt l=60n nfin=2
+.ends delay_line
+"""
+
+
+def test_gate_load_follows_the_net_through_the_hierarchy():
+    assert ch.gate_load(LINE, "delay_line", "VCTRL") == {"120n": 17, "60n": 2}
+    assert ch.gate_load(LINE, "inv", "vctrl") == {"120n": 4}
+
+
+def test_gate_load_fails_on_an_unknown_cell_or_no_gate():
+    with pytest.raises(lm.MeasureError):
+        ch.gate_load(LINE, "nokit_line", "VCTRL")
+    with pytest.raises(lm.MeasureError):
+        ch.gate_load(LINE, "delay_line", "OUT")
+    with pytest.raises(lm.MeasureError):
+        ch.gate_load(LINE.replace("Xb m O VC VSS inv", "Xb m O VC VSS nokit_inv"),
+                     "delay_line", "VCTRL")
+
+
+def test_line_gates_of_the_project_line():
+    with open(os.path.join(ROOT, "spice", "delay_line.sp")) as handle:
+        text = handle.read()
+    load = ch.gate_load(text, "delay_line", "VCTRL")
+    assert sum(load.values()) >= 80
+    assert ch.line_gates(text).startswith("vgate gdrain 0")
