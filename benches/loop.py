@@ -1,23 +1,22 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at one corner: band choice on the core, then settle and hold."""
 
+import argparse
 import os
+import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import corners  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 import spicerun  # noqa: E402
+import window  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# input frequency of each corner's run
-FREQUENCY = {"tt": 4.0e9, "ss_hot": 4.0e9, "ff_cold": 3.2e9}
-
-# control window as fractions of VDD, the pump's comparator thresholds
-WINDOW = (3 / 7, 9 / 14)
-
-# preset level of the band search, inside the fast edge
-SEARCH = 5 / 8
+# input frequency of each corner's run, the crossings included
+FREQUENCY = {"tt": 4.0e9, "ss_hot": 4.0e9, "ff_cold": 3.2e9, "ss_cold": 4.0e9, "ff_hot": 3.2e9}
 
 START_ERROR = 10e-12
 SETTLE = 20e-9
@@ -26,7 +25,48 @@ SEARCH_CYCLES = 5
 # 125 steps a cycle at 4 GHz: on a 3 ns stretch of the tt loop, 1 ps moved the error by 0.12 ps
 STEP = 2e-12
 
+# controller's view of FLD, VHI and VLO: the level 10 ps before each CKDIV rising edge
+SETUP = 10e-12
+CKDIV_RATIO = 8
+
+# preset levels must sit where the window fractions put them, as the pump's own bench holds them
+PRESET_TOLERANCE = 10e-3
+
 PI_CODE = {"SELE0": 1, "SELO0": 1}
+
+# model comparison: the settling fit opens 2 ns after the start, once the detector is armed,
+# and closes at a tenth of its first distance from the settled error or at 0.3 ps
+MODEL = os.path.join(ROOT, "build", "model", "ramtine_model")
+STEPFIT = os.path.join(ROOT, "benches", "stepfit.py")
+FIT_BEGIN = 2e-9
+FIT_FLOOR = 0.3e-12
+FIT_SHARE = 0.1
+
+PROBES = ["v(xcore.p0)", "v(xcore.p8)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vdd)"]
+FLAGS = ["v(ckdiv)", "v(vhi)", "v(vlo)"] + [f"v(fld{k})" for k in range(1, 9)]
+
+
+def hand_environment(corner, folder):
+    """Header and netlist for a run by hand, from the corner table that benches/ngrun uses too."""
+    try:
+        text = corners.header(corner)
+        vdd = corners.corners()[corner][1]
+    except corners.CornerError as error:
+        raise lm.MeasureError(str(error)) from error
+    with open(os.path.join(ROOT, "signoff", "ramtine.toml"), "rb") as handle:
+        library = tomllib.load(handle)["library"]
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(text)
+    netlist = os.path.join(folder, "blocks.sp")
+    with open(netlist, "w") as handle:
+        for cell in library["cells"]:
+            with open(os.path.join(ROOT, library["schematic"].format(cell=cell))) as source:
+                handle.write(source.read() + "\n")
+    os.environ.update({"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": header,
+                       "SIGNOFF_NETLIST": netlist, "SIGNOFF_CORNER": corner,
+                       "SIGNOFF_VDD": f"{vdd}"})
 
 
 def environment():
@@ -68,7 +108,8 @@ closs clkloss 0 1f
 """ + "".join(f"cfld{k} fld{k} 0 1f\n" for k in range(1, 9))
 
 
-def deck(title, period, vdd, control_lines, stop, extra=""):
+def deck(title, period, vdd, control_lines, stop, probes, extra="", regulator_ic=True):
+    vreg = ".ic v(xcore.vreg)={0.88*vdd}" if regulator_ic else ""
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -85,7 +126,7 @@ cpad ckin 0 60f
 * VREG starts at its regulated level: at 105 C the unloaded regulator sits 5.7% high, and
 * the 300 pF decoupling would take longer than a search run to pull it back once the line
 * loads it.
-.ic v(xcore.vreg)={{0.88*vdd}}
+{vreg}
 {extra}
 * A 1 Gohm shunt on every node lets the core's operating point converge; without it the op
 * failed at some stop times, since ngspice's stepping depends on them.
@@ -95,18 +136,16 @@ cpad ckin 0 60f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata out.txt v(xcore.p0) v(xcore.p8) v(xcore.vctrl) v(xcore.vreg) i(vdd)
+wrdata out.txt {' '.join(probes)}
 .endc
 .end
 """
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, probes):
     """Run one deck in its own folder and return its table and CPU seconds."""
     _, seconds = spicerun.run(folder, name, text)
-    table = lm.read_table(os.path.join(folder, name, "out.txt"),
-                          ["time", "v(xcore.p0)", "v(xcore.p8)", "v(xcore.vctrl)", "v(xcore.vreg)",
-                           "i(vdd)"])
+    table = lm.read_table(os.path.join(folder, name, "out.txt"), ["time"] + probes)
     return table, seconds
 
 
@@ -120,10 +159,47 @@ def edges(table):
     return p0, p8
 
 
+def model_comparison(folder, corner, vdd, period, band, start, vctrl_lock, errors_path,
+                     settle_start, cycles):
+    """The model's step run from the transistor loop's band and start, both settling time
+    constants over one span, and model_error_pct. None when the model or its fit is not built."""
+    missing = [os.path.relpath(path, ROOT) for path in (MODEL, STEPFIT) if not os.path.exists(path)]
+    if missing:
+        print(f"loop: no model comparison, {' and '.join(missing)} not built", file=sys.stderr)
+        return None
+    import stepfit
+
+    tables = os.path.join(folder, "model_tables")
+    seconds = stepfit.reduced_tables(tables, corner, vdd, os.path.join(folder, "model_runs"),
+                                     band, 1.0 / period, vctrl_lock)
+    trajectory = os.path.join(folder, "model_step.txt")
+    command = [MODEL, "step", tables, "--freq", f"{1e-9 / period:.6g}", "--band", str(band),
+               "--vctrl", f"{start:.6f}", "--cycles", str(cycles), "--out", trajectory]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode:
+        raise lm.MeasureError(f"ramtine_model step exit {result.returncode}: "
+                              f"{result.stderr.strip()}")
+    model_rows = stepfit.read_rows(trajectory)
+    transistor_rows = stepfit.read_rows(errors_path)
+    settled = stepfit.settled_value(transistor_rows, settle_start)
+    span = lm.fit_span(transistor_rows, settled, FIT_BEGIN, FIT_FLOOR, FIT_SHARE)
+    tau_model, tau_transistor, error = stepfit.compare(model_rows, transistor_rows, *span,
+                                                       settle_start)
+    return span, tau_model, tau_transistor, error, seconds
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="write the header and netlist for a hand run at this corner")
+    parser.add_argument("--folder", help="run folder of a hand run")
+    options = parser.parse_args()
+    if options.corner:
+        folder = options.folder or os.path.join(os.environ.get("TMPDIR", "/tmp"), "ramtine-runs",
+                                                "loop", options.corner)
+        hand_environment(options.corner, folder)
     corner, vdd, folder = environment()
     period = 1.0 / FREQUENCY[corner]
-    low, high = (fraction * vdd for fraction in WINDOW)
+    low, high = window.LOW * vdd, window.HIGH * vdd
     cpu = 0.0
 
     # band search at the pump's search level, as the controller runs it
@@ -135,15 +211,22 @@ def main():
             name = f"line_b{band}_{'search' if fastsel else 'mid'}"
             text = deck(f"Ramtine line delay, band {band}, {corner}", period, vdd,
                         controls(vdd, band, en=0, preset=1, fastsel=fastsel),
-                        SEARCH_CYCLES * period + 100e-12)
-            table, seconds = simulate(folder, name, text)
+                        SEARCH_CYCLES * period + 100e-12, PROBES)
+            table, seconds = simulate(folder, name, text, PROBES)
             cpu += seconds
             delays = lm.line_delays(*edges(table))
-            measured[(band, fastsel)] = sum(delays[-2:]) / 2
-        return measured[(band, fastsel)]
+            span = [v for t, v in zip(table["time"], table["v(xcore.vctrl)"])
+                    if t >= table["time"][-1] - 2 * period]
+            level = sum(span) / len(span)
+            target = (window.SEARCH if fastsel else window.MID) * vdd
+            lm.check_preset(name, level, target, PRESET_TOLERANCE)
+            measured[(band, fastsel)] = (level, sum(delays[-2:]) / 2)
+        return measured[(band, fastsel)][1]
 
     band = lm.band_search(lambda code: line_delay(code, 1), period)
-    for (code, fastsel), delay in sorted(measured.items()):
+    if band is not None:
+        line_delay(band, 0)
+    for (code, fastsel), (_, delay) in sorted(measured.items()):
         print(f"line_b{code}_{'search' if fastsel else 'mid'}_ps = {delay * 1e12:.2f}")
     if band is None:
         print("cal_fail = 1")
@@ -152,31 +235,57 @@ def main():
         return 0
 
     # start within START_ERROR of lock, on the slow side
-    points = [(SEARCH * vdd, line_delay(band, 1)), (0.5 * (low + high), line_delay(band, 0))]
+    points = [measured[(band, 1)], measured[(band, 0)]]
+    print(f"search_preset_v = {points[0][0]:.4f}")
+    print(f"mid_preset_v = {points[1][0]:.4f}")
     start = lm.interpolate_control(points, period + START_ERROR)
     start = min(max(start, low), high)
     print(f"band = {band}")
     print(f"vctrl_start_v = {start:.4f}")
 
+    # operating point with VREG free, the starting guess of the closed loop's own
+    loop_controls = controls(vdd, band, en=1, preset=0, fastsel=0)
+    start_ic = f".ic v(xcore.vctrl)={start:.4f}"
+    text = deck(f"Ramtine closed loop start, {corner}", period, vdd, loop_controls, STEP,
+                PROBES, extra=start_ic, regulator_ic=False)
+    output, seconds = spicerun.run(folder, "loop_start", text)
+    cpu += seconds
+    guess = lm.operating_point(output)
+
     # closed loop: settle, then hold
+    # With VCTRL and VREG both held, ngspice's gmin and source stepping failed at ss_cold
+    # and ff_hot for some bands and starts (NaN on every node). Every node, the flip-flop
+    # outputs at the ports too, starts from the point found with VREG free, and the direct
+    # iteration then converges.
+    nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guess.items()
+                       if node not in ("xcore.vctrl", "xcore.vreg"))
     stop = SETTLE + HOLD_CYCLES * period + period
-    text = deck(f"Ramtine closed loop, {corner}", period, vdd,
-                controls(vdd, band, en=1, preset=0, fastsel=0), stop,
-                extra=f".ic v(xcore.vctrl)={start:.4f}")
-    table, seconds = simulate(folder, "loop", text)
+    text = deck(f"Ramtine closed loop, {corner}", period, vdd, loop_controls, stop,
+                PROBES + FLAGS, extra=start_ic + "\n" + nodesets)
+    table, seconds = simulate(folder, "loop", text, PROBES + FLAGS)
     cpu += seconds
     p0, p8 = edges(table)
     errors = lm.cycle_errors(p0, p8, period)
     hold_start = errors[-HOLD_CYCLES][0] - period
+    hold_stop = errors[-1][0]
     time = table["time"]
     vctrl = [v for t, v in zip(time, table["v(xcore.vctrl)"]) if t >= hold_start]
     vreg = [v for t, v in zip(time, table["v(xcore.vreg)"]) if t >= hold_start]
-    locked, static, spread, worst = lm.lock_decision(errors, vctrl, period, (low, high),
-                                                     HOLD_CYCLES)
+    settled, static, spread, worst = lm.lock_decision(errors, vctrl, period, (low, high),
+                                                      HOLD_CYCLES)
     supply = [-current for current in table["i(vdd)"]]
-    power = lm.average_power(time, supply, vdd, hold_start, errors[-1][0])
+    power = lm.average_power(time, supply, vdd, hold_start, hold_stop)
 
-    with open(os.path.join(folder, "loop_errors.csv"), "w") as handle:
+    # FLD pattern and window flags as the controller clocks them in
+    hold = lm.hold_flags(table, vdd, hold_start, hold_stop, SETUP, CKDIV_RATIO * period)
+    for sample in hold.samples:
+        print(f"hold edge {sample.time * 1e9:.3f} ns: FLD1..8 {sample.taps_text()}, "
+              f"VHI {sample.level_text(sample.vhi)}, VLO {sample.level_text(sample.vlo)}",
+              file=sys.stderr)
+    locked = settled and hold.passed()
+
+    errors_path = os.path.join(folder, "loop_errors.csv")
+    with open(errors_path, "w") as handle:
         handle.write("time_ns,error_ps,vctrl_v\n")
         index = 0
         for moment, error in errors:
@@ -185,6 +294,10 @@ def main():
             handle.write(f"{moment * 1e9:.4f},{error * 1e12:.3f},"
                          f"{table['v(xcore.vctrl)'][index]:.5f}\n")
 
+    print(f"settled = {int(settled)}")
+    print(f"hold_edges = {hold.count}")
+    print(f"fld_lock_edges = {hold.pattern_passes}")
+    print(f"window_low_edges = {hold.window_passes}")
     print(f"locked = {int(locked)}")
     print(f"static_error_ps = {abs(static) * 1e12:.3f}")
     print(f"static_error_signed_ps = {static * 1e12:.3f}")
@@ -193,6 +306,27 @@ def main():
     print(f"vctrl_lock_v = {sum(vctrl) / len(vctrl):.4f}")
     print(f"vreg_v = {sum(vreg) / len(vreg):.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"cpu_loop_s = {cpu:.0f}")
+    sys.stdout.flush()
+
+    # model on the same start
+    # A comparison that fails leaves model_error_pct out, so its row fails as unmeasured,
+    # while the transistor figures above still stand.
+    try:
+        comparison = model_comparison(folder, corner, vdd, period, band, start,
+                                      sum(vctrl) / len(vctrl), errors_path, hold_start,
+                                      len(errors))
+    except lm.MeasureError as error:
+        print(f"loop: model comparison failed: {error}", file=sys.stderr)
+        comparison = None
+    if comparison:
+        (fit_start, fit_stop), tau_model, tau_transistor, error, seconds = comparison
+        cpu += seconds
+        print(f"fit_start_ns = {fit_start * 1e9:.3f}")
+        print(f"fit_stop_ns = {fit_stop * 1e9:.3f}")
+        print(f"tau_transistor_ns = {tau_transistor * 1e9:.3f}")
+        print(f"tau_model_ns = {tau_model * 1e9:.3f}")
+        print(f"model_error_pct = {error:.2f}")
     print(f"cpu_s = {cpu:.0f}")
     return 0
 
@@ -200,6 +334,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except lm.MeasureError as error:
+    except (lm.MeasureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -177,3 +177,172 @@ def log_failure(text):
         if lowered.startswith("error") or any(sign in lowered for sign in signs):
             return line.strip()
     return None
+
+
+def check_preset(name, level, target, tolerance):
+    """Fail when a preset run's VCTRL lies more than tolerance from the level it should reach."""
+    if not abs(level - target) <= tolerance:
+        raise MeasureError(f"{name}: VCTRL preset to {level:.4f} V, not {target:.4f} V "
+                           f"within {tolerance * 1e3:.0f} mV")
+
+
+def logic_level(value, supply):
+    """1 at or above two thirds of the supply, 0 at or below a third, None in between."""
+    if value >= supply * 2 / 3:
+        return 1
+    if value <= supply / 3:
+        return 0
+    return None
+
+
+def low_to_high_steps(taps):
+    return sum(1 for early, late in zip(taps, taps[1:]) if early == 0 and late == 1)
+
+
+def lock_pattern(taps):
+    """True when FLD1..FLD8 read as correct lock: taps 1 and 2 low, 6 and 7 high, one step.
+
+    A tap at no valid level (None) fails the pattern.
+    """
+    if len(taps) != 8:
+        raise MeasureError(f"a pattern has 8 taps, not {len(taps)}")
+    if any(tap not in (0, 1) for tap in taps):
+        return False
+    return (taps[0] == 0 and taps[1] == 0 and taps[5] == 1 and taps[6] == 1
+            and low_to_high_steps(taps) == 1)
+
+
+def window_low(vhi, vlo):
+    """True when neither window comparator flags VCTRL; an undecided level fails."""
+    return vhi == 0 and vlo == 0
+
+
+def value_at(time, value, moment):
+    """Linear interpolation of a sampled waveform at one moment inside it."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.4g} s lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return value[low]
+    share = (moment - time[low]) / (time[high] - time[low])
+    return value[low] + share * (value[high] - value[low])
+
+
+class HoldSample:
+    def __init__(self, time, taps, vhi, vlo):
+        self.time, self.taps, self.vhi, self.vlo = time, taps, vhi, vlo
+
+    @staticmethod
+    def level_text(level):
+        return "x" if level is None else str(level)
+
+    def taps_text(self):
+        return " ".join(self.level_text(tap) for tap in self.taps)
+
+
+class HoldFlags:
+    def __init__(self, samples, minimum):
+        self.samples = samples
+        self.minimum = minimum
+        self.count = len(samples)
+        self.pattern_passes = sum(lock_pattern(sample.taps) for sample in samples)
+        self.window_passes = sum(window_low(sample.vhi, sample.vlo) for sample in samples)
+
+    def passed(self):
+        """Every edge of the hold passed both checks, and CKDIV ran through the whole hold."""
+        return (self.count >= self.minimum and self.count > 0
+                and self.pattern_passes == self.count and self.window_passes == self.count)
+
+
+def hold_flags(table, supply, start, stop, setup, ckdiv_period):
+    """FLD1..FLD8, VHI and VLO at every CKDIV rising edge in [start, stop].
+
+    Each is read `setup` before the edge, the level a flip-flop on CKDIV clocks in. table
+    holds v(ckdiv), v(vhi), v(vlo) and v(fld1)..v(fld8) against time. The hold needs
+    one edge for each whole CKDIV period it spans, so a divider that stops fails it.
+    """
+    names = ["v(ckdiv)", "v(vhi)", "v(vlo)"] + [f"v(fld{k})" for k in range(1, 9)]
+    missing = [name for name in names if name not in table]
+    if missing or "time" not in table:
+        raise MeasureError(f"no column {', '.join(missing or ['time'])} for the hold flags")
+    if stop <= start or ckdiv_period <= 0 or setup < 0:
+        raise MeasureError("hold span, CKDIV period and setup must be positive")
+    time = table["time"]
+    clock = [edge for edge in crossings(time, table["v(ckdiv)"], supply / 2)
+             if start <= edge <= stop]
+    samples = []
+    for edge in clock:
+        moment = edge - setup
+        level = {name: logic_level(value_at(time, table[name], moment), supply)
+                 for name in names[1:]}
+        taps = [level[f"v(fld{k})"] for k in range(1, 9)]
+        samples.append(HoldSample(edge, taps, level["v(vhi)"], level["v(vlo)"]))
+    # a span a hair short of a whole number of periods still needs that many edges
+    minimum = int((stop - start) / ckdiv_period + 0.01)
+    return HoldFlags(samples, minimum)
+
+
+def fit_span(rows, settled, begin, floor, share):
+    """(start, stop) of a settling fit over (time, error) rows.
+
+    The span opens at the first row at or after begin and runs to the last row whose
+    distance from settled keeps the sign of the first and stays above both floor and
+    share of the first distance. It needs three rows or more.
+    """
+    late = [(time, error - settled) for time, error in rows if time >= begin]
+    if not late:
+        raise MeasureError("no rows after the fit's start")
+    first = late[0][1]
+    limit = max(floor, share * abs(first))
+    if abs(first) <= limit:
+        raise MeasureError(f"the error starts {abs(first) * 1e12:.3f} ps from its settled "
+                           f"value, too close to fit")
+    count, stop = 0, None
+    for time, distance in late:
+        if distance * first <= 0 or abs(distance) <= limit:
+            break
+        count, stop = count + 1, time
+    if count < 3:
+        raise MeasureError(f"{count} rows in the fit span, three needed")
+    return late[0][0], stop
+
+
+def operating_point(text):
+    """Node voltages of the "Initial Transient Solution" table in an ngspice log.
+
+    Branch currents (names with '#') are left out. A missing or empty table, or a row
+    that is not a name and one finite number, fails.
+    """
+    lines = text.splitlines()
+    try:
+        title = next(index for index, line in enumerate(lines)
+                     if line.strip() == "Initial Transient Solution")
+        rule = next(index for index in range(title + 1, len(lines))
+                    if lines[index].lstrip().startswith("----") and
+                    lines[index - 1].split()[:1] == ["Node"])
+    except StopIteration:
+        raise MeasureError("no initial transient solution in the log") from None
+    voltages = {}
+    for line in lines[rule + 1:]:
+        fields = line.split()
+        if not fields:
+            break
+        if len(fields) != 2:
+            raise MeasureError(f"unparsed operating point row '{line.strip()}'")
+        try:
+            value = float(fields[1])
+        except ValueError as error:
+            raise MeasureError(f"unparsed operating point row '{line.strip()}'") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"operating point of {fields[0]} is {fields[1]}")
+        if "#" not in fields[0]:
+            voltages[fields[0]] = value
+    if not voltages:
+        raise MeasureError("the initial transient solution holds no node")
+    return voltages

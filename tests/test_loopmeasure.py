@@ -255,3 +255,276 @@ def test_growing_error_fails_the_fit():
     errors = [(index * T, 2e-12 * 1.1 ** index) for index in range(30)]
     with pytest.raises(lm.MeasureError):
         bs.settling(errors, T)
+
+
+# preset levels
+def test_preset_inside_its_tolerance_passes():
+    lm.check_preset("search", 0.405, 0.41, 10e-3)
+    lm.check_preset("search", 0.415, 0.41, 10e-3)
+
+
+@pytest.mark.parametrize("level", [0.4375, 0.3825, float("nan")])
+def test_preset_off_its_level_fails(level):
+    with pytest.raises(lm.MeasureError):
+        lm.check_preset("search", level, 0.41, 10e-3)
+
+
+# FLD pattern and window flags
+def taps_at(ratio):
+    """FLD1..FLD8 for a line of delay ratio * T, tap k high in the second half of the period."""
+    taps = []
+    for k in range(1, 9):
+        phase = (k * ratio / 8) % 1.0
+        taps.append(1 if phase >= 0.5 else 0)
+    return taps
+
+
+@pytest.mark.parametrize("taps", [
+    [0, 0, 0, 0, 1, 1, 1, 0],
+    [0, 0, 0, 1, 1, 1, 1, 1],
+    [0, 0, 0, 0, 0, 1, 1, 1],
+    [0, 0, 1, 1, 1, 1, 1, 0],
+])
+def test_correct_lock_patterns_pass(taps):
+    assert lm.lock_pattern(taps)
+
+
+@pytest.mark.parametrize("ratio", [0.95, 1.0, 1.05, 0.75])
+def test_delays_near_one_period_read_as_lock(ratio):
+    assert lm.lock_pattern(taps_at(ratio))
+
+
+@pytest.mark.parametrize("ratio", [2.0, 1.25, 0.5, 1.5, 1.9])
+def test_delays_away_from_one_period_fail(ratio):
+    assert not lm.lock_pattern(taps_at(ratio))
+
+
+def test_two_period_lock_fails_on_its_second_step():
+    # at 2T taps 2 and 6 sit on the sampling edge; read low and high they leave taps 1, 2, 6
+    # and 7 looking right, and only the second step gives the lock away
+    taps = [0, 0, 1, 0, 0, 1, 1, 0]
+    assert lm.low_to_high_steps(taps) == 2
+    assert not lm.lock_pattern(taps)
+    assert not lm.lock_pattern(taps_at(2.0))
+
+
+def test_swapped_tap_order_fails():
+    assert not lm.lock_pattern(list(reversed([0, 0, 0, 0, 1, 1, 1, 0])))
+    assert not lm.lock_pattern(list(reversed([0, 0, 0, 1, 1, 1, 1, 1])))
+
+
+@pytest.mark.parametrize("taps", [
+    [0, 0, 0, 0, 1, 1, 0, 0],
+    [1, 0, 0, 0, 1, 1, 1, 0],
+    [0, 1, 0, 0, 1, 1, 1, 0],
+    [0, 0, 0, 0, 0, 0, 1, 1],
+    [0, 0, 0, 0, 0, 0, 0, 0],
+    [1, 1, 1, 1, 1, 1, 1, 1],
+    [0, 0, 0, None, 1, 1, 1, 0],
+])
+def test_wrong_or_undecided_patterns_fail(taps):
+    assert not lm.lock_pattern(taps)
+
+
+def test_pattern_of_wrong_length_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.lock_pattern([0, 0, 0, 1, 1, 1, 1])
+
+
+def test_logic_levels():
+    assert lm.logic_level(0.70, 0.7) == 1
+    assert lm.logic_level(0.47, 0.7) == 1
+    assert lm.logic_level(0.23, 0.7) == 0
+    assert lm.logic_level(0.35, 0.7) is None
+
+
+@pytest.mark.parametrize("vhi,vlo,low", [(0, 0, True), (1, 0, False), (0, 1, False),
+                                         (None, 0, False), (0, None, False)])
+def test_window_flags(vhi, vlo, low):
+    assert lm.window_low(vhi, vlo) == low
+
+
+VDD = 0.7
+CKDIV = 8 * T
+
+
+def flag_table(taps_of_edge, vhi_of_edge=lambda n: 0, vlo_of_edge=lambda n: 0, edges=6,
+               late=30e-12, stop_after=None):
+    """CKDIV from t = 0 with rising edges at (n + 0.5) CKDIV; each flag takes edge n's value
+    `late` after edge n - 1, as a flip-flop clocked by CKDIV would present it at edge n."""
+    step = 5e-12
+    table = {"time": [], "v(ckdiv)": [], "v(vhi)": [], "v(vlo)": []}
+    table.update({f"v(fld{k})": [] for k in range(1, 9)})
+    count = int((edges + 1) * CKDIV / step)
+    for index in range(count):
+        t = index * step
+        cycle = int(t // CKDIV)
+        running = stop_after is None or cycle < stop_after
+        high = running and (t % CKDIV) >= CKDIV / 2
+        table["time"].append(t)
+        table["v(ckdiv)"].append(VDD if high else 0.0)
+        # edge n lies at (n + 0.5) CKDIV; its value is presented from (n - 0.5) CKDIV + late
+        edge = math.floor((t - late) / CKDIV + 0.5)
+        taps = taps_of_edge(edge)
+        for k in range(8):
+            table[f"v(fld{k + 1})"].append(VDD * taps[k])
+        table["v(vhi)"].append(VDD * vhi_of_edge(edge))
+        table["v(vlo)"].append(VDD * vlo_of_edge(edge))
+    return table
+
+
+LOCK = [0, 0, 0, 0, 1, 1, 1, 0]
+WRONG = [0, 0, 1, 0, 0, 1, 1, 0]
+
+
+def test_hold_flags_count_the_edges_and_pass_a_clean_hold():
+    table = flag_table(lambda n: LOCK)
+    flags = lm.hold_flags(table, VDD, 0.0, 4 * CKDIV, 10e-12, CKDIV)
+    assert flags.count == 4
+    assert flags.pattern_passes == 4 and flags.window_passes == 4
+    assert flags.passed()
+
+
+def test_hold_flags_read_just_before_the_rising_edge():
+    # edge 2 reads WRONG; the flag changes 30 ps after edge 1, so edge 2 sees it and edge 1 not
+    table = flag_table(lambda n: WRONG if n == 2 else LOCK)
+    flags = lm.hold_flags(table, VDD, 0.0, 4 * CKDIV, 10e-12, CKDIV)
+    assert [lm.lock_pattern(sample.taps) for sample in flags.samples] == [True, True, False, True]
+    assert flags.pattern_passes == 3
+    assert not flags.passed()
+
+
+def test_hold_flags_ignore_falling_edges():
+    # a flag high only around the falling edges must never be read
+    table = flag_table(lambda n: LOCK)
+    for index, t in enumerate(table["time"]):
+        if abs((t % CKDIV) - CKDIV) < 40e-12 or (t % CKDIV) < 40e-12:
+            table["v(vhi)"][index] = VDD
+    flags = lm.hold_flags(table, VDD, 0.0, 4 * CKDIV, 10e-12, CKDIV)
+    assert flags.window_passes == 4
+
+
+@pytest.mark.parametrize("name", ["vhi", "vlo"])
+def test_one_window_flag_fails_its_edge(name):
+    high = lambda n: 1 if n == 3 else 0  # noqa: E731
+    low = lambda n: 0  # noqa: E731
+    table = flag_table(lambda n: LOCK, *((high, low) if name == "vhi" else (low, high)))
+    flags = lm.hold_flags(table, VDD, 0.0, 4 * CKDIV, 10e-12, CKDIV)
+    assert flags.pattern_passes == 4
+    assert flags.window_passes == 3
+    assert not flags.passed()
+
+
+def test_swapped_fld_columns_fail():
+    table = flag_table(lambda n: LOCK)
+    for k in range(1, 5):
+        table[f"v(fld{k})"], table[f"v(fld{9 - k})"] = table[f"v(fld{9 - k})"], table[f"v(fld{k})"]
+    flags = lm.hold_flags(table, VDD, 0.0, 4 * CKDIV, 10e-12, CKDIV)
+    assert flags.pattern_passes == 0
+    assert not flags.passed()
+
+
+def test_two_period_pattern_fails_the_hold():
+    table = flag_table(lambda n: [0, 0, 1, 0, 0, 1, 1, 0])
+    assert not lm.hold_flags(table, VDD, 0.0, 4 * CKDIV, 10e-12, CKDIV).passed()
+
+
+def test_stopped_divider_fails_the_hold():
+    table = flag_table(lambda n: LOCK, stop_after=2)
+    flags = lm.hold_flags(table, VDD, 0.0, 4 * CKDIV, 10e-12, CKDIV)
+    assert flags.count == 2
+    assert flags.pattern_passes == 2
+    assert not flags.passed()
+
+
+def test_mid_rail_flag_fails_its_edge():
+    table = flag_table(lambda n: LOCK)
+    table["v(fld6)"] = [VDD / 2] * len(table["time"])
+    flags = lm.hold_flags(table, VDD, 0.0, 4 * CKDIV, 10e-12, CKDIV)
+    assert flags.pattern_passes == 0
+
+
+@pytest.mark.parametrize("column", ["v(fld5)", "v(vlo)", "v(ckdiv)"])
+def test_missing_flag_column_fails(column):
+    table = flag_table(lambda n: LOCK)
+    del table[column]
+    with pytest.raises(lm.MeasureError):
+        lm.hold_flags(table, VDD, 0.0, 4 * CKDIV, 10e-12, CKDIV)
+
+
+def test_empty_hold_span_fails():
+    table = flag_table(lambda n: LOCK)
+    with pytest.raises(lm.MeasureError):
+        lm.hold_flags(table, VDD, 2e-9, 2e-9, 10e-12, CKDIV)
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    assert lm.value_at([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 1.5) == pytest.approx(0.5)
+    with pytest.raises(lm.MeasureError):
+        lm.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+# settling fit span
+def settling(tau, start_error, settled=0.0, cycles=80, period=T):
+    return [(k * period, settled + start_error * math.exp(-k * period / tau)) for k in range(cycles)]
+
+
+@pytest.mark.parametrize("start_error", [12e-12, -12e-12])
+def test_fit_span_ends_at_a_tenth_of_the_start_distance(start_error):
+    rows = settling(3.6e-9, start_error, settled=-2e-12)
+    start, stop = lm.fit_span(rows, -2e-12, 1e-9, 0.3e-12, 0.1)
+    assert start == pytest.approx(1e-9)
+    # a tenth of the distance is 2.3 time constants after the start
+    assert stop == pytest.approx(1e-9 + 3.6e-9 * math.log(10), abs=T)
+
+
+def test_fit_span_stops_at_the_floor_for_a_small_step():
+    rows = settling(3.6e-9, 2e-12)
+    start, stop = lm.fit_span(rows, 0.0, 0.0, 0.5e-12, 0.1)
+    assert stop == pytest.approx(3.6e-9 * math.log(4), abs=T)
+
+
+def test_fit_span_stops_before_a_sign_change():
+    rows = [(k * T, 10e-12 - k * 1e-12) for k in range(20)]
+    _, stop = lm.fit_span(rows, 0.0, 0.0, 0.1e-12, 0.01)
+    assert stop == pytest.approx(9 * T)
+
+
+def test_fit_span_of_a_settled_loop_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.fit_span(settling(3.6e-9, 0.2e-12), 0.0, 0.0, 0.3e-12, 0.1)
+    with pytest.raises(lm.MeasureError):
+        lm.fit_span(settling(3.6e-9, 12e-12, cycles=5), 0.0, 10e-9, 0.3e-12, 0.1)
+
+
+def test_fit_span_with_too_few_rows_fails():
+    rows = settling(0.2e-9, 12e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.fit_span(rows, 0.0, 0.0, 0.3e-12, 0.1)
+
+
+# operating point from the log
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_operating_point_reads_nodes_and_leaves_branches_out():
+    voltages = lm.operating_point(read_case("op_good.log"))
+    assert voltages["xcore.vreg"] == pytest.approx(0.5852)
+    assert voltages["xcore.xpump.pbias"] == pytest.approx(0.344357)
+    assert voltages["ckin"] == pytest.approx(1.18316e-10)
+    assert "vdd#branch" not in voltages
+    assert len(voltages) == 6
+
+
+@pytest.mark.parametrize("name", ["op_nan.log", "op_garbled.log", "op_failed.log"])
+def test_bad_operating_point_fails(name):
+    with pytest.raises(lm.MeasureError):
+        lm.operating_point(read_case(name))
+
+
+def test_empty_operating_point_fails():
+    text = "Initial Transient Solution\n---\n\nNode   Voltage\n----   -------\n\n"
+    with pytest.raises(lm.MeasureError):
+        lm.operating_point(text)
