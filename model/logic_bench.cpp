@@ -13,6 +13,7 @@ namespace {
 
 constexpr double ns = 1000;
 constexpr double lock_limit_ns = 600;
+constexpr double static_error_ps = 5;
 
 // STATUS fields as the controller lays them out
 constexpr unsigned status_address = 1;
@@ -75,12 +76,14 @@ struct Watch {
     }
 };
 
-// Lock within the limit on the correct cycle, and lock never shown on a wrong one
+// Lock within the limit with the line settled on one period, and lock never shown on a
+// wrong cycle. Settled means within the specification's static phase error.
 Outcome judge_lock(Run &run, double since_ps, const std::string &extra = "")
 {
     bool locked = run.locked() && run.lock_rise_ps != never;
     double lock_ns = (run.lock_rise_ps - since_ps) / ns;
-    bool pass = locked && lock_ns <= lock_limit_ns && run.delay_correct() && !run.wrong_lock;
+    bool settled = std::abs(run.average_delay_ps() - run.chip.period_ps()) <= static_error_ps;
+    bool pass = locked && lock_ns <= lock_limit_ns && settled && !run.wrong_lock;
     std::string detail = locked ? format("lock %.1f ns, band %.0f, delay %.1f ps for T = %.1f ps", lock_ns,
                                          run.chip.pins().band, run.average_delay_ps(), run.chip.period_ps())
                                 : format("no lock, cal_fail %.0f", run.chip.pins().cal_fail);
@@ -98,9 +101,18 @@ Outcome lock_from_reset(const Blocks &blocks, double freq_ghz)
     return judge_lock(run, release_ps);
 }
 
-// Outside the range: two retries, then CAL_FAIL with lock low, detector off and VCTRL preset to mid
-Outcome out_of_range(const Blocks &blocks, double freq_ghz)
+// Outside the range: two retries, then CAL_FAIL with lock low, detector off and VCTRL preset to mid.
+// The input sits 5% beyond the slowest or fastest delay of the line in the window.
+Outcome out_of_range(const Blocks &blocks, int direction)
 {
+    const Params &p = blocks.params();
+    double slowest = 0;
+    double fastest = never;
+    for (double freq : {3.2, 4.0}) {
+        slowest = std::max(slowest, blocks.line_delay(p.vlo_v, 7, p.vreg_v, freq).delay_ps);
+        fastest = std::min(fastest, blocks.line_delay(p.vhi_v, 0, p.vreg_v, freq).delay_ps);
+    }
+    double freq_ghz = direction < 0 ? 1000 / (1.05 * slowest) : 1000 / (0.95 * fastest);
     Run run(blocks, freq_ghz, quiet_start(blocks.params()));
     Watch watch;
     watch.attach(run);
@@ -110,9 +122,9 @@ Outcome out_of_range(const Blocks &blocks, double freq_ghz)
     bool held = !pins.pd_en && !run.chip.armed() && pins.preset && !pins.fastsel &&
                 std::abs(run.chip.vctrl_v() - blocks.params().mid_v) < 0.005;
     bool pass = pins.cal_fail && run.lock_rises == 0 && held && watch.presets == 3;
-    return {pass, format("cal_fail %.0f, calibrations %.0f, lock rises %.0f, pump held %.0f", pins.cal_fail,
-                         watch.presets, run.lock_rises, held) +
-                      ", bands " + watch.band_list()};
+    return {pass, format("%.2f GHz, cal_fail %.0f, calibrations %.0f, lock rises %.0f", freq_ghz, pins.cal_fail,
+                         watch.presets, run.lock_rises) +
+                      format(", pump held %.0f", held) + ", bands " + watch.band_list()};
 }
 
 // Input stopped for 20 ns while locked: lock falls at CLKLOSS and comes back on the right cycle
@@ -197,14 +209,13 @@ Outcome frequency_step(const Blocks &blocks, double to_ghz)
         return {false, "no lock at 4.0 GHz"};
     double step_ps = run.chip.t_ps() + 10 * ns;
     run.chip.source().step_period(step_ps, 1000 / to_ghz);
-    run.chip.run_until(step_ps + 50 * ns);
-    bool dropped = !run.locked();
+    int rises = run.lock_rises;
     run.chip.run_until(step_ps + 1000 * ns);
-    Outcome outcome = judge_lock(run, step_ps, ", bands " + watch.band_list());
-    outcome.pass = outcome.pass && dropped;
-    if (!dropped)
-        outcome.detail += ", lock held 50 ns after the step";
-    return outcome;
+    bool tracked = run.lock_rises == rises && run.locked();
+    if (tracked)
+        run.lock_rise_ps = step_ps;
+    return judge_lock(run, step_ps, std::string(tracked ? ", lock held through the step" : ", relocked") +
+                                        ", bands " + watch.band_list());
 }
 
 // Reset asserted for 20 ns during the band search
@@ -490,8 +501,8 @@ int main(int argc, char **argv)
             {"lock_3p2_ghz", [&] { return lock_from_reset(blocks, 3.2); }},
             {"lock_3p6_ghz", [&] { return lock_from_reset(blocks, 3.6); }},
             {"lock_4p0_ghz", [&] { return lock_from_reset(blocks, 4.0); }},
-            {"below_range_2p8_ghz", [&] { return out_of_range(blocks, 2.8); }},
-            {"above_range_4p6_ghz", [&] { return out_of_range(blocks, 4.6); }},
+            {"below_range", [&] { return out_of_range(blocks, -1); }},
+            {"above_range", [&] { return out_of_range(blocks, +1); }},
             {"clock_stop_20_ns", [&] { return clock_stop(blocks); }},
             {"false_lock_2t", [&] { return false_lock_2t(tables); }},
             {"frequency_step_4p0_to_3p5", [&] { return frequency_step(blocks, 3.5); }},

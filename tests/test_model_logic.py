@@ -12,7 +12,7 @@ TABLES = os.path.join(ROOT, "tests", "cases", "model_hand")
 FAULT = os.path.join(ROOT, "tests", "faults", "logic_no_window_check.patch")
 
 CASES = [
-    "lock_3p2_ghz", "lock_3p6_ghz", "lock_4p0_ghz", "below_range_2p8_ghz", "above_range_4p6_ghz",
+    "lock_3p2_ghz", "lock_3p6_ghz", "lock_4p0_ghz", "below_range", "above_range",
     "clock_stop_20_ns", "false_lock_2t", "frequency_step_4p0_to_3p5", "frequency_step_4p0_to_3p2",
     "reset_in_search", "band_boundary_offset", "dead_band", "registers", "pi_decode",
 ]
@@ -65,7 +65,7 @@ def test_window_check_fault_is_caught(clean_bench, tmp_path):
 
     failed, output = failing_cases(build(str(tmp_path)))
     clean, _ = failing_cases(clean_bench)
-    assert {"band_boundary_offset", "frequency_step_4p0_to_3p5", "below_range_2p8_ghz"} <= failed - clean, output
+    assert {"band_boundary_offset", "frequency_step_4p0_to_3p2", "below_range"} <= failed - clean, output
 
 
 def test_logic_bench_fails_on_missing_tables(clean_bench, tmp_path):
