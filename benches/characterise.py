@@ -1305,7 +1305,8 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
                 tail = CLKLOSS_TAIL if (frequency, level) == (min(frequencies),
                                                               detector_levels[0]) else 0.0
                 plan = detector_plan(period, *detector_skews(period), tail=tail)
-                name = f"detector_{frequency / 1e9:.1f}g_{level * vdd * 1e3:.0f}mv"
+                tag = f"{frequency / 1e9:.1f}".replace(".", "g")
+                name = f"detector_{tag}_{level * vdd * 1e3:.0f}mv"
                 plans[name] = (frequency, level * vdd, plan, tail > 0)
                 detectors[name] = runs.deck(name, [
                     (step, detector_deck(plan, vdd, level * vdd, step))
