@@ -8,7 +8,7 @@ import sys
 import tempfile
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-TABLES = "tests/cases/model_hand"
+TABLES = "tests/cases/tables_tt"
 LOGIC_BENCH = "build/model/logic_bench"
 RESET_BENCH = "benches/tb_dll_ctrl_reset.sv"
 RTL = "rtl/dll_ctrl.sv"
