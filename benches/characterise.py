@@ -75,11 +75,13 @@ SAMPLER_DRIFT = 1e-12
 SAMPLER_FIRST = 0.0
 SAMPLER_WAIT = 2
 
-# line at two supplies: input, band, relative supply step, periods run
+# line at two supplies: input, band, relative supply step, periods run, and how closely
+# the last edges must agree; band 0 passes the most edges in a short run at ss_hot
 SUPPLY_FREQUENCY = 4.0e9
-SUPPLY_BAND = 3
+SUPPLY_BAND = 0
 SUPPLY_STEP = 0.025
-SUPPLY_CYCLES = 5
+SUPPLY_CYCLES = 6
+SUPPLY_AGREE = 0.02
 
 # regulator start-up: enable time, run length, settling band
 REGULATOR_ENABLE = 1e-9
@@ -993,16 +995,23 @@ def device_sigma(fins):
     return SIGMA_ONE_FIN / math.sqrt(fins)
 
 
-def comparator_sigma(netlist):
-    """Offset sigma (V) of one comparator with the dummy buffer ahead of it: both input pairs
-    and the buffer's mirror load, each device at 20 mV/sqrt(nfin), the mirror taken at a
-    gm ratio of one. The latch devices are left out, behind the input pair's gain.
-    """
+def comparator_parts(netlist):
+    """Offset sigma (V) of each pair that a comparator's trip sees, at 20 mV/sqrt(nfin) a
+    device: the comparator's input pair, the dummy buffer's input pair and its mirror load,
+    the mirror taken at a gm ratio of one. The latch devices are left out, behind the input
+    pair's gain."""
     comparator = subcircuit_fins(netlist, "charge_pump_comparator")
     pump = subcircuit_fins(netlist, "charge_pump")
-    devices = [comparator[name] for name in ("nn_inp", "nn_inn")]
-    devices += [pump[name] for name in ("nn_ap", "nn_an", "np_ad", "np_ao")]
-    return math.sqrt(sum(device_sigma(count) ** 2 for count in devices))
+    pairs = [("comparator input pair", comparator, ("nn_inp", "nn_inn")),
+             ("buffer input pair", pump, ("nn_ap", "nn_an")),
+             ("buffer mirror", pump, ("np_ad", "np_ao"))]
+    return [(label, math.hypot(*(device_sigma(fins[name]) for name in names)))
+            for label, fins, names in pairs]
+
+
+def comparator_sigma(netlist):
+    """Offset sigma (V) of one comparator with the dummy buffer ahead of it."""
+    return math.sqrt(sum(sigma ** 2 for _, sigma in comparator_parts(netlist)))
 
 
 def sampler_sigma(netlist, slopes):
@@ -1074,24 +1083,19 @@ tran {STEP:g} {stop:.6e} 0 {STEP:g}
 """
 
 
-def supply_copy(table, tag, period, pairs=2):
-    """Settled delay, VREG and line current of one copy, over its last pairs of edges."""
+def supply_copy(table, tag, period):
+    """Delays of one copy, edge by edge, and its VREG and line current over the last two
+    periods."""
     time = table["time"]
     vreg = table[f"v(vreg{tag})"]
     level = 0.5 * sum(vreg) / len(vreg)
     delays = lm.line_delays(lm.crossings(time, table[f"v(p0{tag})"], level),
                             lm.crossings(time, table[f"v(p8{tag})"], level))
-    if len(delays) < pairs + 1:
-        raise lm.MeasureError(f"copy {tag}: {len(delays)} delays, {pairs + 1} needed")
-    last = delays[-pairs:]
-    if max(last) - min(last) > 0.5e-12:
-        raise lm.MeasureError(f"copy {tag}: the delay still moves ({last[0] * 1e12:.2f}, "
-                              f"{last[-1] * 1e12:.2f} ps)")
     end = time[-1]
     span = (end - 2 * period, end)
     supply = integrate(time, vreg, *span) / (span[1] - span[0])
     current = integrate(time, table[f"i(vsense{tag})"], *span) / (span[1] - span[0])
-    return sum(last) / pairs, supply, current
+    return delays, supply, current
 
 
 def delay_per_vdd(low, high, vdd_low, vdd_high):
@@ -1099,6 +1103,24 @@ def delay_per_vdd(low, high, vdd_low, vdd_high):
     if min(low, high, vdd_low, vdd_high) <= 0 or vdd_low == vdd_high:
         raise lm.MeasureError("delays and supplies must be positive and the supplies differ")
     return math.log(high / low) / math.log(vdd_high / vdd_low)
+
+
+def supply_sensitivity(delays_low, delays_high, vdd_low, vdd_high, pairs=2):
+    """delay_per_vdd from the last pairs of matching edges of the two copies.
+
+    Both copies start from their operating points on one input, so their k-th edges
+    match. VREG creeps in both as the regulator takes the line's load, which moves the
+    delays together; the sensitivity of each pair must agree within SUPPLY_AGREE.
+    """
+    count = min(len(delays_low), len(delays_high))
+    if count < pairs + 1:
+        raise lm.MeasureError(f"{count} matching delays, {pairs + 1} needed")
+    values = [delay_per_vdd(delays_low[index], delays_high[index], vdd_low, vdd_high)
+              for index in range(count - pairs, count)]
+    if max(values) - min(values) > SUPPLY_AGREE:
+        shown = ", ".join(f"{value:.3f}" for value in values)
+        raise lm.MeasureError(f"delay_per_vdd still moves from edge to edge ({shown})")
+    return sum(values) / pairs, delays_low[count - 1], delays_high[count - 1]
 
 
 def regulator_deck(vdd, load):
@@ -1324,9 +1346,10 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
 
         # line current for the regulator's load, then the regulator
         table, _, _ = runs.result("supply", supply)
-        low, vreg_low, current_low = supply_copy(table, "lo", 1.0 / SUPPLY_FREQUENCY)
-        high, vreg_high, current_high = supply_copy(table, "hi", 1.0 / SUPPLY_FREQUENCY)
-        drift = delay_per_vdd(low, high, vdd * (1 - SUPPLY_STEP), vdd * (1 + SUPPLY_STEP))
+        delays_low, vreg_low, current_low = supply_copy(table, "lo", 1.0 / SUPPLY_FREQUENCY)
+        delays_high, vreg_high, current_high = supply_copy(table, "hi", 1.0 / SUPPLY_FREQUENCY)
+        drift, low, high = supply_sensitivity(delays_low, delays_high, vdd * (1 - SUPPLY_STEP),
+                                              vdd * (1 + SUPPLY_STEP))
         current = 0.5 * (current_low + current_high)
         if not current > 0:
             raise lm.MeasureError(f"the line draws {current:.3g} A from VREG")
@@ -1394,6 +1417,8 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
     notes = [
         "comparator_sigma_mv and sampler_sigma_ps are estimates from fin counts at "
         "20 mV/sqrt(nfin)",
+        "comparator_sigma_mv from " + ", ".join(
+            f"{label} {sigma * 1e3:.1f} mV" for label, sigma in comparator_parts(netlist)),
         f"sampling instant for rising taps {offset_rise * 1e12:.2f} ps, falling taps "
         f"{offset_fall * 1e12:.2f} ps; sampler_offset_ps is their mean",
         "preset time constants: " + ", ".join(

@@ -519,6 +519,12 @@ def test_comparator_sigma_from_fins():
     assert ch.comparator_sigma(wider) == pytest.approx(math.sqrt(4 * 0.005 ** 2 + 2 * 0.02 ** 2 / 2))
 
 
+def test_comparator_parts_name_each_pair():
+    parts = dict(ch.comparator_parts(NETLIST))
+    assert parts["comparator input pair"] == pytest.approx(math.sqrt(2) * 0.01)
+    assert parts["buffer mirror"] == pytest.approx(0.02)
+
+
 def test_comparator_sigma_of_the_project_pump():
     with open(os.path.join(ROOT, "spice", "charge_pump.sp")) as handle:
         text = handle.read()
@@ -538,15 +544,17 @@ def test_sampler_sigma_from_fins_and_slopes():
 
 
 # line at two supplies and the regulator
-def supply_table(delay_low, delay_high):
+def supply_table(delay_low, delay_high, creep_low=0.0, creep_high=0.0):
+    """Two copies from one input; each delay grows by its creep from edge to edge."""
     period = 250e-12
-    time = grid(5 * period + 100e-12, 1e-12)
+    time = grid(6 * period + 100e-12, 1e-12)
     table = {"time": time}
-    for tag, delay, vreg, current in (("lo", delay_low, 0.60, 0.57e-3),
-                                      ("hi", delay_high, 0.63, 0.64e-3)):
-        edges = [100e-12 + k * period for k in range(6)]
+    for tag, delay, creep, vreg, current in (("lo", delay_low, creep_low, 0.60, 0.57e-3),
+                                             ("hi", delay_high, creep_high, 0.63, 0.64e-3)):
+        edges = [100e-12 + k * period for k in range(7)]
         table[f"v(p0{tag})"] = edge_wave(time, edges, vreg)
-        table[f"v(p8{tag})"] = edge_wave(time, [edge + delay for edge in edges], vreg)
+        table[f"v(p8{tag})"] = edge_wave(time, [edge + delay + k * creep
+                                                for k, edge in enumerate(edges)], vreg)
         table[f"v(vreg{tag})"] = [vreg] * len(time)
         table[f"i(vsense{tag})"] = [current] * len(time)
     return table
@@ -554,23 +562,34 @@ def supply_table(delay_low, delay_high):
 
 def test_supply_copy_and_delay_per_vdd():
     table = supply_table(280e-12, 275e-12)
-    low = ch.supply_copy(table, "lo", 250e-12)
-    high = ch.supply_copy(table, "hi", 250e-12)
-    assert low[0] == pytest.approx(280e-12, abs=0.05e-12)
-    assert low[1] == pytest.approx(0.60) and low[2] == pytest.approx(0.57e-3)
-    drift = ch.delay_per_vdd(low[0], high[0], 0.7 * 0.975, 0.7 * 1.025)
+    delays, vreg, current = ch.supply_copy(table, "lo", 250e-12)
+    assert delays[-1] == pytest.approx(280e-12, abs=0.05e-12)
+    assert vreg == pytest.approx(0.60) and current == pytest.approx(0.57e-3)
+    high = ch.supply_copy(table, "hi", 250e-12)[0]
+    drift, last_low, last_high = ch.supply_sensitivity(delays, high, 0.7 * 0.975, 0.7 * 1.025)
     assert drift == pytest.approx(math.log(275 / 280) / math.log(1.025 / 0.975), rel=1e-3)
     assert drift < 0
-    assert ch.delay_per_vdd(high[0], low[0], 0.7 * 0.975, 0.7 * 1.025) == pytest.approx(-drift)
+    assert last_low == pytest.approx(280e-12, abs=0.05e-12)
+    assert ch.delay_per_vdd(275e-12, 280e-12, 0.7 * 0.975, 0.7 * 1.025) == pytest.approx(-drift,
+                                                                                          rel=1e-3)
 
 
-def test_supply_copy_fails_while_the_delay_moves():
-    table = supply_table(280e-12, 275e-12)
-    time = table["time"]
-    table["v(p8lo)"] = edge_wave(time, [100e-12 + k * 250e-12 + 280e-12 + k * 2e-12
-                                        for k in range(6)], 0.60)
+def test_supply_sensitivity_takes_a_common_creep():
+    table = supply_table(280e-12, 275e-12, creep_low=0.3e-12, creep_high=0.3e-12)
+    low = ch.supply_copy(table, "lo", 250e-12)[0]
+    high = ch.supply_copy(table, "hi", 250e-12)[0]
+    drift = ch.supply_sensitivity(low, high, 0.7 * 0.975, 0.7 * 1.025)[0]
+    assert drift == pytest.approx(-0.36, abs=0.03)
+
+
+def test_supply_sensitivity_fails_while_one_copy_moves():
+    table = supply_table(280e-12, 275e-12, creep_low=2e-12)
+    low = ch.supply_copy(table, "lo", 250e-12)[0]
+    high = ch.supply_copy(table, "hi", 250e-12)[0]
     with pytest.raises(lm.MeasureError):
-        ch.supply_copy(table, "lo", 250e-12)
+        ch.supply_sensitivity(low, high, 0.7 * 0.975, 0.7 * 1.025)
+    with pytest.raises(lm.MeasureError):
+        ch.supply_sensitivity(low[:2], high[:2], 0.7 * 0.975, 0.7 * 1.025)
 
 
 def test_delay_per_vdd_refuses_equal_supplies():
