@@ -2,19 +2,23 @@
 PYTHON ?= python3
 CONFIG := signoff/ramtine.toml
 
-.PHONY: all setup loop test plots behavioural clean
+.PHONY: all setup model loop test plots behavioural clean
 
 all: test
 
 setup:
 	scripts/setup
 
+# event-driven model and logic bench around the Verilated controller
+model:
+	$(MAKE) -C model
+
 # typical-corner closed loop on transistors, printing its figures
-loop: setup
+loop: setup model
 	signoff sim $(CONFIG) loop --corner tt
 
 # unit tests, the whole sign-off run and the pending list
-test: setup
+test: setup model
 	scripts/test
 
 # lock transient plot from a typical-corner loop run
