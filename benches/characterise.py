@@ -83,10 +83,13 @@ SUPPLY_STEP = 0.025
 SUPPLY_CYCLES = 6
 SUPPLY_AGREE = 0.02
 
-# regulator start-up: enable time, run length, settling band
+# regulator start-up: enable time, run length, settling band, and the steps to try; the
+# enable edge stopped a 10 ps run with 'timestep too small' at ss_hot
 REGULATOR_ENABLE = 1e-9
 REGULATOR_STOP = 80e-9
 REGULATOR_BAND = 0.01
+REGULATOR_STEP = 10e-12
+REGULATOR_STEPS = (10e-12, 2.5e-12, 1e-12)
 
 
 class Plan:
@@ -1123,7 +1126,7 @@ def supply_sensitivity(delays_low, delays_high, vdd_low, vdd_high, pairs=2):
     return sum(values) / pairs, delays_low[count - 1], delays_high[count - 1]
 
 
-def regulator_deck(vdd, load):
+def regulator_deck(vdd, load, step=REGULATOR_STEP):
     """Start-up with REGFAST: a copy enabled at REGULATOR_ENABLE, and a copy enabled from the
     start whose operating point gives the regulated level. Both drive the same load."""
     drives = inverters("vddb", ("en1", "enm", "eni", 2), ("en2", "en", "enm", 4),
@@ -1151,7 +1154,7 @@ rlock vlock 0 {load:.6g}
 
 .options method=trap
 .control
-tran 10p {REGULATOR_STOP:.6e} 0 10p
+tran {step:g} {REGULATOR_STOP:.6e} 0 {step:g}
 {wrdata(["v(vreg)", "v(vlock)", "v(en)"])}.endc
 .end
 """
@@ -1354,7 +1357,8 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
         if not current > 0:
             raise lm.MeasureError(f"the line draws {current:.3g} A from VREG")
         load = VREG_SHARE * vdd / current
-        regulator = runs.deck("regulator", regulator_deck(vdd, load),
+        regulator = runs.deck("regulator", [(step, regulator_deck(vdd, load, step))
+                                            for step in REGULATOR_STEPS],
                               ["v(vreg)", "v(vlock)", "v(en)"])
 
         detector_table = []
