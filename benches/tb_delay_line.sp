@@ -1,8 +1,8 @@
-delay line bench: P8 - P0 over bands and VCTRL, tap spacing, power
+delay line bench: P8 - P0 over bands across the control window, tap spacing, power
 .include header.spice
 .include spice/delay_line.sp
 
-.param vctrl=0.40 per=250p
+.param vctrl=0.40 per=312.5p
 .param b0=0 b1=0 b2=0
 .options method=trap
 
@@ -13,6 +13,12 @@ Vctrl vctrl 0 {vctrl}
 Vb0 band0 0 {b0*vdd}
 Vb1 band1 0 {b1*vdd}
 Vb2 band2 0 {b2*vdd}
+
+* control window and search level as the pump sets them, read back in the control section
+Vwlo wlo 0 {3/7*vdd}
+Vwmid wmid 0 {15/28*vdd}
+Vwsearch wsearch 0 {41/70*vdd}
+Vwhi whi 0 {9/14*vdd}
 
 * reference through receiver-like inverters on VDD
 Vra ra 0 pulse(0 {vdd} {0.5*per} 15p 15p {0.5*per-15p} {per})
@@ -39,17 +45,32 @@ Cls ps 0 {1.0f*cap_scale}
 .control
 set noaskquit
 
+* window levels of this corner's VDD, carried into the constant plot as strings
+op
+let wl = v(wlo)
+let wm = v(wmid)
+let ws = v(wsearch)
+let wh = v(whi)
+set level_lo = "$&wl"
+set level_mid = "$&wm"
+set level_search = "$&ws"
+set level_hi = "$&wh"
+
 * Vectors made after the first tran live in its plot and vanish with the next one,
 * so everything kept across runs is made here, in the constant plot.
+setplot const
 let failures = 0
-let vlo = 0.30
-let vhi = 0.45
-let vmid = (vlo + vhi)/2
+let vlo = $level_lo
+let vmid = $level_mid
+let vsearch = $level_search
+let vhi = $level_hi
 let limit_fast_ps = 240
 let limit_slow_ps = 325
 let limit_overlap_pct = 10
 let fast = vector(8)
+let search = vector(8)
 let slow = vector(8)
+let levels = vector(3)
 let tq = vector(9)
 let gap = vector(8)
 let vpts = vector(3)
@@ -63,14 +84,20 @@ let vc = 0
 let tstart = 0
 let tl = 0
 let worst = 1000
+let reach_worst = 1000
+let reach = 0
 let narrow = 0
 let ov = 0
 let spread_worst = 0
 let spread = 0
+let levels[0] = vhi
+let levels[1] = vsearch
+let levels[2] = vlo
 echo "vlo_v = $&vlo"
+echo "vsearch_v = $&vsearch"
 echo "vhi_v = $&vhi"
 
-* band sweep at 3.2 GHz, the low end of the input range
+* band sweep at 3.2 GHz, the low end of the input range, at VHI, the search level and VLO
 alterparam per = 312.5p
 let code = 0
 while code < 8
@@ -81,19 +108,21 @@ while code < 8
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
   let side = 0
-  while side < 2
-    let tl = -1
-    if side = 0
-      let vc = vhi
-      alterparam vctrl = $&vc
-      reset
-      tran 1p 1.15n 0 1p
-    else
-      let vc = vlo
-      alterparam vctrl = $&vc
-      reset
-      tran 1p 1.4n 0 1p
-    end
+  while side < 3
+    let vc = levels[side]
+    alterparam vctrl = $&vc
+    setplot const
+    let tp0 = -1
+    let tp1 = -1
+    let tp2 = -1
+    let tp3 = -1
+    let tp4 = -1
+    let tp5 = -1
+    let tp6 = -1
+    let tp7 = -1
+    let tp8 = -1
+    reset
+    tran 1p 1.5n 0 1p
     * taps walked one by one from the second REFL rise on: each is the first rise after the one before
     let vm = v(vreg)[0]/2
     let tstart = 625e-12
@@ -106,12 +135,7 @@ while code < 8
     meas tran tp6 when v(p6)=$&vm rise=1 td=$&tp5
     meas tran tp7 when v(p7)=$&vm rise=1 td=$&tp6
     meas tran tp8 when v(p8)=$&vm rise=1 td=$&tp7
-    * a tap that never rises leaves tl at -1, set before the run
     let tl = (tp8 - tp0)*1e12
-    if tl < 0
-      echo "ERROR: band $&code at VCTRL = $&vc V does not carry the 3.2 GHz clock to P8"
-      let failures = failures + 1
-    end
     let tq[0] = tp0
     let tq[1] = tp1
     let tq[2] = tp2
@@ -126,16 +150,25 @@ while code < 8
       let gap[k] = (tq[k+1] - tq[k])*1e12
       let k = k + 1
     end
+    if tp0 < 0 | vecmin(gap) <= 0
+      echo "ERROR: band $&code at VCTRL = $&vc V does not carry the 3.2 GHz clock to P8"
+      let failures = failures + 1
+    end
     let spread = vecmax(gap) - vecmin(gap)
     if spread > spread_worst
       let spread_worst = spread
     end
     if side = 0
       let fast[code] = tl
-      echo "d_b{$&code}_fast_ps = $&tl"
-    else
+      echo "d_b{$&code}_vhi_ps = $&tl"
+    end
+    if side = 1
+      let search[code] = tl
+      echo "d_b{$&code}_search_ps = $&tl"
+    end
+    if side = 2
       let slow[code] = tl
-      echo "d_b{$&code}_slow_ps = $&tl"
+      echo "d_b{$&code}_vlo_ps = $&tl"
     end
     let side = side + 1
   end
@@ -147,22 +180,23 @@ if spread_worst > 20
   let failures = failures + 1
 end
 
-* range and overlap
+* range, overlap over the narrower band, and reach of a band picked at the search level
 let k = 0
 while k < 7
   let j = k + 1
-  if slow[k] > 0 & slow[j] > 0 & fast[k] > 0 & fast[j] > 0
-    let narrow = slow[k] - fast[k]
-    if slow[j] - fast[j] < narrow
-      let narrow = slow[j] - fast[j]
-    end
-    let ov = 100*(slow[k] - fast[j])/narrow
-    echo "overlap_b{$&k}_b{$&j}_pct = $&ov"
-    if ov < worst
-      let worst = ov
-    end
-  else
-    echo "ERROR: overlap of bands $&k and $&j not measured"
+  let narrow = slow[k] - fast[k]
+  if slow[j] - fast[j] < narrow
+    let narrow = slow[j] - fast[j]
+  end
+  let ov = 100*(slow[k] - fast[j])/narrow
+  let reach = 100*(slow[k]/search[j] - 1)
+  echo "overlap_b{$&k}_b{$&j}_pct = $&ov"
+  echo "reach_b{$&k}_b{$&j}_pct = $&reach"
+  if ov < worst
+    let worst = ov
+  end
+  if reach < reach_worst
+    let reach_worst = reach
   end
   if fast[j] <= fast[k]
     echo "ERROR: band $&j is not slower than band $&k"
@@ -171,6 +205,7 @@ while k < 7
   let k = k + 1
 end
 echo "overlap_worst_pct = $&worst"
+echo "search_reach_worst_pct = $&reach_worst"
 if fast[0] > limit_fast_ps
   echo "ERROR: band 0 at VHI is above the fast limit"
   let failures = failures + 1
@@ -183,8 +218,74 @@ if worst < limit_overlap_pct
   echo "ERROR: worst band overlap is below the limit"
   let failures = failures + 1
 end
+if reach_worst <= 0
+  echo "ERROR: a band picked at the search level does not reach the next one's period"
+  let failures = failures + 1
+end
 
-* band 3 inside the window, still at 3.2 GHz
+* band 7 at VLO and 4.0 GHz, the longest stage delay against the shortest half period,
+* read on two edges a period apart
+alterparam per = 250p
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam b2 = 1
+alterparam vctrl = $&vlo
+setplot const
+let tp0 = -1
+let tp1 = -1
+let tp2 = -1
+let tp3 = -1
+let tp4 = -1
+let tp5 = -1
+let tp6 = -1
+let tp7 = -1
+let tp8 = -1
+let tr0 = -1
+let tr8 = -1
+reset
+tran 1p 1.9n 0 1p
+let vm = v(vreg)[0]/2
+let tstart = 1000e-12
+meas tran tp0 when v(p0)=$&vm rise=1 td=$&tstart
+meas tran tp1 when v(p1)=$&vm rise=1 td=$&tp0
+meas tran tp2 when v(p2)=$&vm rise=1 td=$&tp1
+meas tran tp3 when v(p3)=$&vm rise=1 td=$&tp2
+meas tran tp4 when v(p4)=$&vm rise=1 td=$&tp3
+meas tran tp5 when v(p5)=$&vm rise=1 td=$&tp4
+meas tran tp6 when v(p6)=$&vm rise=1 td=$&tp5
+meas tran tp7 when v(p7)=$&vm rise=1 td=$&tp6
+meas tran tp8 when v(p8)=$&vm rise=1 td=$&tp7
+let tl = (tp8 - tp0)*1e12
+let tq[0] = tp0
+let tq[1] = tp1
+let tq[2] = tp2
+let tq[3] = tp3
+let tq[4] = tp4
+let tq[5] = tp5
+let tq[6] = tp6
+let tq[7] = tp7
+let tq[8] = tp8
+let k = 0
+while k < 8
+  let gap[k] = tq[k+1] - tq[k]
+  let k = k + 1
+end
+meas tran tr0 when v(p0)=$&vm rise=2 td=$&tstart
+meas tran tr8 when v(p8)=$&vm rise=1 td=$&tp8
+let tr = (tr8 - tr0)*1e12
+if tp0 < 0 | vecmin(gap) <= 0 | tr8 < tp8
+  echo "ERROR: band 7 at VLO does not carry the 4.0 GHz clock to P8"
+  let failures = failures + 1
+else
+  echo "d_b7_vlo_4g0_ps = $&tl"
+  if abs(tr - tl) > 0.5
+    echo "ERROR: band 7 at VLO does not settle to one delay at 4.0 GHz"
+    let failures = failures + 1
+  end
+end
+
+* band 3 inside the window at 3.2 GHz
+alterparam per = 312.5p
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 0
@@ -196,7 +297,7 @@ while n < 3
   let vc = vpts[n]
   alterparam vctrl = $&vc
   reset
-  tran 1p 1.15n 0 1p
+  tran 1p 1.3n 0 1p
   let vm = v(vreg)[0]/2
   let tstart = 625e-12
   meas tran tp0 when v(p0)=$&vm rise=1 td=$&tstart
@@ -214,11 +315,9 @@ while n < 3
   let n = n + 1
 end
 
-* band 2 at 4.0 GHz, middle of the window, near where tt locks: spacing, PS skew, settling and power
+* band 3 at 4.0 GHz in the middle of the window, near where tt locks: spacing, PS skew,
+* settling and power
 alterparam per = 250p
-alterparam b0 = 0
-alterparam b1 = 1
-alterparam b2 = 0
 alterparam vctrl = $&vmid
 reset
 tran 1p 1.9n 0 1p
@@ -234,7 +333,7 @@ meas tran tp6 when v(p6)=$&vm rise=1 td=$&tp5
 meas tran tp7 when v(p7)=$&vm rise=1 td=$&tp6
 meas tran tp8 when v(p8)=$&vm rise=1 td=$&tp7
 let tl = (tp8 - tp0)*1e12
-echo "d_b2_v{$&vmid}_4g0_ps = $&tl"
+echo "d_b3_vmid_4g0_ps = $&tl"
 let tq[0] = tp0
 let tq[1] = tp1
 let tq[2] = tp2

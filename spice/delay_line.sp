@@ -2,7 +2,7 @@
 
 * one starved inverter
 .subckt delay_line_inverter IN OUT VCTRL VBP VREG VSS
-Npu pdrive VBP VREG VREG pmos_slvt l=40n nfin=16 $ 16 fins: 4x the replica diode, 5 mV sigma
+Npu pdrive VBP VREG VREG pmos_slvt l=40n nfin=16 $ 16 fins: mirrors the replica diode 1:1, 5 mV sigma
 Npsw OUT IN pdrive VREG pmos_slvt l=20n nfin=8 $ 8 fins: switch well stronger than the starving current
 Nnsw OUT IN ndrive VSS nmos_slvt l=20n nfin=6 $ 6 fins: switch well stronger than the starving current
 Nnctl ndrive VCTRL VSS VSS nmos_slvt l=120n nfin=4 $ long, 4 fins: tuning share, 10 mV sigma
@@ -18,12 +18,12 @@ Cw_ndrive ndrive VSS {wire_c}
 * the device speed. A shorted channel (drain and source on one net) makes the operating point
 * singular in this kit's models, so each far end is a stub held by a park resistor.
 .subckt delay_line_band OUT BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS
-Nncap0 OUT BAND0 nstub0 VSS nmos_slvt l=100n nfin=2 $ unit: 2 fins on each side
-Nncap1 OUT BAND1 nstub1 VSS nmos_slvt l=100n nfin=4 $ twice the unit
-Nncap2 OUT BAND2 nstub2 VSS nmos_slvt l=100n nfin=8 $ four times the unit
-Npcap0 OUT BANDB0 pstub0 VREG pmos_slvt l=100n nfin=2 $ unit: 2 fins on each side
-Npcap1 OUT BANDB1 pstub1 VREG pmos_slvt l=100n nfin=4 $ twice the unit
-Npcap2 OUT BANDB2 pstub2 VREG pmos_slvt l=100n nfin=8 $ four times the unit
+Nncap0 OUT BAND0 nstub0 VSS nmos_slvt l=70n nfin=1 $ one band step, about 8% of delay; shorter than bit 1 because each device adds a fixed overlap share
+Nncap1 OUT BAND1 nstub1 VSS nmos_slvt l=100n nfin=2 $ two band steps
+Nncap2 OUT BAND2 nstub2 VSS nmos_slvt l=110n nfin=4 $ four band steps
+Npcap0 OUT BANDB0 pstub0 VREG pmos_slvt l=70n nfin=1 $ one band step, pairs with Nncap0
+Npcap1 OUT BANDB1 pstub1 VREG pmos_slvt l=100n nfin=2 $ two band steps, pairs with Nncap1
+Npcap2 OUT BANDB2 pstub2 VREG pmos_slvt l=110n nfin=4 $ four band steps, pairs with Nncap2
 Rnpark0 nstub0 VSS {100meg*res_scale} $ 100 Mohm: no load at the clock rate
 Rnpark1 nstub1 VSS {100meg*res_scale} $ 100 Mohm: no load at the clock rate
 Rnpark2 nstub2 VSS {100meg*res_scale} $ 100 Mohm: no load at the clock rate
@@ -46,10 +46,10 @@ Nkp1 OC OT VREG VREG pmos_slvt l=80n nfin=1 $ weak keeper: one fin, 80 nm
 Nkn1 OC OT VSS VSS nmos_slvt l=80n nfin=1 $ weak keeper: one fin, 80 nm
 Nkp2 OT OC VREG VREG pmos_slvt l=80n nfin=1 $ weak keeper: one fin, 80 nm
 Nkn2 OT OC VSS VSS nmos_slvt l=80n nfin=1 $ weak keeper: one fin, 80 nm
-Nnfixt OT VREG nstubt VSS nmos_slvt l=100n nfin=2 $ fixed channel capacitor, lower swing
-Nnfixc OC VREG nstubc VSS nmos_slvt l=100n nfin=2 $ fixed channel capacitor, lower swing
-Npfixt OT VSS pstubt VREG pmos_slvt l=100n nfin=2 $ fixed channel capacitor, upper swing
-Npfixc OC VSS pstubc VREG pmos_slvt l=100n nfin=2 $ fixed channel capacitor, upper swing
+Nnfixt OT VREG nstubt VSS nmos_slvt l=100n nfin=3 $ fixed channel capacitor, lower swing: 3 fins put band 0 at VHI near 213 ps at ss_hot
+Nnfixc OC VREG nstubc VSS nmos_slvt l=100n nfin=3 $ same as Nnfixt
+Npfixt OT VSS pstubt VREG pmos_slvt l=100n nfin=3 $ fixed channel capacitor, upper swing, pairs with Nnfixt
+Npfixc OC VSS pstubc VREG pmos_slvt l=100n nfin=3 $ same as Npfixt
 Rnparkt nstubt VSS {100meg*res_scale} $ 100 Mohm: no load at the clock rate
 Rnparkc nstubc VSS {100meg*res_scale} $ 100 Mohm: no load at the clock rate
 Rpparkt pstubt VREG {100meg*res_scale} $ 100 Mohm: no load at the clock rate
@@ -87,7 +87,7 @@ Cw_mid mid VSS {wire_c}
 Nrpd VBP VBP VREG VREG pmos_slvt l=40n nfin=16 $ diode, one stage pull-up: VBP settles within two cycles of a VCTRL step
 Nrctl VBP VCTRL VSS VSS nmos_slvt l=120n nfin=4 $ one stage tuning device
 Nrfix VBP VREG VSS VSS nmos_slvt l=180n nfin=4 $ one stage fixed device
-Cbp VBP VREG {50f*cap_scale} $ 50 fF: holds VBP against the kick of 576 pull-up fins
+Cbp VBP VREG {50f*cap_scale} $ 50 fF: holds VBP against the kick of 320 pull-up fins
 
 * inverted band bits on VREG for the PMOS capacitors
 Nbi0p BANDB0 BAND0 VREG VREG pmos_slvt l=20n nfin=1 $ static, one fin

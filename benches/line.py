@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Band coverage of the delay line over the pump's control window at one corner."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import linemeasure  # noqa: E402
+import loopmeasure as lm  # noqa: E402
+import window  # noqa: E402
+
+BANDS = range(8)
+LEVELS = {"vlo": window.LOW, "vmid": window.MID, "search": window.SEARCH, "vhi": window.HIGH}
+
+LOW_FREQUENCY = 3.2e9
+HIGH_FREQUENCY = 4.0e9
+
+# A stage stops finishing its swing within half a period first where its delay is
+# longest, so the two slowest bands over the window stand for all of them at 4.0 GHz.
+HIGH_FREQUENCY_BANDS = (6, 7)
+
+
+def figures(delays):
+    """Range, overlap and search reach of a full set of band delays.
+
+    delays maps (band, level name) to seconds for every band and the levels vlo, search
+    and vhi. Returns f_low_ghz, f_high_ghz, overlap_pct and search_reach_margin_pct.
+    """
+    missing = [(band, level) for band in BANDS for level in ("vlo", "search", "vhi")
+               if delays.get((band, level)) is None]
+    if missing:
+        raise lm.MeasureError("no delay for " + ", ".join(f"band {b} at {l}" for b, l in missing))
+
+    def span(band):
+        return delays[(band, "vlo")] - delays[(band, "vhi")]
+
+    for band in BANDS:
+        if span(band) <= 0:
+            raise lm.MeasureError(f"band {band} is not slower at VLO than at VHI")
+
+    overlap = min((delays[(band, "vlo")] - delays[(band + 1, "vhi")])
+                  / min(span(band), span(band + 1)) for band in BANDS[:-1])
+    reach = min(delays[(band, "vlo")] / delays[(band + 1, "search")] - 1
+                for band in BANDS[:-1])
+    return {
+        "f_low_ghz": 1e-9 / delays[(BANDS[-1], "vlo")],
+        "f_high_ghz": 1e-9 / delays[(BANDS[0], "vhi")],
+        "overlap_pct": 100 * overlap,
+        "search_reach_margin_pct": 100 * reach,
+    }
+
+
+def measure(folder, vdd, bands, frequency):
+    names = list(LEVELS)
+    rows, cpu = linemeasure.line_table(folder, vdd, list(bands), [LEVELS[n] for n in names],
+                                       frequency)
+    delays = {}
+    for index, (band, _, delay) in enumerate(rows):
+        delays[(band, names[index % len(names)])] = delay
+    return delays, cpu
+
+
+def main():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise lm.MeasureError("not set: " + " ".join(missing))
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    low, cpu_low = measure(folder, vdd, BANDS, LOW_FREQUENCY)
+    high, cpu_high = measure(folder, vdd, HIGH_FREQUENCY_BANDS, HIGH_FREQUENCY)
+
+    stopped = []
+    for suffix, delays, frequency in (("", low, LOW_FREQUENCY), ("_4g0", high, HIGH_FREQUENCY)):
+        for (band, level), delay in sorted(delays.items()):
+            if delay is None:
+                stopped.append(f"band {band} at {level} does not pass {frequency / 1e9:.1f} GHz")
+            else:
+                print(f"d_b{band}_{level}{suffix}_ps = {delay * 1e12:.2f}")
+
+    try:
+        for name, value in figures(low).items():
+            print(f"{name} = {value:.3f}")
+    except lm.MeasureError as error:
+        stopped.append(str(error))
+    print(f"cpu_s = {cpu_low + cpu_high:.0f}")
+
+    for reason in stopped:
+        print(f"line: {reason}", file=sys.stderr)
+    return 1 if stopped else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except lm.MeasureError as error:
+        print(f"line: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,84 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import line  # noqa: E402
+import loopmeasure as lm  # noqa: E402
+
+PS = 1e-12
+
+
+def even_bands(step=20, fast=200, span=60, search=10):
+    """Bands step ps apart at VHI, each span ps wide, search ps above VHI."""
+    delays = {}
+    for band in range(8):
+        vhi = fast + step * band
+        delays[(band, "vhi")] = vhi * PS
+        delays[(band, "search")] = (vhi + search) * PS
+        delays[(band, "vmid")] = (vhi + span / 2) * PS
+        delays[(band, "vlo")] = (vhi + span) * PS
+    return delays
+
+
+def test_known_range_overlap_and_reach():
+    result = line.figures(even_bands())
+    # band 7 at VLO is 200 + 140 + 60 = 400 ps, band 0 at VHI 200 ps
+    assert result["f_low_ghz"] == pytest.approx(2.5)
+    assert result["f_high_ghz"] == pytest.approx(5.0)
+    # (260 - 220) / 60
+    assert result["overlap_pct"] == pytest.approx(100 * 40 / 60)
+    # worst is band 6 against band 7: 380 / 350 - 1
+    assert result["search_reach_margin_pct"] == pytest.approx(100 * (380 / 350 - 1))
+
+
+def test_overlap_is_the_worst_pair_over_the_narrower_span_in_either_order():
+    delays = even_bands()
+    delays[(3, "vhi")] = 290 * PS
+    # band 2 at VLO 300 against band 3 at VHI 290, over band 3's span of 30 ps
+    assert line.figures(delays)["overlap_pct"] == pytest.approx(100 * 10 / 30)
+
+    delays = even_bands()
+    delays[(4, "vlo")] = 300 * PS
+    delays[(5, "vhi")] = 296 * PS
+    # band 4 at VLO 300 against band 5 at VHI 296, over band 4's span of 20 ps
+    assert line.figures(delays)["overlap_pct"] == pytest.approx(100 * 4 / 20)
+
+
+def test_a_band_that_does_not_reach_the_next_reads_negative_reach():
+    delays = even_bands()
+    delays[(4, "search")] = 320 * PS
+    result = line.figures(delays)
+    # band 3 at VLO is 320 ps, so a band 4 picked at 320 ps has no room below
+    assert result["search_reach_margin_pct"] == pytest.approx(0.0)
+    delays[(4, "search")] = 330 * PS
+    assert line.figures(delays)["search_reach_margin_pct"] < 0
+
+
+def test_swapped_window_edges_fail():
+    delays = even_bands()
+    for band in range(8):
+        delays[(band, "vlo")], delays[(band, "vhi")] = delays[(band, "vhi")], delays[(band, "vlo")]
+    with pytest.raises(lm.MeasureError):
+        line.figures(delays)
+
+
+def test_a_stopped_level_fails():
+    delays = even_bands()
+    delays[(7, "vlo")] = None
+    with pytest.raises(lm.MeasureError):
+        line.figures(delays)
+
+
+def test_a_missing_band_fails():
+    delays = even_bands()
+    del delays[(2, "search")]
+    with pytest.raises(lm.MeasureError):
+        line.figures(delays)
+
+
+def test_bench_fails_without_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(lm.MeasureError):
+        line.main()
