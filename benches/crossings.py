@@ -101,12 +101,17 @@ def block_verdict(status, text):
     return not reasons, reasons
 
 
+def loop_notes(errors):
+    """The loop bench's own messages on stderr, such as a model comparison it could not make."""
+    return [line.strip() for line in errors.splitlines() if line.startswith("loop:")]
+
+
 def loop_verdict(status, output, errors):
     """(passed, reasons) of one loop bench run: exit 0, locked = 1 and every figure parsed."""
     reasons = []
     if status != 0:
         reasons.append(f"exit status {status}")
-        reasons += [line.strip() for line in errors.splitlines() if line.startswith("loop:")]
+        reasons += loop_notes(errors)
     figures, garbled = parse_figures(output)
     reasons += [f"unparsed figure '{line}'" for line in garbled]
     if "locked" not in figures:
@@ -168,6 +173,7 @@ def loop_job(corner, folder):
          "--folder", place], place, os.path.join(folder, corner, "loop.log"))
     passed, reasons = loop_verdict(status, output, errors)
     return {"corner": corner, "bench": "loop", "passed": passed, "reasons": reasons,
+            "notes": [] if status else loop_notes(errors),
             "figures": parse_figures(output)[0], "cpu_s": seconds}
 
 
@@ -230,6 +236,9 @@ def document(results, command, made_at):
                 lines += [f"- ``{reason}``" for reason in result["reasons"]] + [""]
             else:
                 lines += ["The run passed.", ""]
+            if result.get("notes"):
+                lines += ["It reported:", ""]
+                lines += [f"- ``{note}``" for note in result["notes"]] + [""]
             shown = shown_figures(result["figures"])
             if shown:
                 lines += table(shown, ("Figure", "Value")) + [""]
