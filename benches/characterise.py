@@ -66,6 +66,9 @@ PRESET_HOLD = 6e-9
 STAIR_STEP = 1e-3
 STAIR_SPAN = 6e-3
 STAIR_SETTLE = 2
+# widest turn of a comparator's decision along the staircase; at ff_cold VLO dithered over
+# 5 mV, reading high and low in turn
+TRIP_BAND = 8e-3
 
 # samplers: cycles, drift of the taps against PS per cycle, first skew at the sources, and
 # PS edges before the first sample; the PS port carries the gated clock's gates, so the tap
@@ -801,8 +804,12 @@ def decisions(table, vdd, levels, divided):
 
 
 def trip_level(samples, rising):
-    """Where a flag first turns high along a monotonic sweep: the middle of the last level
-    that read low and the first that read high. samples are (level, flag) in sweep order.
+    """Where a flag turns high along a monotonic sweep, and the width of the turn.
+
+    samples are (level, flag) in sweep order, low at the start and high at the end. The
+    turn runs from the last level before the first high reading to the first level after
+    the last low one; a flag that dithers inside it still gives its middle. A turn wider
+    than TRIP_BAND fails. Returns (middle, width).
     """
     if len(samples) < 2:
         raise lm.MeasureError("a trip needs two or more levels")
@@ -813,11 +820,14 @@ def trip_level(samples, rising):
     flags = [flag for _, flag in samples]
     if flags[0] != 0 or flags[-1] != 1:
         raise lm.MeasureError("the flag does not turn from low to high inside the sweep")
-    changes = sum(1 for early, late in zip(flags, flags[1:]) if early != late)
-    if changes != 1:
-        raise lm.MeasureError(f"the flag changes {changes} times along the sweep")
-    first = flags.index(1)
-    return (levels[first - 1] + levels[first]) / 2
+    first_high = flags.index(1)
+    last_low = len(flags) - 1 - flags[::-1].index(0)
+    begin = levels[first_high - 1]
+    end = levels[max(last_low + 1, first_high)]
+    width = abs(end - begin)
+    if width > TRIP_BAND + 1e-9:
+        raise lm.MeasureError(f"the flag dithers over {width * 1e3:.1f} mV")
+    return (begin + end) / 2, width
 
 
 def comparator_trips(table, vdd, period):
@@ -1385,7 +1395,7 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
                 raise lm.MeasureError(f"preset run ends at {final:.4f} V, its operating point "
                                       f"is {target:.4f} V")
         table, _, _ = runs.result("comparators", comparators)
-        vhi, vlo = comparator_trips(table, vdd, base)
+        (vhi, vhi_width), (vlo, vlo_width) = comparator_trips(table, vdd, base)
         table, _, _ = runs.result("samplers", samplers)
         rising, falling = sampler_samples(table, vreg, base)
         offset_rise = flip_point(rising, high_first=True)
@@ -1423,6 +1433,9 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
         "20 mV/sqrt(nfin)",
         "comparator_sigma_mv from " + ", ".join(
             f"{label} {sigma * 1e3:.1f} mV" for label, sigma in comparator_parts(netlist)),
+        f"comparator decisions turn over {vhi_width * 1e3:.1f} mV (VHI) and "
+        f"{vlo_width * 1e3:.1f} mV (VLO) of the {STAIR_STEP * 1e3:.0f} mV staircase; each "
+        "trip level is the middle",
         f"sampling instant for rising taps {offset_rise * 1e12:.2f} ps, falling taps "
         f"{offset_fall * 1e12:.2f} ps; sampler_offset_ps is their mean",
         "preset time constants: " + ", ".join(

@@ -339,14 +339,23 @@ def test_staircase_crosses_both_thresholds():
 
 def test_trip_level_rising_and_falling():
     up = [(0.448, 0), (0.449, 0), (0.450, 0), (0.451, 1), (0.452, 1)]
-    assert ch.trip_level(up, True) == pytest.approx(0.4505)
+    assert ch.trip_level(up, True) == pytest.approx((0.4505, 0.001))
     down = [(0.302, 0), (0.301, 0), (0.300, 1), (0.299, 1)]
-    assert ch.trip_level(down, False) == pytest.approx(0.3005)
+    assert ch.trip_level(down, False) == pytest.approx((0.3005, 0.001))
+
+
+def test_trip_level_takes_the_middle_of_a_dither():
+    down = [(0.321, 0), (0.320, 0), (0.319, 0), (0.318, 1), (0.317, 0), (0.316, 1),
+            (0.315, 0), (0.314, 1), (0.313, 1)]
+    middle, width = ch.trip_level(down, False)
+    assert middle == pytest.approx(0.3165)
+    assert width == pytest.approx(0.005)
 
 
 def test_trip_level_fails_on_a_bad_sweep():
+    wide = [(0.440 + 0.001 * index, index % 2) for index in range(12)] + [(0.452, 1)]
     with pytest.raises(lm.MeasureError):
-        ch.trip_level([(0.448, 0), (0.449, 1), (0.450, 0), (0.451, 1)], True)
+        ch.trip_level(wide, True)
     with pytest.raises(lm.MeasureError):
         ch.trip_level([(0.448, 0), (0.449, 0)], True)
     with pytest.raises(lm.MeasureError):
@@ -380,9 +389,10 @@ def comparator_table(trip_high, trip_low):
 
 def test_comparator_trips_on_a_synthetic_run():
     table = comparator_table(0.4532, 0.2987)
-    high, low = ch.comparator_trips(table, VDD, T)
+    (high, high_width), (low, low_width) = ch.comparator_trips(table, VDD, T)
     assert high == pytest.approx(0.4535, abs=1e-6)
     assert low == pytest.approx(0.2985, abs=1e-6)
+    assert high_width == pytest.approx(0.001) and low_width == pytest.approx(0.001)
 
 
 def test_decisions_fail_on_an_undecided_flag():
