@@ -7,11 +7,12 @@ import spicerun
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# schedule in input cycles
-START_CYCLES = 3
+# Schedule in input cycles. The first level starts from the DC point, where a slow band
+# near its limit takes a few cycles to reach a periodic state.
+START_CYCLES = 5
 SETTLE_CYCLES = 2
 READ_PAIRS = 2
-# room for the last read edge to reach P8, enough for a line delay of 2.3 periods
+# room for the last read edge to reach P8, enough for a line delay of about two periods
 FLIGHT_CYCLES = 1.5
 
 # At T/50 the core's transient stops with "timestep too small" on its fastest nodes, so
