@@ -1,6 +1,7 @@
 """Line delay of every band at stepped VCTRL levels, measured on dll_core with its real tap loads."""
 
 import os
+import resource
 
 import loopmeasure as lm
 import spicerun
@@ -16,8 +17,10 @@ READ_PAIRS = 2
 FLIGHT_CYCLES = 1.5
 
 # At T/50 the core's transient stops with "timestep too small" on its fastest nodes, so
-# the step is held to T/80 (3.9 ps at 3.2 GHz).
+# the step is held to T/80 (3.9 ps at 3.2 GHz). Band 0 at ff_cold still stops there, so a
+# run that stops is repeated once at T/120.
 STEPS_PER_CYCLE = 80
+FINE_STEPS_PER_CYCLE = 120
 
 # Read edges that differ by more than this show a line that does not settle to one
 # delay, which happens when a stage cannot finish its swing within half a period.
@@ -97,8 +100,8 @@ def vctrl_source(levels, order, spans):
     return f"vforce xcore.vctrl 0 pwl({body})\n"
 
 
-def deck(title, vdd, band, period, vctrl_text, stop):
-    step = period / STEPS_PER_CYCLE
+def deck(title, vdd, band, period, vctrl_text, stop, steps_per_cycle=STEPS_PER_CYCLE):
+    step = period / steps_per_cycle
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -202,6 +205,26 @@ def level_delays(taps, spans, period, stop):
     return delays
 
 
+def simulate(folder, name, texts):
+    """Run the first deck of texts, and the next one each time a run stops with a
+    timestep too small. Returns the folder name of the run that finished and the CPU
+    seconds of all of them."""
+    seconds = 0.0
+    for attempt, text in enumerate(texts):
+        place = name if attempt == 0 else f"{name}_fine{attempt}"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        try:
+            spicerun.run(folder, place, text)
+        except lm.MeasureError as error:
+            seconds += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+            if "timestep too small" not in str(error).lower() or attempt == len(texts) - 1:
+                raise
+            continue
+        seconds += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        return place, seconds
+    raise lm.MeasureError(f"{name}: no deck to run")
+
+
 def line_table(folder, vdd, bands, fractions, frequency):
     """Delay of each band at each VCTRL level (fractions of vdd) on the corner's dll_core.
 
@@ -223,12 +246,13 @@ def line_table(folder, vdd, bands, fractions, frequency):
     for band in bands:
         if band not in range(8):
             raise lm.MeasureError(f"no band {band}")
-        name = f"line_{tag}_b{band}"
-        text = deck(f"Ramtine line delay, band {band}, {frequency / 1e9:.2f} GHz", vdd, band,
-                    period, vctrl_source(levels, order, spans), stop)
-        _, seconds = spicerun.run(folder, name, text)
+        title = f"Ramtine line delay, band {band}, {frequency / 1e9:.2f} GHz"
+        source = vctrl_source(levels, order, spans)
+        texts = [deck(title, vdd, band, period, source, stop, steps)
+                 for steps in (STEPS_PER_CYCLE, FINE_STEPS_PER_CYCLE)]
+        place, seconds = simulate(folder, f"line_{tag}_b{band}", texts)
         cpu += seconds
-        table = lm.read_table(os.path.join(folder, name, "out.txt"), COLUMNS)
+        table = lm.read_table(os.path.join(folder, place, "out.txt"), COLUMNS)
         delays = level_delays(tap_edges(table), spans, period, stop)
         by_level = dict(zip(order, delays))
         rows += [(band, levels[index], by_level[index]) for index in range(len(levels))]

@@ -220,3 +220,50 @@ def test_line_table_refuses_a_band_out_of_range(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     with pytest.raises(lm.MeasureError):
         line.line_table(str(tmp_path), 0.7, [8], [3 / 7], 3.2e9)
+
+
+# fallback to the finer step
+def test_a_run_that_stops_on_the_step_is_repeated_with_the_next_deck(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(folder, name, text):
+        calls.append((name, text))
+        if len(calls) == 1:
+            raise lm.MeasureError("doAnalyses: TRAN:  Timestep too small; time = 4.5e-09")
+        return "", 0.0
+
+    monkeypatch.setattr(line.spicerun, "run", fake_run)
+    place, _ = line.simulate(str(tmp_path), "line_b0", ["coarse", "fine"])
+    assert [text for _, text in calls] == ["coarse", "fine"]
+    assert place == "line_b0_fine1"
+
+
+def test_any_other_failure_is_not_repeated(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(folder, name, text):
+        calls.append(text)
+        raise lm.MeasureError("ngspice exit 1")
+
+    monkeypatch.setattr(line.spicerun, "run", fake_run)
+    with pytest.raises(lm.MeasureError):
+        line.simulate(str(tmp_path), "line_b0", ["coarse", "fine"])
+    assert calls == ["coarse"]
+
+
+def test_the_last_deck_stopping_fails(monkeypatch, tmp_path):
+    def fake_run(folder, name, text):
+        raise lm.MeasureError("Timestep too small")
+
+    monkeypatch.setattr(line.spicerun, "run", fake_run)
+    with pytest.raises(lm.MeasureError):
+        line.simulate(str(tmp_path), "line_b0", ["coarse", "fine"])
+
+
+def test_the_fine_deck_has_the_finer_step(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    coarse = line.deck("t", 0.7, 0, T, "", 1e-9)
+    fine = line.deck("t", 0.7, 0, T, "", 1e-9, line.FINE_STEPS_PER_CYCLE)
+    assert f".tran 1e-12 1e-09 0 {T / line.STEPS_PER_CYCLE:.4g}" in coarse
+    assert f".tran 1e-12 1e-09 0 {T / line.FINE_STEPS_PER_CYCLE:.4g}" in fine
