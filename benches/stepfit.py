@@ -10,11 +10,11 @@ import loopmeasure as lm  # noqa: E402
 import window  # noqa: E402
 
 # reduced characterisation: line levels around lock, detector skews near zero
-REDUCED_OFFSETS = (-0.02, -0.01, 0.0, 0.01, 0.02)
+REDUCED_OFFSETS = (-0.01, 0.0, 0.01)
 REDUCED_FRESH = (-0.60,)
 REDUCED_SKEWS = (-0.40, -0.15, 0.15, 0.35)
 REDUCED_FINE = (-30e-12, -15e-12, -6e-12, -2e-12, 2e-12, 6e-12, 15e-12, 30e-12)
-REDUCED_DETECTOR = (-0.015, 0.015)
+REDUCED_DETECTOR = (0.0,)
 
 
 def read_rows(path):
@@ -130,9 +130,9 @@ def reduced_skews(period):
 def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
     """Tables for the model's step mode alone: one band and one input frequency.
 
-    The line is read at the window's edges, the middle, the search level and around
-    vctrl_lock; the detector near zero skew at lock plus and minus 1.5% of VDD; C_LF from
-    the loop capacitance run. params.txt holds only vdd_v and c_lf_ff. Returns CPU seconds.
+    The line is read at the window's edges and at vctrl_lock and 1% of VDD either side;
+    the detector near zero skew with VCTRL held at lock; C_LF from the loop capacitance
+    run. params.txt holds only vdd_v and c_lf_ff. Returns CPU seconds.
     """
     if band not in range(8):
         raise lm.MeasureError(f"no band {band}")
@@ -140,8 +140,8 @@ def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
     if not window.LOW <= lock <= window.HIGH:
         raise lm.MeasureError(f"lock at {vctrl_lock:.4f} V lies outside the control window")
     fractions = sorted({round(value, 6) for value in (
-        window.LOW, window.MID, window.SEARCH, window.HIGH,
-        *(lock + offset for offset in REDUCED_OFFSETS)) if window.LOW <= value <= window.HIGH})
+        window.LOW, window.HIGH, *(lock + offset for offset in REDUCED_OFFSETS))
+        if window.LOW <= value <= window.HIGH})
     period = 1.0 / frequency
     vreg = ch.VREG_SHARE * vdd
     base = 1.0 / max(ch.FREQUENCIES)
