@@ -16,8 +16,9 @@ LOW_FREQUENCY = 3.2e9
 HIGH_FREQUENCY = 4.0e9
 
 # A stage stops finishing its swing within half a period first where its delay is
-# longest, so the two slowest bands over the window stand for all of them at 4.0 GHz.
-HIGH_FREQUENCY_BANDS = (6, 7)
+# longest, which at every level is in the slowest band, so band 7 over the window stands
+# for all of them at 4.0 GHz.
+HIGH_FREQUENCY_BANDS = (7,)
 
 
 def figures(delays):
