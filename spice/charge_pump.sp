@@ -1,15 +1,31 @@
-* Ramtine charge pump: steered current pump, preset and window comparators
+* Ramtine charge pump: steered current pump on a switched-capacitor reference, preset and window comparators
 
-* clocked window comparator: strong-arm latch into a NOR set-reset latch
+* clocked window comparator: resistor-loaded preamplifier, strong-arm latch, NOR set-reset latch
 * Q goes high when INP is above INN at the rising CK edge and holds for the cycle
-.subckt charge_pump_comparator INP INN CK Q VDD VSS
+.subckt charge_pump_comparator INP INN CK BIAS Q VDD VSS
+
+* preamplifier, always on; ap follows INP and an follows INN
+* The preamplifier's input pair sets the offset, because its loads are resistors and the
+* latch's own offset reaches the input divided by its gain of about 6. It also keeps the
+* latch's kick off VCTRL, so the comparators can read VCTRL itself.
+Nn_ptail ptail BIAS VSS VSS nmos_slvt l=320n nfin=8 $ 8 fins, 16x L: half the diode, about 4 uA
+Nn_pinp an INP ptail VSS nmos_slvt l=40n nfin=96 $ 96 fins: 2 mV threshold sigma each
+Nn_pinn ap INN ptail VSS nmos_slvt l=40n nfin=96 $ 96 fins: pairs with Nn_pinp
+Rl_p VDD ap {75k*res_scale}
+Rl_n VDD an {75k*res_scale}
+* the latch's kick lands here and not on VCTRL, which moves about 0.1 mV
+Cp ap VSS {30f*cap_scale}
+Cn an VSS {30f*cap_scale}
+Cw_ptail ptail VSS {wire_c}
+Cw_ap ap VSS {wire_c}
+Cw_an an VSS {wire_c}
 
 * strong-arm core, precharged high while CK is low
 Nn_tail tail CK VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: decides in well under half a CKDIV period
-Nn_inp sp INP tail VSS nmos_slvt l=20n nfin=4 $ 4 fins: 10 mV threshold sigma each, speed
-Nn_inn sn INN tail VSS nmos_slvt l=20n nfin=4 $ 4 fins: pairs with Nn_inp
-Nn_xp xp xn sp VSS nmos_slvt l=20n nfin=2 $ 2 fins: latch regeneration
-Nn_xn xn xp sn VSS nmos_slvt l=20n nfin=2 $ 2 fins: pairs with Nn_xp
+Nn_inp sp ap tail VSS nmos_slvt l=20n nfin=4 $ 4 fins: a sixth of its sigma reaches the input, and its kick stays small
+Nn_inn sn an tail VSS nmos_slvt l=20n nfin=4 $ 4 fins: pairs with Nn_inp
+Nn_xp xp xn sp VSS nmos_slvt l=20n nfin=4 $ 4 fins: its offset reaches the input at a tenth
+Nn_xn xn xp sn VSS nmos_slvt l=20n nfin=4 $ 4 fins: pairs with Nn_xp
 Np_xp xp xn VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: latch regeneration
 Np_xn xn xp VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: pairs with Np_xp
 Np_rxp xp CK VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: reset has half a period
@@ -47,24 +63,58 @@ Cw_nqb nqb VSS {wire_c}
 
 .subckt charge_pump UP UPB DN DNB PRESET FASTSEL CKDIV VCTRL VHI VLO VDD VSS
 
-* reference current, the one value to change for I_CP
-* I_CP = 2*(VDD - VGS(Nn_ref))/rref with VGS about 0.23 V at 10 uA: 47k gives about 20 uA at tt
-.param rref=47k
-Rref VDD nref {rref*res_scale}
-Nn_ref nref nref VSS VSS nmos_slvt l=320n nfin=16 $ 16 fins, 16x L: 10 uA diode, sets every sink below
+* switched-capacitor reference, cref sets I_CP
+* Two capacitors take turns: each charges to VDD for half a CKDIV period and empties into
+* the diode for the other half. The diode then carries I_ref = 2*cref*f_CKDIV*(VDD - VGS),
+* and I_CP = 2*I_ref, about 17.5 uA at tt and 500 MHz. cref is of C_LF's kind, so the loop
+* bandwidth no longer carries the passives' spread.
+.param cref=19.5f
+Np_ckb ckb CKDIV VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: two switch gates and an inverter
+Nn_ckb ckb CKDIV VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: two switch gates and an inverter
+Np_ck ck ckb VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: two switch gates
+Nn_ck ck ckb VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: two switch gates
+Np_cha cha ck VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: charges cref well inside half a period
+Nn_dua cha ck dump VSS nmos_slvt l=20n nfin=4 $ 4 fins: empties cref with only VDD-VGS of drive
+Np_chb chb ckb VDD VDD pmos_slvt l=20n nfin=2 $ pairs with Np_cha
+Nn_dub chb ckb dump VSS nmos_slvt l=20n nfin=4 $ pairs with Nn_dua
+Cref_a cha VSS {cref*cap_scale}
+Cref_b chb VSS {cref*cap_scale}
+* Rdump spreads each transfer over about 0.1 ns, well inside half a period. Without
+* it the first transfer into an empty nref stopped 2 ps transients at ff_cold.
+Rdump dump nref {2k*res_scale}
+Cw_ckb ckb VSS {wire_c}
+Cw_ck ck VSS {wire_c}
+Cw_cha cha VSS {wire_c}
+Cw_chb chb VSS {wire_c}
+Cw_dump dump VSS {wire_c}
+
+* diode and ripple filter
+* Each transfer lifts nref by 9 to 17 mV. Cres holds that down, and two RC sections leave
+* under 0.2 mV on the mirror gates (nbias), so the mirrors copy the diode's mean current.
+* Rfloor keeps about 2% of the current while CKDIV is stopped, so the amplifiers and the
+* dummy node stay biased and the reference restarts from there.
+Nn_ref nref nref VSS VSS nmos_slvt l=320n nfin=16 $ 16 fins, 16x L: 8.5 uA diode, sets every sink below
+Cres nref VSS {400f*cap_scale}
+Rfloor VDD nref {2.5meg*res_scale}
+Rfa nref nfa {10k*res_scale}
+Cfa nfa VSS {100f*cap_scale}
+Rfb nfa nbias {20k*res_scale}
+Cfb nbias VSS {50f*cap_scale}
 Cw_nref nref VSS {wire_c}
+Cw_nfa nfa VSS {wire_c}
+Cw_nbias nbias VSS {wire_c}
 
 * down current and its steering pair
-* The current sources are long and wide for matching: their 3.5 to 5 mV threshold
+* The current sources are long and wide for matching: their 3 to 5 mV threshold
 * sigma sets the random up/down mismatch, since the replica loop corrects only the mean.
-Nn_sink nsrc nref VSS VSS nmos_slvt l=320n nfin=32 $ 32 fins, 16x L: 2x the diode, 20 uA; long for overdrive, so 3.5 mV sigma moves little current
-Nn_dn nsrc DN VCTRL VSS nmos_slvt l=20n nfin=2 $ 2 fins: 6 mV drop at 20 uA, little injection
+Nn_sink nsrc nbias VSS VSS nmos_slvt l=320n nfin=32 $ 32 fins, 16x L: 2x the diode, 17.5 uA; long for overdrive, so 3.5 mV sigma moves little current
+Nn_dn nsrc DN VCTRL VSS nmos_slvt l=20n nfin=2 $ 2 fins: little injection
 Nn_dnd nsrc dng dummy VSS nmos_slvt l=20n nfin=2 $ 2 fins: pairs with Nn_dn
 Cw_nsrc nsrc VSS {wire_c}
 
 * up current and its steering pair; pbias comes from the replica loop
-Np_src psrc pbias VDD VDD pmos_slvt l=320n nfin=32 $ 32 fins, 16x L: 20 uA, long for overdrive against its 3.5 mV sigma
-Np_up psrc UPB VCTRL VDD pmos_slvt l=20n nfin=2 $ 2 fins: 6 mV drop at 20 uA, little injection
+Np_src psrc pbias VDD VDD pmos_slvt l=320n nfin=48 $ 48 fins, 16x L: 17.5 uA; wide, so the replica loop still matches it at VHI at ss_hot
+Np_up psrc UPB VCTRL VDD pmos_slvt l=20n nfin=2 $ 2 fins: little injection, but 0.12 V of drop at VHI at ss_hot
 Np_upd psrc upg dummy VDD pmos_slvt l=20n nfin=2 $ 2 fins: pairs with Np_up
 Cw_psrc psrc VSS {wire_c}
 
@@ -94,10 +144,10 @@ Cw_dload dload VSS {wire_c}
 * replica branch at half current, both switches on
 * The loop below sets pbias so that this branch balances with its midpoint at VCTRL,
 * which makes the up current equal the down current at the present VCTRL.
-Np_rsrc rp pbias VDD VDD pmos_slvt l=320n nfin=16 $ 16 fins: half of Np_src, 5 mV sigma
+Np_rsrc rp pbias VDD VDD pmos_slvt l=320n nfin=24 $ 24 fins: half of Np_src, 4 mV sigma
 Np_rsw rmid VSS rp VDD pmos_slvt l=20n nfin=1 $ 1 fin: half of Np_up, same drop
 Nn_rsw rmid VDD rn VSS nmos_slvt l=20n nfin=1 $ 1 fin: half of Nn_dn, same drop
-Nn_rsink rn nref VSS VSS nmos_slvt l=320n nfin=16 $ 16 fins: half of Nn_sink, 5 mV sigma
+Nn_rsink rn nbias VSS VSS nmos_slvt l=320n nfin=16 $ 16 fins: half of Nn_sink, 5 mV sigma
 Crmid rmid VSS {20f*cap_scale}
 Cw_rp rp VSS {wire_c}
 Cw_rn rn VSS {wire_c}
@@ -106,11 +156,11 @@ Cw_rmid rmid VSS {wire_c}
 * replica amplifier: rmid above VCTRL raises pbias
 * Its loads run at the current density of Np_src, so bd sits at pbias and the
 * amplifier has no systematic offset even with little gain.
-Nn_btail btail nref VSS VSS nmos_slvt l=320n nfin=8 $ 8 fins: 5 uA tail, same L as the diode
+Nn_btail btail nbias VSS VSS nmos_slvt l=320n nfin=8 $ 8 fins: 4 uA tail, same L as the diode
 Nn_bp bd rmid btail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: offset sets the current match
 Nn_bn pbias VCTRL btail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: pairs with Nn_bp
-Np_bd bd bd VDD VDD pmos_slvt l=320n nfin=4 $ 4 fins, 16x L: the current density of Np_src
-Np_bo pbias bd VDD VDD pmos_slvt l=320n nfin=4 $ 4 fins, 16x L: pairs with Np_bd
+Np_bd bd bd VDD VDD pmos_slvt l=320n nfin=6 $ 6 fins, 16x L: the current density of Np_src
+Np_bo pbias bd VDD VDD pmos_slvt l=320n nfin=6 $ 6 fins, 16x L: pairs with Np_bd
 * series resistor puts a zero under the crossover of this two-pole loop
 Rbz pbias bz {30k*res_scale}
 Cbz bz VDD {200f*cap_scale}
@@ -120,13 +170,13 @@ Cw_pbias pbias VSS {wire_c}
 Cw_bz bz VSS {wire_c}
 
 * dummy buffer: two stages, holds the dummy node at VCTRL
-Nn_atail atail nref VSS VSS nmos_slvt l=320n nfin=8 $ 8 fins: 5 uA tail, same L as the diode
+Nn_atail atail nbias VSS VSS nmos_slvt l=320n nfin=8 $ 8 fins: 4 uA tail, same L as the diode
 Nn_ap ad dummy atail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: low VGS keeps the input range low
 Nn_an ao VCTRL atail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: pairs with Nn_ap
 Np_ad ad ad VDD VDD pmos_slvt l=40n nfin=2 $ 2 fins, 2x L: mirror load
 Np_ao ao ad VDD VDD pmos_slvt l=40n nfin=2 $ 2 fins, 2x L: pairs with Np_ad
 Np_aout dummy ao VDD VDD pmos_slvt l=40n nfin=20 $ 20 fins: 10x the load at 10x its current, no systematic offset
-Nn_aout dummy nref VSS VSS nmos_slvt l=320n nfin=40 $ 40 fins: 25 uA, sinks the whole up current while DN is on
+Nn_aout dummy nbias VSS VSS nmos_slvt l=320n nfin=40 $ 40 fins: 21 uA, sinks the whole up current while DN is on
 * Miller compensation with a nulling resistor; Cdummy takes the steering transients
 Cac ao acz {30f*cap_scale}
 Raz acz dummy {5k*res_scale}
@@ -205,9 +255,9 @@ Np_tgf vfast enfb VCTRL VDD pmos_slvt l=20n nfin=8 $ 8 fins: carries the high ta
 Nn_tgm vmid enm VCTRL VSS nmos_slvt l=20n nfin=8 $ 8 fins: under 1k beside the 2.1 to 2.6k tap
 Np_tgm vmid enmb VCTRL VDD pmos_slvt l=20n nfin=8 $ 8 fins: carries the high tap and the rise from 0
 
-* window comparators read the buffered dummy node, so their kick stays off VCTRL
-Xcmp_hi dummy vthhi CKDIV qhi VDD VSS charge_pump_comparator
-Xcmp_lo vthlo dummy CKDIV qlo VDD VSS charge_pump_comparator
+* window comparators, reading VCTRL through their preamplifiers
+Xcmp_hi VCTRL vthhi CKDIV nbias qhi VDD VSS charge_pump_comparator
+Xcmp_lo vthlo VCTRL CKDIV nbias qlo VDD VSS charge_pump_comparator
 Np_hi1 qhib qhi VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: light load on the latch
 Nn_hi1 qhib qhi VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: light load on the latch
 Np_hi2 VHI qhib VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: drives the control logic
