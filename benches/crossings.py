@@ -295,6 +295,10 @@ def main():
     command = "python3 " + GENERATOR
     if options.corners != list(CORNERS) or options.benches:
         command += " " + " ".join(sys.argv[1:])
+    # a commit that lands during the run leaves a mixed record, so the document says so
+    finished_at = revision()
+    if finished_at != made_at:
+        made_at = f"{made_at} (the tree was at {finished_at} when the run ended)"
     with open(options.out, "w") as handle:
         handle.write(document(results, command, made_at))
     failed = [result for result in results if not result["passed"]]
