@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopmeasure as lm  # noqa: E402
 import corners  # noqa: E402
 import mismatch  # noqa: E402
+import pumpstart  # noqa: E402
 import spicerun  # noqa: E402
 import window  # noqa: E402
 
@@ -140,6 +141,8 @@ xcp up upb dn dnb preset fastsel ckdiv vctrl vhi vlo vdd 0 charge_pump
 * VCTRL held; i(vhold) is the pump's net current into VCTRL
 vhold vctrl 0 {vctrl:.6f}
 
+* the pump's reference starts settled
+{pumpstart.initial_conditions("xcp", os.environ["SIGNOFF_CORNER"], FREQUENCY / CKDIV_RATIO)}{pumpstart.latch_nodesets("xcp", vdd)}
 * flag loads, one logic gate each
 closs clkloss 0 {{1f*cap_scale}}
 chi vhi 0 {{1f*cap_scale}}
