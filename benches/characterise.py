@@ -19,9 +19,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GENERATOR = "benches/characterise.py"
 BLOCKS = ["receiver", "delay_line", "phase_detector", "charge_pump", "false_lock_detector",
           "interpolator", "divider", "regulator"]
-PARAM_KEYS = ["vdd_v", "c_lf_ff", "vhi_v", "vlo_v", "comparator_sigma_mv", "search_v", "mid_v",
-              "preset_tau_ns", "sampler_offset_ps", "sampler_sigma_ps", "clkloss_ns",
-              "regulator_start_ns", "vreg_v", "delay_per_vdd"]
+PARAM_KEYS = ["vdd_v", "c_lf_ff", "vhi_v", "vlo_v", "comparator_sigma_mv", "buffer_sigma_mv",
+              "search_v", "mid_v", "preset_tau_ns", "sampler_offset_ps", "sampler_sigma_ps",
+              "clkloss_ns", "regulator_start_ns", "vreg_v", "delay_per_vdd"]
 
 # input frequencies of the detector table and of the line table
 FREQUENCIES = (3.2e9, 4.0e9)
@@ -44,6 +44,24 @@ PUMP_STEP = 2.5e-12
 
 # threshold sigma of one fin, as the mismatch benches draw it
 SIGMA_ONE_FIN = 0.020
+
+# window comparator offsets: the preamplifier's pair, the latch's pair behind its gain, and
+# the dummy buffer when the comparators read the dummy node; VCTRL levels of the buffer's
+# operating points
+PREAMP_PAIR = ("Nn_pinp", "Nn_pinn")
+LATCH_PAIR = ("Nn_inp", "Nn_inn")
+BUFFER_PAIR = ("Nn_ap", "Nn_an")
+BUFFER_MIRROR = ("Np_ad", "Np_ao")
+BUFFER_NODE = "dummy"
+BUFFER_LEVELS = (window.LOW, window.MID, window.HIGH)
+
+# The pump's switched-capacitor reference starts from its floor at the operating point and
+# takes about 30 ns at tt to settle, longer than most pump decks. One run per CKDIV rate
+# settles it, and every pump deck then starts from its levels through .ic.
+REFERENCE_NODES = ("nref", "nfa", "nbias")
+REFERENCE_SETTLE = 50e-9
+REFERENCE_STEPS = (4e-12, 2.5e-12)
+REFERENCE_AGREE = 0.5e-3
 
 # detector skews, in periods away from zero and in seconds near it
 DETECTOR_FRESH = (-0.70, -0.60)
@@ -378,8 +396,9 @@ def detector_plan(period, fresh, swept, start=200e-12, tail=0.0):
     return Plan(period, start, p0_edges, skew_points, enable, points, stop)
 
 
-def detector_deck(plan, vdd, vctrl, step=STEP):
-    """Detector into the pump with VCTRL held, driven by the plan's P0, P8 and EN edges."""
+def detector_deck(plan, vdd, vctrl, reference, step=STEP):
+    """Detector into the pump with VCTRL held, driven by the plan's P0, P8 and EN edges;
+    reference is the .ic line of the pump's settled reference."""
     period = plan.period
     vreg = VREG_SHARE * vdd
     taps = (pulse_pwl("vp0", "p0i", plan.p0_edges, period / 2 - EDGE, vreg, 0.0)
@@ -414,7 +433,7 @@ Cw_dnb dnb 0 {{wire_c}}
 
 * VCTRL held; i(vhold) is the net pump current into VCTRL
 vhold vctrl 0 {vctrl:.6f}
-
+{reference}
 * flag loads, one logic gate each
 closs clkloss 0 {{1f*cap_scale}}
 chi vhi 0 {{1f*cap_scale}}
@@ -592,12 +611,17 @@ def loop_capacitance_plan(period):
     return windows, rise, off, presets, stop
 
 
-def loop_capacitance_deck(vdd, period, start, gates, step=STEP):
-    windows, rise, off, presets, stop = loop_capacitance_plan(period)
+def loop_capacitance_deck(vdd, period, start, gates, reference, step=STEP, presets=True):
+    """The current step and, with presets, the two preset moves after it."""
+    windows, rise, off, moves, stop = loop_capacitance_plan(period)
     current = pwl_text("iclf", "0", [(0.0, 0.0), (rise, 0.0), (rise + 20e-12, CLF_CURRENT),
                                      (off, CLF_CURRENT), (off + 20e-12, 0.0)], other="vctrl")
-    controls = pump_controls(vdd, period, preset_changes=[(presets[0][0], 1)],
-                             fastsel_changes=[(presets[1][0], 1)])
+    if presets:
+        controls = pump_controls(vdd, period, preset_changes=[(moves[0][0], 1)],
+                                 fastsel_changes=[(moves[1][0], 1)])
+    else:
+        controls = pump_controls(vdd, period)
+        stop = moves[0][0]
     return f"""Ramtine pump: loop capacitance and preset time constant
 {includes()}
 vdd vdd 0 {vdd:.6g}
@@ -606,7 +630,7 @@ vdd vdd 0 {vdd:.6g}
 {gates}
 * current step into VCTRL, which floats on the pump while PRESET is low
 {current}.ic v(vctrl)={start:.6f}
-
+{reference}
 .options method=trap
 .control
 tran {step:g} {stop:.6e} 0 {step:g}
@@ -756,8 +780,9 @@ def staircase(vdd, period):
     return levels, divided, changes
 
 
-def comparator_deck(vdd, period, step=STEP):
-    """VCTRL held on a staircase that moves between the comparators' decisions."""
+def comparator_deck(vdd, period, reference, probes, step=STEP):
+    """VCTRL held on a staircase that moves between the comparators' decisions; probes
+    are more nodes to write."""
     levels, divided, changes = staircase(vdd, period)
     points = [(0.0, levels[0])]
     for index, moment in enumerate(changes, start=1):
@@ -769,13 +794,16 @@ def comparator_deck(vdd, period, step=STEP):
 vdd vdd 0 {vdd:.6g}
 {controls}
 * VCTRL held on a staircase
-{pwl_text("vhold", "vctrl", points)}
+{pwl_text("vhold", "vctrl", points)}{reference}
 .options method=trap
 .control
 tran {step:g} {stop:.6e} 0 {step:g}
-{wrdata(["v(vctrl)", "v(ckdiv)", "v(vhi)", "v(vlo)"])}.endc
+{wrdata(COMPARATOR_COLUMNS + list(probes))}.endc
 .end
 """
+
+
+COMPARATOR_COLUMNS = ["v(vctrl)", "v(ckdiv)", "v(vhi)", "v(vlo)"]
 
 
 def decisions(table, vdd, levels, divided):
@@ -840,6 +868,43 @@ def comparator_trips(table, vdd, period):
     if len(up) != count or len(down) != count:
         raise lm.MeasureError("the staircase was not read in full")
     return trip_level(up, True), trip_level(down, False)
+
+
+def preamp_gains(table, vdd, period, comparators):
+    """Differential gain of each comparator's preamplifier along its half of the staircase.
+
+    comparators holds (instance, signal port, output nodes); the one that reads VCTRL on
+    INP is swept on the rising half (VHI), the other on the falling half (VLO). The
+    outputs are read just before each CKDIV rising edge, where the latch takes them, and
+    the gain is the slope of a straight line through them. Returns {instance: gain}.
+    """
+    levels, divided, _ = staircase(vdd, period)
+    count = 2 * round(STAIR_SPAN / STAIR_STEP) + 1
+    halves = {"inp": range(STAIR_SETTLE, STAIR_SETTLE + count),
+              "inn": range(2 * STAIR_SETTLE + count, 2 * STAIR_SETTLE + 2 * count)}
+    time = table["time"]
+    rises = lm.crossings(time, table["v(ckdiv)"], vdd / 2)
+    gains = {}
+    for instance, port, (positive, negative) in comparators:
+        points = []
+        for rise in rises:
+            index = int(rise // divided)
+            if index in halves[port]:
+                read = rise - 0.05 * divided
+                points.append((levels[index],
+                               value_at(time, table[f"v(xcp.{instance}.{positive})"], read)
+                               - value_at(time, table[f"v(xcp.{instance}.{negative})"], read)))
+        if len(points) != count:
+            raise lm.MeasureError(f"{instance}: {len(points)} preamplifier readings for "
+                                  f"{count} levels")
+        mean_x = sum(x for x, _ in points) / count
+        mean_y = sum(y for _, y in points) / count
+        slope = (sum((x - mean_x) * (y - mean_y) for x, y in points)
+                 / sum((x - mean_x) ** 2 for x, _ in points))
+        if not abs(slope) > 1:
+            raise lm.MeasureError(f"{instance}: preamplifier gain of {abs(slope):.3g}")
+        gains[instance] = abs(slope)
+    return gains
 
 
 # false-lock samplers
@@ -1008,23 +1073,205 @@ def device_sigma(fins):
     return SIGMA_ONE_FIN / math.sqrt(fins)
 
 
-def comparator_parts(netlist):
-    """Offset sigma (V) of each pair that a comparator's trip sees, at 20 mV/sqrt(nfin) a
-    device: the comparator's input pair, the dummy buffer's input pair and its mirror load,
-    the mirror taken at a gm ratio of one. The latch devices are left out, behind the input
-    pair's gain."""
-    comparator = subcircuit_fins(netlist, "charge_pump_comparator")
-    pump = subcircuit_fins(netlist, "charge_pump")
-    pairs = [("comparator input pair", comparator, ("nn_inp", "nn_inn")),
-             ("buffer input pair", pump, ("nn_ap", "nn_an")),
-             ("buffer mirror", pump, ("np_ad", "np_ao"))]
-    return [(label, math.hypot(*(device_sigma(fins[name]) for name in names)))
-            for label, fins, names in pairs]
+def named_fins(netlist, cell, names):
+    """nfin of the named devices of one cell, in the order given; a name not found fails."""
+    fins = subcircuit_fins(netlist, cell)
+    missing = [name for name in names if name.lower() not in fins]
+    if missing:
+        raise lm.MeasureError(f"{cell} has no device {', '.join(missing)}, which the offset "
+                              "estimate reads by name")
+    return [fins[name.lower()] for name in names]
 
 
-def comparator_sigma(netlist):
-    """Offset sigma (V) of one comparator with the dummy buffer ahead of it."""
-    return math.sqrt(sum(sigma ** 2 for _, sigma in comparator_parts(netlist)))
+def pair_sigma(netlist, cell, names):
+    """Offset sigma (V) of a pair, both devices at 20 mV/sqrt(nfin)."""
+    return math.hypot(*(device_sigma(fins) for fins in named_fins(netlist, cell, names)))
+
+
+def device_words(netlist, cell, name):
+    """Words of one named device line of a cell, in lower case; a name not found fails."""
+    cells = subcircuits(netlist)
+    if cell not in cells:
+        raise lm.MeasureError(f"no {cell} in the netlist")
+    for words in cells[cell][1]:
+        if words[0] == name.lower():
+            return words
+    raise lm.MeasureError(f"{cell} has no device {name}, which the offset estimate reads by "
+                          "name")
+
+
+def comparator_inputs(netlist):
+    """The pump's window comparators and the net they all compare with their thresholds.
+
+    Returns ([(instance, port of that net)], net), names in lower case. Two comparators
+    that share exactly one input net are needed.
+    """
+    cells = subcircuits(netlist)
+    for cell in ("charge_pump", "charge_pump_comparator"):
+        if cell not in cells:
+            raise lm.MeasureError(f"no {cell} in the netlist")
+    ports = cells["charge_pump_comparator"][0]
+    found = []
+    for words in cells["charge_pump"][1]:
+        if words[0].startswith("x") and words[-1] == "charge_pump_comparator":
+            if len(words) != len(ports) + 2:
+                raise lm.MeasureError(f"{words[0]} has {len(words) - 2} nets for "
+                                      f"{len(ports)} ports")
+            nets = dict(zip(ports, words[1:-1]))
+            found.append((words[0], {port: nets[port] for port in ("inp", "inn")}))
+    if len(found) != 2:
+        raise lm.MeasureError(f"the pump has {len(found)} window comparators, not two")
+    shared = set(found[0][1].values()) & set(found[1][1].values())
+    if len(shared) != 1:
+        raise lm.MeasureError("the window comparators share no single input net")
+    signal = shared.pop()
+    return [(instance, next(port for port, net in nets.items() if net == signal))
+            for instance, nets in found], signal
+
+
+def preamp_outputs(netlist):
+    """(positive, negative) output nodes of the comparator's preamplifier: the drains of
+    its pair, the positive one rising with INP."""
+    inp = device_words(netlist, "charge_pump_comparator", PREAMP_PAIR[0])
+    inn = device_words(netlist, "charge_pump_comparator", PREAMP_PAIR[1])
+    return inn[1], inp[1]
+
+
+def comparator_parts(netlist, gain):
+    """Input-referred offset sigma (V) of a comparator's preamplifier pair and of its latch
+    pair, the latch's taken through the preamplifier's gain.
+
+    The latch's regeneration devices sit behind both gains and are left out.
+    """
+    if not (isinstance(gain, (int, float)) and math.isfinite(gain) and gain > 0):
+        raise lm.MeasureError(f"a preamplifier gain of {gain} is no positive number")
+    return (pair_sigma(netlist, "charge_pump_comparator", PREAMP_PAIR),
+            pair_sigma(netlist, "charge_pump_comparator", LATCH_PAIR) / gain)
+
+
+def comparator_sigma(netlist, gain):
+    """Offset sigma (V) of one window comparator on its own, independent between VHI and
+    VLO."""
+    return math.hypot(*comparator_parts(netlist, gain))
+
+
+def buffer_parts(netlist, gm_ratio):
+    """Input-referred offset sigma (V) of the dummy buffer's input pair and of its mirror.
+
+    A threshold step on a mirror device moves the current by gm_mirror times the step, and
+    the input pair cancels it with gm_input times its own offset, so the mirror's sigma is
+    referred to the input at gm_ratio = gm_mirror / gm_input.
+    """
+    if not (isinstance(gm_ratio, (int, float)) and math.isfinite(gm_ratio) and gm_ratio > 0):
+        raise lm.MeasureError(f"a gm ratio of {gm_ratio} is no positive number")
+    return (pair_sigma(netlist, "charge_pump", BUFFER_PAIR),
+            gm_ratio * pair_sigma(netlist, "charge_pump", BUFFER_MIRROR))
+
+
+def buffer_sigma(netlist, gm_ratio):
+    """Offset sigma (V) of the dummy node against VCTRL."""
+    return math.hypot(*buffer_parts(netlist, gm_ratio))
+
+
+def buffer_gm_deck(vdd, period, levels, reference, step=PUMP_STEP):
+    """The pump out of preset with its reference settled and VCTRL held at each level for a
+    CKDIV period; each run echoes the mean gm of the dummy buffer's input pair and of its
+    mirror."""
+    names = [f"n.xcp.{name.lower()}" for name in BUFFER_PAIR + BUFFER_MIRROR]
+    points = ""
+    for index, level in enumerate(levels):
+        points += (f"alter vhold dc={level:.6g}\ntran {step:g} {8 * period:.6e} 0 {step:g}\n"
+                   f"let gm_input = (@{names[0]}[gm] + @{names[1]}[gm]) / 2\n"
+                   f"let gm_mirror = (@{names[2]}[gm] + @{names[3]}[gm]) / 2\n"
+                   f'echo "gm_input_{index} = $&gm_input"\n'
+                   f'echo "gm_mirror_{index} = $&gm_mirror"\n')
+    return f"""Ramtine pump: dummy buffer gm
+{includes()}
+vdd vdd 0 {vdd:.6g}
+{pump_controls(vdd, period)}
+vhold vctrl 0 {levels[0]:.6g}
+{reference}
+.options method=trap
+.control
+{points}.endc
+.end
+"""
+
+
+def gm_ratios(output, count):
+    """gm_mirror / gm_input at each of count points echoed by buffer_gm_deck."""
+    names = [f"gm_{side}_{index}" for index in range(count) for side in ("input", "mirror")]
+    found = echoed(output, names)
+    ratios = []
+    for index in range(count):
+        gm_input, gm_mirror = found[f"gm_input_{index}"], found[f"gm_mirror_{index}"]
+        if not (gm_input > 0 and gm_mirror > 0):
+            raise lm.MeasureError(f"point {index}: gm of {gm_input:.3g} S (input pair) and "
+                                  f"{gm_mirror:.3g} S (mirror)")
+        ratios.append(gm_mirror / gm_input)
+    return ratios
+
+
+# pump reference
+
+REFERENCE_COLUMNS = [f"v(xcp.{node})" for node in REFERENCE_NODES]
+
+
+def reference_deck(vdd, period, step):
+    """The pump alone with CKDIV at F/8, from the reference's floor to its settled level."""
+    stop = REFERENCE_SETTLE + 4 * 8 * period
+    return f"""Ramtine pump: reference start-up, {1e-9 / period:.2f} GHz
+{includes()}
+vdd vdd 0 {vdd:.6g}
+{pump_controls(vdd, period)}
+vhold vctrl 0 {window.MID * vdd:.6f}
+.options method=trap
+.control
+tran {step:g} {stop:.6e} 0 {step:g}
+{wrdata(REFERENCE_COLUMNS)}.endc
+.end
+"""
+
+
+def reference_levels(table, period):
+    """Mean of each reference node over the last two CKDIV periods of the run.
+
+    The mean over the two periods before must agree within REFERENCE_AGREE, or the
+    reference is still moving and the run fails.
+    """
+    divided = 8 * period
+    time = table["time"]
+    end = time[-1]
+    levels = {}
+    for node, column in zip(REFERENCE_NODES, REFERENCE_COLUMNS):
+        last = integrate(time, table[column], end - 2 * divided, end) / (2 * divided)
+        before = integrate(time, table[column], end - 4 * divided, end - 2 * divided) / (
+            2 * divided)
+        if abs(last - before) > REFERENCE_AGREE:
+            raise lm.MeasureError(f"the pump's reference node {node} still moves "
+                                  f"{(last - before) * 1e3:.2f} mV in {2 * divided * 1e9:.1f} "
+                                  "ns at the end of its run")
+        levels[node] = last
+    return levels
+
+
+def reference_ic(levels, instance="xcp"):
+    """.ic line that starts the reference of the pump at instance (xcore.xpump inside the
+    core) at its settled levels."""
+    return ".ic " + " ".join(f"v({instance}.{node})={value:.6g}"
+                             for node, value in levels.items())
+
+
+def reference_nets(netlist):
+    """Fails unless every reference node is a net of the pump."""
+    cells = subcircuits(netlist)
+    if "charge_pump" not in cells:
+        raise lm.MeasureError("no charge_pump in the netlist")
+    nets = {word for words in cells["charge_pump"][1] for word in words[1:]}
+    missing = [node for node in REFERENCE_NODES if node not in nets]
+    if missing:
+        raise lm.MeasureError(f"the pump has no net {', '.join(missing)}, which the decks "
+                              "start from the settled reference")
 
 
 def sampler_sigma(netlist, slopes):
@@ -1328,10 +1575,39 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
         netlist = handle.read()
     vreg = VREG_SHARE * vdd
     base = 1.0 / max(frequencies)
+
+    # offset devices and reference nodes by name, before any run
+    comparators, signal = comparator_inputs(netlist)
+    outputs = preamp_outputs(netlist)
+    comparator_parts(netlist, 1.0)
+    if signal == BUFFER_NODE:
+        named_fins(netlist, "charge_pump", BUFFER_PAIR + BUFFER_MIRROR)
+    elif signal != "vctrl":
+        raise lm.MeasureError(f"the window comparators read {signal}, neither VCTRL nor the "
+                              f"{BUFFER_NODE} node")
+    reference_nets(netlist)
+    probes = [f"v(xcp.{instance}.{node})" for instance, _ in comparators for node in outputs]
+
     runs = Runs(folder)
     try:
+        references = {}
+        for frequency in frequencies:
+            name = f"reference_{frequency / 1e9:.1f}".replace(".", "g")
+            references[frequency] = (name, runs.deck(name, [
+                (step, reference_deck(vdd, 1.0 / frequency, step)) for step in REFERENCE_STEPS],
+                REFERENCE_COLUMNS))
         supply = runs.deck("supply", supply_deck(vdd, 1.0 / SUPPLY_FREQUENCY, SUPPLY_BAND,
                                                  window.SEARCH * vdd), SUPPLY_COLUMNS)
+        gates = line_gates(netlist)
+        presets = runs.deck("preset_levels", preset_levels_deck(vdd, gates), None)
+        samplers = runs.deck("samplers", sampler_deck(vdd, base), SAMPLER_COLUMNS)
+        lines = {band: runs.line(band, vdd, line_levels, line_frequency) for band in bands}
+
+        # pump decks from the settled reference
+        starts = {}
+        for frequency, (name, future) in references.items():
+            table, _, _ = runs.result(name, future)
+            starts[frequency] = reference_ic(reference_levels(table, 1.0 / frequency))
         plans = {}
         detectors = {}
         for frequency in frequencies:
@@ -1344,18 +1620,19 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
                 name = f"detector_{tag}_{level * vdd * 1e3:.0f}mv"
                 plans[name] = (frequency, level * vdd, plan, tail > 0)
                 detectors[name] = runs.deck(name, [
-                    (step, detector_deck(plan, vdd, level * vdd, step))
+                    (step, detector_deck(plan, vdd, level * vdd, starts[frequency], step))
                     for step in (DETECTOR_STEP, STEP)], DETECTOR_COLUMNS)
-        gates = line_gates(netlist)
-        presets = runs.deck("preset_levels", preset_levels_deck(vdd, gates), None)
+        start = starts[max(frequencies)]
         capacitance = runs.deck("loop_capacitance", [
-            (step, loop_capacitance_deck(vdd, base, window.LOW * vdd, gates, step))
+            (step, loop_capacitance_deck(vdd, base, window.LOW * vdd, gates, start, step))
             for step in (PUMP_STEP, STEP)], ["v(vctrl)"])
-        comparators = runs.deck("comparators", [
-            (step, comparator_deck(vdd, base, step)) for step in (PUMP_STEP, STEP)],
-            ["v(vctrl)", "v(ckdiv)", "v(vhi)", "v(vlo)"])
-        samplers = runs.deck("samplers", sampler_deck(vdd, base), SAMPLER_COLUMNS)
-        lines = {band: runs.line(band, vdd, line_levels, line_frequency) for band in bands}
+        trips = runs.deck("comparators", [
+            (step, comparator_deck(vdd, base, start, probes, step))
+            for step in (PUMP_STEP, STEP)], COMPARATOR_COLUMNS + probes)
+        buffer_levels = [level * vdd for level in BUFFER_LEVELS]
+        if signal == BUFFER_NODE:
+            buffer_gm = runs.deck("buffer_gm", buffer_gm_deck(vdd, base, buffer_levels, start),
+                                  None)
 
         # line current for the regulator's load, then the regulator
         table, _, _ = runs.result("supply", supply)
@@ -1394,8 +1671,13 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
             if abs(final - target) > 2e-3:
                 raise lm.MeasureError(f"preset run ends at {final:.4f} V, its operating point "
                                       f"is {target:.4f} V")
-        table, _, _ = runs.result("comparators", comparators)
+        table, _, _ = runs.result("comparators", trips)
         (vhi, vhi_width), (vlo, vlo_width) = comparator_trips(table, vdd, base)
+        gains = preamp_gains(table, vdd, base, [(instance, port, outputs)
+                                                for instance, port in comparators])
+        if signal == BUFFER_NODE:
+            _, output, _ = runs.result("buffer_gm", buffer_gm)
+            ratios = gm_ratios(output, len(buffer_levels))
         table, _, _ = runs.result("samplers", samplers)
         rising, falling = sampler_samples(table, vreg, base)
         offset_rise = flip_point(rising, high_first=True)
@@ -1412,12 +1694,41 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
     finally:
         runs.close()
 
+    gain = min(gains.values())
+    preamp, latch = comparator_parts(netlist, gain)
+    notes = [
+        "comparator_sigma_mv, buffer_sigma_mv and sampler_sigma_ps are estimates from fin "
+        "counts at 20 mV/sqrt(nfin)",
+        f"comparator_sigma_mv is one comparator's preamplifier pair {' and '.join(PREAMP_PAIR)} "
+        f"{preamp * 1e3:.2f} mV and its latch pair {' and '.join(LATCH_PAIR)} "
+        f"{pair_sigma(netlist, 'charge_pump_comparator', LATCH_PAIR) * 1e3:.1f} mV referred "
+        f"through the preamplifier at preamp_gain = {gain:.3f} ({latch * 1e3:.2f} mV); "
+        "preamp_gain is the smaller of " + ", ".join(
+            f"{value:.3f} ({instance})" for instance, value in gains.items())
+        + ", each the slope of its outputs along the staircase"]
+    if signal == BUFFER_NODE:
+        gm_ratio = max(ratios)
+        buffer_input, buffer_mirror = buffer_parts(netlist, gm_ratio)
+        common = buffer_sigma(netlist, gm_ratio)
+        notes += [
+            f"buffer_sigma_mv is the dummy buffer's input pair {' and '.join(BUFFER_PAIR)} "
+            f"{buffer_input * 1e3:.1f} mV and its mirror {' and '.join(BUFFER_MIRROR)} "
+            f"{pair_sigma(netlist, 'charge_pump', BUFFER_MIRROR) * 1e3:.1f} mV, the mirror "
+            f"referred to the input at gm_ratio = {gm_ratio:.4f} ({buffer_mirror * 1e3:.1f} mV)",
+            "gm_ratio is gm_mirror/gm_input, each the mean of a pair, with the reference "
+            "settled; it is the largest of " + ", ".join(
+                f"{ratio:.4f} at {level:.3f} V" for ratio, level in zip(ratios, buffer_levels))]
+    else:
+        common = 0.0
+        notes.append("buffer_sigma_mv is 0: the window comparators read VCTRL, so the dummy "
+                     "buffer's offset moves neither trip")
     params = {
         "vdd_v": vdd,
         "c_lf_ff": c_lf * 1e15,
         "vhi_v": vhi,
         "vlo_v": vlo,
-        "comparator_sigma_mv": comparator_sigma(netlist) * 1e3,
+        "comparator_sigma_mv": math.hypot(preamp, latch) * 1e3,
+        "buffer_sigma_mv": common * 1e3,
         "search_v": levels["search_v"],
         "mid_v": levels["mid_v"],
         "preset_tau_ns": slowest_preset(taus) * 1e9,
@@ -1428,11 +1739,7 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
         "vreg_v": vreg_lock,
         "delay_per_vdd": drift,
     }
-    notes = [
-        "comparator_sigma_mv and sampler_sigma_ps are estimates from fin counts at "
-        "20 mV/sqrt(nfin)",
-        "comparator_sigma_mv from " + ", ".join(
-            f"{label} {sigma * 1e3:.1f} mV" for label, sigma in comparator_parts(netlist)),
+    notes += [
         f"comparator decisions turn over {vhi_width * 1e3:.1f} mV (VHI) and "
         f"{vlo_width * 1e3:.1f} mV (VLO) of the {STAIR_STEP * 1e3:.0f} mV staircase; each "
         "trip level is the middle",

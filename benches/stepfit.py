@@ -10,10 +10,13 @@ import loopmeasure as lm  # noqa: E402
 import window  # noqa: E402
 
 # reduced characterisation: line levels around lock, detector skews near zero
-REDUCED_OFFSETS = (-0.01, 0.0, 0.01)
+# The loop bench starts VCTRL on the slow side of lock, 10 ps of line delay away, so the
+# lowest level sits 5% of VDD (35 mV at 0.7 V) below lock. A step run whose VCTRL leaves
+# the measured levels fails.
+REDUCED_OFFSETS = (-0.05, 0.0, 0.02)
 REDUCED_FRESH = (-0.60,)
-REDUCED_SKEWS = (-0.40, -0.15, 0.15, 0.35)
-REDUCED_FINE = (-30e-12, -15e-12, -6e-12, -2e-12, 2e-12, 6e-12, 15e-12, 30e-12)
+REDUCED_SKEWS = (-0.40, 0.35)
+REDUCED_FINE = (-15e-12, -6e-12, -2e-12, 2e-12, 6e-12, 15e-12)
 REDUCED_DETECTOR = (0.0,)
 
 
@@ -127,29 +130,40 @@ def reduced_skews(period):
     return fresh, sorted(swept)
 
 
+def reduced_levels(lock):
+    """Line levels of the reduced set as fractions of VDD, rising, for a lock at that
+    fraction."""
+    return [lock + offset for offset in sorted(REDUCED_OFFSETS)]
+
+
 def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
     """Tables for the model's step mode alone: one band and one input frequency.
 
-    The line is read at the window's edges and at vctrl_lock and 1% of VDD either side;
-    the detector near zero skew with VCTRL held at lock; C_LF from the loop capacitance
-    run. params.txt holds only vdd_v and c_lf_ff. Returns CPU seconds.
+    The line is read at three levels around vctrl_lock, the detector near zero skew with
+    VCTRL held at lock, and C_LF from a current step that starts at lock. params.txt
+    holds only vdd_v and c_lf_ff. Returns CPU seconds.
     """
     if band not in range(8):
         raise lm.MeasureError(f"no band {band}")
-    lock = vctrl_lock / vdd
-    if not window.LOW <= lock <= window.HIGH:
+    if not window.LOW * vdd <= vctrl_lock <= window.HIGH * vdd:
         raise lm.MeasureError(f"lock at {vctrl_lock:.4f} V lies outside the control window")
-    fractions = sorted({round(value, 6) for value in (
-        window.LOW, window.HIGH, *(lock + offset for offset in REDUCED_OFFSETS))
-        if window.LOW <= value <= window.HIGH})
+    fractions = reduced_levels(vctrl_lock / vdd)
     period = 1.0 / frequency
     vreg = ch.VREG_SHARE * vdd
-    base = 1.0 / max(ch.FREQUENCIES)
-    os.makedirs(out, exist_ok=True)
+
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    ch.reference_nets(netlist)
+    gates = ch.line_gates(netlist)
 
     runs = ch.Runs(folder)
     try:
         line = runs.line(band, vdd, fractions, frequency)
+        reference = runs.deck("reduced_reference", [
+            (step, ch.reference_deck(vdd, period, step)) for step in ch.REFERENCE_STEPS],
+            ch.REFERENCE_COLUMNS)
+        table, _, _ = runs.result("reduced_reference", reference)
+        start = ch.reference_ic(ch.reference_levels(table, period))
         plans = {}
         detectors = {}
         for offset in REDUCED_DETECTOR:
@@ -158,12 +172,11 @@ def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
             name = f"reduced_detector_{level * 1e3:.0f}mv"
             plans[name] = (level, plan)
             detectors[name] = runs.deck(name, [
-                (step, ch.detector_deck(plan, vdd, level, step))
+                (step, ch.detector_deck(plan, vdd, level, start, step))
                 for step in (ch.DETECTOR_STEP, ch.STEP)], ch.DETECTOR_COLUMNS)
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            gates = ch.line_gates(handle.read())
         capacitance = runs.deck("reduced_loop_capacitance", [
-            (step, ch.loop_capacitance_deck(vdd, base, window.LOW * vdd, gates, step))
+            (step, ch.loop_capacitance_deck(vdd, period, vctrl_lock, gates, start, step,
+                                            presets=False))
             for step in (ch.PUMP_STEP, ch.STEP)], ["v(vctrl)"])
 
         detector_rows = []
@@ -174,17 +187,27 @@ def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
             points = ch.detector_points(table, plan, vreg)
             detector_rows += ch.detector_rows(frequency, level, points)
         table, _, _ = runs.result("reduced_loop_capacitance", capacitance)
-        windows = ch.loop_capacitance_plan(base)[0]
+        windows = ch.loop_capacitance_plan(period)[0]
         c_lf, _ = ch.loop_capacitance(table, windows, ch.CLF_CURRENT)
         rows, _ = runs.result("reduced_line", line)
     finally:
         runs.close()
 
+    write_reduced(out, corner, vdd, band, frequency, rows, detector_rows, c_lf)
+    return sum(runs.seconds.values())
+
+
+def write_reduced(out, corner, vdd, band, frequency, line_rows, detector_rows, c_lf):
+    """The reduced set's three tables: line_rows (band, vctrl V, delay s or None),
+    detector_rows (frequency Hz, vctrl V, skew s, charge C) and C_LF in farads."""
+    ch.check_finite("reduced set", vdd, c_lf)
+    if not (vdd > 0 and c_lf > 0):
+        raise lm.MeasureError(f"VDD of {vdd:.4g} V and C_LF of {c_lf:.4g} F")
+    os.makedirs(out, exist_ok=True)
     note = f"reduced set for the step mode: band {band} at {frequency / 1e9:.2f} GHz only"
     ch.write_line(os.path.join(out, "line.txt"), corner,
-                  [(frequency, row_band, level, delay) for row_band, level, delay in rows], [note])
+                  [(frequency, row_band, level, delay) for row_band, level, delay in line_rows],
+                  [note])
     ch.write_detector(os.path.join(out, "detector.txt"), corner, detector_rows, [note])
-    with open(os.path.join(out, "params.txt"), "w") as handle:
-        handle.write(ch.header(corner) + f"# {note}\n"
-                     f"vdd_v {vdd:.6g}\nc_lf_ff {c_lf * 1e15:.6g}\n")
-    return sum(runs.seconds.values())
+    ch.write(os.path.join(out, "params.txt"), [
+        ch.header(corner), f"# {note}\n", f"vdd_v {vdd:.6g}\n", f"c_lf_ff {c_lf * 1e15:.6g}\n"])

@@ -66,8 +66,8 @@ LineDelay Blocks::band_delay(const std::vector<LinePoint> &points, double vctrl_
     return {false, below->delay_ps + weight * (above->delay_ps - below->delay_ps)};
 }
 
-// T_L(VCTRL, band, VREG): table delay at the input frequency, scaled by the regulated supply
-LineDelay Blocks::line_delay(double vctrl_v, int band, double vreg_v, double freq_ghz) const
+// Table delay at the input frequency, with VREG at its value in lock
+LineDelay Blocks::table_delay(double vctrl_v, int band, double freq_ghz) const
 {
     std::map<double, std::map<int, std::vector<LinePoint>>>::const_iterator low, high;
     double weight;
@@ -76,9 +76,17 @@ LineDelay Blocks::line_delay(double vctrl_v, int band, double vreg_v, double fre
     LineDelay upper = band_delay(high->second.at(band), vctrl_v);
     if (lower.stopped || upper.stopped)
         return {true, 0};
-    double delay = lower.delay_ps + weight * (upper.delay_ps - lower.delay_ps);
+    return {false, lower.delay_ps + weight * (upper.delay_ps - lower.delay_ps)};
+}
+
+// T_L(VCTRL, band, VREG): table delay scaled by the regulated supply
+LineDelay Blocks::line_delay(double vctrl_v, int band, double vreg_v, double freq_ghz) const
+{
+    LineDelay delay = table_delay(vctrl_v, band, freq_ghz);
+    if (delay.stopped)
+        return delay;
     double supply = 1 + tables_.params.delay_per_vdd * (vreg_v / tables_.params.vreg_v - 1);
-    return {false, delay * supply};
+    return {false, delay.delay_ps * supply};
 }
 
 double Blocks::skew_charge(const std::vector<SkewPoint> &points, double skew_ps) const

@@ -15,6 +15,7 @@ public:
     const Params &params() const { return tables_.params; }
 
     LineDelay line_delay(double vctrl_v, int band, double vreg_v, double freq_ghz) const;
+    LineDelay table_delay(double vctrl_v, int band, double freq_ghz) const;
     double detector_charge_fc(double skew_ps, double vctrl_v, double freq_ghz) const;
     double pump_current_ma(double vctrl_v, double freq_ghz) const;
     double preset_level_v(bool fastsel, double vdd_v) const;

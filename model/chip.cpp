@@ -104,14 +104,19 @@ Chip::Chip(const Blocks &blocks, Controller *logic, Source source, int divider_p
     }
 }
 
+// The loop alone runs on a steady clock with VREG at its value in lock. A held chip reads
+// only the line, the detector, C_LF and VDD, so it runs on the step mode's reduced tables.
+// The regulator, samplers, comparators and CLKLOSS stand still.
 void Chip::hold(const ControlPins &pins)
 {
     pins_ = pins;
-    vreg_ = blocks_.regulator_target_v(pins_.regen, vdd_);
+    held_ = true;
 }
 
 LineDelay Chip::line() const
 {
+    if (held_)
+        return blocks_.table_delay(vctrl_, pins_.band, 1000.0 / period_);
     if (!blocks_.regulator_up(pins_.regen, vreg_, vdd_))
         return {true, 0};
     return blocks_.line_delay(vctrl_, pins_.band, vreg_, 1000.0 / period_);
@@ -119,7 +124,8 @@ LineDelay Chip::line() const
 
 bool Chip::continuous() const
 {
-    return pins_.preset || vdd_rate_ != 0 || vreg_ != blocks_.regulator_target_v(pins_.regen, vdd_);
+    return !held_ &&
+           (pins_.preset || vdd_rate_ != 0 || vreg_ != blocks_.regulator_target_v(pins_.regen, vdd_));
 }
 
 // Edges move along the line at 1/T_L of its length a picosecond, so an edge in flight
@@ -135,14 +141,16 @@ void Chip::advance(double t_ps)
         for (LineEdge &edge : line_)
             edge.progress += dt / delay.delay_ps;
 
-    if (pins_.preset)
-        vctrl_ = blocks_.preset_relax_v(vctrl_, blocks_.preset_level_v(pins_.fastsel, vdd_), dt);
+    if (!held_) {
+        if (pins_.preset)
+            vctrl_ = blocks_.preset_relax_v(vctrl_, blocks_.preset_level_v(pins_.fastsel, vdd_), dt);
 
-    vdd_ += vdd_rate_ * dt;
-    double target = blocks_.regulator_target_v(pins_.regen, vdd_);
-    vreg_ = blocks_.regulator_relax_v(vreg_, target, dt);
-    if (std::abs(vreg_ - target) < 1e-7)
-        vreg_ = target;
+        vdd_ += vdd_rate_ * dt;
+        double target = blocks_.regulator_target_v(pins_.regen, vdd_);
+        vreg_ = blocks_.regulator_relax_v(vreg_, target, dt);
+        if (std::abs(vreg_ - target) < 1e-7)
+            vreg_ = target;
+    }
 
     t_ = t_ps;
 }
@@ -160,13 +168,13 @@ double Chip::line_exit_ps() const
 void Chip::run_until(double t_end)
 {
     const Params &p = blocks_.params();
-    double substep = std::min({period_ / 8, p.preset_tau_ns * 50, p.regulator_start_ns * 50});
+    double substep = held_ ? never : std::min({period_ / 8, p.preset_tau_ns * 50, p.regulator_start_ns * 50});
 
     while (true) {
         double t_line = line_exit_ps();
         double t_input = source_.next_edge_ps();
         double t_sample = samples_.empty() ? never : samples_.front().first;
-        double t_loss = inputs_.clkloss ? never : last_p0_ps_ + blocks_.clkloss_delay_ps();
+        double t_loss = inputs_.clkloss || held_ ? never : last_p0_ps_ + blocks_.clkloss_delay_ps();
         double t_release = released_ ? never : release_ps_;
         double t_next = std::min({t_line, t_input, t_sample, t_loss, t_release, assert_ps_});
 
@@ -260,10 +268,12 @@ void Chip::input_edge()
     enq_ = pins_.pd_en && !inputs_.clkloss;
 
     // samplers of the next PS edge
-    double next = source_.next_rising_after(t);
-    for (int tap = 0; tap < 8; ++tap)
-        samples_.push_back({next + blocks_.params().sampler_offset_ps + offsets_.sampler_ps[tap], tap});
-    std::sort(samples_.begin(), samples_.end());
+    if (!held_) {
+        double next = source_.next_rising_after(t);
+        for (int tap = 0; tap < 8; ++tap)
+            samples_.push_back({next + blocks_.params().sampler_offset_ps + offsets_.sampler_ps[tap], tap});
+        std::sort(samples_.begin(), samples_.end());
+    }
 
     ++divider_count_;
     bool level = divider_count_ % 8 < 4;
@@ -329,7 +339,7 @@ void Chip::ckdiv_edge(bool rising)
         logic_->clock(rising, inputs_);
         apply_pins();
     }
-    if (!rising)
+    if (!rising || held_)
         return;
 
     unsigned fld = 0;

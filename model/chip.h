@@ -93,7 +93,7 @@ public:
     void run_until(double t_ps);
     void reset_pulse(double assert_ps, double release_ps);
 
-    // fixed controls for the loop alone, with the regulator already up
+    // fixed controls for the loop alone
     void hold(const ControlPins &pins);
 
     // probes
@@ -161,6 +161,8 @@ private:
     bool fld_enable_ = false;
     std::array<int, 8> held_taps_{};
     std::vector<std::pair<double, int>> samples_;
+
+    bool held_ = false;
 
     double assert_ps_ = never;
     double release_ps_;

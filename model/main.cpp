@@ -64,10 +64,10 @@ int sweep(const std::string &folder, const std::string &csv)
 }
 
 // The loop alone: detector armed from the first P0 falling edge, pump on, band and
-// regulator held, one row for each P8 edge.
+// regulator held, one row for each P8 edge. VCTRL must stay inside the band's measured
+// levels, since the line is only known there.
 int step(const std::string &folder, const std::map<std::string, std::string> &found)
 {
-    Blocks blocks(read_tables(folder));
     double freq = option_number(found, "freq");
     double band = option_number(found, "band");
     double vctrl = option_number(found, "vctrl");
@@ -77,6 +77,17 @@ int step(const std::string &folder, const std::map<std::string, std::string> &fo
     if (freq <= 0 || band < 0 || band > 7 || band != static_cast<int>(band) || cycles < 1)
         throw UsageError("--freq must be positive, --band 0 to 7, --cycles at least 1");
 
+    Tables tables = read_step_tables(folder);
+    auto [low, high] = step_span(tables, freq, static_cast<int>(band));
+    auto inside = [&](double level) {
+        if (!(level >= low && level <= high))
+            throw std::runtime_error("VCTRL at " + std::to_string(level) + " V, outside the measured " +
+                                     std::to_string(low) + " to " + std::to_string(high) + " V of band " +
+                                     std::to_string(static_cast<int>(band)));
+    };
+    inside(vctrl);
+
+    Blocks blocks(tables);
     Source source(1000 / freq, 0);
     Chip chip(blocks, nullptr, source, 0, 0, vctrl, Offsets{});
     ControlPins pins;
@@ -93,6 +104,7 @@ int step(const std::string &folder, const std::map<std::string, std::string> &fo
     chip.on_p8 = [&](Chip &c, const P8Event &event) {
         if (!event.armed || rows >= cycles)
             return;
+        inside(c.vctrl_v());
         out << event.t_ps / 1000 << " " << event.skew_ps << " " << c.vctrl_v() << "\n";
         ++rows;
     };

@@ -15,12 +15,16 @@
 // start states
 
 // Sixteen starts: VCTRL from rail to rail, the input's phase against reset release and the
-// divider's phase spread over their ranges. The last eight put every sampler and both
-// comparators at 3 sigma, with the window narrowed in six of them.
+// divider's phase spread over their ranges. The last eight put every sampler at 3 sigma and
+// shift both comparator trips by 3 sigma of their common offset (the dummy buffer's, when
+// they read the dummy node), up in the late sets and down in the early ones. On top of that
+// each comparator's own 3 sigma narrows the window in six of them and widens it in the
+// other two.
 std::vector<StartState> start_states(const Params &params)
 {
     double sampler = 3 * params.sampler_sigma_ps;
     double comparator = 3 * params.comparator_sigma_mv;
+    double buffer = 3 * params.buffer_sigma_mv;
     std::vector<StartState> states;
     for (int k = 0; k < 16; ++k) {
         StartState state{k, params.vdd_v * k / 15, ((k * 5) % 16) / 16.0, (k * 3) % 8, "nominal", {}};
@@ -43,9 +47,10 @@ std::vector<StartState> start_states(const Params &params)
             const char *names[] = {"late", "early", "late", "early", "odd_late", "odd_early", "first_late",
                                    "first_early"};
             state.sampler_set = names[set];
-            bool widened = set == 2 || set == 3;
-            state.offsets.vhi_mv = widened ? comparator : -comparator;
-            state.offsets.vlo_mv = widened ? -comparator : comparator;
+            double shift = set % 2 == 0 ? buffer : -buffer;
+            double own = set == 2 || set == 3 ? comparator : -comparator;
+            state.offsets.vhi_mv = shift + own;
+            state.offsets.vlo_mv = shift - own;
         }
         states.push_back(state);
     }

@@ -11,6 +11,8 @@
 
 namespace {
 
+constexpr double unbounded = std::numeric_limits<double>::infinity();
+
 struct Row {
     int line;
     std::vector<std::string> fields;
@@ -79,7 +81,7 @@ void sort_unique(std::vector<Point> &points, std::function<double(const Point &)
         throw TableError(what + ": needs at least two points");
 }
 
-void read_line(const std::string &path, Tables &tables)
+void read_line(const std::string &path, Tables &tables, bool every_band)
 {
     for (const Row &row : read_rows(path)) {
         expect_fields(path, row, 4);
@@ -101,7 +103,7 @@ void read_line(const std::string &path, Tables &tables)
         tables.line[freq][band].push_back(point);
     }
     for (auto &[freq, bands] : tables.line) {
-        for (int band = 0; band < 8; ++band)
+        for (int band = 0; every_band && band < 8; ++band)
             if (!bands.count(band))
                 throw TableError(path + ": band " + std::to_string(band) + " missing at " + std::to_string(freq) + " GHz");
         for (auto &[band, points] : bands) {
@@ -134,7 +136,7 @@ void read_detector(const std::string &path, Tables &tables)
     }
 }
 
-void read_params(const std::string &path, Params &params)
+void read_params(const std::string &path, Params &params, bool every_key)
 {
     const std::map<std::string, double Params::*> keys = {
         {"vdd_v", &Params::vdd_v},
@@ -142,6 +144,7 @@ void read_params(const std::string &path, Params &params)
         {"vhi_v", &Params::vhi_v},
         {"vlo_v", &Params::vlo_v},
         {"comparator_sigma_mv", &Params::comparator_sigma_mv},
+        {"buffer_sigma_mv", &Params::buffer_sigma_mv},
         {"search_v", &Params::search_v},
         {"mid_v", &Params::mid_v},
         {"preset_tau_ns", &Params::preset_tau_ns},
@@ -162,19 +165,50 @@ void read_params(const std::string &path, Params &params)
             throw TableError(where(path, row) + "repeated key '" + key->first + "'");
         params.*(key->second) = number(path, row, 1);
     }
+    const std::set<std::string> step_keys = {"vdd_v", "c_lf_ff"};
     for (const auto &[name, member] : keys)
-        if (!seen.count(name))
+        if (!seen.count(name) && (every_key || step_keys.count(name)))
             throw TableError(path + ": missing key '" + name + "'");
+    if (!(params.vdd_v > 0 && params.c_lf_ff > 0))
+        throw TableError(path + ": supply and capacitance must be positive");
+    if (!every_key)
+        return;
 
-    for (double value : {params.vdd_v, params.c_lf_ff, params.preset_tau_ns, params.clkloss_ns,
-                         params.regulator_start_ns, params.vreg_v})
+    for (double value : {params.preset_tau_ns, params.clkloss_ns, params.regulator_start_ns, params.vreg_v})
         if (value <= 0)
-            throw TableError(path + ": supply, capacitance and times must be positive");
-    if (params.comparator_sigma_mv < 0 || params.sampler_sigma_ps < 0)
+            throw TableError(path + ": times and VREG must be positive");
+    if (params.comparator_sigma_mv < 0 || params.buffer_sigma_mv < 0 || params.sampler_sigma_ps < 0)
         throw TableError(path + ": a sigma cannot be negative");
     if (!(0 < params.vlo_v && params.vlo_v < params.mid_v && params.mid_v < params.search_v &&
           params.search_v < params.vhi_v && params.vhi_v < params.vdd_v))
         throw TableError(path + ": levels must rise VLO < mid < search < VHI < VDD");
+}
+
+// The table frequencies that serve an asked one: one within 0.1%, else the nearest either
+// side of it; none when the table does not reach it
+std::vector<double> serving(const std::vector<double> &frequencies, double freq_ghz)
+{
+    const double tolerance = 1e-3;
+    double below = -1;
+    double above = -1;
+    for (double freq : frequencies) {
+        if (std::abs(freq - freq_ghz) <= tolerance * freq_ghz)
+            return {freq};
+        if (freq < freq_ghz && (below < 0 || freq > below))
+            below = freq;
+        if (freq > freq_ghz && (above < 0 || freq < above))
+            above = freq;
+    }
+    if (below < 0 || above < 0)
+        return {};
+    return {below, above};
+}
+
+std::string ghz(double freq)
+{
+    std::ostringstream text;
+    text << freq << " GHz";
+    return text.str();
 }
 
 }  // namespace
@@ -183,8 +217,46 @@ Tables read_tables(const std::string &folder)
 {
     Tables tables;
     tables.folder = folder;
-    read_params(folder + "/params.txt", tables.params);
-    read_line(folder + "/line.txt", tables);
+    read_params(folder + "/params.txt", tables.params, true);
+    read_line(folder + "/line.txt", tables, true);
     read_detector(folder + "/detector.txt", tables);
     return tables;
+}
+
+Tables read_step_tables(const std::string &folder)
+{
+    Tables tables;
+    tables.folder = folder;
+    read_params(folder + "/params.txt", tables.params, false);
+    read_line(folder + "/line.txt", tables, false);
+    read_detector(folder + "/detector.txt", tables);
+    return tables;
+}
+
+// The step run needs its band at its frequency in the line table and its frequency in the
+// detector table. Returns the VCTRL span that the band's measured levels cover.
+std::pair<double, double> step_span(const Tables &tables, double freq_ghz, int band)
+{
+    std::vector<double> line_frequencies;
+    for (const auto &[freq, bands] : tables.line)
+        if (bands.count(band))
+            line_frequencies.push_back(freq);
+    std::vector<double> used = serving(line_frequencies, freq_ghz);
+    if (used.empty())
+        throw TableError(tables.folder + "/line.txt: no band " + std::to_string(band) + " at or around " +
+                         ghz(freq_ghz));
+    double low = -unbounded;
+    double high = unbounded;
+    for (double freq : used) {
+        const std::vector<LinePoint> &points = tables.line.at(freq).at(band);
+        low = std::max(low, points.front().vctrl_v);
+        high = std::min(high, points.back().vctrl_v);
+    }
+
+    std::vector<double> detector_frequencies;
+    for (const auto &[freq, levels] : tables.detector)
+        detector_frequencies.push_back(freq);
+    if (serving(detector_frequencies, freq_ghz).empty())
+        throw TableError(tables.folder + "/detector.txt: nothing at or around " + ghz(freq_ghz));
+    return {low, high};
 }

@@ -1,14 +1,18 @@
 // Characterisation tables of one corner, as read by the model
 #pragma once
 
+#include <limits>
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 struct TableError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
+
+constexpr double unread = std::numeric_limits<double>::quiet_NaN();
 
 struct LinePoint {
     double vctrl_v;
@@ -21,21 +25,23 @@ struct SkewPoint {
     double charge_fc;
 };
 
+// A key that a reader leaves out stays NaN
 struct Params {
-    double vdd_v;
-    double c_lf_ff;
-    double vhi_v;
-    double vlo_v;
-    double comparator_sigma_mv;
-    double search_v;
-    double mid_v;
-    double preset_tau_ns;
-    double sampler_offset_ps;
-    double sampler_sigma_ps;
-    double clkloss_ns;
-    double regulator_start_ns;
-    double vreg_v;
-    double delay_per_vdd;
+    double vdd_v = unread;
+    double c_lf_ff = unread;
+    double vhi_v = unread;
+    double vlo_v = unread;
+    double comparator_sigma_mv = unread;
+    double buffer_sigma_mv = unread;
+    double search_v = unread;
+    double mid_v = unread;
+    double preset_tau_ns = unread;
+    double sampler_offset_ps = unread;
+    double sampler_sigma_ps = unread;
+    double clkloss_ns = unread;
+    double regulator_start_ns = unread;
+    double vreg_v = unread;
+    double delay_per_vdd = unread;
 };
 
 struct Tables {
@@ -48,3 +54,7 @@ struct Tables {
 };
 
 Tables read_tables(const std::string &folder);
+
+// The step mode's set: vdd_v and c_lf_ff, any bands and frequencies
+Tables read_step_tables(const std::string &folder);
+std::pair<double, double> step_span(const Tables &tables, double freq_ghz, int band);

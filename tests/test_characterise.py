@@ -256,6 +256,26 @@ def test_loop_capacitance_fails_when_the_current_does_not_move_vctrl():
                             ch.CLF_CURRENT)
 
 
+def test_loop_capacitance_deck_without_presets_ends_before_the_moves(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    windows, _, off, moves, stop = ch.loop_capacitance_plan(T)
+
+    def tran_stop(text):
+        lines = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+        assert len(lines) == 1
+        return float(lines[0][2])
+
+    full = ch.loop_capacitance_deck(VDD, T, 0.3, "", ".ic v(xcp.nbias)=0.28", presets=True)
+    short = ch.loop_capacitance_deck(VDD, T, 0.41, "", ".ic v(xcp.nbias)=0.28", presets=False)
+    assert tran_stop(full) == pytest.approx(stop)
+    assert tran_stop(short) == pytest.approx(moves[0][0])
+    assert windows[1][1] < off < tran_stop(short) < tran_stop(full)
+    assert ".ic v(vctrl)=0.410000" in short and ".ic v(xcp.nbias)=0.28" in short
+    # PRESET stays low: its source holds the input of the bench inverter high
+    assert "vpre prei 0 pwl(\n+ 0.000000e+00 0.7)" in short
+
+
 def test_exponential_tau_known_answer_and_its_failures():
     time = grid(5e-9, 10e-12)
     rising = [0.41 - 0.08 * math.exp(-t / 0.6e-9) for t in time]
@@ -395,11 +415,87 @@ def test_comparator_trips_on_a_synthetic_run():
     assert high_width == pytest.approx(0.001) and low_width == pytest.approx(0.001)
 
 
+def with_preamplifiers(table, gain_high, gain_low):
+    """Preamplifier outputs on a comparator table: ap - an = gain (VCTRL - threshold) for
+    the VHI comparator and gain (threshold - VCTRL) for the VLO one, around 0.6 V."""
+    for instance, gain, sign, threshold in (("xcmp_hi", gain_high, 1, 0.45),
+                                            ("xcmp_lo", gain_low, -1, 0.30)):
+        differences = [sign * gain * (level - threshold) for level in table["v(vctrl)"]]
+        table[f"v(xcp.{instance}.ap)"] = [0.6 + difference / 2 for difference in differences]
+        table[f"v(xcp.{instance}.an)"] = [0.6 - difference / 2 for difference in differences]
+    return table
+
+
+PREAMPS = [("xcmp_hi", "inp", ("ap", "an")), ("xcmp_lo", "inn", ("ap", "an"))]
+
+
+def test_preamp_gains_on_a_synthetic_run():
+    table = with_preamplifiers(comparator_table(0.4532, 0.2987), 5.5, 7.0)
+    gains = ch.preamp_gains(table, VDD, T, PREAMPS)
+    assert gains == {"xcmp_hi": pytest.approx(5.5, rel=1e-6), "xcmp_lo": pytest.approx(7.0, rel=1e-6)}
+    swapped = with_preamplifiers(comparator_table(0.4532, 0.2987), 7.0, 5.5)
+    assert ch.preamp_gains(swapped, VDD, T, PREAMPS)["xcmp_hi"] == pytest.approx(7.0, rel=1e-6)
+
+
+def test_preamp_gains_fail_on_a_dead_preamplifier_or_a_short_run():
+    table = with_preamplifiers(comparator_table(0.4532, 0.2987), 0.5, 7.0)
+    with pytest.raises(lm.MeasureError, match="xcmp_hi"):
+        ch.preamp_gains(table, VDD, T, PREAMPS)
+    table = with_preamplifiers(comparator_table(0.4532, 0.2987), 5.5, 7.0)
+    cut = len(table["time"]) * 3 // 4
+    short = {name: values[:cut] for name, values in table.items()}
+    with pytest.raises(lm.MeasureError, match="xcmp_lo"):
+        ch.preamp_gains(short, VDD, T, PREAMPS)
+    with pytest.raises(KeyError):
+        ch.preamp_gains(table, VDD, T, [("xcmp_mid", "inp", ("ap", "an"))])
+
+
 def test_decisions_fail_on_an_undecided_flag():
     table = comparator_table(0.4532, 0.2987)
     table["v(vhi)"] = [VDD / 2] * len(table["time"])
     with pytest.raises(lm.MeasureError):
         ch.comparator_trips(table, VDD, T)
+
+
+# pump reference
+def reference_table(final, tau, stop=ch.REFERENCE_SETTLE + 32 * T):
+    """Reference nodes settling from 0.14 V toward final with time constant tau."""
+    time = grid(stop, 20e-12)
+    wave = [final + (0.14 - final) * math.exp(-t / tau) for t in time]
+    table = {"time": time}
+    for column in ch.REFERENCE_COLUMNS:
+        table[column] = wave
+    return table
+
+
+def test_reference_levels_of_a_settled_run():
+    levels = ch.reference_levels(reference_table(0.2777, 3e-9), T)
+    assert list(levels) == list(ch.REFERENCE_NODES)
+    assert all(value == pytest.approx(0.2777, abs=1e-6) for value in levels.values())
+    line = ch.reference_ic({"nref": 0.2731, "nfa": 0.2776, "nbias": 0.2778})
+    assert line == ".ic v(xcp.nref)=0.2731 v(xcp.nfa)=0.2776 v(xcp.nbias)=0.2778"
+    core = ch.reference_ic({"nbias": 0.2778}, "xcore.xpump")
+    assert core == ".ic v(xcore.xpump.nbias)=0.2778"
+
+
+def test_reference_levels_fail_while_the_reference_moves():
+    with pytest.raises(lm.MeasureError, match="still moves"):
+        ch.reference_levels(reference_table(0.2777, 20e-9), T)
+
+
+def test_reference_deck_runs_past_the_settling_time(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = ch.reference_deck(VDD, T, 4e-12)
+    tran = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert tran == [["tran", "4e-12", f"{ch.REFERENCE_SETTLE + 32 * T:.6e}", "0", "4e-12"]]
+    assert "wrdata out.txt v(xcp.nref) v(xcp.nfa) v(xcp.nbias)" in text
+
+
+def test_reference_nets_by_name():
+    ch.reference_nets(NETLIST)
+    with pytest.raises(lm.MeasureError, match="nfa"):
+        ch.reference_nets(NETLIST.replace(" nfa ", " nfx ").replace(" nfa\n", " nfx\n"))
 
 
 # samplers
@@ -477,16 +573,25 @@ def test_chain_slopes_follow_the_inversions():
 
 # estimates from fins
 NETLIST = """* test netlist
-.subckt charge_pump_comparator INP INN CK Q VDD VSS
-Nn_inp sp INP tail VSS nmos_slvt l=20n nfin=4 $ 4 fins
-Nn_inn sn INN tail VSS nmos_slvt l=20n nfin=4
+.subckt charge_pump_comparator INP INN CK BIAS Q VDD VSS
+Nn_pinp an INP ptail VSS nmos_slvt l=40n nfin=32 $ 32 fins
+Nn_pinn ap INN ptail VSS nmos_slvt l=40n nfin=32
+Rl_p VDD ap {75k*res_scale}
+Rl_n VDD an {75k*res_scale}
+Nn_inp sp ap tail VSS nmos_slvt l=20n nfin=8 $ 8 fins
+Nn_inn sn an tail VSS nmos_slvt l=20n nfin=8
 .ends charge_pump_comparator
 .subckt charge_pump UP UPB DN DNB PRESET FASTSEL CKDIV VCTRL VHI VLO VDD VSS
+Nn_ref nref nref VSS VSS nmos_slvt l=320n nfin=16
+Rfa nref nfa {10k*res_scale}
+Rfb nfa nbias {20k*res_scale}
 Nn_ap ad dummy atail VSS nmos_slvt l=40n nfin=4
 Nn_an ao VCTRL atail VSS nmos_slvt l=40n nfin=4
 Np_ad ad ad VDD VDD pmos_slvt l=40n nfin=2
 Np_ao ao ad VDD VDD pmos_slvt l=40n nfin=2
 Clf VCTRL VSS {150f*cap_scale}
+Xcmp_hi VCTRL vthhi CKDIV nbias qhi VDD VSS charge_pump_comparator
+Xcmp_lo vthlo VCTRL CKDIV nbias qlo VDD VSS charge_pump_comparator
 .ends charge_pump
 .subckt false_lock_detector_sampler TAP CK Q QB VREG VSS
 Np_t1 ta TAP VREG VREG pmos_slvt l=20n nfin=1
@@ -507,7 +612,7 @@ Nn_in2 x2 db tail VSS nmos_slvt l=20n nfin=2
 
 def test_subcircuit_fins_reads_one_cell():
     fins = ch.subcircuit_fins(NETLIST, "charge_pump")
-    assert fins == {"nn_ap": 4, "nn_an": 4, "np_ad": 2, "np_ao": 2}
+    assert fins == {"nn_ref": 16, "nn_ap": 4, "nn_an": 4, "np_ad": 2, "np_ao": 2}
 
 
 def test_subcircuit_fins_fails_on_a_missing_cell_or_bad_nfin():
@@ -522,23 +627,125 @@ def test_subcircuit_fins_fails_on_a_missing_cell_or_bad_nfin():
                            "charge_pump")
 
 
-def test_comparator_sigma_from_fins():
-    # four 4-fin devices at 10 mV and two 2-fin devices at 14.1 mV
-    assert ch.comparator_sigma(NETLIST) == pytest.approx(math.sqrt(4 * 0.01 ** 2 + 2 * 0.02 ** 2 / 2))
-    wider = NETLIST.replace("nfin=4", "nfin=16")
-    assert ch.comparator_sigma(wider) == pytest.approx(math.sqrt(4 * 0.005 ** 2 + 2 * 0.02 ** 2 / 2))
+def test_comparator_sigma_refers_the_latch_through_the_preamplifier():
+    # preamplifier: two 32-fin devices at 3.54 mV; latch: two 8-fin devices at 7.07 mV
+    preamp, latch = ch.comparator_parts(NETLIST, 4.0)
+    assert preamp == pytest.approx(0.005, rel=1e-9)
+    assert latch == pytest.approx(0.0025, rel=1e-9)
+    assert ch.comparator_sigma(NETLIST, 4.0) == pytest.approx(math.hypot(0.005, 0.0025), rel=1e-9)
+    assert ch.comparator_sigma(NETLIST, 2.0) == pytest.approx(math.hypot(0.005, 0.005), rel=1e-9)
+    wider = NETLIST.replace("nfin=32", "nfin=128")
+    assert ch.comparator_sigma(wider, 4.0) == pytest.approx(math.hypot(0.0025, 0.0025), rel=1e-9)
 
 
-def test_comparator_parts_name_each_pair():
-    parts = dict(ch.comparator_parts(NETLIST))
-    assert parts["comparator input pair"] == pytest.approx(math.sqrt(2) * 0.01)
-    assert parts["buffer mirror"] == pytest.approx(0.02)
+def test_buffer_sigma_refers_the_mirror_through_gm():
+    # input pair: two 4-fin devices, 14.1 mV; mirror: two 2-fin devices, 20 mV
+    pair, mirror = ch.buffer_parts(NETLIST, 0.5)
+    assert pair == pytest.approx(math.sqrt(2) * 0.010, rel=1e-9)
+    assert mirror == pytest.approx(0.010, rel=1e-9)
+    assert ch.buffer_sigma(NETLIST, 0.5) == pytest.approx(math.sqrt(3e-4), rel=1e-9)
+    assert ch.buffer_sigma(NETLIST, 1.0) == pytest.approx(math.sqrt(6e-4), rel=1e-9)
+    assert ch.buffer_sigma(NETLIST, 2.0) == pytest.approx(math.sqrt(18e-4), rel=1e-9)
 
 
-def test_comparator_sigma_of_the_project_pump():
+def test_offset_estimates_fail_on_a_missing_device_or_a_bad_factor():
+    without_pinn = NETLIST.replace("Nn_pinn ap INN ptail VSS nmos_slvt l=40n nfin=32\n", "")
+    with pytest.raises(lm.MeasureError, match="Nn_pinn"):
+        ch.comparator_sigma(without_pinn, 4.0)
+    with pytest.raises(lm.MeasureError, match="Nn_pinn"):
+        ch.preamp_outputs(without_pinn)
+    without_inn = NETLIST.replace("Nn_inn sn an tail VSS nmos_slvt l=20n nfin=8\n", "")
+    with pytest.raises(lm.MeasureError, match="Nn_inn"):
+        ch.comparator_sigma(without_inn, 4.0)
+    renamed = NETLIST.replace("Np_ao ", "Np_aox ")
+    with pytest.raises(lm.MeasureError, match="Np_ao"):
+        ch.buffer_sigma(renamed, 0.6)
+    with pytest.raises(lm.MeasureError, match="Nn_ap"):
+        ch.named_fins(NETLIST.replace("Nn_ap ", "Nn_bp "), "charge_pump", ch.BUFFER_PAIR)
+    for bad in (0.0, -0.6, float("nan"), float("inf")):
+        with pytest.raises(lm.MeasureError):
+            ch.buffer_sigma(NETLIST, bad)
+        with pytest.raises(lm.MeasureError):
+            ch.comparator_sigma(NETLIST, bad)
+
+
+def test_comparator_inputs_find_the_shared_net_and_its_port():
+    assert ch.comparator_inputs(NETLIST) == ([("xcmp_hi", "inp"), ("xcmp_lo", "inn")], "vctrl")
+    on_dummy = NETLIST.replace("Xcmp_hi VCTRL", "Xcmp_hi dummy").replace("vthlo VCTRL", "vthlo dummy")
+    assert ch.comparator_inputs(on_dummy)[1] == "dummy"
+    assert ch.preamp_outputs(NETLIST) == ("ap", "an")
+
+
+def test_comparator_inputs_fail_without_two_comparators_on_one_net():
+    one = NETLIST.replace("Xcmp_lo vthlo VCTRL CKDIV nbias qlo VDD VSS charge_pump_comparator\n", "")
+    with pytest.raises(lm.MeasureError, match="not two"):
+        ch.comparator_inputs(one)
+    apart = NETLIST.replace("vthlo VCTRL", "vthlo dummy")
+    with pytest.raises(lm.MeasureError, match="share no"):
+        ch.comparator_inputs(apart)
+    short = NETLIST.replace("Xcmp_hi VCTRL vthhi CKDIV nbias", "Xcmp_hi VCTRL vthhi CKDIV")
+    with pytest.raises(lm.MeasureError, match="nets for"):
+        ch.comparator_inputs(short)
+
+
+def test_gm_ratios_are_mirror_over_input():
+    output = ("gm_input_0 = 6.0E-05\ngm_mirror_0 = 3.0E-05\n"
+              "gm_input_1 = 5.0e-05\ngm_mirror_1 = 4.0e-05\n")
+    assert ch.gm_ratios(output, 2) == pytest.approx([0.5, 0.8], rel=1e-12)
+
+
+def test_gm_ratios_fail_on_a_missing_garbled_or_zero_gm():
+    with pytest.raises(lm.MeasureError):
+        ch.gm_ratios("gm_input_0 = 6.0E-05\n", 1)
+    with pytest.raises(lm.MeasureError):
+        ch.gm_ratios("gm_input_0 = 6.0E-05\ngm_mirror_0 = \n", 1)
+    with pytest.raises(lm.MeasureError):
+        ch.gm_ratios("gm_input_0 = 6.0E-05\ngm_mirror_0 = 3.0E-0x5\n", 1)
+    with pytest.raises(lm.MeasureError):
+        ch.gm_ratios("gm_input_0 = 0\ngm_mirror_0 = 3.0E-05\n", 1)
+
+
+def test_buffer_gm_deck_holds_each_level_and_reads_the_named_devices(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = ch.buffer_gm_deck(VDD, T, [0.30, 0.375, 0.45], ".ic v(xcp.nbias)=0.28")
+    assert [line for line in text.splitlines() if line.startswith("alter vhold")] == [
+        "alter vhold dc=0.3", "alter vhold dc=0.375", "alter vhold dc=0.45"]
+    assert len([line for line in text.splitlines() if line.startswith("tran ")]) == 3
+    assert ".ic v(xcp.nbias)=0.28" in text
+    for name in ("nn_ap", "nn_an", "np_ad", "np_ao"):
+        assert f"@n.xcp.{name}[gm]" in text
+    assert 'echo "gm_mirror_2 = $&gm_mirror"' in text
+
+
+def test_offset_estimates_of_the_project_pump():
     with open(os.path.join(ROOT, "spice", "charge_pump.sp")) as handle:
         text = handle.read()
-    assert 0.010 < ch.comparator_sigma(text) < 0.040
+    assert 0.001 < ch.comparator_sigma(text, 6.0) < 0.030
+    comparators, signal = ch.comparator_inputs(text)
+    assert signal in ("vctrl", ch.BUFFER_NODE) and len(comparators) == 2
+    ch.reference_nets(text)
+
+
+def test_typical_tables_follow_the_pump():
+    with open(os.path.join(ROOT, "spice", "charge_pump.sp")) as handle:
+        netlist = handle.read()
+    with open(os.path.join(ROOT, "tests", "cases", "tables_tt", "params.txt")) as handle:
+        lines = handle.read().splitlines()
+    params = dict(line.split() for line in lines if line and not line.startswith("#"))
+
+    def noted(name):
+        found = [line for line in lines if f"{name} = " in line]
+        assert len(found) == 1, f"params.txt names no {name}"
+        return float(found[0].split(f"{name} = ")[1].split()[0])
+
+    assert float(params["comparator_sigma_mv"]) == pytest.approx(
+        ch.comparator_sigma(netlist, noted("preamp_gain")) * 1e3, abs=0.01)
+    if ch.comparator_inputs(netlist)[1] == "vctrl":
+        assert float(params["buffer_sigma_mv"]) == 0
+    else:
+        assert float(params["buffer_sigma_mv"]) == pytest.approx(
+            ch.buffer_sigma(netlist, noted("gm_ratio")) * 1e3, abs=0.01)
 
 
 def test_sampler_sigma_from_fins_and_slopes():
@@ -641,9 +848,9 @@ def test_regulator_figures_on_a_synthetic_start():
 
 # tables
 PARAMS = {"vdd_v": 0.7, "c_lf_ff": 166.1, "vhi_v": 0.4515, "vlo_v": 0.2995,
-          "comparator_sigma_mv": 28.3, "search_v": 0.41, "mid_v": 0.375, "preset_tau_ns": 0.595,
-          "sampler_offset_ps": 2.2, "sampler_sigma_ps": 0.32, "clkloss_ns": 1.32,
-          "regulator_start_ns": 20.9, "vreg_v": 0.6173, "delay_per_vdd": -0.315}
+          "comparator_sigma_mv": 14.1, "buffer_sigma_mv": 19.2, "search_v": 0.41, "mid_v": 0.375,
+          "preset_tau_ns": 0.595, "sampler_offset_ps": 2.2, "sampler_sigma_ps": 0.32,
+          "clkloss_ns": 1.32, "regulator_start_ns": 20.9, "vreg_v": 0.6173, "delay_per_vdd": -0.315}
 
 
 def test_write_params_every_key_after_the_header(tmp_path):

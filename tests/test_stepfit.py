@@ -1,5 +1,7 @@
 import math
 import os
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -10,6 +12,7 @@ import loopmeasure as lm  # noqa: E402
 import stepfit  # noqa: E402
 
 T = 250e-12
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 
 def trajectory(tau, start_error=15e-12, settled=-2e-12, cycles=120, period=T, first=1e-9):
@@ -154,3 +157,48 @@ def test_reduced_tables_refuse_a_lock_outside_the_window(tmp_path):
         stepfit.reduced_tables(str(tmp_path), "tt", 0.7, str(tmp_path), 2, 4e9, 0.2)
     with pytest.raises(lm.MeasureError):
         stepfit.reduced_tables(str(tmp_path), "tt", 0.7, str(tmp_path), 9, 4e9, 0.38)
+
+
+def test_reduced_levels_around_lock():
+    assert stepfit.reduced_levels(0.59) == pytest.approx([0.54, 0.59, 0.61], abs=1e-12)
+    assert len(stepfit.reduced_levels(3 / 7)) == 3
+
+
+@pytest.fixture(scope="module")
+def model():
+    for tool in ("make", "g++", "verilator"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    result = subprocess.run(["make", "-C", "model"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return os.path.join(ROOT, "build", "model", "ramtine_model")
+
+
+def test_reduced_set_runs_the_step_mode(model, tmp_path):
+    # T_L = T + 300 ps/V (0.375 V - VCTRL), Q = 0.04 fC/ps x skew, C_LF = 150 fF: a = 0.08
+    vdd, lock = 0.7, 0.375
+    levels = [fraction * vdd for fraction in stepfit.reduced_levels(lock / vdd)]
+    line = [(3, level, T + 300e-12 * (lock - level)) for level in levels]
+    detector = [(4e9, lock, -175e-12, -7e-15), (4e9, lock, 300e-12, 12e-15)]
+    stepfit.write_reduced(str(tmp_path), "tt", vdd, 3, 4e9, line, detector, 150e-15)
+    params = (tmp_path / "params.txt").read_text().splitlines()
+    assert [row for row in params if not row.startswith("#")] == ["vdd_v 0.7", "c_lf_ff 150"]
+
+    out = tmp_path / "step.txt"
+    result = subprocess.run([model, "step", str(tmp_path), "--freq", "4", "--band", "3", "--vctrl",
+                             f"{lock - 10 / 300:.6f}", "--cycles", "30", "--out", str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    errors = [error for _, error in stepfit.read_rows(str(out))]
+    assert errors[0] == pytest.approx(10e-12, abs=0.05e-12)
+    assert errors[21] / errors[20] == pytest.approx(0.92, rel=0.01)
+
+
+def test_write_reduced_fails_on_a_bad_capacitance_or_no_rows(tmp_path):
+    line = [(3, 0.375, 250e-12)]
+    detector = [(4e9, 0.375, -175e-12, -7e-15), (4e9, 0.375, 300e-12, 12e-15)]
+    for c_lf in (0.0, -150e-15, float("nan")):
+        with pytest.raises(lm.MeasureError):
+            stepfit.write_reduced(str(tmp_path), "tt", 0.7, 3, 4e9, line, detector, c_lf)
+    with pytest.raises(lm.MeasureError):
+        stepfit.write_reduced(str(tmp_path), "tt", 0.7, 3, 4e9, [], detector, 150e-15)
