@@ -22,6 +22,10 @@ FLIGHT_CYCLES = 1.5
 STEPS_PER_CYCLE = 80
 FINE_STEPS_PER_CYCLE = 120
 
+# Once a run has needed the finer step, later runs in this process start with it: at
+# ff_cold most bands stop at T/80, and each stopped run costs half a run.
+_fine_first = False
+
 # Read edges that differ by more than this show a line that does not settle to one
 # delay, which happens when a stage cannot finish its swing within half a period.
 SETTLED = 0.5e-12
@@ -231,6 +235,7 @@ def line_table(folder, vdd, bands, fractions, frequency):
     Returns (rows, cpu_s), rows being (band, vctrl_v, delay_s or None) in the order of
     bands and fractions.
     """
+    global _fine_first
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise lm.MeasureError(f"{name} is not set")
@@ -248,10 +253,13 @@ def line_table(folder, vdd, bands, fractions, frequency):
             raise lm.MeasureError(f"no band {band}")
         title = f"Ramtine line delay, band {band}, {frequency / 1e9:.2f} GHz"
         source = vctrl_source(levels, order, spans)
-        texts = [deck(title, vdd, band, period, source, stop, steps)
-                 for steps in (STEPS_PER_CYCLE, FINE_STEPS_PER_CYCLE)]
+        steps = (FINE_STEPS_PER_CYCLE,) if _fine_first else (STEPS_PER_CYCLE,
+                                                               FINE_STEPS_PER_CYCLE)
+        texts = [deck(title, vdd, band, period, source, stop, step) for step in steps]
         place, seconds = simulate(folder, f"line_{tag}_b{band}", texts)
         cpu += seconds
+        if len(texts) > 1 and place != f"line_{tag}_b{band}":
+            _fine_first = True
         table = lm.read_table(os.path.join(folder, place, "out.txt"), COLUMNS)
         delays = level_delays(tap_edges(table), spans, period, stop)
         by_level = dict(zip(order, delays))

@@ -267,3 +267,22 @@ def test_the_fine_deck_has_the_finer_step(monkeypatch):
     fine = line.deck("t", 0.7, 0, T, "", 1e-9, line.FINE_STEPS_PER_CYCLE)
     assert f".tran 1e-12 1e-09 0 {T / line.STEPS_PER_CYCLE:.4g}" in coarse
     assert f".tran 1e-12 1e-09 0 {T / line.FINE_STEPS_PER_CYCLE:.4g}" in fine
+
+
+def test_bands_after_a_fine_run_start_fine(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(line, "_fine_first", False)
+    decks = []
+
+    def fake_simulate(folder, name, texts):
+        decks.append(len(texts))
+        return (f"{name}_fine1" if len(decks) == 1 else name), 0.0
+
+    monkeypatch.setattr(line, "simulate", fake_simulate)
+    monkeypatch.setattr(line.lm, "read_table", lambda path, columns: {})
+    monkeypatch.setattr(line, "tap_edges", lambda table: [])
+    monkeypatch.setattr(line, "level_delays", lambda taps, spans, period, stop: [1e-10] * len(spans))
+    rows, _ = line.line_table(str(tmp_path), 0.7, [0, 1, 2], [3 / 7, 9 / 14], 3.2e9)
+    assert decks == [2, 1, 1]
+    assert len(rows) == 6
