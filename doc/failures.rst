@@ -67,10 +67,39 @@ Slow-band delays read wrong in the bench
    Counting edges from time zero took in start-up edges (jumps of 580 ps, missing P8
    edges). The bench now walks the taps from a settled edge.
 
-Slow bands stop passing the clock at ss_hot (open)
-   At ss_hot with VCTRL at the window's slow edge, bands 6 and 7 do not pass 3.2 GHz to P8:
-   a stage transition takes about 55 ps and no longer finishes in the 156 ps half period.
-   Not fixed yet. A lighter band 7 or a higher minimum starving current is the likely fix.
+Band range far wider than needed
+   The first bands stepped the delay by about 23% a band, so the line ran from 155 to 495 ps
+   at tt. Band 7 no longer passed 3.2 GHz at ss_hot, and a band kept at the search level
+   could miss one period inside the window at ff_cold (reach −1.3%). The band capacitors
+   now step the delay by about 8% (unit 1 fin at 70 nm, then 2 fins at 100 nm and 4 fins
+   at 110 nm), and every band passes 3.2 GHz over the whole window at every corner.
+
+Uneven binary band steps
+   Each channel capacitor adds a fixed overlap share besides its channel, so at ss_hot bit 2
+   added only 5.6 ps over bits 0 and 1 together, against 28.7 ps for bit 0. The three
+   capacitors now have lengths of 70, 100 and 110 nm, which evens the steps out.
+
+VBP slow after a VCTRL step
+   The quarter-size pull-up replica settled with a time constant of 0.45 ns, about nine
+   cycles after a 75 mV step. The replica is now full stage size and settles in two cycles.
+
+Transient stopped on the dummy tap buffers
+   The 30 dummy buffers had unloaded 6-fin output stages whose edges of a few ps stopped the
+   core's transient above 3 ps steps. The dummies are now input stages loaded with 0.7 fF,
+   which is all that the line node sees of them.
+
+Slow bands stop passing 4.0 GHz at ss_hot (open)
+   Band 7 at VMID and VLO does not pass 4.0 GHz at ss_hot, where its delay would be 1.6 to
+   1.9 periods. Meeting 325 ps at ff_cold puts band 7 near 466 ps at ss_hot, and a starved
+   stage whose ramp is about 2.2 times its delay cannot finish its swing in a 125 ps half
+   period beyond about 46 ps a stage. Three attempts were recorded (the band resize that
+   was kept, 2- and 3-fin or 160 nm keepers, two starved inverters a stage); the others
+   lost the fast end or stopped band 7 at 3.2 GHz too. The controller never drives band 7
+   at 4.0 GHz at ss_hot, and the line bench counts these levels in ``stopped_levels``.
+
+Line bench paired the wrong edges
+   Pairing P8 with P0 by edge count was one period off where band 7 at 4 GHz lost its first
+   edge after the operating point. Each P0 edge is now walked through P2, P4 and P6 to P8.
 
 Phase detector
 --------------
@@ -129,6 +158,37 @@ Preset took 17 ns to settle
 
 Preset tap 14 mV low
    The preset chain's power switches dropped too much. The PMOS switch went to 24 fins.
+
+Pump current spread with the passives
+   A resistor set I_CP, so it moved from −19% to +33% over the corners, and the loop's
+   bandwidth spread from 32 MHz at ss_hot to 71 MHz at ff_cold. Two 19.5 fF capacitors now
+   take turns charging to VDD and emptying into the reference diode on CKDIV, so I_CP goes
+   with the capacitors' own scale and C_LF's spread cancels (16 to 18 µA at 500 MHz over the
+   corners). A 2 kΩ resistor in the transfer path is needed, because the first transfer into
+   an empty diode node stopped 2 ps transients at ff_cold.
+
+Up and down 2.9% apart at VHI at ss_hot
+   With the larger pump current, the replica amplifier ran out of range at the fast edge.
+   The up source went from 32 to 48 fins and its replica from 16 to 24.
+
+Comparator offset as large as the search guard
+   The window comparators read the dummy node, so the comparator's and the dummy buffer's
+   4-fin input pairs added about 20 mV sigma, against 40 mV from the search level to VHI.
+   Each comparator now reads VCTRL through its own resistor-loaded preamplifier with a
+   96-fin input pair and a gain of about 6, for about 4 mV sigma. The preamplifier also
+   keeps the latch's kick off VCTRL (0.05 to 0.15 mV).
+
+Preset taps 9 mV high
+   The preset chain's power switches lifted the taps. The chain's resistors were trimmed for
+   the switch drops.
+
+Benches read the reference before it had settled
+   From its operating point the switched-capacitor reference holds only the 2% of its
+   current that the 2.5 MΩ floor gives, and it takes 20 to 40 ns to fill. The detector and
+   pump bench read +93 ps of static error that way. Benches now start the reference's nodes
+   at their settled level (``benches/pumpstart.py``), and the characterisation settles it in
+   a run of its own. The comparator latches are also started decided, since an operating
+   point on their balanced state stopped the first steps.
 
 False-lock detector
 -------------------
@@ -266,3 +326,63 @@ Lock 1 mV outside the window at ff_cold
    edge delay was 3.5 ps under the period. The loop's static error then pushed VCTRL 1 mV
    past the edge. The search level now sits 1/56 of VDD inside the edge, and ff_cold
    keeps band 5 and locks at 0.413 V.
+
+Controller
+----------
+
+Clock-loss flag with two asynchronous controls
+   The synthesis front end rejected a flag with both an asynchronous reset and an
+   asynchronous set from CLKLOSS. The flag keeps only the set, and the first CKDIV edge that
+   finds CLKLOSS low clears it. The reset synchroniser's two edges do that before reset is
+   released.
+
+Frequency step ended in CAL_FAIL
+   A step from 4.0 to 3.2 GHz while locked took the pinned-release path, one band a retry,
+   and a move of three bands used up both retries. After a loss of lock the first run out of
+   retries now presets and searches again with fresh retries. A calibration from preset
+   still fails after two retries.
+
+Register writes lost after reset
+   The logic bench wrote registers in the two CKDIV edges that the reset synchroniser
+   ignores. Writes are taken from the third edge on, which the register map states.
+
+Model
+-----
+
+Every start with the comparators at 3 sigma never locked
+   One comparator sigma of 28.3 mV, summed at a unit gm ratio, moved both comparators 3 sigma
+   inward and closed the 150 mV window, so 30 of 80 starts never locked. Each comparator's
+   own offset and the common shift of a shared buffer are now separate estimates, and the
+   comparators now have their own preamplifiers (about 4 mV sigma).
+
+A dead band kept by the search (listed miss)
+   With hand-written tables, a band whose line stops at the search level holds the pattern
+   of the band before it, and from band 0 that pattern reads as too fast, so the search
+   keeps the dead band. The pinned-release retry still reaches correct lock. The logic can
+   not tell a held pattern from a locked one, so the fix is a line that passes the clock over
+   the window, which it now does at 3.2 GHz. The case stays in the model's tests as a
+   listed miss on those tables.
+
+VCTRL moves before CLKLOSS
+   When the clock stops, DN stays on until CLKLOSS rises, and VCTRL falls by about 114 mV at
+   tt before the pump stops. It does no harm, because the controller presets again when the
+   clock returns.
+
+Characterisation
+----------------
+
+Detector runs stopped on close breakpoints
+   P8's PWL breakpoints came within 1.5 ps of P0's and the transient stopped. P8 and the
+   sampler taps are now behavioural sources with a smooth skew schedule.
+
+A failed measure echoed a stale value
+   ngspice's ``meas`` prints a failure without an error line and keeps its old value. Every
+   figure is now computed from the written waveforms.
+
+Comparator staircase read one step late
+   The VCTRL levels moved 62 ps before the deciding CKDIV edge. They now move on CKDIV's
+   falling edges.
+
+Supply sensitivity of a slow band still creeping
+   At ss_hot, band 3 was 600 ps at 4 GHz and had not settled. The sensitivity is now taken
+   on band 0 and checked edge by edge.
