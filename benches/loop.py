@@ -10,6 +10,7 @@ import tomllib
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import corners  # noqa: E402
 import loopmeasure as lm  # noqa: E402
+import pumpstart  # noqa: E402
 import spicerun  # noqa: E402
 import window  # noqa: E402
 
@@ -244,10 +245,16 @@ def main():
     print(f"vctrl_start_v = {start:.4f}")
 
     # operating point with VREG free, the starting guess of the closed loop's own
+    # The pump's switched-capacitor reference runs through the whole calibration before the
+    # release, but from its DC point it takes tens of ns to build up I_CP, so it starts at
+    # its settled level.
     loop_controls = controls(vdd, band, en=1, preset=0, fastsel=0)
-    start_ic = f".ic v(xcore.vctrl)={start:.4f}"
+    ckdiv = 1.0 / (CKDIV_RATIO * period)
+    start_ic = (f".ic v(xcore.vctrl)={start:.4f}\n"
+                + pumpstart.initial_conditions("xcore.xpump", corner, ckdiv))
     text = deck(f"Ramtine closed loop start, {corner}", period, vdd, loop_controls, STEP,
-                PROBES, extra=start_ic, regulator_ic=False)
+                PROBES, extra=start_ic + pumpstart.latch_nodesets("xcore.xpump", vdd),
+                regulator_ic=False)
     output, seconds = spicerun.run(folder, "loop_start", text)
     cpu += seconds
     guess = lm.operating_point(output)
@@ -257,8 +264,9 @@ def main():
     # and ff_hot for some bands and starts (NaN on every node). Every node, the flip-flop
     # outputs at the ports too, starts from the point found with VREG free, and the direct
     # iteration then converges.
+    held = {"xcore.vctrl", "xcore.vreg"} | {f"xcore.xpump.{node}" for node in pumpstart.NODES}
     nodesets = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guess.items()
-                       if node not in ("xcore.vctrl", "xcore.vreg"))
+                       if node not in held)
     stop = SETTLE + HOLD_CYCLES * period + period
     text = deck(f"Ramtine closed loop, {corner}", period, vdd, loop_controls, stop,
                 PROBES + FLAGS, extra=start_ic + "\n" + nodesets)
