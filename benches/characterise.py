@@ -1533,9 +1533,9 @@ def run_deck(folder, name, texts, columns):
     raise lm.MeasureError(f"{name}: no deck to run")
 
 
-def run_line(folder, vdd, band, fractions, frequency):
+def run_line(folder, vdd, bands, fractions, frequency):
     import linemeasure
-    return linemeasure.line_table(folder, vdd, [band], fractions, frequency)
+    return linemeasure.line_table(folder, vdd, bands, fractions, frequency)
 
 
 class Runs:
@@ -1551,8 +1551,8 @@ class Runs:
         texts = text if isinstance(text, list) else [(STEP, text)]
         return self.pool.submit(run_deck, self.folder, name, texts, columns)
 
-    def line(self, band, vdd, fractions, frequency):
-        return self.pool.submit(run_line, self.folder, vdd, band, fractions, frequency)
+    def line(self, bands, vdd, fractions, frequency):
+        return self.pool.submit(run_line, self.folder, vdd, list(bands), fractions, frequency)
 
     def result(self, name, future):
         outcome = future.result()
@@ -1590,6 +1590,8 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
 
     runs = Runs(folder)
     try:
+        # The line table is the longest run by far, so it takes one worker from the start.
+        lines = runs.line(bands, vdd, line_levels, line_frequency)
         references = {}
         for frequency in frequencies:
             name = f"reference_{frequency / 1e9:.1f}".replace(".", "g")
@@ -1601,7 +1603,6 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
         gates = line_gates(netlist)
         presets = runs.deck("preset_levels", preset_levels_deck(vdd, gates), None)
         samplers = runs.deck("samplers", sampler_deck(vdd, base), SAMPLER_COLUMNS)
-        lines = {band: runs.line(band, vdd, line_levels, line_frequency) for band in bands}
 
         # pump decks from the settled reference
         starts = {}
@@ -1686,11 +1687,8 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
         table, _, _ = runs.result("regulator", regulator)
         start_time, vreg_lock = regulator_figures(table, vdd)
 
-        line_rows = []
-        for band, future in lines.items():
-            rows, _ = runs.result(f"line_b{band}", future)
-            line_rows += [(line_frequency, row_band, level, delay)
-                          for row_band, level, delay in rows]
+        rows, _ = runs.result("line", lines)
+        line_rows = [(line_frequency, band, level, delay) for band, level, delay in rows]
     finally:
         runs.close()
 

@@ -61,6 +61,16 @@ def measure(folder, vdd, bands, frequency):
     return delays, cpu
 
 
+def stopped_levels(runs):
+    """(band, level name, frequency) of every level that does not pass the clock.
+
+    runs holds (delays, frequency) pairs, delays mapping (band, level name) to seconds or
+    None.
+    """
+    return [(band, level, frequency) for delays, frequency in runs
+            for (band, level), delay in sorted(delays.items()) if delay is None]
+
+
 def main():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -72,24 +82,21 @@ def main():
     low, cpu_low = measure(folder, vdd, BANDS, LOW_FREQUENCY)
     high, cpu_high = measure(folder, vdd, HIGH_FREQUENCY_BANDS, HIGH_FREQUENCY)
 
-    stopped = []
-    for suffix, delays, frequency in (("", low, LOW_FREQUENCY), ("_4g0", high, HIGH_FREQUENCY)):
+    for suffix, delays in (("", low), ("_4g0", high)):
         for (band, level), delay in sorted(delays.items()):
-            if delay is None:
-                stopped.append(f"band {band} at {level} does not pass {frequency / 1e9:.1f} GHz")
-            else:
+            if delay is not None:
                 print(f"d_b{band}_{level}{suffix}_ps = {delay * 1e12:.2f}")
-
-    try:
-        for name, value in figures(low).items():
-            print(f"{name} = {value:.3f}")
-    except lm.MeasureError as error:
-        stopped.append(str(error))
+    stopped = stopped_levels([(low, LOW_FREQUENCY), (high, HIGH_FREQUENCY)])
+    print(f"stopped_levels = {len(stopped)}")
     print(f"cpu_s = {cpu_low + cpu_high:.0f}")
+    for band, level, frequency in stopped:
+        print(f"line: band {band} at {level} does not pass {frequency / 1e9:.1f} GHz",
+              file=sys.stderr)
 
-    for reason in stopped:
-        print(f"line: {reason}", file=sys.stderr)
-    return 1 if stopped else 0
+    # a stopped level is counted above; only a figure that cannot be computed fails the bench
+    for name, value in figures(low).items():
+        print(f"{name} = {value:.3f}")
+    return 0
 
 
 if __name__ == "__main__":

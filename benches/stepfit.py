@@ -158,7 +158,7 @@ def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
 
     runs = ch.Runs(folder)
     try:
-        line = runs.line(band, vdd, fractions, frequency)
+        line = runs.line([band], vdd, fractions, frequency)
         reference = runs.deck("reduced_reference", [
             (step, ch.reference_deck(vdd, period, step)) for step in ch.REFERENCE_STEPS],
             ch.REFERENCE_COLUMNS)

@@ -1001,3 +1001,27 @@ def test_line_gates_of_the_project_line():
     load = ch.gate_load(text, "delay_line", "VCTRL")
     assert sum(load.values()) >= 80
     assert ch.line_gates(text).startswith("vgate gdrain 0")
+
+
+# line table
+
+def test_every_band_goes_to_one_line_run(monkeypatch):
+    import linemeasure
+    calls = []
+
+    def fake_table(folder, vdd, bands, fractions, frequency):
+        calls.append((bands, frequency))
+        return [(band, 0.3, 2e-10) for band in bands], 12.0
+
+    monkeypatch.setattr(linemeasure, "line_table", fake_table)
+
+    class Pool:
+        def submit(self, function, *arguments):
+            return function(*arguments)
+
+    runs = ch.Runs.__new__(ch.Runs)
+    runs.folder, runs.pool, runs.seconds = "runs", Pool(), {}
+    rows, seconds = runs.line(range(8), 0.7, [3 / 7], 3.2e9)
+    assert calls == [(list(range(8)), 3.2e9)]
+    assert [band for band, _, _ in rows] == list(range(8))
+    assert seconds == 12.0

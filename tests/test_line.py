@@ -82,3 +82,43 @@ def test_bench_fails_without_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(lm.MeasureError):
         line.main()
+
+
+def test_stopped_levels_count_every_band_and_frequency():
+    low = even_bands()
+    low[(7, "vlo")] = None
+    high = {(7, "vhi"): 300 * PS, (7, "search"): 310 * PS, (7, "vmid"): None, (7, "vlo"): None}
+    found = line.stopped_levels([(low, 3.2e9), (high, 4.0e9)])
+    assert found == [(7, "vlo", 3.2e9), (7, "vlo", 4.0e9), (7, "vmid", 4.0e9)]
+    assert line.stopped_levels([(even_bands(), 3.2e9)]) == []
+
+
+def bench(monkeypatch, tmp_path, low, high):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(name, value)
+    runs = {line.LOW_FREQUENCY: (low, 600.0), line.HIGH_FREQUENCY: (high, 80.0)}
+    monkeypatch.setattr(line, "measure", lambda folder, vdd, bands, frequency: runs[frequency])
+
+
+def test_a_stopped_level_at_4ghz_is_counted_not_failed(monkeypatch, tmp_path, capsys):
+    high = {(7, "vhi"): 300 * PS, (7, "search"): 310 * PS, (7, "vmid"): None, (7, "vlo"): None}
+    bench(monkeypatch, tmp_path, even_bands(), high)
+    assert line.main() == 0
+    out, err = capsys.readouterr()
+    assert "stopped_levels = 2\n" in out
+    assert "f_low_ghz = 2.500\n" in out and "overlap_pct = 66.667\n" in out
+    assert "d_b7_vhi_4g0_ps = 300.00\n" in out and "d_b7_vmid_4g0_ps" not in out
+    assert "band 7 at vmid does not pass 4.0 GHz" in err
+    assert "band 7 at vlo does not pass 4.0 GHz" in err
+    assert "cpu_s = 680\n" in out
+
+
+def test_a_missing_delay_that_a_figure_needs_fails_the_bench(monkeypatch, tmp_path, capsys):
+    low = even_bands()
+    low[(0, "vhi")] = None
+    bench(monkeypatch, tmp_path, low, {(7, "vhi"): 300 * PS})
+    with pytest.raises(lm.MeasureError):
+        line.main()
+    out, _ = capsys.readouterr()
+    assert "stopped_levels = 1\n" in out

@@ -39,35 +39,85 @@ def taps_for(delays_by_span, spans, period=T, first=150e-12, stop_at=None):
     return taps
 
 
+def pwl_value(text, name, moment):
+    """Value of the named PWL source of a deck text at one moment."""
+    body = text[text.index(f"{name} "):]
+    body = body[body.index("(") + 1:body.index(")")].replace("+", " ")
+    numbers = [float(field) for field in body.split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= moment <= t1:
+            return v0 + (v1 - v0) * (moment - t0) / (t1 - t0) if t1 > t0 else v1
+    return points[-1][1]
+
+
 # schedule
-def test_levels_run_fastest_first_and_spans_follow_on():
-    order, spans, stop = line.schedule(LEVELS, T)
-    assert order == [3, 2, 1, 0]
+def test_levels_run_fastest_first_band_by_band():
+    order, _, _ = line.schedule([2, 0], LEVELS, T)
+    assert order == [(2, 3), (2, 2), (2, 1), (2, 0), (0, 3), (0, 2), (0, 1), (0, 0)]
+
+
+def test_spans_follow_on_and_reads_start_on_the_input_edge():
+    order, spans, stop = line.schedule([0, 1], LEVELS, T)
     assert spans[0][0] == 0.0
+    assert spans[0][1] == pytest.approx(line.CLOCK_START + line.START_CYCLES * T)
     for (_, _, end), (step, _, _) in zip(spans, spans[1:]):
         assert step == end
     assert stop == spans[-1][2]
     for step, ready, end in spans[1:]:
         assert ready - step == pytest.approx(line.SETTLE_CYCLES * T)
-        assert end - ready == pytest.approx((line.READ_PAIRS + line.FLIGHT_CYCLES) * T)
+    for step, ready, end in spans:
+        assert end - ready == pytest.approx((line.READ_PAIRS - 1 + line.FLIGHT_CYCLES) * T)
+        # whole cycles from the first input edge to every ready time
+        cycles = (ready - line.CLOCK_START) / T
+        assert cycles == pytest.approx(round(cycles), abs=1e-9)
+    # eight levels of five cycles after the first one's start
+    assert stop == pytest.approx(line.CLOCK_START + (5 + 3.25 + 7 * 5) * T)
 
 
-def test_schedule_needs_levels_and_a_period():
+def test_steps_stay_clear_of_the_input_breakpoints():
+    _, spans, _ = line.schedule(list(range(8)), LEVELS, T)
+    for step, _, _ in spans[1:]:
+        phase = (step - line.CLOCK_START) % T
+        for corner in (0.0, line.CLOCK_EDGE, T / 2, T / 2 + line.CLOCK_EDGE, T):
+            assert abs(phase - corner) > 20e-12
+            assert abs(phase + line.CONTROL_RAMP - corner) > 20e-12
+
+
+def test_schedule_refuses_bad_input():
     with pytest.raises(lm.MeasureError):
-        line.schedule([], T)
+        line.schedule([0], [], T)
     with pytest.raises(lm.MeasureError):
-        line.schedule(LEVELS, 0)
+        line.schedule([0], LEVELS, 0)
+    with pytest.raises(lm.MeasureError):
+        line.schedule([], LEVELS, T)
+    with pytest.raises(lm.MeasureError):
+        line.schedule([8], LEVELS, T)
+    with pytest.raises(lm.MeasureError):
+        line.schedule([3, 3], LEVELS, T)
 
 
-def test_vctrl_steps_down_at_each_span():
-    order, spans, _ = line.schedule(LEVELS, T)
-    text = line.vctrl_source(LEVELS, order, spans)
-    assert text.startswith("vforce xcore.vctrl 0 pwl(0 0.45 ")
-    numbers = [float(field) for field in text[text.index("(") + 1:text.index(")")].split()]
-    times, values = numbers[0::2], numbers[1::2]
-    assert values[-1] == pytest.approx(0.300)
-    assert times[-2] == pytest.approx(spans[-1][0])
-    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+def test_sources_hold_each_band_and_level_over_its_span():
+    vdd = 0.7
+    bands = [0, 5, 6, 3]
+    order, spans, _ = line.schedule(bands, LEVELS, T)
+    text = line.control_sources(vdd, LEVELS, order, spans)
+    for (band, index), (_, ready, end) in zip(order, spans):
+        middle = (ready + end) / 2
+        assert pwl_value(text, "vforce", middle) == pytest.approx(LEVELS[index])
+        for bit in range(3):
+            wanted = vdd * ((band >> bit) & 1)
+            assert pwl_value(text, f"vband{bit}", ready) == pytest.approx(wanted)
+            assert pwl_value(text, f"vband{bit}", end) == pytest.approx(wanted)
+    assert text.startswith("vforce xcore.vctrl 0 pwl(")
+
+
+def test_vctrl_moves_only_at_a_step():
+    order, spans, _ = line.schedule([4], LEVELS, T)
+    text = line.control_sources(0.7, LEVELS, order, spans)
+    step = spans[2][0]
+    assert pwl_value(text, "vforce", step - 1e-12) == pytest.approx(0.410)
+    assert pwl_value(text, "vforce", step + line.CONTROL_RAMP) == pytest.approx(0.375)
 
 
 # walk
@@ -95,67 +145,76 @@ def test_walk_past_the_end_of_the_run_is_late_not_stopped():
 
 # level delays
 def test_known_delays_come_back_per_level():
-    _, spans, stop = line.schedule(LEVELS, T)
+    _, spans, stop = line.schedule([0], LEVELS, T)
     wanted = [250e-12, 270e-12, 290e-12, 340e-12]
-    delays = line.level_delays(taps_for(wanted, spans), spans, T, stop)
+    delays = line.level_delays(taps_for(wanted, spans), spans, T)
     assert delays == pytest.approx(wanted, abs=1e-15)
 
 
 def test_delays_above_one_period_are_paired_with_their_own_edge():
-    _, spans, stop = line.schedule(LEVELS, 250e-12)
+    _, spans, stop = line.schedule([0], LEVELS, 250e-12)
     wanted = [380e-12, 400e-12, 420e-12, 450e-12]
-    delays = line.level_delays(taps_for(wanted, spans, 250e-12), spans, 250e-12, stop)
+    delays = line.level_delays(taps_for(wanted, spans, 250e-12), spans, 250e-12)
     assert delays == pytest.approx(wanted, abs=1e-15)
 
 
 def test_swapped_p0_and_p8_do_not_read_as_a_delay():
-    _, spans, stop = line.schedule(LEVELS, T)
+    _, spans, stop = line.schedule([0], LEVELS, T)
     taps = taps_for([250e-12, 270e-12, 290e-12, 340e-12], spans)
     swapped = [taps[4], taps[3], taps[2], taps[1], taps[0]]
     with pytest.raises(lm.MeasureError):
-        line.level_delays(swapped, spans, T, stop)
+        line.level_delays(swapped, spans, T)
 
 
 def test_a_line_that_stops_at_the_slow_level_reads_none_there_only():
-    _, spans, stop = line.schedule(LEVELS, T)
+    _, spans, stop = line.schedule([0], LEVELS, T)
     taps = taps_for([250e-12, 270e-12, 290e-12, 340e-12], spans, stop_at=spans[3][0])
-    delays = line.level_delays(taps, spans, T, stop)
+    delays = line.level_delays(taps, spans, T)
     assert delays[:3] == pytest.approx([250e-12, 270e-12, 290e-12], abs=1e-15)
     assert delays[3] is None
 
 
+def test_an_edge_that_stops_after_its_span_belongs_to_the_next_level():
+    _, spans, stop = line.schedule([0], LEVELS, T)
+    # the last edge to leave in the third span passes P4 only after the step
+    taps = taps_for([250e-12, 270e-12, 290e-12, 340e-12], spans, stop_at=spans[3][0] - T)
+    delays = line.level_delays(taps, spans, T)
+    assert delays[2] == pytest.approx(290e-12, abs=1e-15)
+    assert delays[3] is None
+
+
 def test_a_delay_that_keeps_moving_reads_none():
-    _, spans, stop = line.schedule(LEVELS, T)
+    _, spans, stop = line.schedule([0], LEVELS, T)
     taps = taps_for([250e-12] * 4, spans)
     # every other edge reaches P8 2 ps later than the one before
     taps[4] = [edge + (2e-12 if index % 2 else 0.0) for index, edge in enumerate(taps[4])]
-    delays = line.level_delays(taps, spans, T, stop)
+    delays = line.level_delays(taps, spans, T)
     assert delays == [None] * 4
 
 
 def test_p0_off_the_input_period_reads_none():
-    _, spans, stop = line.schedule(LEVELS, T)
+    _, spans, stop = line.schedule([0], LEVELS, T)
     taps = taps_for([250e-12] * 4, spans)
     late = [edge for edge in taps[0] if spans[2][1] <= edge < spans[2][2]][1]
     taps[0] = [edge for edge in taps[0] if edge != late]
-    delays = line.level_delays(taps, spans, T, stop)
+    delays = line.level_delays(taps, spans, T)
     assert delays[2] is None
     assert delays[3] == pytest.approx(250e-12, abs=1e-15)
 
 
 def test_a_delay_longer_than_the_schedule_allows_is_an_error():
-    _, spans, stop = line.schedule(LEVELS, 250e-12)
+    _, spans, stop = line.schedule([0], LEVELS, 250e-12)
     taps = taps_for([700e-12] * 4, spans, 250e-12)
     with pytest.raises(lm.MeasureError):
-        line.level_delays(taps, spans, 250e-12, stop)
+        line.level_delays(taps, spans, 250e-12)
 
 
 def test_level_delays_need_both_ends_and_a_period():
-    _, spans, stop = line.schedule(LEVELS, T)
+    _, spans, stop = line.schedule([0], LEVELS, T)
     with pytest.raises(lm.MeasureError):
-        line.level_delays([[1e-10]], spans, T, stop)
+        line.level_delays([[1e-10]], spans, T)
     with pytest.raises(lm.MeasureError):
-        line.level_delays([[1e-10], [2e-10]], spans, -T, stop)
+        line.level_delays([[1e-10], [2e-10]], spans, -T)
 
 
 # tap edges
@@ -263,26 +322,51 @@ def test_the_last_deck_stopping_fails(monkeypatch, tmp_path):
 def test_the_fine_deck_has_the_finer_step(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    coarse = line.deck("t", 0.7, 0, T, "", 1e-9)
-    fine = line.deck("t", 0.7, 0, T, "", 1e-9, line.FINE_STEPS_PER_CYCLE)
+    coarse = line.deck("t", 0.7, T, "", 1e-9)
+    fine = line.deck("t", 0.7, T, "", 1e-9, line.FINE_STEPS_PER_CYCLE)
     assert f".tran 1e-12 1e-09 0 {T / line.STEPS_PER_CYCLE:.4g}" in coarse
     assert f".tran 1e-12 1e-09 0 {T / line.FINE_STEPS_PER_CYCLE:.4g}" in fine
 
 
-def test_bands_after_a_fine_run_start_fine(monkeypatch, tmp_path):
+def fake_table(monkeypatch, decks, first_fine, delays=None):
+    """line_table with ngspice and the waveform left out: each run is recorded in decks,
+    the first one stops at T/80 when first_fine is set, and every level reads delays
+    (a function of the span's position) or 100 ps."""
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setattr(line, "_fine_first", False)
-    decks = []
 
     def fake_simulate(folder, name, texts):
-        decks.append(len(texts))
-        return (f"{name}_fine1" if len(decks) == 1 else name), 0.0
+        decks.append((name, texts))
+        return (f"{name}_fine1" if first_fine and len(decks) == 1 else name), 0.0
 
     monkeypatch.setattr(line, "simulate", fake_simulate)
     monkeypatch.setattr(line.lm, "read_table", lambda path, columns: {})
     monkeypatch.setattr(line, "tap_edges", lambda table: [])
-    monkeypatch.setattr(line, "level_delays", lambda taps, spans, period, stop: [1e-10] * len(spans))
-    rows, _ = line.line_table(str(tmp_path), 0.7, [0, 1, 2], [3 / 7, 9 / 14], 3.2e9)
-    assert decks == [2, 1, 1]
-    assert len(rows) == 6
+    monkeypatch.setattr(line, "level_delays", lambda taps, spans, period: [
+        delays(position) if delays else 1e-10 for position in range(len(spans))])
+
+
+def test_all_bands_run_in_one_deck(monkeypatch, tmp_path):
+    monkeypatch.setattr(line, "_fine_first", False)
+    decks = []
+    # the run reads levels fastest first: 0.45, then 0.3, in each band
+    fake_table(monkeypatch, decks, False, delays=lambda position: (200 + position) * 1e-12)
+    rows, _ = line.line_table(str(tmp_path), 0.7, [5, 2, 7], [3 / 7, 9 / 14], 3.2e9)
+    assert len(decks) == 1
+    name, texts = decks[0]
+    assert name == "line_3g20_b527"
+    assert "vband0 band0 0 pwl(" in texts[0] and "vforce xcore.vctrl 0 pwl(" in texts[0]
+    assert [(band, round(vctrl, 4), round(delay * 1e12)) for band, vctrl, delay in rows] == [
+        (5, 0.3, 201), (5, 0.45, 200), (2, 0.3, 203), (2, 0.45, 202),
+        (7, 0.3, 205), (7, 0.45, 204)]
+
+
+def test_runs_after_a_fine_run_start_fine(monkeypatch, tmp_path):
+    monkeypatch.setattr(line, "_fine_first", False)
+    decks = []
+    fake_table(monkeypatch, decks, True)
+    line.line_table(str(tmp_path), 0.7, [0, 1, 2], [3 / 7, 9 / 14], 3.2e9)
+    rows, _ = line.line_table(str(tmp_path), 0.7, [7], [3 / 7, 9 / 14], 4.0e9)
+    assert [len(texts) for _, texts in decks] == [2, 1]
+    assert f"0 {250e-12 / line.FINE_STEPS_PER_CYCLE:.4g}\n" in decks[1][1][0]
+    assert len(rows) == 2
