@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ramtine.toml
 
-.PHONY: all setup model loop test plots behavioural clean
+.PHONY: all setup model loop test crossings plots behavioural clean
 
 all: test
 
@@ -20,6 +20,10 @@ loop: setup model
 # unit tests, the whole sign-off run and the pending list
 test: setup model
 	scripts/test
+
+# loop and block benches at the slow-cold and fast-hot-low-supply crossings, written to doc/crossings.rst
+crossings: setup model
+	$(PYTHON) benches/crossings.py
 
 # lock transient plot from a typical-corner loop run
 plots: setup
