@@ -23,16 +23,17 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
      - Search with VCTRL preset near the window's fast edge and keep the slowest band whose
        delay there is at most T. Overlap then guarantees the band reaches T. Release at
        mid-window. (The search level later moved inside the edge, see P1.)
-     - The loop bench runs this search on the transistor core at each corner before it closes
-       the loop. Model sweep and controller cases: pending ``model``, ``logic``.
+     - The controller ``rtl/dll_ctrl.sv`` runs the search. The model bench's sweep locks from
+       reset at five frequencies and 16 starts a corner (``lock_ns``, ``wrong_cycle_locks``),
+       and the logic bench locks from reset at 3.2, 3.6 and 4.0 GHz.
    * - R2
      - high
      - The three-step search never measures band 0 or band 7, so at ss_hot and 4.0 GHz it
        raised CAL_FAIL from band 1's sign on every retry.
      - A check step on the chosen band. CAL_FAIL only when band 0 is still too slow, or when
        the released loop pins at the slow edge in band 7. Two retries, then CAL_FAIL holds.
-     - The loop bench's search ends with the check and prints ``cal_fail``. Controller cases
-       above and below the range: pending ``logic``.
+     - The logic bench's ``below_range`` and ``above_range`` cases end in CAL_FAIL after two
+       retries with lock low and the pump held.
    * - R3
      - high
      - Static error of 6.5 ps from 10% pump mismatch over a 40 ps reset, detector asymmetry and
@@ -54,7 +55,8 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
        than 25 to 75 MHz allows.
      - Pump current from a switched-capacitor reference of C_LF's kind, so the passive spread
        cancels (2.2:1 left).
-     - Pending ``ramtine:spec:bandwidth`` (model) and ``pump-reference`` (the reference itself).
+     - The pump's switched-capacitor reference. ``bw_mhz`` from the model bench at five
+       frequencies at every corner, and the planted loop capacitor one tenth of its value.
    * - R6
      - high
      - Two starved inverters a stage cannot reach 31 ps at ss_hot in band 0.
@@ -69,30 +71,33 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
      - EN resolved by a flip-flop on P0's rising edge, reset released through a latch
        transparent while P0 is low, so arming follows P0's fall by one gate.
      - The detector bench prints the arming time. The loop bench arms the detector at start
-       and would settle on the wrong cycle without it. Model sweep: pending ``model``.
+       and would settle on the wrong cycle without it. The model's ``wrong_cycle_locks``
+       and the logic bench's ``false_lock_2t`` case.
    * - R8
      - medium
      - Taps 3 and 5 sit within 25 ps of the sampling edge in exact lock, so tap 5 read low and
        the lock flag never rose.
      - Judge lock on taps 1 and 2 low and 6 and 7 high. Flag false lock on tap 3 high with tap
        5 low, or on more than one step.
-     - The false-lock bench prints its sampling offset. Controller and model: pending
-       ``logic``, ``model``.
+     - The false-lock bench prints its sampling offset. The loop bench reads the transistor
+       FLD pattern at every CKDIV edge of the hold (L7). The model sweep runs the samplers at
+       ±3 sigma of offset.
    * - R9
      - high
      - Nothing watched VCTRL in lock, so a frequency step or slow drift could leave the loop
        locked outside the window.
      - Two window comparators on VCTRL clocked by CKDIV. Leaving the window counts toward loss
        of lock.
-     - The loop bench requires VCTRL inside the window for ``locked``. Frequency-step cases:
-       pending ``logic``, ``model``.
+     - The loop bench requires VHI and VLO low at every CKDIV edge of the hold. The logic
+       bench's two frequency-step cases, and the model's ``drift_margin_mv``.
    * - R10
      - medium
      - When the clock stops, the detector holds one output, VCTRL runs to a rail and the lock
        flag stays up; on return the detector can pair edges a cycle apart.
      - A missing-edge detector on P0 raises CLKLOSS after three periods, disarms the detector
        and stops the pump. The controller recalibrates on return.
-     - The detector bench prints the CLKLOSS delay. Clock-loss case: pending ``logic``.
+     - The detector bench prints the CLKLOSS delay. The logic bench's ``clock_stop_20_ns``
+       case. The delay at ff_cold is short of three periods, pending ``pd-clkloss-ff_cold``.
    * - R11
      - medium
      - A closed-loop transistor run of 120 ns takes 16 to 33 minutes a corner, past the CI aim.
@@ -136,3 +141,102 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
      - Run the ripple bench at 3.2 GHz with the code that selects P8 and with one early code,
        and report the worst.
      - Pending ``ramtine:spec:supply_jitter`` and ``case-ripple-code``.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop on transistors was read again with its netlists, benches and sign-off
+configuration, and the loop bench was run outside the three corners. These are the cases
+it found. L1, L5, L10 and L11 belong to parts not built yet and stand in ``signoff/pending``
+under their own names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 38 30 19
+
+   * - Ref
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - Detector and pump mismatch reaches −7.14 ps at ss_hot over ten seeds while the
+       mismatch-free loop passes, and through the wrap 7/8 of it lands on the P8 to P1
+       spacing. The pd_cp bench leaves the line's P0 and P8 buffers out.
+     - Close the up source's bias loop on the net current into the dummy node, include the
+       tap buffers in the mismatch set, and run line_mc and the interpolator at each seed's
+       own static error.
+     - Pending ``L1`` and ``ramtine:spec:pd_cp_static_error``, with line_mc and the pi bench.
+   * - L2
+     - high
+     - The search level sat 12.5 mV inside VHI, so lock could sit where VHI reads high with
+       comparator offset, and the search then picked the same band again.
+     - Search level at 41/70 of VDD, 40 mV inside VHI at 0.7 V. Lock is judged from the
+       transistor VHI and VLO. A released loop that keeps reading VHI or VLO moves to the
+       next faster or slower band.
+     - The loop bench's ``locked``, the model sweep with comparator and sampler offsets at
+       ±3 sigma, the line bench's ``overlap_pct`` and ``search_reach_margin_pct``, and the
+       logic bench's ``band_boundary_offset`` case.
+   * - L3
+     - high
+     - With a resistor-set pump current the loop's bandwidth went from 32 MHz at ss_hot to
+       71 MHz at ff_cold, and the window's gain spread could take ff_cold past 75 MHz.
+     - The pump current comes from a switched-capacitor reference clocked by CKDIV, with its
+       capacitor of C_LF's kind.
+     - ``bw_mhz`` of the model bench at five frequencies at every corner, and the planted
+       loop capacitor one tenth of its value.
+   * - L4
+     - high
+     - The line bench judged the bands over fixed volts and with ideal tap loads.
+     - The levels are the pump's VDD fractions, and the delay is measured on dll_core with
+       the real detector, sampler and interpolator loads.
+     - The line bench.
+   * - L5
+     - high
+     - Line matching of about 1 ps a stage against 0.7 ps, and P8's extra load from the
+       detector input.
+     - More fins on the starving devices and keepers, and a detector buffer of its own on c8.
+     - Pending ``L5`` and ``ramtine:spec:phase_spacing``.
+   * - L6
+     - high
+     - The closed-loop deck found no operating point at the slow-cold crossing.
+     - The loop deck starts the pump's reference at its settled levels and gives the
+       comparator latches a decided state, so the operating point converges.
+     - ``make crossings`` runs the loop and every block bench at the slow-cold and
+       fast-hot-low-supply crossings and writes ``doc/crossings.rst``, failures too.
+   * - L7
+     - medium
+     - A lock on the wrong cycle read as locked, since the bench paired edges a period apart
+       and never read the FLD outputs.
+     - ``locked`` also needs the transistor FLD outputs to show the pattern of correct lock
+       at every CKDIV edge of the hold.
+     - The loop bench.
+   * - L8
+     - medium
+     - At ss_hot with VCTRL at the slow edge, the slowest bands stopped passing the clock,
+       and a stopped line leaves a static pattern that a search can read as a sign.
+     - The slow bands were resized so that every band passes 3.2 GHz over the window. The
+       controller reads a stopped line or a pattern with more than one step as too slow.
+     - The line bench's ``stopped_levels`` (project row), and the logic bench's
+       ``dead_band`` case.
+   * - L9
+     - low
+     - The plan put every judged tap 55 ps from the sampling edge, while taps 1 and 7 sit
+       T/8 from it.
+     - Corrected in the plan.
+     - The FLD bench reads the lock pattern at T_L = T and the false patterns at 0.75 T and
+       1.25 T. It does not yet print its margin against T/8, pending ``L9``.
+   * - L10
+     - low
+     - The regulator's 300 pF of decoupling is about 0.015 to 0.02 mm² of MOS capacitance,
+       and the 100 MHz rejection rests on it.
+     - The datasheet gives the area of every ideal capacitor at a stated density.
+     - Pending ``L10`` and ``datasheet``.
+   * - L11
+     - low
+     - Block benches lag the design. The pump's kickback check runs at the old window edge,
+       and the interpolator bench drives its inputs with small single stages and runs codes
+       0 to 17 by default.
+     - Each block bench drives and loads its block as dll_core does, over today's window.
+     - Pending ``L11``.
