@@ -3,8 +3,10 @@
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
+import time as clock
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -163,7 +165,10 @@ def edges(table):
 def model_comparison(folder, corner, vdd, period, band, start, vctrl_lock, errors_path,
                      settle_start, cycles):
     """The model's step run from the transistor loop's band and start, both settling time
-    constants over one span, and model_error_pct. None when the model or its fit is not built."""
+    constants over one span, and model_error_pct. None when the model or its fit is not built.
+
+    Returns (span, tau_model, tau_transistor, model_error_pct, costs), costs holding the CPU
+    and wall seconds of the reduced characterisation and of the model's run."""
     missing = [os.path.relpath(path, ROOT) for path in (MODEL, STEPFIT) if not os.path.exists(path)]
     if missing:
         print(f"loop: no model comparison, {' and '.join(missing)} not built", file=sys.stderr)
@@ -171,12 +176,20 @@ def model_comparison(folder, corner, vdd, period, band, start, vctrl_lock, error
     import stepfit
 
     tables = os.path.join(folder, "model_tables")
+    began = clock.monotonic()
     seconds = stepfit.reduced_tables(tables, corner, vdd, os.path.join(folder, "model_runs"),
                                      band, 1.0 / period, vctrl_lock)
+    costs = {"cpu_reduced_s": seconds, "wall_reduced_s": clock.monotonic() - began}
+
+    # the pool's workers are reaped by now, so the children's time from here is the model's
     trajectory = os.path.join(folder, "model_step.txt")
     command = [MODEL, "step", tables, "--freq", f"{1e-9 / period:.6g}", "--band", str(band),
                "--vctrl", f"{start:.6f}", "--cycles", str(cycles), "--out", trajectory]
+    before = child_cpu()
+    began = clock.monotonic()
     result = subprocess.run(command, capture_output=True, text=True)
+    costs["wall_model_s"] = clock.monotonic() - began
+    costs["cpu_model_s"] = child_cpu() - before
     if result.returncode:
         raise lm.MeasureError(f"ramtine_model step exit {result.returncode}: "
                               f"{result.stderr.strip()}")
@@ -186,7 +199,12 @@ def model_comparison(folder, corner, vdd, period, band, start, vctrl_lock, error
     span = lm.fit_span(transistor_rows, settled, FIT_BEGIN, FIT_FLOOR, FIT_SHARE)
     tau_model, tau_transistor, error = stepfit.compare(model_rows, transistor_rows, *span,
                                                        settle_start)
-    return span, tau_model, tau_transistor, error, seconds
+    return span, tau_model, tau_transistor, error, costs
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -204,6 +222,7 @@ def main():
     cpu = 0.0
 
     # band search at the pump's search level, as the controller runs it
+    began = clock.monotonic()
     measured = {}
 
     def line_delay(band, fastsel):
@@ -257,6 +276,7 @@ def main():
                 regulator_ic=False)
     output, seconds = spicerun.run(folder, "loop_start", text)
     cpu += seconds
+    cpu_search, wall_search = cpu, clock.monotonic() - began
     guess = lm.operating_point(output)
 
     # closed loop: settle, then hold
@@ -270,8 +290,10 @@ def main():
     stop = SETTLE + HOLD_CYCLES * period + period
     text = deck(f"Ramtine closed loop, {corner}", period, vdd, loop_controls, stop,
                 PROBES + FLAGS, extra=start_ic + "\n" + nodesets)
+    began = clock.monotonic()
     table, seconds = simulate(folder, "loop", text, PROBES + FLAGS)
     cpu += seconds
+    cpu_closed, wall_closed = seconds, clock.monotonic() - began
     p0, p8 = edges(table)
     errors = lm.cycle_errors(p0, p8, period)
     hold_start = errors[-HOLD_CYCLES][0] - period
@@ -314,6 +336,12 @@ def main():
     print(f"vctrl_lock_v = {sum(vctrl) / len(vctrl):.4f}")
     print(f"vreg_v = {sum(vreg) / len(vreg):.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"span_ns = {stop * 1e9:.3f}")
+    print(f"cycles = {len(errors)}")
+    print(f"cpu_search_s = {cpu_search:.1f}")
+    print(f"wall_search_s = {wall_search:.1f}")
+    print(f"cpu_transistor_s = {cpu_closed:.1f}")
+    print(f"wall_transistor_s = {wall_closed:.1f}")
     print(f"cpu_loop_s = {cpu:.0f}")
     sys.stdout.flush()
 
@@ -328,13 +356,17 @@ def main():
         print(f"loop: model comparison failed: {error}", file=sys.stderr)
         comparison = None
     if comparison:
-        (fit_start, fit_stop), tau_model, tau_transistor, error, seconds = comparison
-        cpu += seconds
+        (fit_start, fit_stop), tau_model, tau_transistor, error, costs = comparison
+        cpu += costs["cpu_reduced_s"] + costs["cpu_model_s"]
         print(f"fit_start_ns = {fit_start * 1e9:.3f}")
         print(f"fit_stop_ns = {fit_stop * 1e9:.3f}")
         print(f"tau_transistor_ns = {tau_transistor * 1e9:.3f}")
         print(f"tau_model_ns = {tau_model * 1e9:.3f}")
         print(f"model_error_pct = {error:.2f}")
+        for name in ("cpu_reduced_s", "wall_reduced_s"):
+            print(f"{name} = {costs[name]:.1f}")
+        for name in ("cpu_model_s", "wall_model_s"):
+            print(f"{name} = {costs[name]:.4f}")
     print(f"cpu_s = {cpu:.0f}")
     return 0
 

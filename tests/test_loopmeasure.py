@@ -528,3 +528,13 @@ def test_empty_operating_point_fails():
     text = "Initial Transient Solution\n---\n\nNode   Voltage\n----   -------\n\n"
     with pytest.raises(lm.MeasureError):
         lm.operating_point(text)
+
+
+# CPU of a finished child
+def test_child_cpu_counts_a_finished_child():
+    import subprocess
+    import loop
+    before = loop.child_cpu()
+    subprocess.run([sys.executable, "-c", "import time\nwhile time.process_time() < 0.3:\n    pass"],
+                   check=True)
+    assert 0.3 <= loop.child_cpu() - before < 0.6
