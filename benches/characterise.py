@@ -1762,7 +1762,9 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
         "a point below 0.3 T is also written one period later, since both give the detector "
         "the same edges"])
     write_line(os.path.join(out, "line.txt"), corner, line_rows, [
-        f"measured on dll_core through benches/linemeasure.py at {line_frequency / 1e9:.1f} GHz"])
+        f"measured on dll_core through benches/linemeasure.py at {line_frequency / 1e9:.1f} GHz",
+        "the pump and the false-lock detector's CKDIV-domain register are left out of that "
+        "run; VCTRL is forced, and neither has a device on a tap or on VREG"])
     return sum(runs.seconds.values()), dict(runs.seconds)
 
 

@@ -9,17 +9,22 @@ import spicerun
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Schedule in input cycles. The first level starts from the DC point, where a slow band
-# near its limit takes a few cycles to reach a periodic state. After a VCTRL step, with or
-# without a band change, an edge leaving P0 1.2 cycles later reads within 0.2 ps of the
-# settled delay and one leaving 2.2 cycles later within 0.03 ps (tt, bands 0, 1, 6 and 7).
+# near its limit takes a few cycles to reach a periodic state. Each pair of walked taps is
+# read on its own edges, so a level needs no room for one edge to cross the whole line.
+# The last READ_PAIRS edges through each pair before the next step are read, and the
+# window leaves 0.75 T for the last of them to leave its pair (a pair takes up to 0.4 T,
+# band 7 at VLO, ss_hot). The slowest level of a band settles last. With four cycles from
+# step to step, band 2 and band 6 at VLO read unsettled at ss_hot, and with five, band 7
+# at VLO and 4.0 GHz read 0.65 ps apart at tt, so that level has six. The other levels
+# read within 0.17 ps of five cycles (tt and ss_hot, every band).
 START_CYCLES = 5
-SETTLE_CYCLES = 1.75
-BAND_SETTLE_CYCLES = 1.75
+SETTLE_CYCLES = 1.25
+SLOW_SETTLE_CYCLES = 3.25
 READ_PAIRS = 2
-# Room for the last read edge to leave P0 and reach P8. Reads start on the input's rising
-# edge, so this covers P0's own lag behind the input (up to 0.4 T) plus the line delay
-# (1.5 T for band 7 at VLO, ss_hot).
-FLIGHT_CYCLES = 2.25
+WINDOW_CYCLES = 2.75
+# A read longer than this shows taps out of order; the slowest level that passes the
+# clock at any corner takes 1.5 cycles (band 7 at VLO, ss_hot, 3.2 GHz).
+LONGEST_CYCLES = 2.0
 
 # ngspice does not recover from a failed Newton step on this core: every shorter retry
 # fails as well, down to 1e-23 s. At T/50 that happens within the first cycles at tt, and
@@ -38,7 +43,7 @@ CONTROL_RAMP = 20e-12
 CLOCK_START = 100e-12
 CLOCK_EDGE = 25e-12
 
-# P0, P8 and the taps between them that a walk from P0 to P8 steps through
+# P0, P8 and the taps between them, two stages apart
 TAPS = ["p0", "p2", "p4", "p6", "p8"]
 COLUMNS = ["time"] + [f"v(xcore.{tap})" for tap in TAPS] + ["v(xcore.vreg)"]
 
@@ -77,13 +82,14 @@ def schedule(bands, levels, period):
 
     Bands come in the order given and, within a band, the levels fastest (highest VCTRL)
     first, so that a level that stops the clock is followed by a faster one or by the
-    next band. Returns (order, spans, stop): order holds (band, index into levels), spans
-    the (step, ready, end) times in that order, and stop the end of the run. Edges are
-    read for a level when they leave P0 after ready and reach P8 before end.
+    next band. The slowest level of each band settles for SLOW_SETTLE_CYCLES, every other
+    one for SETTLE_CYCLES. Returns (order, spans, stop): order holds (band, index into
+    levels), spans the (step, ready, end) times in that order, and stop the end of the
+    run. A level is read on the edges that enter a pair of walked taps after ready and
+    leave it before end.
 
     Every ready time falls on a rising edge of the input and every step a quarter period
-    after one, so P0 leaves just after ready and the PWL corners stay clear of the
-    input's own.
+    before one, so the PWL corners stay clear of the input's own.
     """
     if period <= 0:
         raise lm.MeasureError("period must be positive")
@@ -98,14 +104,14 @@ def schedule(bands, levels, period):
         raise lm.MeasureError("a band is asked for twice")
     fastest = sorted(range(len(levels)), key=lambda index: -levels[index])
     order = [(band, index) for band in bands for index in fastest]
-    window = (READ_PAIRS - 1 + FLIGHT_CYCLES) * period
+    window = WINDOW_CYCLES * period
     spans = []
     ready = CLOCK_START + START_CYCLES * period
     step = 0.0
-    for position, (band, _) in enumerate(order):
+    for position, (_, index) in enumerate(order):
         if position > 0:
             step = spans[-1][2]
-            settle = SETTLE_CYCLES if band == order[position - 1][0] else BAND_SETTLE_CYCLES
+            settle = SLOW_SETTLE_CYCLES if index == fastest[-1] else SETTLE_CYCLES
             ready = step + settle * period
         spans.append((step, ready, ready + window))
     return order, spans, spans[-1][2]
@@ -138,12 +144,71 @@ def control_sources(vdd, levels, order, spans):
     return text
 
 
-def deck(title, vdd, period, sources, stop, steps_per_cycle=STEPS_PER_CYCLE):
+def logical_lines(text):
+    """Lines of a netlist with their continuation lines: [(words in lower case, text)]."""
+    lines = []
+    for raw in text.splitlines(keepends=True):
+        code = raw.split(" $ ")[0].strip()
+        if code.startswith("+") and lines:
+            lines[-1] = (lines[-1][0] + code[1:].lower().split(), lines[-1][1] + raw)
+        else:
+            words = [] if code.startswith("*") else code.lower().split()
+            lines.append((words, raw))
+    return lines
+
+
+def drop_instances(text, cell, chosen, what, count):
+    """text without the instances inside subcircuit cell for which chosen(nets, subcircuit)
+    holds; exactly count of them must be found."""
+    kept = []
+    inside = False
+    dropped = 0
+    for words, raw in logical_lines(text):
+        if words[:1] == [".subckt"]:
+            inside = len(words) > 1 and words[1] == cell
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            if chosen(nets[:-1], nets[-1]):
+                dropped += 1
+                continue
+        kept.append(raw)
+    if dropped != count:
+        raise lm.MeasureError(f"{cell} holds {dropped} {what}, not {count}")
+    return "".join(kept)
+
+
+def circuit():
+    """The blocks' netlist and dll_core for the line run, without the pump and without the
+    false-lock detector's CKDIV-domain register.
+
+    VCTRL is forced, and neither part has a device on a tap or on VREG. Left out, they
+    take a third off the run's CPU time and move no delay by more than 0.001 ps (tt,
+    bands 0 and 1, every level).
+    """
+    try:
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            netlist = handle.read()
+        with open(os.path.join(ROOT, "spice", "dll_core.sp")) as handle:
+            core = handle.read()
+    except OSError as error:
+        raise lm.MeasureError(f"line netlist: {error}") from error
+
+    # the register's flops sit on VDD, the enable flop on VREG
+    netlist = drop_instances(netlist, "false_lock_detector",
+                             lambda nets, cell: cell == "false_lock_detector_flop"
+                             and nets[4] == "vdd", "CKDIV-domain flops", 8)
+    core = drop_instances(core, "dll_core", lambda nets, cell: cell == "charge_pump",
+                          "pumps", 1)
+    return netlist + "\n" + core
+
+
+def deck(title, vdd, period, sources, stop, blocks, steps_per_cycle=STEPS_PER_CYCLE):
     step = period / steps_per_cycle
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/dll_core.sp
+{blocks}
 
 vdd vdd 0 {vdd:g}
 vck src 0 pulse(0 {vdd:g} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {period / 2 - CLOCK_EDGE:.6g} {period:.6g})
@@ -153,7 +218,7 @@ cpad ckin 0 60f
 {controls(vdd)}
 {CORE}
 {LOADS}
-* VCTRL forced, the pump idle behind it, and the band bits stepped
+* VCTRL forced and the band bits stepped
 {sources}
 * VREG starts where the running line holds it: unloaded, the regulator sits high at 105 C
 * and its decoupling would keep it there through the run.
@@ -182,38 +247,40 @@ def tap_edges(table):
     return [lm.crossings(time, table[f"v(xcore.{tap})"], level) for tap in TAPS]
 
 
-class LateEdge(lm.MeasureError):
-    pass
+def pair_times(entries, exits, period, ready, end):
+    """Times from each edge that enters a pair of walked taps after ready to the pair's
+    next tap, for the edges that leave before end.
 
-
-def walk(start, taps, period, stop):
-    """Time at which the edge that left P0 at start reaches P8, by way of the walked taps.
-
-    Each tap's edge is the first one after the previous tap's, and must come within a
-    period of it. Returns None when a tap has no such edge (the line stops the clock), and
-    raises LateEdge when the run ends before the walk does.
+    Returns None when an edge does not leave within a period (the line stops the clock).
+    An edge still inside the pair at end belongs to the next level.
     """
-    moment = start
-    for edges in taps[1:]:
-        following = [t for t in edges if t > moment]
-        if not following or following[0] - moment > period:
-            if moment + period > stop:
-                raise LateEdge(f"the run ends before the edge of {start * 1e9:.3f} ns reaches P8")
+    times = []
+    for entry in entries:
+        if entry < ready:
+            continue
+        if entry >= end:
+            break
+        following = [t for t in exits if t > entry]
+        if not following or following[0] - entry > period:
+            if entry + period > end:
+                break
             return None
-        moment = following[0]
-    return moment
+        if following[0] > end:
+            break
+        times.append(following[0] - entry)
+    return times
 
 
 def level_delays(taps, spans, period):
     """Delay P8 - P0 at the end of each span, or None where the line does not pass the clock.
 
-    taps holds the rising edges of P0, the walked taps and P8, in order along the line. An
-    edge of P0 counts for a span when it leaves after the span's ready time and reaches P8
-    before its end, and the last READ_PAIRS such edges give the delay. A span reads None
-    when P0 does not run at the input period over it, when an edge that leaves P0 in it
-    stops on the way before the span ends, or when the read delays differ by more than
-    SETTLED. A line that runs but whose edges arrive later than the span allows is an
-    error of the schedule.
+    taps holds the rising edges of P0, the walked taps and P8, in order along the line.
+    Each read is the sum over the pairs of adjacent taps of one edge's time through the
+    pair, and the delay is the mean of the last READ_PAIRS reads. A span reads None when
+    P0 does not run at the input period over it, when an edge stops inside a pair, or when
+    the reads differ by more than SETTLED. A pair with fewer edges than READ_PAIRS inside
+    the span, or a read over LONGEST_CYCLES periods, is an error of the schedule or of the
+    tap order.
     """
     if period <= 0:
         raise lm.MeasureError("period must be positive")
@@ -225,29 +292,21 @@ def level_delays(taps, spans, period):
         steady = len(leaving) >= READ_PAIRS and all(
             abs(later - earlier - period) < period / 4
             for earlier, later in zip(leaving, leaving[1:]))
-
-        # an edge still on its way when the span ends belongs to the next level
-        read = []
-        stopped = False
-        for start in leaving:
-            try:
-                arrival = walk(start, taps, period, end)
-            except LateEdge:
-                break
-            if arrival is None:
-                stopped = True
-                break
-            if arrival <= end:
-                read.append(arrival - start)
-        if not steady or stopped:
+        pairs = [pair_times(entries, exits, period, ready, end)
+                 for entries, exits in zip(taps, taps[1:])]
+        if not steady or any(times is None for times in pairs):
             delays.append(None)
             continue
 
-        if len(read) < READ_PAIRS:
-            raise lm.MeasureError(f"P8 edges come later than the level at {ready * 1e9:.3f} ns "
-                                  "leaves room for")
-        last = read[-READ_PAIRS:]
-        delays.append(sum(last) / READ_PAIRS if max(last) - min(last) <= SETTLED else None)
+        if min(len(times) for times in pairs) < READ_PAIRS:
+            raise lm.MeasureError(f"edges leave the taps later than the level at "
+                                  f"{ready * 1e9:.3f} ns leaves room for")
+        reads = [sum(times[index] for times in pairs)
+                 for index in range(-READ_PAIRS, 0)]
+        if max(reads) > LONGEST_CYCLES * period:
+            raise lm.MeasureError(f"a read of {max(reads) * 1e12:.1f} ps at {ready * 1e9:.3f} ns "
+                                  f"is over {LONGEST_CYCLES:g} periods; are the taps in order?")
+        delays.append(sum(reads) / READ_PAIRS if max(reads) - min(reads) <= SETTLED else None)
     return delays
 
 
@@ -294,7 +353,8 @@ def line_table(folder, vdd, bands, fractions, frequency):
     title = f"Ramtine line delay, bands {' '.join(map(str, bands))}, {frequency / 1e9:.2f} GHz"
     sources = control_sources(vdd, levels, order, spans)
     steps = (FINE_STEPS_PER_CYCLE,) if _fine_first else (STEPS_PER_CYCLE, FINE_STEPS_PER_CYCLE)
-    texts = [deck(title, vdd, period, sources, stop, step) for step in steps]
+    blocks = circuit()
+    texts = [deck(title, vdd, period, sources, stop, blocks, step) for step in steps]
     place, cpu = simulate(folder, name, texts)
     if place != name:
         _fine_first = True

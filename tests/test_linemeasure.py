@@ -8,6 +8,7 @@ import linemeasure as line  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.join(os.path.dirname(__file__), "..")
 T = 312.5e-12
 LEVELS = [0.300, 0.375, 0.410, 0.450]
 
@@ -64,15 +65,25 @@ def test_spans_follow_on_and_reads_start_on_the_input_edge():
     for (_, _, end), (step, _, _) in zip(spans, spans[1:]):
         assert step == end
     assert stop == spans[-1][2]
-    for step, ready, end in spans[1:]:
-        assert ready - step == pytest.approx(line.SETTLE_CYCLES * T)
+    for (_, index), (step, ready, end) in zip(order[1:], spans[1:]):
+        # the slowest level, LEVELS[0], settles longest
+        settle = line.SLOW_SETTLE_CYCLES if index == 0 else line.SETTLE_CYCLES
+        assert ready - step == pytest.approx(settle * T)
     for step, ready, end in spans:
-        assert end - ready == pytest.approx((line.READ_PAIRS - 1 + line.FLIGHT_CYCLES) * T)
+        assert end - ready == pytest.approx(line.WINDOW_CYCLES * T)
         # whole cycles from the first input edge to every ready time
         cycles = (ready - line.CLOCK_START) / T
         assert cycles == pytest.approx(round(cycles), abs=1e-9)
-    # eight levels of five cycles after the first one's start
-    assert stop == pytest.approx(line.CLOCK_START + (5 + 3.25 + 7 * 5) * T)
+    # after the first level, five levels of four cycles and the two slowest of six
+    assert stop == pytest.approx(line.CLOCK_START + (5 + 2.75 + 5 * 4 + 2 * 6) * T)
+
+
+def test_the_slowest_level_settles_longest_in_any_order_of_levels():
+    for levels in (LEVELS, LEVELS[::-1]):
+        order, spans, _ = line.schedule([3, 4], levels, T)
+        slow = [levels[index] for (_, index), (step, ready, _) in zip(order, spans)
+                if ready - step == pytest.approx(line.SLOW_SETTLE_CYCLES * T)]
+        assert slow == [0.300, 0.300]
 
 
 def test_steps_stay_clear_of_the_input_breakpoints():
@@ -120,27 +131,36 @@ def test_vctrl_moves_only_at_a_step():
     assert pwl_value(text, "vforce", step + line.CONTROL_RAMP) == pytest.approx(0.375)
 
 
-# walk
-def test_walk_lands_on_the_edge_at_p8():
-    taps = [[100e-12], [180e-12], [260e-12], [340e-12], [420e-12]]
-    assert line.walk(100e-12, taps, T, 2e-9) == pytest.approx(420e-12)
+# pair times
+def test_pair_times_read_each_edge_to_the_next_tap():
+    entries = [100e-12, 412.5e-12, 725e-12]
+    exits = [180e-12, 492.5e-12, 805e-12]
+    assert line.pair_times(entries, exits, T, 0.0, 1e-9) == pytest.approx([80e-12] * 3)
 
 
-def test_walk_takes_the_first_edge_after_the_previous_tap():
-    # P8 carries an edge of the cycle before, which must not be taken
-    taps = [[400e-12], [480e-12], [560e-12], [640e-12], [300e-12, 720e-12]]
-    assert line.walk(400e-12, taps, T, 2e-9) == pytest.approx(720e-12)
+def test_pair_times_take_the_first_exit_after_the_entry():
+    # the exit tap still carries the edge of the cycle before
+    assert line.pair_times([400e-12], [300e-12, 480e-12], T, 0.0, 1e-9) == pytest.approx(
+        [80e-12])
 
 
-def test_walk_stops_where_a_tap_has_no_edge():
-    taps = [[100e-12], [180e-12], [], [340e-12], [420e-12]]
-    assert line.walk(100e-12, taps, T, 2e-9) is None
+def test_pair_times_skip_edges_before_ready_and_after_end():
+    entries = [100e-12, 412.5e-12, 725e-12, 1037.5e-12]
+    exits = [180e-12, 492.5e-12, 805e-12, 1117.5e-12]
+    # the first edge enters before ready, the last leaves after end
+    assert line.pair_times(entries, exits, T, 200e-12, 1.1e-9) == pytest.approx(
+        [80e-12, 80e-12])
 
 
-def test_walk_past_the_end_of_the_run_is_late_not_stopped():
-    taps = [[100e-12], [180e-12], [260e-12], [], []]
-    with pytest.raises(line.LateEdge):
-        line.walk(100e-12, taps, T, 400e-12)
+def test_pair_times_read_none_where_an_edge_does_not_leave():
+    assert line.pair_times([100e-12, 412.5e-12], [180e-12], T, 0.0, 2e-9) is None
+    # an exit over a period later is no exit of this edge
+    assert line.pair_times([100e-12], [420e-12], T, 0.0, 2e-9) is None
+
+
+def test_an_edge_still_inside_at_the_end_belongs_to_the_next_level():
+    assert line.pair_times([100e-12, 412.5e-12], [180e-12], T, 0.0, 600e-12) == pytest.approx(
+        [80e-12])
 
 
 # level delays
@@ -202,11 +222,22 @@ def test_p0_off_the_input_period_reads_none():
     assert delays[3] == pytest.approx(250e-12, abs=1e-15)
 
 
-def test_a_delay_longer_than_the_schedule_allows_is_an_error():
+def test_a_read_over_two_periods_is_an_error():
     _, spans, stop = line.schedule([0], LEVELS, 250e-12)
-    taps = taps_for([700e-12] * 4, spans, 250e-12)
-    with pytest.raises(lm.MeasureError):
+    # each pair takes 0.6 T and fits the window, the whole line 2.4 T
+    taps = taps_for([600e-12] * 4, spans, 250e-12)
+    with pytest.raises(lm.MeasureError, match="periods"):
         line.level_delays(taps, spans, 250e-12)
+
+
+def test_a_pair_slower_than_the_window_allows_is_an_error():
+    _, spans, stop = line.schedule([0], LEVELS, T)
+    # P6 edges come 10 ps before each ready time and take 0.8 T to P8, so the second
+    # edge after ready leaves the pair 0.02 T after the window ends
+    taps = taps_for([250e-12] * 4, spans, first=line.CLOCK_START + T - 10e-12 - 187.5e-12)
+    taps[4] = [edge - 62.5e-12 + 0.8 * T for edge in taps[4]]
+    with pytest.raises(lm.MeasureError, match="room"):
+        line.level_delays(taps, spans, T)
 
 
 def test_level_delays_need_both_ends_and_a_period():
@@ -322,8 +353,8 @@ def test_the_last_deck_stopping_fails(monkeypatch, tmp_path):
 def test_the_fine_deck_has_the_finer_step(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    coarse = line.deck("t", 0.7, T, "", 1e-9)
-    fine = line.deck("t", 0.7, T, "", 1e-9, line.FINE_STEPS_PER_CYCLE)
+    coarse = line.deck("t", 0.7, T, "", 1e-9, "")
+    fine = line.deck("t", 0.7, T, "", 1e-9, "", line.FINE_STEPS_PER_CYCLE)
     assert f".tran 1e-12 1e-09 0 {T / line.STEPS_PER_CYCLE:.4g}" in coarse
     assert f".tran 1e-12 1e-09 0 {T / line.FINE_STEPS_PER_CYCLE:.4g}" in fine
 
@@ -340,6 +371,7 @@ def fake_table(monkeypatch, decks, first_fine, delays=None):
         return (f"{name}_fine1" if first_fine and len(decks) == 1 else name), 0.0
 
     monkeypatch.setattr(line, "simulate", fake_simulate)
+    monkeypatch.setattr(line, "circuit", lambda: "* blocks\n")
     monkeypatch.setattr(line.lm, "read_table", lambda path, columns: {})
     monkeypatch.setattr(line, "tap_edges", lambda table: [])
     monkeypatch.setattr(line, "level_delays", lambda taps, spans, period: [
@@ -370,3 +402,61 @@ def test_runs_after_a_fine_run_start_fine(monkeypatch, tmp_path):
     assert [len(texts) for _, texts in decks] == [2, 1]
     assert f"0 {250e-12 / line.FINE_STEPS_PER_CYCLE:.4g}\n" in decks[1][1][0]
     assert len(rows) == 2
+
+
+# netlist of the line run
+def blocks_netlist(tmp_path, monkeypatch, text=None):
+    if text is None:
+        text = "".join(open(os.path.join(ROOT, "spice", f"{block}.sp")).read() + "\n"
+                       for block in ("receiver", "delay_line", "phase_detector", "charge_pump",
+                                     "false_lock_detector", "interpolator", "divider",
+                                     "regulator"))
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+
+
+def instances(text, cell):
+    found = []
+    inside = False
+    for words, _ in line.logical_lines(text):
+        if words[:1] == [".subckt"]:
+            inside = words[1] == cell
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("x"):
+            found.append(words[0])
+    return found
+
+
+def test_the_line_run_leaves_out_the_pump_and_the_ckdiv_register(tmp_path, monkeypatch):
+    blocks_netlist(tmp_path, monkeypatch)
+    text = line.circuit()
+    assert instances(text, "false_lock_detector") == ["xen"] + [f"xs{k}" for k in range(1, 9)]
+    assert "xpump" not in instances(text, "dll_core")
+    assert instances(text, "dll_core") == ["xregulator", "xreceiver", "xdivider", "xline",
+                                           "xdetector", "xfalselock", "xinterp"]
+    # the pump's own subcircuit stays defined, and so does every tap's sampler
+    assert ".subckt charge_pump " in text
+    assert text.count("false_lock_detector_sampler\n") >= 8
+
+
+def test_continuation_lines_go_with_their_instance():
+    text = (".subckt dll_core a b\nXpump a b\n+ charge_pump\nXline a b\n+ delay_line\n"
+            ".ends dll_core\n")
+    kept = line.drop_instances(text, "dll_core", lambda nets, cell: cell == "charge_pump",
+                               "pumps", 1)
+    assert kept == ".subckt dll_core a b\nXline a b\n+ delay_line\n.ends dll_core\n"
+
+
+def test_a_netlist_without_the_register_fails(tmp_path, monkeypatch):
+    blocks_netlist(tmp_path, monkeypatch, ".subckt false_lock_detector a b\n"
+                   "xs1 a b false_lock_detector_sampler\n.ends false_lock_detector\n")
+    with pytest.raises(lm.MeasureError, match="not 8"):
+        line.circuit()
+
+
+def test_a_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "no_such_cells.spice"))
+    with pytest.raises(lm.MeasureError):
+        line.circuit()
