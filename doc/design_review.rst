@@ -62,8 +62,7 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
      - Two starved inverters a stage cannot reach 31 ps at ss_hot in band 0.
      - Pseudo-differential line, one starved inverter a stage on each of two cross-coupled
        lines, SLVT devices, taps from the line whose rising edge follows the reference's.
-     - The loop bench's band search at ss_hot prints the band 0 fast-edge delay. Full range:
-       pending ``ramtine:spec:band_cover_high``.
+     - The line bench's ``f_high_ghz`` at every corner (4.69 GHz at ss_hot, schematic).
    * - R7
      - high
      - An enable retimed by a kit flip-flop armed the detector a cycle late, so the loop ran to
@@ -109,12 +108,13 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
      - The search keeps a band whose fast-edge delay may equal T, so lock can sit on the
        window's fast edge. A 1% supply droop then pushes VCTRL past it, VHI trips and the
        link recalibrates.
-     - Held, and seen: at ff_cold the loop settled 1 mV outside the window. The pump's search
-       preset now sits 1/56 of VDD inside the fast edge (about 6 ps of line delay), which
-       covers the static error. Margin for full supply and temperature drift needs more band
-       overlap than the line has (17% at ff_cold), and the drift-after-lock model case is not
-       built.
-     - The loop bench's ``locked`` at every corner. Pending ``case-drift-margin``.
+     - Held, and seen: at ff_cold the loop settled 1 mV outside the window. The search level
+       now sits at 41/70 of VDD, 40 mV inside the fast edge at 0.7 V (see L2). The model
+       bench prints how far the supply can drift slowly after lock before the loop leaves the
+       window: 34.2 mV at tt, 28.9 mV at ss_hot and 55.8 mV at ff_cold (model, from each
+       corner's own characterisation).
+     - The loop bench's ``locked`` at every corner, and the model bench's
+       ``drift_margin_mv``.
    * - P2
      - high
      - A 3 ps sampler offset near a band boundary makes the search keep a band that cannot
@@ -122,7 +122,9 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
      - When the released loop pins at the slow or fast edge, retry with the next slower or
        faster band instead of repeating the search. The model's lock sweep includes sampler
        offset spread.
-     - Pending ``case-sampler-offset``.
+     - The controller's retry with the neighbouring band, the logic bench's
+       ``band_boundary_offset`` case, and the model sweep's starts with every sampler at
+       ±3 sigma of offset.
    * - P3
      - high
      - Pump mismatch from 20 mV/√nfin on 16-fin sources gives about 1.8 ps sigma of static
@@ -216,10 +218,12 @@ under their own names.
      - medium
      - At ss_hot with VCTRL at the slow edge, the slowest bands stopped passing the clock,
        and a stopped line leaves a static pattern that a search can read as a sign.
-     - The slow bands were resized so that every band passes 3.2 GHz over the window. The
-       controller reads a stopped line or a pattern with more than one step as too slow.
-     - The line bench's ``stopped_levels`` (project row), and the logic bench's
-       ``dead_band`` case.
+     - The slow bands were resized so that every band passes 3.2 GHz over the window at
+       every corner. The controller reads a stopped line or a pattern with more than one
+       step as too slow. Band 7 at VMID and VLO still stops at 4.0 GHz at ss_hot, a band the
+       controller never selects there.
+     - The line bench's ``stopped_levels`` (project row ``line_stopped_levels``, pending at
+       ss_hot with its attempts), and the logic bench's ``dead_band`` case.
    * - L9
      - low
      - The plan put every judged tap 55 ps from the sampling edge, while taps 1 and 7 sit

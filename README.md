@@ -14,7 +14,7 @@ pre-layout.
               │                          │ P0, P8                │ PS                          │
               │                   phase_detector ──► CLKLOSS     └──► false_lock_detector ◄────┘
               │                          │ UP/DN                          │ FLD[8:1]
-              │                   charge_pump + C_LF ──► VCTRL, VHI, VLO  └──► controller (not built yet)
+              │                   charge_pump + C_LF ──► VCTRL, VHI, VLO  └──► dll_ctrl (CKDIV domain)
               │
               └─► REFD ──► divider ÷8 ──► CKDIV (400 to 500 MHz)
 ```
@@ -27,76 +27,197 @@ a search level just inside the control window's fast edge, a binary search keeps
 slowest of eight delay bands that still reaches one period. Outside the capture range the false-lock samples, averaged
 over a window, still carry the sign of the error, in the way the averaged beat note of a
 Type-I loop does outside its lock range (Saxena, Phase-Locked Loops, Lecture 12,
-"Frequency Acquisition Limits in Type-I PLLs"). The controller that runs this sequence is
-not built yet. Today the loop bench runs the same band search on the transistor core.
+"Frequency Acquisition Limits in Type-I PLLs"). The controller `rtl/dll_ctrl.sv` runs this
+sequence from reset on CKDIV, judges lock, and steps the interpolator's code.
 
 ## Results
 
-Every figure is from the schematic (pre-layout, ASAP7 models, ngspice 45); nothing is
-from an extracted layout or from the model yet.
+Every figure below is from the schematic (pre-layout, ASAP7 models, ngspice 45) or from
+the event-driven model run on tables that the same bench characterised from the schematic
+at that corner. Nothing is from an extracted layout. The figures come from
+`signoff sim signoff/ramtine.toml BENCH --corner CORNER` run by hand at revisions 8ac3a01
+to fbbfd47 (line and model benches at 2a965c2, loop bench at 442befc for tt and 8ac3a01
+for ss_hot and ff_cold), and the whole `make test` of the closing revision reproduces
+them.
 
-| Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
+| Row of the specification | Limit | tt | ss_hot | ff_cold | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop bench |
-| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 1.93 | 2.18 | 1.56 | loop bench |
-| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 0.672 | 0.516 | 0.897 | loop bench |
-| Detector and pump static error, worst of ten mismatch seeds (project row) | ≤ 5 ps | 5.91 | 7.14 | 4.90 | pd_cp bench, unmet |
+| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.573 | 2.142 | 2.925 | line, schematic |
+| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.178 | 4.692 | 7.325 | line, schematic |
+| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 61.8 | 57.7 | 62.7 | line, schematic |
+| Window levels where a band stops the clock (project row) | 0 | 0 | 2, unmet | 0 | line, schematic |
+| Lock time from reset, worst (`model.lock_ns`) | ≤ 600 ns | 382.3 | 382.3 | 382.3 | model on that corner's tables |
+| Locks on the wrong cycle (`model.wrong_cycle_locks`) | 0 | 0 | 0 | 0 | model on that corner's tables |
+| Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 35.1 to 39.0 | 28.4 to 35.4 | 35.6 to 39.3 | model on that corner's tables |
+| Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop, schematic |
+| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 2.06 | 2.46 | 1.25 | loop, schematic |
+| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 11.1 | 8.4 | 16.0 | loop, schematic and model |
+| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 0.684 | 0.523 | 0.843 | loop, schematic |
+| Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
+| Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
+| Detector and pump static error, worst of ten seeds (project row) | ≤ 5 ps | 5.91 | 7.14 | 4.90 | pd_cp, schematic, unmet |
 
-The loop bench runs at 4.0 GHz at tt and ss_hot and at 3.2 GHz at ff_cold. It chose band
-2, 0 and 5, and settled with VCTRL at 0.386, 0.324 and 0.413 V. In every case P8 settles
-early (the signed error is negative), and the error moved less than 0.41 ps peak to peak
-over the judged 32 cycles. Power counts the whole VDD supply of the core (the controller
-is not built, so its share is missing). Alone on the machine, each loop run took 14.7 to
-15.5 minutes of CPU on one thread, under the 20 minutes a corner the plan allows, and
-17 to 19 minutes with CI's six runs sharing eight cores. The figures come from the whole
-`signoff run signoff/ramtine.toml` that `make test` makes, on the schematic, and equal
-those of `signoff sim signoff/ramtine.toml loop --corner CORNER` run by hand. The whole
-of `make test` took 15 to 19 minutes on eight cores, over two runs. The other rows of the specification wait on benches and
-parts that are not built yet, listed with their reasons in `signoff/pending`.
+The model bench also prints how far the supply can drift slowly after lock before VCTRL
+leaves the window: 34.2 mV at tt, 28.9 mV at ss_hot and 55.8 mV at ff_cold. This is a
+figure of the project with no limit. Worst-case lock is the same run at every corner
+(3.2 GHz, a start with the samplers late), since the sequence's fixed steps set it. The
+per-frequency bandwidths are 35.1, 35.4, 38.0, 37.9 and 39.0 MHz at tt, 29.4, 29.6, 28.4,
+32.5 and 35.4 MHz at ss_hot, and 35.6, 39.3, 36.1, 36.0 and 38.0 MHz at ff_cold, from 3.2
+to 4.0 GHz.
 
-The loop bench first runs the band search on the transistor core, then starts the closed
-loop with VCTRL set from two of those runs for 10 ps of error. At tt the straight-line
-estimate left about 15 ps, and the loop settled from there with a time constant of about
-3.6 ns, near 45 MHz (read off this run's decay; the bandwidth row belongs to the model). The lock transient is in `doc/plots/lock_transient_tt.png`, made by
-`doc/plots/lock_transient.py` from the tt run above (`make plots`).
+The loop bench runs at 4.0 GHz at tt and ss_hot and at 3.2 GHz at ff_cold. Its band search
+chose band 4, 0 and 7, and the loop settled with VCTRL at 0.412, 0.339 and 0.363 V. P8
+settles early in every case (the signed error is negative). `locked` also needs the
+transistor FLD outputs to show the pattern of correct lock, and VHI and VLO to read low,
+at every CKDIV edge of the hold. The transistor loop's time constant is 4.65, 4.51 and
+4.66 ns, and the model started from the same band, VCTRL and error gives 4.14, 4.89 and
+3.92 ns on the same span. Over that span (28 to 30 ns) the transistor deck takes about
+500 CPU seconds and the model about 3 ms, about 10⁵ times less, or about 4×10⁴ times
+less counting the short characterisation the comparison needs. The detector and pump
+figures in the last row are from the pump before its switched-capacitor reference. On
+the present pump a ten-seed run at tt gave −4.66 ps, and the other corners have not been
+rerun by hand.
+
+The lock transient in `doc/plots/lock_transient_tt.png` is made by
+`doc/plots/lock_transient.py` from a typical-corner loop run (`make plots`).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+### Run time
+
+CPU seconds of one bench at one corner, each run alone on one thread of an eight-core
+machine shared with one other bench run.
+
+| Bench | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| line | 418 | 401 | 675 |
+| model (characterisation, of it the line table) | 652 to 737 (355 to 392) | 656 (341) | 959 (608) |
+| loop (search, transistor loop, short characterisation) | 856 | 949 | 915 |
+
+The model's characterisation takes more than the 8 CPU minutes a corner that we aimed for,
+and is on the pending list. At ff_cold the line table's run at T/80 stops on its time step
+and is repeated at T/120. The model's own sweep (80 runs from reset) takes 1.2 to 1.9 CPU
+seconds. Each bench stays under its 30-minute limit.
+
+### Line coverage
+
+The line bench measures the delay from P0 to P8 of every band on `dll_core`, so that the
+taps carry their real detector, sampler and interpolator loads. VCTRL is forced to the
+pump's own levels as fractions of VDD (VLO 3/7, the search level 41/70, VMID 15/28 and VHI
+9/14) at 3.2 GHz in every band and at 4.0 GHz in band 7. With d_b(V) the delay of band b at
+level V, the span of a band is d_b(VLO) − d_b(VHI). f_low is 1/d_7(VLO), f_high is
+1/d_0(VHI), and the overlap of bands b and b+1 is d_b(VLO) − d_{b+1}(VHI) divided by the
+narrower of the two spans. `overlap_pct` is the least overlap over the seven pairs. The
+search reach margin is the least over b of d_b(VLO)/d_{b+1}(search) − 1, the room the
+search has when it steps to the next slower band. It is 10.2%, 8.2% and 11.0% at tt,
+ss_hot and ff_cold. A level at which the line does not pass the clock counts in
+`stopped_levels`.
+
+### Corner crossings
+
+`make crossings` runs the loop and every block bench at the slow-cold (ss, 0.665 V, 0 C)
+and fast-hot-low-supply (ff, 0.665 V, 105 C) crossings and writes `doc/crossings.rst`.
+The loop locked at both, with model agreement of 2.6% and 16.3%. The pump bench's overlap
+check and the delay-line bench's band 7 at VLO and 4.0 GHz fail there, as listed in
+`signoff/pending`. The run took 52 minutes and is not part of CI.
+
+## Controller
+
+`rtl/dll_ctrl.sv` runs on CKDIV with an asynchronous active-low reset released
+synchronously. After reset it turns the regulator on with FAST, releases FAST, presets
+VCTRL to the search level, and takes three binary steps of the band, MSB first, each on a
+16-sample average of the false-lock sign. A check step follows on the chosen band. It then
+releases VCTRL to VMID, lets the loop settle, and raises lock after 16 good samples in a
+row. In the model on the typical corner's tables, lock rises about 153 CKDIV cycles
+after reset, 305 ns at 4.0 GHz and 381 ns at 3.2 GHz. A sample is good when FLD shows taps 1 and 2 low, 6 and 7 high and one step, and
+VHI and VLO are both low. Lock drops when eight of the last sixteen samples are bad.
+
+A released loop that pins at VHI or VLO retries with the next faster or slower band, and
+never repeats the same search. A stopped line or a pattern with more than one step reads
+as too slow. CLKLOSS clears lock at once and holds the pump, and the controller
+recalibrates when the clock returns. A third failure in a row holds CAL_FAIL with lock low
+and the pump held.
+
+The register port is synchronous (address, write data, write enable, and read data one
+cycle after the address). Writes in the first two CKDIV cycles after reset are ignored
+while the reset synchroniser releases.
+
+| Address | Register | Bits | Access | Reset | Function |
+| --- | --- | --- | --- | --- | --- |
+| 0 | CTRL | 0 | RW | 1 | enable |
+| 0 | CTRL | 1 | W | 0 | restart calibration (reads 0) |
+| 0 | CTRL | 2 | RW | 0 | band override, release straight into BAND[6:4] |
+| 0 | CTRL | 3 | RW | 0 | hold the interpolator code |
+| 1 | STATUS | 0 | R | 0 | lock |
+| 1 | STATUS | 1 | R | 0 | CAL_FAIL |
+| 1 | STATUS | 2 | R, W1C | 0 | clock loss seen |
+| 1 | STATUS | 3 | R, W1C | 0 | false lock seen |
+| 1 | STATUS | 7:4 | R, write non-zero clears | 0 | loss-of-lock count, saturating at 15 |
+| 1 | STATUS | 11:8 | R | 0 | sequencer state (0 off, 1 regulator fast, 2 regulator settle, 3 preset, 4 search, 5 check, 6 release, 7 settle, 8 acquire, 9 locked, 10 CAL_FAIL) |
+| 1 | STATUS | 13:12 | R | 0 | retry count |
+| 2 | BAND | 2:0 | R | 0 | band in use (4 from the first search step) |
+| 2 | BAND | 6:4 | RW | 0 | band override value |
+| 3 | PICODE | 6:0 | RW | 0 | target interpolator code |
+| 3 | PICODE | 14:8 | R | 0 | code applied, one step a CKDIV cycle toward the target |
+| 4 | WINDOW | 5:0 | RW | 16 | samples averaged per search step (0 counts as 1) |
+
+The 7-bit code is decoded to one-hot even and odd pair selects (SELE, SELO) and a 16-bit
+thermometer weight, in which a segment change never moves the weight of the pair being
+swapped.
+
+## Model
+
+`model/` is an event-driven C++17 model around the Verilated `dll_ctrl`, built by
+`make model` into `build/model/`. Its events are the input, P0, P8, PS and CKDIV edges, and
+between them it integrates the first-order phase equation. Every table comes from
+transistor runs at the corner it models (line delay over VCTRL for every band, charge per
+detector event against skew, sampler offsets, comparator thresholds, preset levels and
+regulator start-up), written by the model bench's characterisation. `model/README.md`
+gives its equations and commands. The logic bench closes the controller's loops around
+the model on the typical corner's tables in `tests/cases/tables_tt/`, which that
+characterisation wrote.
 
 ## Blocks
 
 | Block | File | Function |
 | --- | --- | --- |
 | receiver | `spice/receiver.sp` | inverter chain from CKIN to the line's true and complement inputs and the divider |
-| delay_line | `spice/delay_line.sp` | eight pseudo-differential starved stages on VREG, eight switched-capacitor bands, ten equal tap buffers |
+| delay_line | `spice/delay_line.sp` | eight pseudo-differential starved stages on VREG, eight switched-capacitor bands about 8% apart, ten equal tap buffers |
 | phase_detector | `spice/phase_detector.sp` | tri-state detector with its own fast flip-flops, arming latch and missing-edge detector |
-| charge_pump | `spice/charge_pump.sp` | current-steering pump with an amplifier-held dummy branch, C_LF, preset switches and two clocked window comparators |
+| charge_pump | `spice/charge_pump.sp` | current-steering pump on a switched-capacitor current reference clocked by CKDIV, amplifier-held dummy branch, C_LF, preset switches, and two clocked window comparators with their own preamplifiers |
 | false_lock_detector | `spice/false_lock_detector.sp` | eight samplers on PS, a held register and the CKDIV-domain register |
 | interpolator | `spice/interpolator.sp` | even and odd 4:1 pair selection, 16 thermometer current cells, buffer into the sampler load |
 | divider | `spice/divider.sp` | three TSPC divide-by-2 stages |
 | regulator | `spice/regulator.sp` | PMOS pass device, five-transistor error amplifier, RC-filtered k·VDD reference |
+| dll_ctrl | `rtl/dll_ctrl.sv` | start-up, band search, lock and loss of lock, CLKLOSS and CAL_FAIL handling, registers, interpolator code decode |
 
-`spice/dll_core.sp` connects the blocks and is included by the loop decks. Every ideal
-resistor carries `res_scale`, every ideal capacitor `cap_scale`, and every local net
+`spice/dll_core.sp` connects the analog blocks and is included by the loop decks. Every
+ideal resistor carries `res_scale`, every ideal capacitor `cap_scale`, and every local net
 `wire_c` to ground, so the corners carry the passive spread and wire load.
 
 The control window of VCTRL is 3/7 to 9/14 of VDD (0.30 to 0.45 V at 0.7 V). The pump's
-comparators flag VCTRL outside it. Its preset levels are the search level, 5/8 of VDD
-(1/56 of VDD inside the fast edge, about 6 ps of line delay), and the window's middle
-(VMID, 15/28 of VDD).
+comparators flag VCTRL outside it. Its preset levels are the search level, 41/70 of VDD
+(40 mV inside the fast edge at 0.7 V), and the window's middle (VMID, 15/28 of VDD).
+The pump current is I_CP = 4·C_REF·f_CKDIV·(VDD − V_GS), about 17.5 µA at tt and 500 MHz,
+with C_REF of C_LF's kind, so the passive spread cancels in the loop's bandwidth.
 
 ## Running
 
 Two commands do all the set-up on a fresh machine with the project's EDA image
-(ngspice 45, the ASAP7 kit under `$PDK_ROOT`, and `signoff`):
+(ngspice 45, Verilator, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT`, and
+`signoff`):
 
 ```
 make loop     # the typical-corner closed loop on transistors, printing its figures
 make test     # the project's tests, the whole sign-off run and the pending list
 ```
 
-`.ci/run` calls `make test`. A block's own bench runs by hand at one corner with
-`benches/ngrun CORNER benches/tb_BLOCK.sp`, and the behavioural loop that set the loop's
-numbers with `make behavioural`.
+`.ci/run` calls `make test`. A bench runs alone at one corner with
+`signoff sim signoff/ramtine.toml BENCH --corner CORNER` (line, model, loop, pd_cp, and
+logic without a corner). A block's own bench runs with
+`benches/ngrun CORNER benches/tb_BLOCK.sp`, the crossings with `make crossings`, the model
+alone with `make model` and `build/model/ramtine_model`, and the behavioural loop that set
+the loop's numbers with `make behavioural`.
 
 ## Sign-off
 
@@ -104,9 +225,17 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 specification on the project's benches at the tt, ss_hot and ff_cold corners
 (`signoff run signoff/ramtine.toml`). Only `SIGNOFF PASS` on its last line is signed off.
 Until then the verdict is `SIGNOFF OPEN`, and every row, part and fault not met or not
-built yet stands in `signoff/pending` with its reason. CI prints that list.
+built yet stands in `signoff/pending` with its reason. CI prints that list. Today it holds
+the rows whose benches come later (line matching, the interpolator, supply ripple and the
+controller's place-and-route flow), the detector and pump mismatch row, the band 7 levels
+that stop at 4.0 GHz at ss_hot, the characterisation time, the review cases L1, L5, L9,
+L10 and L11, and the listed misses of the block benches and unit tests. Two planted slips
+in `tests/faults/` (a loop capacitor one tenth of its value, and lock judged without the
+window comparators) must be caught by the bandwidth and logic rows.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan and what covers each finding
+- `doc/design_review.rst`: the reviews of the plan and of the first closed loop, and what covers each finding
 - `doc/failures.rst`: design failures met on the way, with cause and fix
+- `doc/crossings.rst`: the loop and block benches at the corners' crossings (generated)
+- `model/README.md`: the model's equations, events and commands
