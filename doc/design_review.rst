@@ -134,8 +134,8 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
        the design failures) and is now −1.8 ps. Longer current sources cut the worst seed to
        −5.9 ps at tt (−7.1 ps at ss_hot), still over 5 ps. The measured error is not yet fed
        into line_mc.
-     - Project row ``pd_cp_static_error`` on the ``pd_cp`` bench, pending with its best
-       figure. ``case-pump-mismatch`` for line_mc.
+     - Project row ``pd_cp_static_error`` on the ``pd_cp`` bench, met at every corner on the
+       switched-capacitor reference (worst 4.93 ps at ss_hot). ``case-pump-mismatch`` for line_mc.
    * - P4
      - medium
      - The ripple bench names no interpolator code or input frequency, so a code near P1 hides
@@ -169,7 +169,8 @@ under their own names.
      - Close the up source's bias loop on the net current into the dummy node, include the
        tap buffers in the mismatch set, and run line_mc and the interpolator at each seed's
        own static error.
-     - Pending ``L1`` and ``ramtine:spec:pd_cp_static_error``, with line_mc and the pi bench.
+     - Pending ``L1``, with line_mc and the pi bench. On the switched-capacitor reference the
+       pd_cp bench's worst seed is 4.93 ps at ss_hot, inside 5 ps with little margin.
    * - L2
      - high
      - The search level sat 12.5 mV inside VHI, so lock could sit where VHI reads high with

@@ -55,7 +55,7 @@ them.
 | Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 0.684 | 0.523 | 0.843 | loop, schematic |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
-| Detector and pump static error, worst of ten seeds (project row) | ≤ 5 ps | 5.91 | 7.14 | 4.90 | pd_cp, schematic, unmet |
+| Detector and pump static error, worst of ten seeds (project row) | ≤ 5 ps | 4.66 to 4.93 over the three corners, worst 4.93 at ss_hot | | | pd_cp, schematic, CI run of d7f92ef |
 
 The model bench also prints how far the supply can drift slowly after lock before VCTRL
 leaves the window: 34.2 mV at tt, 28.9 mV at ss_hot and 55.8 mV at ff_cold. This is a
@@ -74,9 +74,8 @@ at every CKDIV edge of the hold. The transistor loop's time constant is 4.65, 4.
 3.92 ns on the same span. Over that span (28 to 30 ns) the transistor deck takes about
 500 CPU seconds and the model about 3 ms, about 10⁵ times less, or about 4×10⁴ times
 less counting the short characterisation the comparison needs. The detector and pump
-figures in the last row are from the pump before its switched-capacitor reference. On
-the present pump a ten-seed run at tt gave −4.66 ps, and the other corners have not been
-rerun by hand.
+figures in the last row are from the whole sign-off run of `.ci/run` on a clean clone at
+revision d7f92ef, which met the row at every corner with 0.07 ps to spare at ss_hot.
 
 The lock transient in `doc/plots/lock_transient_tt.png` is made by
 `doc/plots/lock_transient.py` from a typical-corner loop run (`make plots`).
@@ -227,7 +226,7 @@ specification on the project's benches at the tt, ss_hot and ff_cold corners
 Until then the verdict is `SIGNOFF OPEN`, and every row, part and fault not met or not
 built yet stands in `signoff/pending` with its reason. CI prints that list. Today it holds
 the rows whose benches come later (line matching, the interpolator, supply ripple and the
-controller's place-and-route flow), the detector and pump mismatch row, the band 7 levels
+controller's place-and-route flow), the band 7 levels
 that stop at 4.0 GHz at ss_hot, the characterisation time, the review cases L1, L5, L9,
 L10 and L11, and the listed misses of the block benches and unit tests. Two planted slips
 in `tests/faults/` (a loop capacitor one tenth of its value, and lock judged without the
