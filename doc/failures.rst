@@ -386,3 +386,14 @@ Comparator staircase read one step late
 Supply sensitivity of a slow band still creeping
    At ss_hot, band 3 was 600 ps at 4 GHz and had not settled. The sensitivity is now taken
    on band 0 and checked edge by edge.
+
+Shortened line schedule read slow levels as stopped
+   With every band in one transient and four or five cycles a level, band 2 and band 6 at
+   VLO read unsettled at ss_hot, and band 7 at VLO and 4.0 GHz read two edges 0.65 ps apart
+   at tt, so it counted as a stopped level. The slowest level of each band now gets six
+   cycles, and the others four.
+
+Characterisation over its time budget
+   The model bench's characterisation takes 652 to 959 CPU s a corner against 480 s. A
+   step of T/64 or T/50 stops the core's transient within the first cycle, and three
+   cycles a level leave VLO unsettled. Open, and on the pending list.

@@ -37,8 +37,8 @@ the event-driven model run on tables that the same bench characterised from the 
 at that corner. Nothing is from an extracted layout. The figures come from
 `signoff sim signoff/ramtine.toml BENCH --corner CORNER` run by hand at revisions 8ac3a01
 to fbbfd47 (line and model benches at 2a965c2, loop bench at 442befc for tt and 8ac3a01
-for ss_hot and ff_cold), and the whole `make test` of the closing revision reproduces
-them.
+for ss_hot and ff_cold). The whole `make test` on a clean clone at d7f92ef gave the same
+worst figure over the corners for every row.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Bench, source |
 | --- | --- | --- | --- | --- | --- |
