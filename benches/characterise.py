@@ -1320,10 +1320,11 @@ vfast{tag} fast{tag} 0 0
 crefd{tag} refd{tag} 0 {{0.5f*cap_scale}}
 xreg{tag} vdd{tag} en{tag} fast{tag} vreg{tag} 0 regulator
 vsense{tag} vreg{tag} vline{tag} 0
-xline{tag} refl{tag} reflb{tag} vctrl band0{tag} band1{tag} band2{tag} {taps} ps{tag} vline{tag} 0
-+ delay_line
+xline{tag} refl{tag} reflb{tag} vctrl band0{tag} band1{tag} band2{tag} {taps} p8d{tag} ps{tag}
++ vline{tag} 0 delay_line
 cl0{tag} p0{tag} 0 {{0.6f*cap_scale}}
-{loads}cl8{tag} p8{tag} 0 {{1.4f*cap_scale}}
+{loads}cl8{tag} p8{tag} 0 {{0.8f*cap_scale}}
+cl8d{tag} p8d{tag} 0 {{0.6f*cap_scale}}
 cls{tag} ps{tag} 0 {{1.0f*cap_scale}}
 .ic v(vreg{tag})={VREG_SHARE * supply:.6f}
 """)

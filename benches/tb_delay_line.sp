@@ -28,7 +28,7 @@ Nran refl ra 0 0 nmos_slvt l=20n nfin=4 $ receiver output inverter
 Nrbp reflb rb vdd vdd pmos_slvt l=20n nfin=4 $ receiver output inverter
 Nrbn reflb rb 0 0 nmos_slvt l=20n nfin=4 $ receiver output inverter
 
-Xline refl reflb vctrl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 p8 ps vreg 0 delay_line
+Xline refl reflb vctrl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p8d ps vreg 0 delay_line
 
 * tap loads: detector, interpolator pair and sampler, sampler clocks
 Cl0 p0 0 {0.6f*cap_scale}

@@ -81,7 +81,7 @@ Cmid mid VSS {0.7f*cap_scale} $ 0.7 fF: input charge of the 6-fin output stage a
 Cw_mid mid VSS {wire_c}
 .ends delay_line_dummy
 
-.subckt delay_line REFL REFLB VCTRL BAND0 BAND1 BAND2 P0 P1 P2 P3 P4 P5 P6 P7 P8 PS VREG VSS
+.subckt delay_line REFL REFLB VCTRL BAND0 BAND1 BAND2 P0 P1 P2 P3 P4 P5 P6 P7 P8 P8D PS VREG VSS
 
 * pull-up bias replica
 Nrpd VBP VBP VREG VREG pmos_slvt l=40n nfin=16 $ diode, one stage pull-up: VBP settles within two cycles of a VCTRL step
@@ -114,6 +114,7 @@ Xs8 t7 c7 t8 c8 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_
 Xs9 t8 c8 t9 c9 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
 
 * taps: after an odd count of inversions the complement line rises with REFL
+* P0 and P8D feed the detector alone, so P1..P8 carry equal loads
 Xtap0 c0 P0 VREG VSS delay_line_buffer
 Xtaps c0 PS VREG VSS delay_line_buffer
 Xtap1 t1 P1 VREG VSS delay_line_buffer
@@ -124,8 +125,10 @@ Xtap5 t5 P5 VREG VSS delay_line_buffer
 Xtap6 c6 P6 VREG VSS delay_line_buffer
 Xtap7 t7 P7 VREG VSS delay_line_buffer
 Xtap8 c8 P8 VREG VSS delay_line_buffer
+Xtap8d c8 P8D VREG VSS delay_line_buffer
 
-* dummy buffers: every line node carries two buffer inputs, as c0 does with P0 and PS
+* dummy buffers: every line node carries two buffer inputs, as c0 does with P0 and PS and c8
+* with P8 and P8D
 Xdum_t0a t0 VREG VSS delay_line_dummy
 Xdum_t0b t0 VREG VSS delay_line_dummy
 Xdum_t1a t1 VREG VSS delay_line_dummy
@@ -151,7 +154,6 @@ Xdum_c7a c7 VREG VSS delay_line_dummy
 Xdum_c7b c7 VREG VSS delay_line_dummy
 Xdum_t8a t8 VREG VSS delay_line_dummy
 Xdum_t8b t8 VREG VSS delay_line_dummy
-Xdum_c8a c8 VREG VSS delay_line_dummy
 Xdum_t9a t9 VREG VSS delay_line_dummy
 Xdum_t9b t9 VREG VSS delay_line_dummy
 Xdum_c9a c9 VREG VSS delay_line_dummy

@@ -13,8 +13,8 @@ Xreceiver CKIN REFL REFLB REFD VDD VSS receiver
 Xdivider REFD CKDIV VDD VSS divider
 
 * delay line and loop
-Xline REFL REFLB VCTRL BAND0 BAND1 BAND2 P0 P1 P2 P3 P4 P5 P6 P7 P8 PS VREG VSS delay_line
-Xdetector P0 P8 EN UP UPB DN DNB CLKLOSS VDD VSS phase_detector
+Xline REFL REFLB VCTRL BAND0 BAND1 BAND2 P0 P1 P2 P3 P4 P5 P6 P7 P8 P8D PS VREG VSS delay_line
+Xdetector P0 P8D EN UP UPB DN DNB CLKLOSS VDD VSS phase_detector
 Xpump UP UPB DN DNB PRESET FASTSEL CKDIV VCTRL VHI VLO VDD VSS charge_pump
 
 * false-lock samplers
@@ -40,6 +40,7 @@ Cw_p5 P5 VSS {wire_c}
 Cw_p6 P6 VSS {wire_c}
 Cw_p7 P7 VSS {wire_c}
 Cw_p8 P8 VSS {wire_c}
+Cw_p8d P8D VSS {wire_c}
 Cw_ps PS VSS {wire_c}
 Cw_up UP VSS {wire_c}
 Cw_upb UPB VSS {wire_c}
