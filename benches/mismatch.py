@@ -20,26 +20,48 @@ def split_comment(line):
     return line[:index].rstrip(), line[index:].rstrip()
 
 
+def join_continuations(text):
+    """Lines of a netlist with the continuations of .subckt and instance lines joined.
+
+    A continuation of a device line fails, since its nfin and delvtrand could sit on
+    either line.
+    """
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        code, comment = split_comment(raw)
+        stripped = code.strip()
+        if not stripped.startswith("+"):
+            lines.append(raw)
+            continue
+        previous = split_comment(lines[-1])[0].strip() if lines else ""
+        word = previous.split()[0].lower() if previous else ""
+        if not (word == ".subckt" or word[:1] == "x"):
+            raise MismatchError(f"line {number}: a continuation line is supported only "
+                                f"after a .subckt or instance line")
+        head, head_comment = split_comment(lines[-1])
+        lines[-1] = f"{head} {stripped[1:].strip()}{head_comment}{comment}"
+    return lines
+
+
 def parse(text):
     """Subcircuits of a netlist: name -> (header line, body lines), in the file's order.
 
     Lines outside any subcircuit are kept only if they are blank or comments; a device
-    or instance there, a nested or unclosed subcircuit, a continuation line or an
-    include fails, since the copy could not give its devices their own values.
+    or instance there, a nested or unclosed subcircuit or an include fails, since the copy
+    could not give its devices their own values. A continuation line is joined to the
+    .subckt or instance line right above it; one anywhere else fails.
     """
     if not text or not text.strip():
         raise MismatchError("empty netlist")
     cells = {}
     current = None
-    for number, raw in enumerate(text.splitlines(), start=1):
+    for number, raw in enumerate(join_continuations(text), start=1):
         code, _ = split_comment(raw)
         stripped = code.strip()
         if not stripped or stripped.startswith("*"):
             if current is not None:
                 cells[current][1].append(raw)
             continue
-        if stripped.startswith("+"):
-            raise MismatchError(f"line {number}: continuation lines are not supported")
         word = stripped.split()[0].lower()
         if word == ".subckt":
             if current is not None:
@@ -79,13 +101,29 @@ def instance_cell(code):
     return count - 1, fields[count - 1].lower()
 
 
-def device_fins(code):
-    """nfin of a device line, which must be a positive integer."""
+def parameters(fields):
+    """name=value pairs among the fields of a .subckt or instance line, names in lower case."""
+    pairs = {}
+    for field in fields:
+        if "=" in field:
+            name, value = field.split("=", 1)
+            pairs[name.strip().lower()] = value.strip()
+    return pairs
+
+
+def device_fins(code, known=None):
+    """nfin of a device line, which must be a positive integer.
+
+    nfin={name} takes the subcircuit parameter's value from known.
+    """
     if re.search(r"\bdelvtrand\s*=", code, re.IGNORECASE):
         raise MismatchError(f"'{code.strip()}' already has delvtrand")
     found = re.findall(r"\bnfin\s*=\s*(\S+)", code, re.IGNORECASE)
     if len(found) != 1:
         raise MismatchError(f"'{code.strip()}' has no single nfin")
+    braced = re.fullmatch(r"\{\s*(\w+)\s*\}", found[0])
+    if braced and known and braced.group(1).lower() in known:
+        found = [known[braced.group(1).lower()]]
     try:
         fins = int(found[0])
     except ValueError as error:
@@ -114,13 +152,15 @@ def write(text, seed, tops, keep=None):
     blocks = []
     taken = set(cells)
 
-    def emit(cell, name, path, stack):
+    def emit(cell, name, path, stack, given=None):
         if cell not in cells:
             raise MismatchError(f"subcircuit {cell} is not in the netlist")
         if cell in stack:
             raise MismatchError(f"subcircuit {cell} instantiates itself")
         header, body = cells[cell]
-        header_fields = header.split()
+        header_fields = split_comment(header)[0].split()
+        known = parameters(header_fields[2:])
+        known.update(given or {})
         lines = [" ".join([header_fields[0], name] + header_fields[2:])]
         for raw in body:
             code, comment = split_comment(raw)
@@ -130,7 +170,7 @@ def write(text, seed, tops, keep=None):
                 continue
             instance = stripped.split()[0].lower()
             if instance[0] == "n":
-                sigma = SIGMA_ONE_FIN / math.sqrt(device_fins(code))
+                sigma = SIGMA_ONE_FIN / math.sqrt(device_fins(code, known))
                 value = draw.gauss(0.0, sigma)
                 device = ".".join(path + [instance])
                 if device in values:
@@ -148,7 +188,8 @@ def write(text, seed, tops, keep=None):
                 fields = code.split()
                 fields[position] = copy
                 lines.append(" ".join(fields) + comment)
-                emit(child, copy, path + [instance], stack + [cell])
+                emit(child, copy, path + [instance], stack + [cell],
+                     parameters(fields[position + 1:]))
             else:
                 lines.append(raw)
         lines.append(f".ends {name}")
