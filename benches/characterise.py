@@ -116,8 +116,8 @@ REGULATOR_STEPS = (10e-12, 2.5e-12, 1e-12)
 class Plan:
     """Edges and windows of one detector run.
 
-    p0_edges are the P0 rises. skew_points is the P8 skew against time, a PWL that moves
-    only between the P8 edges that matter. enable holds (time, level) changes of EN, and
+    p0_edges are the P0 rises. skew_points is the P8D skew against time, a PWL that moves
+    only between the P8D edges that matter. enable holds (time, level) changes of EN, and
     points (skew, window start, window end, P0 rise of the measured cycle).
     """
 
@@ -327,13 +327,13 @@ def slope_at(time, value, moment):
 
 # detector and pump
 
-DETECTOR_COLUMNS = ["v(p0)", "v(p8)", "i(vhold)", "v(clkloss)"]
+DETECTOR_COLUMNS = ["v(p0)", "v(p8d)", "i(vhold)", "v(clkloss)"]
 
 
 def detector_skews(period):
     """Fresh-armed and swept skews of one run, each list rising.
 
-    Every point below the capture range and around its slow edge (P8 about half a period
+    Every point below the capture range and around its slow edge (P8D about half a period
     early) is armed afresh, since there the arming latch decides the pairing. Inside the
     range the pairing holds while the skew moves, so those points follow one another.
     """
@@ -344,13 +344,13 @@ def detector_skews(period):
 
 
 def detector_plan(period, fresh, swept, start=200e-12, tail=0.0):
-    """Edges of P0 and EN, the P8 skew against time and the window of each point of one run.
+    """Edges of P0 and EN, the P8D skew against time and the window of each point of one run.
 
     P0 rises at start + k*T. A fresh point taking cycles c to c+3 drops EN for the P0 edge
     of cycle c, which clears the flops half a cycle later, and arms again half a cycle
     after cycle c+1; cycle c+3 is measured. A swept point measures its second cycle. In
-    both, P8 holds the new skew from cycle c+1 on; the skew moves after the last window
-    and settles a quarter period before that edge, slowly enough that P8 only stretches
+    both, P8D holds the new skew from cycle c+1 on; the skew moves after the last window
+    and settles a quarter period before that edge, slowly enough that P8D only stretches
     a period. The skews must rise from point to point.
     """
     if period <= 0:
@@ -397,13 +397,13 @@ def detector_plan(period, fresh, swept, start=200e-12, tail=0.0):
 
 
 def detector_deck(plan, vdd, vctrl, reference, step=STEP):
-    """Detector into the pump with VCTRL held, driven by the plan's P0, P8 and EN edges;
+    """Detector into the pump with VCTRL held, driven by the plan's P0, P8D and EN edges;
     reference is the .ic line of the pump's settled reference."""
     period = plan.period
     vreg = VREG_SHARE * vdd
     taps = (pulse_pwl("vp0", "p0i", plan.p0_edges, period / 2 - EDGE, vreg, 0.0)
-            + clock_source("bp8", "p8i", period, plan.start, vreg, 0.0, False, plan.skew_points)
-            + tap_drive("p0", "p0i", "p0", "vregb") + tap_drive("p8", "p8i", "p8", "vregb"))
+            + clock_source("bp8d", "p8di", period, plan.start, vreg, 0.0, False, plan.skew_points)
+            + tap_drive("p0", "p0i", "p0", "vregb") + tap_drive("p8d", "p8di", "p8d", "vregb"))
     clock = (f"vck cki 0 pulse({vdd:.6g} 0 {plan.start + 0.6 * period:.6e} {EDGE:.3g} "
              f"{EDGE:.3g} {4 * period - EDGE:.6e} {8 * period:.6e})\n")
     controls = (level_pwl("ven", "eni", plan.enable, (vdd, 0.0))
@@ -418,13 +418,11 @@ vdd vdd 0 {vdd:.6g}
 vbench vddb 0 {vdd:.6g}
 vreg vregb 0 {vreg:.6g}
 
-* P0 and P8 as the line's tap buffers drive them
-{taps}* the sampler and interpolator gates that P8 also drives in the core
-cl8 p8 0 {{0.8f*cap_scale}}
-
+* P0 and P8D as the line's own detector buffers drive them, each loaded by the detector alone
+{taps}
 * controls through inverters: EN from the plan, PRESET and FASTSEL low, CKDIV at F/8
 {controls}
-xpd p0 p8 en up upb dn dnb clkloss vdd 0 phase_detector
+xpd p0 p8d en up upb dn dnb clkloss vdd 0 phase_detector
 xcp up upb dn dnb preset fastsel ckdiv vctrl vhi vlo vdd 0 charge_pump
 Cw_up up 0 {{wire_c}}
 Cw_upb upb 0 {{wire_c}}
@@ -450,7 +448,7 @@ tran {step:g} {plan.stop:.6e} 0 {step:g}
 def detector_points(table, plan, vreg):
     """(skew, charge) of each point: charge into VCTRL over its window, skew at the ports.
 
-    The skew is the P8 rise less the P0 rise of the measured cycle, both at VREG/2.
+    The skew is the P8D rise less the P0 rise of the measured cycle, both at VREG/2.
     """
     time = table["time"]
     period = plan.period
@@ -459,9 +457,9 @@ def detector_points(table, plan, vreg):
         charge = integrate(time, table["i(vhold)"], begin, end)
         p0 = first_crossing(time, table["v(p0)"], vreg / 2, centre - period / 4,
                             before=centre + period / 4)
-        p8 = first_crossing(time, table["v(p8)"], vreg / 2, p0 + skew - period / 4,
-                            before=p0 + skew + period / 4)
-        found.append((p8 - p0, charge))
+        p8d = first_crossing(time, table["v(p8d)"], vreg / 2, p0 + skew - period / 4,
+                             before=p0 + skew + period / 4)
+        found.append((p8d - p0, charge))
     return found
 
 
@@ -1296,7 +1294,7 @@ def sampler_sigma(netlist, slopes):
 
 # line at two supplies and the regulator
 
-SUPPLY_COLUMNS = ["v(p0lo)", "v(p8lo)", "v(vreglo)", "i(vsenselo)", "v(p0hi)", "v(p8hi)",
+SUPPLY_COLUMNS = ["v(p0lo)", "v(p8dlo)", "v(vreglo)", "i(vsenselo)", "v(p0hi)", "v(p8dhi)",
                   "v(vreghi)", "i(vsensehi)"]
 
 
@@ -1351,7 +1349,7 @@ def supply_copy(table, tag, period):
     vreg = table[f"v(vreg{tag})"]
     level = 0.5 * sum(vreg) / len(vreg)
     delays = lm.line_delays(lm.crossings(time, table[f"v(p0{tag})"], level),
-                            lm.crossings(time, table[f"v(p8{tag})"], level))
+                            lm.crossings(time, table[f"v(p8d{tag})"], level))
     end = time[-1]
     span = (end - 2 * period, end)
     supply = integrate(time, vreg, *span) / (span[1] - span[0])

@@ -43,8 +43,8 @@ CONTROL_RAMP = 20e-12
 CLOCK_START = 100e-12
 CLOCK_EDGE = 25e-12
 
-# P0, P8 and the taps between them, two stages apart
-TAPS = ["p0", "p2", "p4", "p6", "p8"]
+# P0, P8D and the taps between them, two stages apart; P8D - P0 is the delay the loop locks
+TAPS = ["p0", "p2", "p4", "p6", "p8d"]
 COLUMNS = ["time"] + [f"v(xcore.{tap})" for tap in TAPS] + ["v(xcore.vreg)"]
 
 PI_CODE = {"SELE0": 1, "SELO0": 1}
@@ -272,9 +272,9 @@ def pair_times(entries, exits, period, ready, end):
 
 
 def level_delays(taps, spans, period):
-    """Delay P8 - P0 at the end of each span, or None where the line does not pass the clock.
+    """Delay P8D - P0 at the end of each span, or None where the line does not pass the clock.
 
-    taps holds the rising edges of P0, the walked taps and P8, in order along the line.
+    taps holds the rising edges of P0, the walked taps and P8D, in order along the line.
     Each read is the sum over the pairs of adjacent taps of one edge's time through the
     pair, and the delay is the mean of the last READ_PAIRS reads. A span reads None when
     P0 does not run at the input period over it, when an edge stops inside a pair, or when
@@ -285,7 +285,7 @@ def level_delays(taps, spans, period):
     if period <= 0:
         raise lm.MeasureError("period must be positive")
     if len(taps) < 2:
-        raise lm.MeasureError("P0 and P8 are both needed")
+        raise lm.MeasureError("P0 and P8D are both needed")
     delays = []
     for _, ready, end in spans:
         leaving = [t for t in taps[0] if ready <= t < end]

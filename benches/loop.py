@@ -45,7 +45,8 @@ FIT_BEGIN = 2e-9
 FIT_FLOOR = 0.3e-12
 FIT_SHARE = 0.1
 
-PROBES = ["v(xcore.p0)", "v(xcore.p8)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vdd)"]
+PROBES = ["v(xcore.p0)", "v(xcore.p8d)", "v(xcore.p8)", "v(xcore.vctrl)", "v(xcore.vreg)",
+          "i(vdd)"]
 FLAGS = ["v(ckdiv)", "v(vhi)", "v(vlo)"] + [f"v(fld{k})" for k in range(1, 9)]
 
 
@@ -152,14 +153,15 @@ def simulate(folder, name, text, probes):
     return table, seconds
 
 
-def edges(table):
+def edges(table, tap="p8d"):
+    """Rising edges of P0 and of the line's end, P8D at the detector or P8 at the taps."""
     swing = max(table["v(xcore.p0)"])
     if swing < 0.2:
         raise lm.MeasureError("P0 never rises")
     time = table["time"]
     p0 = lm.crossings(time, table["v(xcore.p0)"], swing / 2)
-    p8 = lm.crossings(time, table["v(xcore.p8)"], swing / 2)
-    return p0, p8
+    end = lm.crossings(time, table[f"v(xcore.{tap})"], swing / 2)
+    return p0, end
 
 
 def model_comparison(folder, corner, vdd, period, band, start, vctrl_lock, errors_path,
@@ -294,8 +296,8 @@ def main():
     table, seconds = simulate(folder, "loop", text, PROBES + FLAGS)
     cpu += seconds
     cpu_closed, wall_closed = seconds, clock.monotonic() - began
-    p0, p8 = edges(table)
-    errors = lm.cycle_errors(p0, p8, period)
+    p0, p8d = edges(table)
+    errors = lm.cycle_errors(p0, p8d, period)
     hold_start = errors[-HOLD_CYCLES][0] - period
     hold_stop = errors[-1][0]
     time = table["time"]
@@ -303,6 +305,10 @@ def main():
     vreg = [v for t, v in zip(time, table["v(xcore.vreg)"]) if t >= hold_start]
     settled, static, spread, worst = lm.lock_decision(errors, vctrl, period, (low, high),
                                                       HOLD_CYCLES)
+
+    # same hold read at P8, the interpolator's and samplers' side of c8
+    tap_errors = lm.cycle_errors(p0, edges(table, "p8")[1], period)
+    _, tap_static, _, _ = lm.lock_decision(tap_errors, vctrl, period, (low, high), HOLD_CYCLES)
     supply = [-current for current in table["i(vdd)"]]
     power = lm.average_power(time, supply, vdd, hold_start, hold_stop)
 
@@ -331,6 +337,7 @@ def main():
     print(f"locked = {int(locked)}")
     print(f"static_error_ps = {abs(static) * 1e12:.3f}")
     print(f"static_error_signed_ps = {static * 1e12:.3f}")
+    print(f"tap_static_error_signed_ps = {tap_static * 1e12:.3f}")
     print(f"error_pp_ps = {spread * 1e12:.3f}")
     print(f"worst_error_ps = {worst * 1e12:.3f}")
     print(f"vctrl_lock_v = {sum(vctrl) / len(vctrl):.4f}")

@@ -30,7 +30,7 @@ Nrbn reflb rb 0 0 nmos_slvt l=20n nfin=4 $ receiver output inverter
 
 Xline refl reflb vctrl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p8d ps vreg 0 delay_line
 
-* tap loads: detector, interpolator pair and sampler, sampler clocks
+* tap loads: detector on P0 and P8D, interpolator pair and sampler on P1..P8, sampler clocks on PS
 Cl0 p0 0 {0.6f*cap_scale}
 Cl1 p1 0 {0.8f*cap_scale}
 Cl2 p2 0 {0.8f*cap_scale}
@@ -39,7 +39,8 @@ Cl4 p4 0 {0.8f*cap_scale}
 Cl5 p5 0 {0.8f*cap_scale}
 Cl6 p6 0 {0.8f*cap_scale}
 Cl7 p7 0 {0.8f*cap_scale}
-Cl8 p8 0 {1.4f*cap_scale}
+Cl8 p8 0 {0.8f*cap_scale}
+Cl8d p8d 0 {0.6f*cap_scale}
 Cls ps 0 {1.0f*cap_scale}
 
 .control

@@ -180,7 +180,7 @@ def detector_table(plan, charges, skews):
             if centre <= t < centre + 20e-12:
                 current[index] = charge / 20e-12
     p8 = edge_wave(time, sorted(p8_edges), VREG)
-    return {"time": time, "v(p0)": edge_wave(time, plan.p0_edges, VREG), "v(p8)": p8,
+    return {"time": time, "v(p0)": edge_wave(time, plan.p0_edges, VREG), "v(p8d)": p8,
             "i(vhold)": current, "v(clkloss)": [0.0] * len(time)}
 
 
@@ -197,7 +197,7 @@ def test_detector_points_read_charge_and_skew_per_window():
 def test_detector_points_fail_without_the_p8_edge():
     plan = ch.detector_plan(T, [], [0.0, 20e-12])
     table = detector_table(plan, [0.0, 0.0], [0.0, 20e-12])
-    table["v(p8)"] = [0.0] * len(table["time"])
+    table["v(p8d)"] = [0.0] * len(table["time"])
     with pytest.raises(lm.MeasureError):
         ch.detector_points(table, plan, VREG)
 
@@ -770,7 +770,7 @@ def supply_table(delay_low, delay_high, creep_low=0.0, creep_high=0.0):
                                              ("hi", delay_high, creep_high, 0.63, 0.64e-3)):
         edges = [100e-12 + k * period for k in range(7)]
         table[f"v(p0{tag})"] = edge_wave(time, edges, vreg)
-        table[f"v(p8{tag})"] = edge_wave(time, [edge + delay + k * creep
+        table[f"v(p8d{tag})"] = edge_wave(time, [edge + delay + k * creep
                                                 for k, edge in enumerate(edges)], vreg)
         table[f"v(vreg{tag})"] = [vreg] * len(time)
         table[f"i(vsense{tag})"] = [current] * len(time)
@@ -1025,3 +1025,18 @@ def test_every_band_goes_to_one_line_run(monkeypatch):
     assert calls == [(list(range(8)), 3.2e9)]
     assert [band for band, _, _ in rows] == list(range(8))
     assert seconds == 12.0
+
+
+def test_detector_deck_loads_p0_and_p8d_alike(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    plan = ch.detector_plan(T, *ch.detector_skews(T))
+    text = ch.detector_deck(plan, VDD, 0.4, ".ic v(xcp.nbias)=0.28").lower()
+    assert "xpd p0 p8d en " in text
+    assert "xp0b p0d p0 vregb 0 delay_line_buffer" in text
+    assert "xp8db p8dd p8d vregb 0 delay_line_buffer" in text
+    # no load on either detector input beyond the detector and the wire
+    loads = [line.split() for line in text.splitlines() if line.startswith("c")]
+    assert not [fields for fields in loads if fields[1] in ("p0", "p8d", "p8")
+                and not fields[0].startswith("cw_")]
+    assert " p8 " not in text

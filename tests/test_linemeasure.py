@@ -460,3 +460,9 @@ def test_a_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "no_such_cells.spice"))
     with pytest.raises(lm.MeasureError):
         line.circuit()
+
+
+def test_line_ends_at_the_detector_buffer():
+    # the loop locks P8D - P0, so the walk starts at P0 and ends at P8D
+    assert line.TAPS[0] == "p0" and line.TAPS[-1] == "p8d"
+    assert "v(xcore.p8d)" in line.COLUMNS and "v(xcore.p8)" not in line.COLUMNS
