@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ramtine.toml
 
-.PHONY: all setup model loop test crossings plots behavioural clean
+.PHONY: all setup model loop test crossings plots behavioural wire-load clean
 
 all: test
 
@@ -24,6 +24,10 @@ test: setup model
 # loop and block benches at the slow-cold and fast-hot-low-supply crossings, written to doc/crossings.rst
 crossings: setup model
 	$(PYTHON) benches/crossings.py
+
+# every bench at every corner at the corners' wire load and at twice it, written to doc/wire_load.rst
+wire-load: setup model
+	$(PYTHON) benches/wire_load.py $(WIRE_LOAD_FLAGS)
 
 # lock transient plot from a typical-corner loop run
 plots: setup
