@@ -1,6 +1,7 @@
 Ramtine phase detector bench: characteristic, reset pulse, arming, missing edge
 .include header.spice
 .include spice/phase_detector.sp
+.include spice/delay_line.sp
 
 .param vreg={0.88*vdd}
 .param period=250p
@@ -19,27 +20,54 @@ vpd vddpd 0 {vdd}
 vbench vddb 0 {vdd}
 vreg vregb 0 {vreg}
 
-* taps: ideal pulses through tap-like inverters on VREG
+* taps: each line node from a 3-fin inverter on VREG, then the line's own tap buffer
 vp0a p0i p0m pulse({vreg} 0 {t0} {edge} {edge} {period/2-edge} {period} {npulse})
 vp0b p0m 0 pulse(0 {-vreg} {tback} {edge} {edge} {backpw} {period})
 vp8 p8i 0 pulse({vreg} 0 {t0+doff} {edge} {edge} {period/2-edge} {period})
-Nbp0p p0 p0i vregb vregb pmos_slvt l=20n nfin=3
-Nbp0n p0 p0i 0 0 nmos_slvt l=20n nfin=3
-Nbp8p p8 p8i vregb vregb pmos_slvt l=20n nfin=3
-Nbp8n p8 p8i 0 0 nmos_slvt l=20n nfin=3
+Nbp0p c0 p0i vregb vregb pmos_slvt l=20n nfin=3
+Nbp0n c0 p0i 0 0 nmos_slvt l=20n nfin=3
+Nbp8p c8 p8i vregb vregb pmos_slvt l=20n nfin=3
+Nbp8n c8 p8i 0 0 nmos_slvt l=20n nfin=3
+Xtap0 c0 p0 vregb 0 delay_line_buffer
+Xtap8d c8 p8d vregb 0 delay_line_buffer
+cw_p0 p0 0 {wire_c}
+cw_p8d p8d 0 {wire_c}
 
 * EN from the controller: low for four cycles, then high
 ven eni 0 pwl(0 {vdd} 1.0n {vdd} 1.02n 0)
 Nbenp en eni vddb vddb pmos_slvt l=20n nfin=1
 Nbenn en eni 0 0 nmos_slvt l=20n nfin=1
 
-xpd p0 p8 en up upb dn dnb clkloss vddpd 0 phase_detector
+xpd p0 p8d en up upb dn dnb clkloss vddpd 0 phase_detector
 
-* pump switch gates and the controller input
-cup up 0 {1f*cap_scale}
-cupb upb 0 {1f*cap_scale}
-cdn dn 0 {1f*cap_scale}
-cdnb dnb 0 {1f*cap_scale}
+* pump switch gates, copied from the charge pump with VCTRL, its sources and the dummy node at VMID
+vctrl vctrl 0 {15/28*vdd}
+Npsw psrc upb vctrl vddb pmos_slvt l=20n nfin=2
+Nnsw vctrl dn nsrc 0 nmos_slvt l=20n nfin=2
+rpsrc psrc vctrl 1k
+rnsrc nsrc vctrl 1k
+Npug upg upb vddb vddb pmos_slvt l=20n nfin=1
+Nnug upg upb 0 0 nmos_slvt l=20n nfin=1
+Npdg dng dn vddb vddb pmos_slvt l=20n nfin=1
+Nndg dng dn 0 0 nmos_slvt l=20n nfin=1
+Npul uload up vddb vddb pmos_slvt l=20n nfin=1
+Nnul uload up 0 0 nmos_slvt l=20n nfin=1
+Npdl dload dnb vddb vddb pmos_slvt l=20n nfin=1
+Nndl dload dnb 0 0 nmos_slvt l=20n nfin=1
+Npulc uload up vddb vddb pmos_slvt l=20n nfin=2
+Nndlc dload dnb 0 0 nmos_slvt l=20n nfin=2
+Npupd psrc upg vctrl vddb pmos_slvt l=20n nfin=2
+Nndnd vctrl dng nsrc 0 nmos_slvt l=20n nfin=2
+cw_up up 0 {wire_c}
+cw_upb upb 0 {wire_c}
+cw_dn dn 0 {wire_c}
+cw_dnb dnb 0 {wire_c}
+cw_upg upg 0 {wire_c}
+cw_dng dng 0 {wire_c}
+cw_uload uload 0 {wire_c}
+cw_dload dload 0 {wire_c}
+
+* CLKLOSS into about 1 fF of the controller's input and wire
 closs clkloss 0 {1f*cap_scale}
 
 .options method=trap
@@ -160,9 +188,11 @@ while i < 7
     * arming: EN is taken at the P0 rise at 1.2 ns, ARMB falls after P0 falls at 1.325 ns
     meas tran tarm trig v(p0) val=$&vrh fall=1 td=1.2e-9 targ v(xpd.armb) val=$&vh fall=1 td=1.2e-9
     let arm = tarm*1e12
+    let armmargin = 31.25 - arm
     echo "pd.arm_ps = $&arm"
+    echo "pd.arm_margin_ps = $&armmargin"
     if arm > 31.25
-      echo "FAIL: arming later than T/8 after P0 falls"
+      echo "FAIL: arming later than T/8 (31.25 ps at 4 GHz) after P0 falls"
       let fails = fails + 1
     end
 
@@ -172,14 +202,17 @@ while i < 7
     meas tran lossup max v(clkloss) from=1.0e-9 to=4.95e-9
     let loss = tloss*1e9
     let clear = tclear*1e12
+    let lossmargin = (tloss - 937.5e-12)*1e12
     echo "pd.clkloss_ns = $&loss"
+    echo "pd.clkloss_margin_ps = $&lossmargin"
     echo "pd.clkloss_clear_ps = $&clear"
     if lossup > vh
       echo "FAIL: CLKLOSS fires with P0 running at 4 GHz"
       let fails = fails + 1
     end
-    if loss < 0.75
-      echo "FAIL: CLKLOSS fires within three periods"
+    * three periods of the slowest input, 3.2 GHz
+    if loss < 0.9375
+      echo "FAIL: CLKLOSS fires within three periods at 3.2 GHz (0.9375 ns)"
       let fails = fails + 1
     end
     if loss > 2.5
@@ -274,8 +307,8 @@ echo "pd.clkloss_high_ns = $&stuck"
 let ts0 = tstuckat + 100e-12
 meas tran upstuck max v(up) from=$&ts0 to=7.9e-9
 meas tran dnstuck max v(dn) from=$&ts0 to=7.9e-9
-if stuck < 0.75
-  echo "FAIL: CLKLOSS fires within three periods, P0 high"
+if stuck < 0.9375
+  echo "FAIL: CLKLOSS fires within three periods at 3.2 GHz, P0 high"
   let fails = fails + 1
 end
 if upstuck > vh
