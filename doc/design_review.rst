@@ -169,8 +169,11 @@ under their own names.
      - Close the up source's bias loop on the net current into the dummy node, include the
        tap buffers in the mismatch set, and run line_mc and the interpolator at each seed's
        own static error.
-     - Pending ``L1``, with line_mc and the pi bench. On the switched-capacitor reference the
-       pd_cp bench's worst seed is 4.93 ps at ss_hot, inside 5 ps with little margin.
+     - The line_mc bench runs each seed in its own band with VCTRL at that seed's own zero
+       of net pump charge, so the seed's static error is in its spacings. The pump's bias
+       loop and the tap buffers in the pd_cp mismatch set are not built, pending ``L1``. On
+       the switched-capacitor reference the pd_cp bench's worst seed is 4.93 ps at ss_hot,
+       inside 5 ps with little margin.
    * - L2
      - high
      - The search level sat 12.5 mV inside VHI, so lock could sit where VHI reads high with
@@ -200,7 +203,11 @@ under their own names.
      - Line matching of about 1 ps a stage against 0.7 ps, and P8's extra load from the
        detector input.
      - More fins on the starving devices and keepers, and a detector buffer of its own on c8.
-     - Pending ``L5`` and ``ramtine:spec:phase_spacing``.
+     - The detector now reads its own buffer P8D on c8, so P1 to P8 carry equal loads. A
+       simulated-sensitivity estimate at tt puts one spacing at about 2.1 ps sigma, led by
+       the stage's pull-up mirror and the tap buffers' input stage rather than the starving
+       devices, and line_mc read 5.98 ps at tt (seed 1, by hand). Pending ``L5`` and
+       ``ramtine:spec:phase_spacing``.
    * - L6
      - high
      - The closed-loop deck found no operating point at the slow-cold crossing.
@@ -244,4 +251,6 @@ under their own names.
        and the interpolator bench drives its inputs with small single stages and runs codes
        0 to 17 by default.
      - Each block bench drives and loads its block as dll_core does, over today's window.
-     - Pending ``L11``.
+     - The detector bench drives P0 and P8D through the line's own tap buffers and loads its
+       outputs with the pump's switch gates. The delay-line bench carries P8D and the real
+       tap loads. The other block benches are pending ``L11``.

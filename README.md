@@ -11,7 +11,7 @@ pre-layout.
             VDD ──► regulator ──► VREG (delay line and its tap buffers only)
 
  CKIN ──► receiver ──► REFL, REFLB ──► delay_line (8 stages, BAND[2:0], VCTRL) ──► P1..P8 ──┬──► interpolator ──► CKSAMP
-              │                          │ P0, P8                │ PS                          │
+              │                          │ P0, P8D               │ PS                          │
               │                   phase_detector ──► CLKLOSS     └──► false_lock_detector ◄────┘
               │                          │ UP/DN                          │ FLD[8:1]
               │                   charge_pump + C_LF ──► VCTRL, VHI, VLO  └──► dll_ctrl (CKDIV domain)
@@ -35,27 +35,39 @@ sequence from reset on CKDIV, judges lock, and steps the interpolator's code.
 Every figure below is from the schematic (pre-layout, ASAP7 models, ngspice 45) or from
 the event-driven model run on tables that the same bench characterised from the schematic
 at that corner. Nothing is from an extracted layout. The figures come from
-`signoff sim signoff/ramtine.toml BENCH --corner CORNER` run by hand at revisions 8ac3a01
-to fbbfd47 (line and model benches at 2a965c2, loop bench at 442befc for tt and 8ac3a01
-for ss_hot and ff_cold). The whole `make test` on a clean clone at d7f92ef gave the same
-worst figure over the corners for every row.
+`signoff sim signoff/ramtine.toml BENCH --corner CORNER` run by hand. The tt line, model
+and loop figures are from revision d45f4d9, where the detector reads its own buffer P8D.
+The ss_hot and ff_cold figures are older (line and model benches at 2a965c2, loop bench at
+8ac3a01), from before P8D, and the whole `make test` on a clean clone at d7f92ef gave the
+same worst figure over the corners for every row then.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.573 | 2.142 | 2.925 | line, schematic |
-| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.178 | 4.692 | 7.325 | line, schematic |
-| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 61.8 | 57.7 | 62.7 | line, schematic |
+| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.578 | 2.142 | 2.925 | line, schematic |
+| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.199 | 4.692 | 7.325 | line, schematic |
+| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 62.2 | 57.7 | 62.7 | line, schematic |
 | Window levels where a band stops the clock (project row) | 0 | 0 | 2, unmet | 0 | line, schematic |
 | Lock time from reset, worst (`model.lock_ns`) | ≤ 600 ns | 382.3 | 382.3 | 382.3 | model on that corner's tables |
 | Locks on the wrong cycle (`model.wrong_cycle_locks`) | 0 | 0 | 0 | 0 | model on that corner's tables |
-| Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 35.1 to 39.0 | 28.4 to 35.4 | 35.6 to 39.3 | model on that corner's tables |
+| Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 30.4 to 39.5 | 28.4 to 35.4 | 35.6 to 39.3 | model on that corner's tables |
 | Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop, schematic |
-| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 2.06 | 2.46 | 1.25 | loop, schematic |
-| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 11.1 | 8.4 | 16.0 | loop, schematic and model |
-| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 0.684 | 0.523 | 0.843 | loop, schematic |
+| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 1.74 | 2.46 | 1.25 | loop, schematic |
+| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 13.1 | 8.4 | 16.0 | loop, schematic and model |
+| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 0.685 | 0.523 | 0.843 | loop, schematic |
+| Adjacent-phase spacing error under mismatch (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.98, unmet (seed 1, 4.0 GHz, by hand) | | | line_mc, schematic |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
 | Detector and pump static error, worst of ten seeds (project row) | ≤ 5 ps | 4.66 to 4.93 over the three corners, worst 4.93 at ss_hot | | | pd_cp, schematic, CI run of d7f92ef |
+
+Spacing error is the largest |spacing − T/8| over the eight spacings P1 to P2, ..., P7 to
+P8 and the wrap from P8 to the next cycle's P1, for each mismatch seed in the band the
+controller would choose and with VCTRL where that seed's own detector and pump deliver
+zero net charge, over seeds 1 to 4 at 3.2 and 4.0 GHz (line_mc bench, threshold sigma
+20 mV/√nfin on every device of dll_core). The one tt run so far (seed 1, 4.0 GHz, by hand
+at be97e91) has the seed's static error at +0.65 ps, so the stages' own mismatch sets the
+5.98 ps. A simulated-sensitivity estimate at tt (band 3, VMID) puts one spacing at about
+2.1 ps sigma against the plan's 0.7 ps, led by the stage's pull-up mirror and the tap
+buffers' input stage.
 
 The model bench also prints how far the supply can drift slowly after lock before VCTRL
 leaves the window: 34.2 mV at tt, 28.9 mV at ss_hot and 55.8 mV at ff_cold. This is a
@@ -66,7 +78,7 @@ per-frequency bandwidths are 35.1, 35.4, 38.0, 37.9 and 39.0 MHz at tt, 29.4, 29
 to 4.0 GHz.
 
 The loop bench runs at 4.0 GHz at tt and ss_hot and at 3.2 GHz at ff_cold. Its band search
-chose band 4, 0 and 7, and the loop settled with VCTRL at 0.412, 0.339 and 0.363 V. P8
+chose band 4, 0 and 7, and the loop settled with VCTRL at 0.410, 0.339 and 0.363 V. P8
 settles early in every case (the signed error is negative). `locked` also needs the
 transistor FLD outputs to show the pattern of correct lock, and VHI and VLO to read low,
 at every CKDIV edge of the hold. The transistor loop's time constant is 4.65, 4.51 and
@@ -181,7 +193,7 @@ characterisation wrote.
 | Block | File | Function |
 | --- | --- | --- |
 | receiver | `spice/receiver.sp` | inverter chain from CKIN to the line's true and complement inputs and the divider |
-| delay_line | `spice/delay_line.sp` | eight pseudo-differential starved stages on VREG, eight switched-capacitor bands about 8% apart, ten equal tap buffers |
+| delay_line | `spice/delay_line.sp` | eight pseudo-differential starved stages on VREG, eight switched-capacitor bands about 8% apart, eleven equal tap buffers (P0, PS, P1 to P8, and P8D for the detector) |
 | phase_detector | `spice/phase_detector.sp` | tri-state detector with its own fast flip-flops, arming latch and missing-edge detector |
 | charge_pump | `spice/charge_pump.sp` | current-steering pump on a switched-capacitor current reference clocked by CKDIV, amplifier-held dummy branch, C_LF, preset switches, and two clocked window comparators with their own preamplifiers |
 | false_lock_detector | `spice/false_lock_detector.sp` | eight samplers on PS, a held register and the CKDIV-domain register |
@@ -214,7 +226,9 @@ make test     # the project's tests, the whole sign-off run and the pending list
 `.ci/run` calls `make test`. A bench runs alone at one corner with
 `signoff sim signoff/ramtine.toml BENCH --corner CORNER` (line, model, loop, pd_cp, and
 logic without a corner). A block's own bench runs with
-`benches/ngrun CORNER benches/tb_BLOCK.sp`, the crossings with `make crossings`, the model
+`benches/ngrun CORNER benches/tb_BLOCK.sp`, the crossings with `make crossings`, the
+report of every row at each corner's wire load and at twice it with `make wire-load`
+(hours of CPU, not part of CI), the model
 alone with `make model` and `build/model/ramtine_model`, and the behavioural loop that set
 the loop's numbers with `make behavioural`.
 
