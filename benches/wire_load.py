@@ -88,6 +88,7 @@ class Run:
     wall_s: float = None
     cpu_s: float = None
     started: str = ""
+    revision: str = ""
     output: str = ""
 
     @property
@@ -376,6 +377,7 @@ def signoff_command(run, config=CONFIG):
 def execute(run, config=CONFIG):
     """Run signoff sim once; its output goes beside its folder, which signoff empties."""
     run.started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    run.revision = revision()
     begin = time.monotonic()
     with open(run.folder + ".log", "w") as log:
         process = subprocess.Popen(signoff_command(run, config), cwd=ROOT, stdout=log,
@@ -392,7 +394,8 @@ def execute(run, config=CONFIG):
 def save(run):
     with open(run.folder + ".json", "w") as handle:
         json.dump({key: getattr(run, key) for key in ("bench", "corner", "load", "exit_code",
-                                                      "wall_s", "cpu_s", "started")}, handle)
+                                                      "wall_s", "cpu_s", "started",
+                                                      "revision")}, handle)
 
 
 def restore(run):
@@ -406,6 +409,7 @@ def restore(run):
         return run
     for key in ("exit_code", "wall_s", "cpu_s", "started"):
         setattr(run, key, saved.get(key))
+    run.revision = saved.get("revision") or "not recorded"
     return run
 
 
@@ -466,8 +470,9 @@ def report(path, context):
         f"run at every corner once as the corner stands and once with ``--at "
         f"wire_c={DOUBLED_WIRE_C}``, and each row's margin is compared. Every figure is from "
         "the schematic, made by ``signoff sim`` through "
-        f"``python3 {GENERATOR}`` at revision ``{context['revision']}``, with runs from "
-        f"{context['first']} to {context['last']} under ``{context['root']}``.", "",
+        f"``python3 {GENERATOR}`` at revision {context['revision']}. The runs started "
+        f"between {context['first']} and {context['last']} and are kept under "
+        f"``{context['root']}``.", "",
         "A margin is signed and given in the row's unit, and it is positive when the row is met. "
         "For a row with a lower and an upper limit it is the smaller of the two. Where a bench "
         "prints several values under one name, the one with the least margin is shown.", ""]
@@ -648,7 +653,6 @@ def main(argv=None):
     if unknown:
         raise WireLoadError(f"unknown bench or corner: {' '.join(sorted(unknown))}")
     os.makedirs(root, exist_ok=True)
-    tree = revision()
 
     if options.no_run:
         for run in runs.values():
@@ -673,7 +677,8 @@ def main(argv=None):
     context = {
         "rows": rows, "runs": runs, "cells": cells, "corners": corner_names,
         "benches": benches, "run_benches": run_benches, "no_bench": no_bench,
-        "revision": tree, "root": root, "partial": partial,
+        "revision": ", ".join(sorted({run.revision for run in runs.values() if run.revision}))
+                    or "none (nothing was run)", "root": root, "partial": partial,
         "first": starts[0] if starts else "none", "last": starts[-1] if starts else "none",
         "pending_rows": {key.split(":", 2)[2] for key in pending
                          if key.startswith("ramtine:spec:")},

@@ -223,3 +223,8 @@ def test_report_names_the_bench_with_no_corners(recorded_report):
 def test_a_partial_run_may_not_write_the_project_report():
     with pytest.raises(wl.WireLoadError):
         wl.main(["--config", CONFIG, "--root", RUNS, "--benches", "pd_cp", "--no-run"])
+
+
+def test_report_names_the_revision_of_the_runs(recorded_report):
+    _, text = recorded_report
+    assert "at revision hand-made." in text
