@@ -173,7 +173,7 @@ under their own names.
        of net pump charge, so the seed's static error is in its spacings. The pump's bias
        loop and the tap buffers in the pd_cp mismatch set are not built, pending ``L1``. On
        the switched-capacitor reference the pd_cp bench's worst seed is 4.93 ps at ss_hot,
-       inside 5 ps with little margin.
+       inside 5 ps with little margin, and at tt with the wire load doubled it reads 5.95 ps.
    * - L2
      - high
      - The search level sat 12.5 mV inside VHI, so lock could sit where VHI reads high with
