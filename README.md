@@ -35,50 +35,51 @@ sequence from reset on CKDIV, judges lock, and steps the interpolator's code.
 Every figure below is from the schematic (pre-layout, ASAP7 models, ngspice 45) or from
 the event-driven model run on tables that the same bench characterised from the schematic
 at that corner. Nothing is from an extracted layout. The figures come from
-`signoff sim signoff/ramtine.toml BENCH --corner CORNER` run by hand. The tt line, model
-and loop figures are from revision d45f4d9, where the detector reads its own buffer P8D.
-The ss_hot and ff_cold figures are older (line and model benches at 2a965c2, loop bench at
-8ac3a01), from before P8D, and the whole `make test` on a clean clone at d7f92ef gave the
-same worst figure over the corners for every row then.
+the whole `make test` on a clean clone of revision 7f8fc71, where the detector reads its
+own buffer P8D (`build/signoff/ramtine/spec/BENCH/CORNER/command.log` of that run). The tt
+line, model and loop figures match the runs by hand at d45f4d9.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.578 | 2.142 | 2.925 | line, schematic |
-| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.199 | 4.692 | 7.325 | line, schematic |
-| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 62.2 | 57.7 | 62.7 | line, schematic |
-| Window levels where a band stops the clock (project row) | 0 | 0 | 2, unmet | 0 | line, schematic |
+| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.578 | 2.146 | 2.930 | line, schematic |
+| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.199 | 4.708 | 7.359 | line, schematic |
+| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 62.2 | 57.6 | 62.6 | line, schematic |
+| Window levels where a band stops the clock (project row) | 0 | 0 | 3, unmet | 0 | line, schematic |
 | Lock time from reset, worst (`model.lock_ns`) | ≤ 600 ns | 382.3 | 382.3 | 382.3 | model on that corner's tables |
 | Locks on the wrong cycle (`model.wrong_cycle_locks`) | 0 | 0 | 0 | 0 | model on that corner's tables |
-| Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 30.4 to 39.5 | 28.4 to 35.4 | 35.6 to 39.3 | model on that corner's tables |
+| Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 30.4 to 39.5 | 28.9 to 36.0 | 35.7 to 43.0 | model on that corner's tables |
 | Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop, schematic |
-| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 1.74 | 2.46 | 1.25 | loop, schematic |
-| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 13.1 | 8.4 | 16.0 | loop, schematic and model |
-| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 0.685 | 0.523 | 0.843 | loop, schematic |
-| Adjacent-phase spacing error under mismatch (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.98, unmet (seed 1, 4.0 GHz, by hand) | | | line_mc, schematic |
+| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 1.74 | 2.12 | 1.09 | loop, schematic |
+| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 13.1 | 4.3 | 16.4 | loop, schematic and model |
+| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 0.685 | 0.525 | 0.845 | loop, schematic |
+| Adjacent-phase spacing error under mismatch (`line_mc.spacing_error_ps`) | ≤ 3 ps | 7.86, unmet | no figure, a run stopped | no figure, a seed had no zero | line_mc, schematic |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
-| Detector and pump static error, worst of ten seeds (project row) | ≤ 5 ps | 4.66 to 4.93 over the three corners, worst 4.93 at ss_hot | | | pd_cp, schematic, CI run of d7f92ef |
+| Detector and pump static error, worst of ten seeds (project row) | ≤ 5 ps | 4.66 | 4.93 | 4.89 | pd_cp, schematic |
 
 Spacing error is the largest |spacing − T/8| over the eight spacings P1 to P2, ..., P7 to
 P8 and the wrap from P8 to the next cycle's P1, for each mismatch seed in the band the
 controller would choose and with VCTRL where that seed's own detector and pump deliver
 zero net charge, over seeds 1 to 4 at 3.2 and 4.0 GHz (line_mc bench, threshold sigma
-20 mV/√nfin on every device of dll_core). The one tt run so far (seed 1, 4.0 GHz, by hand
-at be97e91) has the seed's static error at +0.65 ps, so the stages' own mismatch sets the
-5.98 ps. A simulated-sensitivity estimate at tt (band 3, VMID) puts one spacing at about
+20 mV/√nfin on every device of dll_core). At tt the seeds' static errors lie between −3.0
+and +2.8 ps and their spacing errors between 2.8 and 7.9 ps, with the worst (seed 1,
+3.2 GHz) at a static error of only +1.5 ps, so the stages' own mismatch sets it. The bench
+took 1517 CPU s at tt against its 1200 s aim. At ss_hot one seed's run stopped on its time
+step, and at ff_cold one seed found no zero of the pump's current near its band's level,
+so neither corner has a figure yet. A simulated-sensitivity estimate at tt (band 3, VMID) puts one spacing at about
 2.1 ps sigma against the plan's 0.7 ps, led by the stage's pull-up mirror and the tap
 buffers' input stage.
 
 The model bench also prints how far the supply can drift slowly after lock before VCTRL
-leaves the window: 34.2 mV at tt, 28.9 mV at ss_hot and 55.8 mV at ff_cold. This is a
+leaves the window: 34.8 mV at tt, 33.1 mV at ss_hot and 59.6 mV at ff_cold. This is a
 figure of the project with no limit. Worst-case lock is the same run at every corner
 (3.2 GHz, a start with the samplers late), since the sequence's fixed steps set it. The
-per-frequency bandwidths are 35.1, 35.4, 38.0, 37.9 and 39.0 MHz at tt, 29.4, 29.6, 28.4,
-32.5 and 35.4 MHz at ss_hot, and 35.6, 39.3, 36.1, 36.0 and 38.0 MHz at ff_cold, from 3.2
+per-frequency bandwidths are 30.4, 34.8, 37.1, 36.7 and 39.5 MHz at tt, 28.9, 31.1, 31.8,
+33.3 and 36.0 MHz at ss_hot, and 35.7, 40.4, 37.2, 37.6 and 43.0 MHz at ff_cold, from 3.2
 to 4.0 GHz.
 
 The loop bench runs at 4.0 GHz at tt and ss_hot and at 3.2 GHz at ff_cold. Its band search
-chose band 4, 0 and 7, and the loop settled with VCTRL at 0.410, 0.339 and 0.363 V. P8
+chose band 4, 0 and 7, and the loop settled with VCTRL at 0.410, 0.337 and 0.362 V. P8
 settles early in every case (the signed error is negative). `locked` also needs the
 transistor FLD outputs to show the pattern of correct lock, and VHI and VLO to read low,
 at every CKDIV edge of the hold. The transistor loop's time constant is 4.65, 4.51 and
