@@ -5,12 +5,12 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import linemeasure  # noqa: E402
+import loop  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 import mismatch  # noqa: E402
 import pd_cp_mismatch  # noqa: E402
@@ -48,7 +48,6 @@ FIRST_LEVELS = (-0.015, -0.045)
 # A zero outside its two levels by more than this gets a run of its own.
 EXTRAPOLATE = 0.002
 
-PI_CODE = {"SELE0": 1, "SELO0": 1}
 CLOCK_START = 100e-12
 CLOCK_EDGE = 25e-12
 LINE_TAPS = [f"p{k}" for k in range(9)]
@@ -109,17 +108,6 @@ def seed_netlist(source, seed):
     return text, values
 
 
-def controls(vdd):
-    levels = {"EN": 1, "PRESET": 0, "FASTSEL": 0, "REGEN": 1, "REGFAST": 0}
-    for index in range(4):
-        levels[f"SELE{index}"] = PI_CODE.get(f"SELE{index}", 0)
-        levels[f"SELO{index}"] = PI_CODE.get(f"SELO{index}", 0)
-    for index in range(1, 17):
-        levels[f"W{index}"] = 0
-    return "".join(f"v{name.lower()} {name.lower()} 0 {vdd * level:g}\n"
-                   for name, level in levels.items())
-
-
 def columns(tap):
     return ["time"] + [f"v(xcore.{name})" for name in LINE_TAPS + ([tap] if tap != "p8" else [])] \
         + ["v(xcore.vreg)", "i(vforce)"]
@@ -141,7 +129,7 @@ vck src 0 pulse(0 {vdd:g} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {period 
 rsrc src ckin 50
 cpad ckin 0 60f
 
-{controls(vdd)}
+{linemeasure.controls(vdd, enable=1)}
 {linemeasure.CORE}
 {linemeasure.LOADS}
 * VCTRL forced, band bits stepped; i(vforce) is the pump's net current into VCTRL
@@ -392,19 +380,6 @@ def frequency_runs(folder, corner, vdd, frequency, tap, seeds):
     return results
 
 
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise lm.MeasureError("not set: " + " ".join(missing))
-    return os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"]
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="write the header and netlist for a hand run at this corner")
@@ -414,13 +389,12 @@ def main():
                         help="input frequencies in Hz")
     options = parser.parse_args()
     if options.corner:
-        import loop
         folder = options.folder or os.path.join(os.environ.get("TMPDIR", "/tmp"), "ramtine-runs",
                                                 "line_mc", options.corner)
         loop.hand_environment(options.corner, folder)
     seeds, frequencies = options.seeds, options.frequencies
-    corner, vdd, folder = environment()
-    before = child_cpu()
+    corner, vdd, folder = pd_cp_mismatch.environment()
+    before = loop.child_cpu()
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         blocks = handle.read()
     with open(os.path.join(ROOT, "spice", "dll_core.sp")) as handle:
@@ -455,7 +429,7 @@ def main():
         local = worst([{"error": result.error} for result in found_seeds])
         print(f"spacing_error_ps_{suffix} = {local['error'] * 1e12:.3f}")
     found = worst(results)
-    cpu = child_cpu() - before
+    cpu = loop.child_cpu() - before
     print(f"spacing_error_ps = {found['error'] * 1e12:.3f}")
     print(f"worst_seed = {found['seed']}")
     print(f"worst_frequency_ghz = {found['frequency'] / 1e9:.1f}")

@@ -64,10 +64,10 @@ closs clkloss 0 1f
 """ + "".join(f"cfld{k} fld{k} 0 1f\n" for k in range(1, 9))
 
 
-def controls(vdd):
-    """Static sources on the core's control inputs: detector disarmed, preset off,
-    regulator on, interpolator on its first pair."""
-    levels = {"EN": 0, "PRESET": 0, "FASTSEL": 0, "REGEN": 1, "REGFAST": 0}
+def controls(vdd, enable=0):
+    """Static sources on the core's control inputs: detector armed as enable says (disarmed
+    by default), preset off, regulator on, interpolator on its first pair."""
+    levels = {"EN": enable, "PRESET": 0, "FASTSEL": 0, "REGEN": 1, "REGFAST": 0}
     for index in range(4):
         levels[f"SELE{index}"] = PI_CODE.get(f"SELE{index}", 0)
         levels[f"SELO{index}"] = PI_CODE.get(f"SELO{index}", 0)
