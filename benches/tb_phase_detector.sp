@@ -30,6 +30,8 @@ Nbp8p c8 p8i vregb vregb pmos_slvt l=20n nfin=3
 Nbp8n c8 p8i 0 0 nmos_slvt l=20n nfin=3
 Xtap0 c0 p0 vregb 0 delay_line_buffer
 Xtap8d c8 p8d vregb 0 delay_line_buffer
+cw_c0 c0 0 {wire_c}
+cw_c8 c8 0 {wire_c}
 cw_p0 p0 0 {wire_c}
 cw_p8d p8d 0 {wire_c}
 
