@@ -96,6 +96,18 @@ Slow bands stop passing 4.0 GHz at ss_hot (open)
    was kept, 2- and 3-fin or 160 nm keepers, two starved inverters a stage); the others
    lost the fast end or stopped band 7 at 3.2 GHz too. The controller never drives band 7
    at 4.0 GHz at ss_hot, and the line bench counts these levels in ``stopped_levels``.
+   Once the detector read its own buffer P8D on c8, band 7 also stopped at the search level
+   at 4.0 GHz at ss_hot (3 levels, CI run of 7f8fc71), since the buffer's input stage loads
+   c8 a little more than the dummy it replaced. No fix has gone in yet.
+
+Spacing error 7.86 ps under mismatch at tt (open)
+   The line_mc bench reads 7.86 ps at tt over four seeds (CI run of 7f8fc71), with the
+   worst seed's static error at only +1.5 ps, so the stages set it. Simulated sensitivities
+   at tt (band 3, VMID, 10 mV on one device at a time) put one spacing at about 2.1 ps
+   sigma. The largest shares are the stage's 16-fin pull-up mirror (1.24 ps) and the tap
+   buffer's 3-fin input NMOS (1.20 ps), ahead of the starving devices and keepers (0.4 to
+   0.5 ps each), so more fins on the starving devices alone cannot reach 0.7 ps a stage.
+   The redesign of the pull-up mirror and the tap buffer's input stage has not gone in yet.
 
 Line bench paired the wrong edges
    Pairing P8 with P0 by edge count was one period off where band 7 at 4 GHz lost its first
