@@ -44,10 +44,10 @@ Nmir_d mir mir VDD VDD pmos_slvt l=40n nfin=7 $ 7 fins: balanced gate at the ful
 Nmir_o gate mir VDD VDD pmos_slvt l=40n nfin=7 $ same as its diode
 
 * pass device, disable pull-up and bleed
-Npass VREG gate VDD VDD pmos_lvt l=20n nfin=576 $ 576 fins: 0.6 mA at 80 mV with the gate at 0.40 V, ss_hot; lvt leaks a third of slvt for the same drive
+Npass VREG gate VDD VDD pmos_lvt l=20n nfin=2304 $ 2304 fins: 2.6 mA at 80 mV with the gate at 0.40 V, ss_hot; lvt leaks a third of slvt for the same drive
 Ngate_off gate EN VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: pulls the gate to VDD when off
 Nbleed VREG nbias VSS VSS nmos_slvt l=40n nfin=6 $ 3x the bias, 16 uA: holds VREG against pass leakage at no load
-Cdecap VREG VSS {300p*cap_scale} $ dominant pole, 58 deg at ff_cold; 100 MHz rejection
+Cdecap VREG VSS {1.2n*cap_scale} $ dominant pole with four times the pass device; 100 MHz rejection
 
 * wiring
 Cw_enb enb VSS {wire_c}
