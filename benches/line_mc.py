@@ -6,7 +6,7 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import linemeasure  # noqa: E402
@@ -15,42 +15,60 @@ import loopmeasure as lm  # noqa: E402
 import mismatch  # noqa: E402
 import pd_cp_mismatch  # noqa: E402
 import pumpstart  # noqa: E402
+import spicerun  # noqa: E402
 import window  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BLOCKS = ["receiver", "delay_line", "phase_detector", "charge_pump", "false_lock_detector",
-          "interpolator", "divider", "regulator"]
 
 FREQUENCIES = (3.2e9, 4.0e9)
 
 # Every device of dll_core gets delvtrand of sigma 20 mV/sqrt(nfin) (mismatch.SIGMA_ONE_FIN),
-# drawn from random.Random(seed). Four seeds fit the 20 CPU minutes a corner: the core costs
-# about 3.5 CPU s a cycle at T/80, the first seed at a frequency takes about 60 cycles (all
-# eight bands, then its zero) and each later one about 31 to 43.
+# drawn from random.Random(seed). The mismatch-free copy is written the same way with every
+# draw set to zero, and gives each frequency's band and the first guess of each seed's zero.
 SEEDS = (1, 2, 3, 4)
+NOMINAL = "nominal"
 CPU_LIMIT = 1200.0
 
-# Schedule in input cycles. A run starts from the DC point with the pump's reference
-# settled; a band step at fixed VCTRL settles within a cycle, and a VCTRL step within
-# two (the line's pull-up replica), so each level waits three. The pump's current is
-# averaged over one whole CKDIV cycle, over which it is periodic.
-START_CYCLES = 4
+# Schedule in input cycles. From the DC point the line reads its settled delay from the
+# second cycle on, and the pump's current from the fourth; after a VCTRL step both take two
+# cycles (ss_hot, 3.2 GHz), and after a band step at fixed VCTRL the line takes one. The
+# current is averaged over one whole CKDIV cycle, over which it is periodic; its ripple
+# over the cycle is about 0.2 ps in delay.
+START_CYCLES = 3
+BAND_START_CYCLES = 2
 BAND_SETTLE_CYCLES = 1
 BAND_READ_CYCLES = 2
-LEVEL_SETTLE_CYCLES = 3
+LEVEL_SETTLE_CYCLES = 2
 CKDIV_RATIO = 8
 AVERAGE_CYCLES = CKDIV_RATIO
 
-# Zero levels of a seed lie this far either side of the guess; the first seed at a
-# frequency has no guess and starts from the search level down.
-BRACKET = 0.008
-FIRST_LEVELS = (-0.015, -0.045)
-# A zero outside its two levels by more than this gets a run of its own.
+# Zero search in volts. The mismatch-free copy starts just below the search level, since
+# its band is the slowest that fits there. A zero between two levels at most CLOSE apart,
+# or within EXTRAPOLATE of the nearer of two, is taken; otherwise the next level goes to
+# the estimate (a quarter beyond it when it lies outside every level, at most REACH
+# further). Where the current does not fall between the outer two levels, the search
+# widens by WIDEN, doubled with every level. The line's delay is straight within 3% over
+# 40 mV of VCTRL (ss_hot, 3.2 GHz).
+FIRST_LEVELS = (-0.006, -0.030)
+CLOSE = 0.024
 EXTRAPOLATE = 0.002
+MIN_STEP = 0.004
+REACH = 0.060
+WIDEN = 0.015
+SEARCH_RUNS = 4
+
+# ngspice does not recover from a failed Newton step on this core, and every shorter
+# retry fails too. A run that stops part-way is repeated at a finer fixed step, and later
+# runs of this frequency start there. A run whose operating point fails is repeated with
+# the input clock high at the start, which puts every latch in another state.
+STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 160)
+STARTS = ("low", "high")
 
 CLOCK_START = 100e-12
 CLOCK_EDGE = 25e-12
 LINE_TAPS = [f"p{k}" for k in range(9)]
+
+_finest = 0
 
 
 class Segment:
@@ -72,7 +90,7 @@ def schedule(plan, period):
             raise lm.MeasureError(f"no band {band} or kind {kind}")
         step = 0.0 if position == 0 else end
         if position == 0:
-            settle = START_CYCLES
+            settle = BAND_START_CYCLES if kind == "band" else START_CYCLES
         elif kind == "band" and vctrl == plan[position - 1][1]:
             settle = BAND_SETTLE_CYCLES
         else:
@@ -94,13 +112,16 @@ def detector_tap(netlist):
 
 
 def seed_netlist(source, seed):
-    """The blocks and dll_core with the seed's mismatch, less the false-lock detector's
-    CKDIV-domain register.
+    """The blocks and dll_core with the seed's mismatch (none for NOMINAL), less the
+    false-lock detector's CKDIV-domain register.
 
     The register's flops take their draws, so every other device keeps its value; they
     sit on VDD behind the samplers and load no tap (see linemeasure.circuit).
     """
-    text, values = mismatch.write(source, seed, ["dll_core"])
+    if seed == NOMINAL:
+        text, values = mismatch.write(source, 1, ["dll_core"], keep=lambda path: False)
+    else:
+        text, values = mismatch.write(source, seed, ["dll_core"])
     text = linemeasure.drop_instances(
         text, "false_lock_detector_dll_core_xfalselock",
         lambda nets, cell: cell.startswith("false_lock_detector_flop") and nets[4] == "vdd",
@@ -113,7 +134,21 @@ def columns(tap):
         + ["v(xcore.vreg)", "i(vforce)"]
 
 
-def deck(title, netlist, corner, vdd, period, segments, tap, steps_per_cycle):
+def clock_source(vdd, period, start="low"):
+    """The input clock, with its rising edges from CLOCK_START + k T. A high start adds a
+    source in series that holds the input high at the operating point and ramps away by
+    CLOCK_START / 2."""
+    pulse = (f"pulse(0 {vdd:g} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+             f"{period / 2 - CLOCK_EDGE:.6g} {period:.6g})")
+    if start == "low":
+        return f"vck src 0 {pulse}\n"
+    if start == "high":
+        return f"vck src kick {pulse}\nvkick kick 0 pwl(0 {vdd:g} {CLOCK_START / 2:g} 0)\n"
+    raise lm.MeasureError(f"no clock start '{start}'")
+
+
+def deck(title, netlist, corner, vdd, period, segments, tap, steps_per_cycle, start="low",
+         vreg=None):
     spans = [(segment.step, segment.ready, segment.end) for segment in segments]
     order = [(segment.band, index) for index, segment in enumerate(segments)]
     sources = linemeasure.control_sources(vdd, [segment.vctrl for segment in segments],
@@ -125,8 +160,7 @@ def deck(title, netlist, corner, vdd, period, segments, tap, steps_per_cycle):
 .include {netlist}
 
 vdd vdd 0 {vdd:g}
-vck src 0 pulse(0 {vdd:g} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {period / 2 - CLOCK_EDGE:.6g} {period:.6g})
-rsrc src ckin 50
+{clock_source(vdd, period, start)}rsrc src ckin 50
 cpad ckin 0 60f
 
 {linemeasure.controls(vdd, enable=1)}
@@ -134,9 +168,11 @@ cpad ckin 0 60f
 {linemeasure.LOADS}
 * VCTRL forced, band bits stepped; i(vforce) is the pump's net current into VCTRL
 {sources}
-.ic v(xcore.vreg)={{0.88*vdd}}
+.ic v(xcore.vreg)={f"{vreg:.4f}" if vreg else "{0.88*vdd}"}
 {pumpstart.initial_conditions("xcore.xpump", corner, ckdiv)}{pumpstart.latch_nodesets("xcore.xpump", vdd)}
-.options method=trap rshunt=1e9
+* Gmin stepping never finds this core's operating point and takes about 17 CPU s to
+* give up, so source stepping goes first.
+.options method=trap rshunt=1e9 gminsteps=0
 .tran 1e-12 {stop:.6g} 0 {period / steps_per_cycle:.4g}
 .control
 set wr_singlescale
@@ -146,6 +182,56 @@ wrdata out.txt {' '.join(columns(tap)[1:])}
 .endc
 .end
 """
+
+
+def stopped_at_start(log):
+    """True when a run's log shows its operating point failed, False when the transient
+    stopped part-way; a log with neither fails."""
+    lowered = log.lower()
+    if "transient op failed" in lowered or "initial timepoint" in lowered:
+        return True
+    if "timestep too small" in lowered:
+        return False
+    raise lm.MeasureError("the log shows no stop on the time step")
+
+
+def simulate(folder, name, text, start=0):
+    """Run text(steps per cycle, clock start) until a run finishes, stepping along
+    STEPS_PER_CYCLE after a stop part-way and along STARTS (from index start) after a
+    failed operating point.
+
+    Returns (folder name of the run that finished, its steps per cycle, the index of its
+    start, CPU s of all tries).
+    """
+    global _finest
+    steps = _finest
+    seconds = 0.0
+    while True:
+        place = name + (f"_t{STEPS_PER_CYCLE[steps]}" if steps else "") \
+            + ("" if start == 0 else f"_{STARTS[start]}")
+        before = loop.child_cpu()
+        try:
+            spicerun.run(folder, place, text(STEPS_PER_CYCLE[steps], STARTS[start]))
+        except lm.MeasureError as error:
+            seconds += loop.child_cpu() - before
+            try:
+                with open(os.path.join(folder, place, "run.log")) as handle:
+                    at_start = stopped_at_start(handle.read())
+            except (OSError, lm.MeasureError):
+                raise error from None
+            if at_start and start + 1 < len(STARTS):
+                start += 1
+            elif not at_start and steps + 1 < len(STEPS_PER_CYCLE):
+                steps += 1
+                _finest = max(_finest, steps)
+            else:
+                raise
+            print(f"line_mc: {place} stopped "
+                  f"{'at its operating point' if at_start else 'part-way'}, run again",
+                  file=sys.stderr, flush=True)
+            continue
+        seconds += loop.child_cpu() - before
+        return place, STEPS_PER_CYCLE[steps], start, seconds
 
 
 def walks(edges, ready, end):
@@ -225,6 +311,20 @@ def spacing_errors(spacings, period):
     return [abs(value - period / 8) for value in spacings]
 
 
+def alternating(spacings):
+    """Half the difference of the mean odd and mean even spacing.
+
+    Spacing k runs from tap Pk to the next tap (the eighth from P8 to the next cycle's
+    P1), and the odd ones start on an odd tap: P1-P2, P3-P4, P5-P6 and P7-P8. The wrap is
+    even, so a static error adds its eighth part to it with the opposite sign.
+    """
+    if len(spacings) != 8 or any(not math.isfinite(value) for value in spacings):
+        raise lm.MeasureError("8 finite spacings are needed")
+    odd = sum(spacings[0::2]) / 4
+    even = sum(spacings[1::2]) / 4
+    return (odd - even) / 2
+
+
 def band_choice(delays, period):
     """The slowest band whose line delay at the search level is at most T.
 
@@ -244,18 +344,62 @@ def band_choice(delays, period):
     return None, band + 1
 
 
-def zero_point(points):
-    """VCTRL at zero net pump current, and the two points nearest it.
+def zero_search(points, floor, ceiling):
+    """The zero of net pump current from the points of one band, or the next level to run.
 
-    points holds (vctrl, current, ...) tuples. The zero is the least-squares line's
-    through all of them, which must fall with VCTRL: a faster line must draw charge off
-    VCTRL.
+    points hold (vctrl, current, ...). Returns (zero, [the two points around it]) once
+    found, else (None, next level). The current must fall with VCTRL, since a faster line
+    draws charge off VCTRL; a rise between neighbours fails.
     """
-    zero, slope = pd_cp_mismatch.zero_crossing([(point[0], point[1]) for point in points])
-    if slope >= 0:
-        raise lm.MeasureError(f"the pump's current rises with VCTRL ({slope:.3g} A/V)")
-    near = sorted(points, key=lambda point: abs(point[0] - zero))[:2]
-    return zero, sorted(near, key=lambda point: point[0])
+    ordered = sorted(points, key=lambda point: point[0])
+    if len(ordered) < 2:
+        raise lm.MeasureError("a zero search needs two levels or more")
+    if any(not math.isfinite(value) for point in ordered for value in point[:2]):
+        raise lm.MeasureError("a level's VCTRL or current is not a finite number")
+    for low, high in zip(ordered, ordered[1:]):
+        if low[0] == high[0]:
+            raise lm.MeasureError(f"the level {low[0]:.4f} V was run twice")
+        if low[1] < 0 < high[1]:
+            raise lm.MeasureError(f"the pump's current rises with VCTRL between "
+                                  f"{low[0]:.4f} and {high[0]:.4f} V")
+
+    # bracketed
+    for low, high in zip(ordered, ordered[1:]):
+        if low[1] >= 0 >= high[1] and low[1] > high[1]:
+            zero = low[0] + low[1] * (high[0] - low[0]) / (low[1] - high[1])
+            near = min(zero - low[0], high[0] - zero)
+            if high[0] - low[0] <= CLOSE or near <= EXTRAPOLATE:
+                return zero, [low, high]
+            return None, zero
+
+    # one side: the zero lies beyond the outermost level
+    above = ordered[0][1] > 0
+    inner, outer = (ordered[-2], ordered[-1]) if above else (ordered[1], ordered[0])
+    slope = (outer[1] - inner[1]) / (outer[0] - inner[0])
+    direction = 1.0 if above else -1.0
+    if slope < 0:
+        zero = outer[0] - outer[1] / slope
+        if abs(zero - outer[0]) <= EXTRAPOLATE:
+            return zero, sorted([inner, outer], key=lambda point: point[0])
+        step = min(max(1.25 * abs(zero - outer[0]), MIN_STEP), REACH)
+    else:
+        step = WIDEN * 2 ** (len(ordered) - 2)
+    level = min(max(outer[0] + direction * step, floor), ceiling)
+    if abs(level - outer[0]) < MIN_STEP / 2:
+        raise lm.MeasureError(f"no zero of the pump's current between {floor:.3f} and "
+                              f"{ceiling:.3f} V")
+    return None, level
+
+
+def second_level(point, slope):
+    """The level after a seed's first, a quarter beyond the zero on the mismatch-free
+    copy's slope of current against VCTRL, and at least MIN_STEP away."""
+    if not slope < 0:
+        raise lm.MeasureError(f"the mismatch-free copy's current rises with VCTRL ({slope:.3g} A/V)")
+    step = -1.25 * point[1] / slope
+    if abs(step) < MIN_STEP:
+        step = math.copysign(MIN_STEP, step)
+    return point[0] + max(min(step, REACH), -REACH)
 
 
 def interpolate(near, zero):
@@ -272,38 +416,59 @@ def interpolate(near, zero):
     return delay, spacings
 
 
-def worst(results):
-    """The result with the largest spacing error; results hold dicts with 'error'."""
+def worst(results, key="error"):
+    """The result with the largest |result[key]|; results hold dicts."""
     if not results:
         raise lm.MeasureError("no result to pick the worst from")
-    if any(not math.isfinite(result["error"]) for result in results):
-        raise lm.MeasureError("a spacing error is not a finite number")
-    return max(results, key=lambda result: result["error"])
+    if any(not math.isfinite(result[key]) for result in results):
+        raise lm.MeasureError(f"a {key} is not a finite number")
+    return max(results, key=lambda result: abs(result[key]))
 
 
 class Seed:
-    """The runs of one seed at one frequency."""
+    """The runs of one mismatch copy at one frequency.
 
-    def __init__(self, folder, corner, vdd, frequency, seed, netlist, tap):
+    VREG starts each run where the copy's last run left it, and a seed's first run where
+    the mismatch-free copy's did. From 0.88 VDD the regulator takes about ten cycles to
+    settle, by up to 10 mV (ss_hot), which would move the band reads by a few ps.
+    """
+
+    def __init__(self, folder, corner, vdd, frequency, seed, netlist, tap, vreg=None):
         self.folder, self.corner, self.vdd = folder, corner, vdd
+        self.vreg = vreg
+        self.frequency = frequency
         self.period = 1.0 / frequency
         self.seed, self.netlist, self.tap = seed, netlist, tap
-        self.tag = f"seed{seed}_{frequency / 1e9:.1f}".replace(".", "g")
+        name = NOMINAL if seed == NOMINAL else f"seed{seed}"
+        self.tag = f"{name}_{frequency / 1e9:.1f}".replace(".", "g")
         self.search = window.SEARCH * vdd
         self.delays = {}
         self.points = {}
         self.runs = 0
+        self.start = 0
+        self.cpu = 0.0
 
     def run(self, plan):
         segments = schedule(plan, self.period)
         name = f"{self.tag}_run{self.runs}"
         self.runs += 1
-        title = f"Ramtine line under mismatch, seed {self.seed}, {1e-9 / self.period:.1f} GHz"
-        texts = [deck(title, self.netlist, self.corner, self.vdd, self.period, segments,
-                      self.tap, steps)
-                 for steps in (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE)]
-        place, _ = linemeasure.simulate(self.folder, name, texts)
+        title = (f"Ramtine line under mismatch, {self.tag.split('_')[0]}, "
+                 f"{1e-9 / self.period:.1f} GHz")
+
+        def text(steps, start):
+            return deck(title, self.netlist, self.corner, self.vdd, self.period, segments,
+                        self.tap, steps, start, self.vreg)
+
+        # a copy whose operating point needed another start keeps it
+        place, steps, self.start, seconds = simulate(self.folder, name, text, self.start)
+        self.cpu += seconds
+        cycles = (segments[-1].end - CLOCK_START) / self.period
+        print(f"line_mc: {place}: {len(segments)} level(s), {cycles:.0f} cycles at T/{steps}, "
+              f"{seconds:.0f} CPU s", file=sys.stderr, flush=True)
+
         table, edges = read_run(os.path.join(self.folder, place, "out.txt"), self.tap)
+        self.vreg = lm.average_power(table["time"], table["v(xcore.vreg)"], 1.0,
+                                     segments[-1].end - self.period, segments[-1].end)
         for segment in segments:
             delay, spacings = readout(edges, segment, self.period)
             if segment.kind == "band":
@@ -312,21 +477,23 @@ class Seed:
                 self.points[(segment.band, round(segment.vctrl, 6))] = (
                     segment.vctrl, mean_current(table, segment), delay, spacings)
 
-    def measure(self, nominal, guess):
+    def band_points(self, band):
+        return [point for key, point in self.points.items() if key[0] == band]
+
+    def measure(self, nominal=None):
         """Band choice, then the zero of net pump charge in that band.
 
-        nominal and guess are the band and zero of the previous seed, or None. With them
-        the band and its slower neighbour are checked and the zero levels follow in the
-        same run; a band choice that differs gets the runs it needs.
+        The mismatch-free copy (nominal None) reads every band and starts its zero search
+        just below the search level. A seed reads the copy's band and the next slower one,
+        then one level at the copy's zero, all in one run, and its second level goes to
+        the zero on the copy's slope.
         """
         if nominal is None:
             self.run([(band, self.search, "band") for band in range(8)])
         else:
-            plan = [(band, self.search, "band") for band in (nominal + 1, nominal)
+            plan = [(band, self.search, "band") for band in (nominal.band + 1, nominal.band)
                     if band in range(8)]
-            if guess is not None:
-                plan += [(nominal, guess + offset, "zero") for offset in (-BRACKET, BRACKET)]
-            self.run(plan)
+            self.run(plan + [(nominal.band, nominal.zero, "zero")])
         while True:
             chosen, missing = band_choice(self.delays, self.period)
             if chosen is not None:
@@ -334,49 +501,56 @@ class Seed:
             self.run([(missing, self.search, "band")])
         self.band = chosen
 
-        def points():
-            return [point for key, point in self.points.items() if key[0] == chosen]
+        points = self.band_points(chosen)
+        if nominal is None:
+            self.run([(chosen, self.search + offset, "zero") for offset in FIRST_LEVELS])
+        elif not points:
+            # band differs from the copy's: two levels around the copy's lock delay
+            guess = self.search + (nominal.period + nominal.static - self.delays[chosen]) \
+                / nominal.delay_slope
+            self.run([(chosen, guess + offset, "zero") for offset in (-CLOSE / 4, CLOSE / 4)])
+        else:
+            self.run([(chosen, second_level(points[0], nominal.current_slope), "zero")])
 
-        if not points():
-            if guess is not None and chosen == nominal:
-                levels = [guess - BRACKET, guess + BRACKET]
-            else:
-                levels = [self.search + offset for offset in FIRST_LEVELS]
-            self.run([(chosen, level, "zero") for level in levels])
-        for attempt in range(3):
-            zero, near = zero_point(points())
-            low = min(point[0] for point in points())
-            high = max(point[0] for point in points())
-            if low - EXTRAPOLATE <= zero <= high + EXTRAPOLATE:
+        for attempt in range(SEARCH_RUNS + 1):
+            zero, found = zero_search(self.band_points(chosen), 0.1 * self.vdd, 0.9 * self.vdd)
+            if zero is not None:
                 break
-            if attempt == 2:
-                raise lm.MeasureError(f"{self.tag}: no zero of the pump's current near "
-                                      f"{zero:.4f} V")
-            self.run([(chosen, zero, "zero")])
-        delay, spacings = interpolate(near, zero)
+            if attempt == SEARCH_RUNS:
+                raise lm.MeasureError(f"{self.tag}: no zero of the pump's current after "
+                                      f"{SEARCH_RUNS} more levels, last near {found:.4f} V")
+            self.run([(chosen, found, "zero")])
+        (v1, i1, d1, _), (v2, i2, d2, _) = found
+        self.current_slope = (i2 - i1) / (v2 - v1)
+        self.delay_slope = (d2 - d1) / (v2 - v1)
+        delay, spacings = interpolate(found, zero)
         self.zero = zero
         self.static = delay - self.period
         self.spacings = spacings
         self.errors = spacing_errors(spacings, self.period)
         self.error = max(self.errors)
+        self.alternating = alternating(spacings)
         return self
 
 
 def frequency_runs(folder, corner, vdd, frequency, tap, seeds):
-    """Every seed at one frequency; each seed starts from the band and zero of the last."""
+    """The mismatch-free copy, then every seed, at one frequency."""
     results = []
-    band, guess = None, None
-    for seed in seeds:
-        netlist = os.path.join(folder, f"dll_core_seed{seed}.sp")
+    nominal = None
+    for seed in [NOMINAL] + list(seeds):
+        name = NOMINAL if seed == NOMINAL else f"seed{seed}"
+        netlist = os.path.join(folder, f"dll_core_{name}.sp")
         if not os.path.exists(netlist):
             raise lm.MeasureError(f"{netlist} was not written")
-        result = Seed(folder, corner, vdd, frequency, seed, netlist, tap).measure(band, guess)
-        band, guess = result.band, result.zero
+        result = Seed(folder, corner, vdd, frequency, seed, netlist, tap,
+                      nominal.vreg if nominal else None).measure(nominal)
+        if seed == NOMINAL:
+            nominal = result
         results.append(result)
-        print(f"line_mc: seed {seed} at {frequency / 1e9:.1f} GHz: band {result.band}, "
+        print(f"line_mc: {name} at {frequency / 1e9:.1f} GHz: band {result.band}, "
               f"VCTRL {result.zero:.4f} V, static {result.static * 1e12:+.3f} ps, "
-              f"spacings {' '.join(f'{s * 1e12:.2f}' for s in result.spacings)} ps",
-              file=sys.stderr, flush=True)
+              f"spacings {' '.join(f'{s * 1e12:.2f}' for s in result.spacings)} ps, "
+              f"{result.runs} runs, {result.cpu:.0f} CPU s", file=sys.stderr, flush=True)
     return results
 
 
@@ -402,38 +576,57 @@ def main():
     tap = detector_tap(blocks)
     if tap == "p8d" and not re.search(r"\bp8d\b", core, re.IGNORECASE):
         raise lm.MeasureError("the line has P8D but dll_core does not wire it")
-    for seed in seeds:
+    for seed in [NOMINAL] + seeds:
         text, values = seed_netlist(blocks + "\n" + core, seed)
-        with open(os.path.join(folder, f"dll_core_seed{seed}.sp"), "w") as handle:
+        name = NOMINAL if seed == NOMINAL else f"seed{seed}"
+        with open(os.path.join(folder, f"dll_core_{name}.sp"), "w") as handle:
             handle.write(text)
     print(f"sigma_one_fin_mv = {mismatch.SIGMA_ONE_FIN * 1e3:g}")
     print(f"seeds = {len(seeds)}")
     print(f"devices = {len(values)}")
     print(f"detector_tap_p8d = {int(tap == 'p8d')}")
+    sys.stdout.flush()
 
-    # the two frequencies side by side, one ngspice each
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the two frequencies side by side, one process and one ngspice each
+    with ProcessPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(frequency_runs, folder, corner, vdd, frequency, tap, seeds)
                 for frequency in frequencies]
         runs = [job.result() for job in jobs]
 
     results = []
-    for frequency, found_seeds in zip(frequencies, runs):
+    for frequency, found in zip(frequencies, runs):
         suffix = f"{frequency / 1e9:.1f}".replace(".", "g")
-        for result in found_seeds:
-            print(f"band_seed{result.seed}_{suffix} = {result.band}")
-            print(f"static_error_ps_seed{result.seed}_{suffix} = {result.static * 1e12:.3f}")
-            print(f"spacing_error_ps_seed{result.seed}_{suffix} = {result.error * 1e12:.3f}")
-            results.append({"error": result.error, "seed": result.seed,
-                            "frequency": frequency, "static": result.static})
-        local = worst([{"error": result.error} for result in found_seeds])
+        nominal, seeded = found[0], found[1:]
+        print(f"nominal_band_{suffix} = {nominal.band}")
+        print(f"nominal_static_error_ps_{suffix} = {nominal.static * 1e12:.3f}")
+        print(f"nominal_spacing_error_ps_{suffix} = {nominal.error * 1e12:.3f}")
+        print(f"nominal_alternating_ps_{suffix} = {nominal.alternating * 1e12:.3f}")
+        for index, spacing in enumerate(nominal.spacings, start=1):
+            print(f"nominal_spacing{index}_ps_{suffix} = {spacing * 1e12:.3f}")
+        for result in seeded:
+            name = f"seed{result.seed}_{suffix}"
+            print(f"band_{name} = {result.band}")
+            print(f"static_error_ps_{name} = {result.static * 1e12:.3f}")
+            print(f"alternating_ps_{name} = {result.alternating * 1e12:.3f}")
+            print(f"spacing_error_ps_{name} = {result.error * 1e12:.3f}")
+            results.append({"error": result.error, "seed": result.seed, "frequency": frequency,
+                            "static": result.static, "alternating": result.alternating})
+        local = worst([{"error": result.error} for result in seeded])
         print(f"spacing_error_ps_{suffix} = {local['error'] * 1e12:.3f}")
-    found = worst(results)
+        print(f"cpu_s_{suffix} = {sum(result.cpu for result in found):.0f}")
+
+    spacing = worst(results)
+    print(f"spacing_error_ps = {spacing['error'] * 1e12:.3f}")
+    print(f"worst_seed = {spacing['seed']}")
+    print(f"worst_frequency_ghz = {spacing['frequency'] / 1e9:.1f}")
+    print(f"worst_seed_static_error_ps = {spacing['static'] * 1e12:.3f}")
+    static = worst(results, "static")
+    print(f"worst_static_error_ps = {static['static'] * 1e12:.3f}")
+    print(f"worst_static_error_abs_ps = {abs(static['static']) * 1e12:.3f}")
+    print(f"worst_static_seed = {static['seed']}")
+    print(f"worst_static_frequency_ghz = {static['frequency'] / 1e9:.1f}")
+    print(f"worst_alternating_abs_ps = {abs(worst(results, 'alternating')['alternating']) * 1e12:.3f}")
     cpu = loop.child_cpu() - before
-    print(f"spacing_error_ps = {found['error'] * 1e12:.3f}")
-    print(f"worst_seed = {found['seed']}")
-    print(f"worst_frequency_ghz = {found['frequency'] / 1e9:.1f}")
-    print(f"worst_seed_static_error_ps = {found['static'] * 1e12:.3f}")
     print(f"cpu_s = {cpu:.0f}")
     if cpu > CPU_LIMIT:
         print(f"line_mc: {cpu:.0f} CPU s is over the {CPU_LIMIT:.0f} s a corner", file=sys.stderr)

@@ -1,6 +1,8 @@
 import os
 import sys
 
+import tomllib
+
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -71,21 +73,115 @@ def test_missing_tap_edges_fail():
         line_mc.readout(edges, segment(), T)
 
 
+# alternating part
+
+def test_alternating_part_of_a_known_line():
+    # odd spacings (P1-P2, P3-P4, P5-P6, P7-P8) 1 ps long and even ones 1 ps short
+    spacings = [T / 8 + 1e-12, T / 8 - 1e-12] * 4
+    assert line_mc.alternating(spacings) == pytest.approx(1e-12, abs=1e-16)
+    swapped = [T / 8 - 1e-12, T / 8 + 1e-12] * 4
+    assert line_mc.alternating(swapped) == pytest.approx(-1e-12, abs=1e-16)
+
+
+def test_static_error_enters_the_alternating_part_through_the_wrap():
+    # every stage 1 ps long: odd spacings T/8 + 1, even ones T/8 + 1 three times and the
+    # wrap T/8 - 7, so the even mean is T/8 - 1
+    _, spacings = line_mc.readout(line_edges([T / 8 + 1e-12] * 8), segment(), T)
+    assert line_mc.alternating(spacings) == pytest.approx(1e-12, abs=1e-16)
+
+
+def test_alternating_part_needs_eight_finite_spacings():
+    with pytest.raises(lm.MeasureError):
+        line_mc.alternating([T / 8] * 7)
+    with pytest.raises(lm.MeasureError):
+        line_mc.alternating([T / 8] * 7 + [float("nan")])
+
+
 # zero of the pump's current
 
-@pytest.mark.parametrize("zero", [0.395, 0.41, 0.432])
-def test_zero_of_a_falling_current(zero):
-    points = [(v, -2e-6 * (v - zero), 0.0, []) for v in (0.40, 0.42)]
+def line(zero, gain=-2e-5):
+    """Points of a current falling through zero at zero volts, gain in A/V."""
+    return lambda *levels: [(v, gain * (v - zero), 0.0, []) for v in levels]
+
+
+@pytest.mark.parametrize("zero", [0.401, 0.405, 0.4115])
+def test_zero_between_two_close_levels(zero):
+    points = line(zero)(0.40, 0.41)
     for order in (points, points[::-1]):
-        found, near = line_mc.zero_point(order)
+        found, near = line_mc.zero_search(order, 0.07, 0.63)
         assert found == pytest.approx(zero, abs=1e-9)
-        assert [p[0] for p in near] == [0.40, 0.42]
+        assert [point[0] for point in near] == [0.40, 0.41]
 
 
-def test_zero_of_a_rising_current_fails():
-    points = [(v, 2e-6 * (v - 0.41), 0.0, []) for v in (0.40, 0.42)]
+def test_zero_between_two_wide_levels_needs_a_level_there():
+    assert line_mc.zero_search(line(0.35)(0.30, 0.40), 0.07, 0.63) == \
+        (None, pytest.approx(0.35, abs=1e-9))
+
+
+def test_zero_near_one_of_two_wide_levels_is_taken():
+    found, near = line_mc.zero_search(line(0.399)(0.30, 0.40), 0.07, 0.63)
+    assert found == pytest.approx(0.399, abs=1e-9)
+
+
+def test_zero_above_every_level_steps_a_quarter_beyond():
+    found, level = line_mc.zero_search(line(0.43)(0.40, 0.41), 0.07, 0.63)
+    assert found is None
+    assert level == pytest.approx(0.41 + 1.25 * 0.02, abs=1e-9)
+
+
+def test_zero_below_every_level_steps_down():
+    found, level = line_mc.zero_search(line(0.38)(0.40, 0.41), 0.07, 0.63)
+    assert found is None
+    assert level == pytest.approx(0.40 - 1.25 * 0.02, abs=1e-9)
+
+
+def test_zero_just_outside_the_levels_is_taken():
+    found, near = line_mc.zero_search(line(0.4115)(0.40, 0.41), 0.07, 0.63)
+    assert found == pytest.approx(0.4115, abs=1e-9)
+    assert [point[0] for point in near] == [0.40, 0.41]
+
+
+def test_far_zero_is_reached_in_steps_of_reach():
+    found, level = line_mc.zero_search(line(0.60)(0.40, 0.41), 0.07, 0.63)
+    assert level == pytest.approx(0.41 + line_mc.REACH, abs=1e-9)
+
+
+def test_flat_current_widens_the_search():
+    flat = [(0.40, 3e-7, 0.0, []), (0.41, 3e-7, 0.0, [])]
+    assert line_mc.zero_search(flat, 0.07, 0.63)[1] == \
+        pytest.approx(0.41 + line_mc.WIDEN, abs=1e-9)
+    wider = flat + [(0.425, 3e-7, 0.0, [])]
+    assert line_mc.zero_search(wider, 0.07, 0.63)[1] == \
+        pytest.approx(0.425 + 2 * line_mc.WIDEN, abs=1e-9)
+
+
+def test_search_stopped_by_the_window_fails():
     with pytest.raises(lm.MeasureError):
-        line_mc.zero_point(points)
+        line_mc.zero_search(line(0.70)(0.62, 0.63), 0.07, 0.63)
+
+
+def test_current_rising_through_zero_fails():
+    with pytest.raises(lm.MeasureError):
+        line_mc.zero_search(line(0.405, gain=2e-5)(0.40, 0.41), 0.07, 0.63)
+
+
+def test_bad_points_fail():
+    with pytest.raises(lm.MeasureError):
+        line_mc.zero_search(line(0.405)(0.40), 0.07, 0.63)
+    with pytest.raises(lm.MeasureError):
+        line_mc.zero_search(line(0.405)(0.40, 0.40), 0.07, 0.63)
+    with pytest.raises(lm.MeasureError):
+        line_mc.zero_search([(0.40, float("nan"), 0.0, []), (0.41, -1e-7, 0.0, [])], 0.07, 0.63)
+
+
+def test_second_level_on_the_copy_slope():
+    assert line_mc.second_level((0.40, 2e-7), -2e-5) == pytest.approx(0.4125, abs=1e-9)
+    assert line_mc.second_level((0.40, -2e-7), -2e-5) == pytest.approx(0.3875, abs=1e-9)
+    # never closer than MIN_STEP, on the side of the zero
+    assert line_mc.second_level((0.40, -1e-8), -2e-5) == \
+        pytest.approx(0.40 - line_mc.MIN_STEP, abs=1e-9)
+    with pytest.raises(lm.MeasureError):
+        line_mc.second_level((0.40, 2e-7), 2e-5)
 
 
 def test_interpolation_to_the_zero():
@@ -113,11 +209,20 @@ def test_worst_in_both_orders():
     assert line_mc.worst(results[::-1])["seed"] == 2
 
 
+def test_worst_static_error_by_magnitude_in_both_orders():
+    results = [{"static": 1.2e-12, "seed": 1}, {"static": -2.5e-12, "seed": 2},
+               {"static": 2.0e-12, "seed": 3}]
+    assert line_mc.worst(results, "static")["seed"] == 2
+    assert line_mc.worst(results[::-1], "static")["seed"] == 2
+
+
 def test_worst_of_nothing_or_nan_fails():
     with pytest.raises(lm.MeasureError):
         line_mc.worst([])
     with pytest.raises(lm.MeasureError):
         line_mc.worst([{"error": float("nan")}])
+    with pytest.raises(lm.MeasureError):
+        line_mc.worst([{"static": 1e-12}, {"static": float("nan")}], "static")
 
 
 # run files
@@ -130,3 +235,130 @@ def test_garbled_run_fails():
 def test_missing_run_fails():
     with pytest.raises(lm.MeasureError):
         line_mc.read_run(os.path.join(CASES, "line_mc_missing.txt"), "p8d")
+
+
+# starts and retries
+
+def clock_at(text, moment):
+    """Input voltage of clock_source text at a moment: the pulse plus any pwl in series."""
+    total = 0.0
+    for line in text.splitlines():
+        kind, fields = line.split()[3].split("(")[0], line.split("(")[1].rstrip(")").split()
+        values = [float(field) for field in fields]
+        if kind == "pulse":
+            low, high, delay, rise, fall, width, period = values
+            phase = (moment - delay) % period if moment >= delay else -1.0
+            if phase < 0 or phase >= rise + width + fall:
+                total += low
+            elif phase < rise:
+                total += low + (high - low) * phase / rise
+            elif phase < rise + width:
+                total += high
+            else:
+                total += high + (low - high) * (phase - rise - width) / fall
+        else:
+            (t0, v0, t1, v1) = values
+            total += v0 if moment <= t0 else v1 if moment >= t1 else \
+                v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+    return total
+
+
+def test_high_start_holds_the_input_high_only_at_the_start():
+    low = line_mc.clock_source(0.7, T, "low")
+    high = line_mc.clock_source(0.7, T, "high")
+    assert clock_at(low, 0.0) == 0.0 and clock_at(high, 0.0) == pytest.approx(0.7)
+    moments = [line_mc.CLOCK_START + k * 10e-12 for k in range(100)]
+    assert [clock_at(high, moment) for moment in moments] == \
+        pytest.approx([clock_at(low, moment) for moment in moments], abs=1e-12)
+    # first rising edge half way up
+    middle = line_mc.CLOCK_START + line_mc.CLOCK_EDGE / 2
+    assert clock_at(low, middle) == pytest.approx(0.35)
+    with pytest.raises(lm.MeasureError):
+        line_mc.clock_source(0.7, T, "middle")
+
+
+def test_stop_at_the_operating_point_or_part_way():
+    with open(os.path.join(CASES, "line_mc_stop_start.log")) as handle:
+        assert line_mc.stopped_at_start(handle.read()) is True
+    with open(os.path.join(CASES, "line_mc_stop_part_way.log")) as handle:
+        assert line_mc.stopped_at_start(handle.read()) is False
+    with pytest.raises(lm.MeasureError):
+        line_mc.stopped_at_start("Error: no such vector v(xcore.p0)\n")
+
+
+def fake_runs(monkeypatch, tmp_path, stops):
+    """spicerun.run that stops as stops[place] says ('start' or 'part-way'), else finishes."""
+    tried = []
+
+    def run(folder, place, text):
+        tried.append((place, text))
+        os.makedirs(os.path.join(folder, place), exist_ok=True)
+        kind = stops.get(place)
+        log = {"start": "line_mc_stop_start.log", "part-way": "line_mc_stop_part_way.log",
+               "other": "line_mc_stop_other.log"}.get(kind)
+        if log:
+            with open(os.path.join(CASES, log)) as source, \
+                    open(os.path.join(folder, place, "run.log"), "w") as target:
+                target.write(source.read())
+            raise lm.MeasureError(f"{place}: ngspice says 'timestep too small'")
+        return "", 0.0
+
+    monkeypatch.setattr(line_mc.spicerun, "run", run)
+    monkeypatch.setattr(line_mc, "_finest", 0)
+    return tried
+
+
+def test_failed_operating_point_starts_high(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, tmp_path, {"a": "start"})
+    place, steps, start, _ = line_mc.simulate(str(tmp_path), "a",
+                                              lambda steps, start: f"{steps} {start}")
+    assert place == "a_high" and steps == line_mc.STEPS_PER_CYCLE[0] and start == 1
+    place, _, start, _ = line_mc.simulate(str(tmp_path), "b",
+                                          lambda steps, start: f"{steps} {start}", start)
+    assert place == "b_high" and start == 1
+    assert [text for _, text in tried] == ["80 low", "80 high", "80 high"]
+
+
+def test_stop_part_way_takes_a_finer_step_for_later_runs(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, tmp_path, {"a": "part-way"})
+    place, steps, _, _ = line_mc.simulate(str(tmp_path), "a",
+                                          lambda steps, start: f"{steps} {start}")
+    assert place == "a_t120" and steps == 120
+    place, steps, _, _ = line_mc.simulate(str(tmp_path), "b",
+                                          lambda steps, start: f"{steps} {start}")
+    assert place == "b_t120"
+    assert [text for _, text in tried] == ["80 low", "120 low", "120 low"]
+
+
+def test_retries_run_out(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, {"a": "start", "a_high": "start"})
+    with pytest.raises(lm.MeasureError):
+        line_mc.simulate(str(tmp_path), "a", lambda steps, start: "")
+    fake_runs(monkeypatch, tmp_path, {"b": "part-way", "b_t120": "part-way",
+                                      "b_t160": "part-way"})
+    with pytest.raises(lm.MeasureError):
+        line_mc.simulate(str(tmp_path), "b", lambda steps, start: "")
+
+
+def test_other_failure_is_not_retried(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, tmp_path, {"a": "other"})
+    with pytest.raises(lm.MeasureError):
+        line_mc.simulate(str(tmp_path), "a", lambda steps, start: "")
+    assert len(tried) == 1
+
+
+# mismatch-free copy
+
+def test_mismatch_free_copy_has_no_draw():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    with open(os.path.join(root, "signoff", "ramtine.toml"), "rb") as handle:
+        library = tomllib.load(handle)["library"]
+    text = ""
+    for cell in library["cells"] + ["dll_core"]:
+        with open(os.path.join(root, library["schematic"].format(cell=cell))) as handle:
+            text += handle.read() + "\n"
+    nominal, values = line_mc.seed_netlist(text, line_mc.NOMINAL)
+    seeded, seeded_values = line_mc.seed_netlist(text, 1)
+    assert len(values) == len(seeded_values) > 100
+    assert not any(values.values()) and all(seeded_values.values())
+    assert nominal.count("delvtrand=0.000000e+00") == nominal.count("delvtrand=")
