@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ramtine.toml
 
-.PHONY: all setup model loop test crossings plots behavioural wire-load clean
+.PHONY: all setup model loop test crossings pd-cp plots behavioural wire-load clean
 
 all: test
 
@@ -24,6 +24,10 @@ test: setup model
 # loop and block benches at the slow-cold and fast-hot-low-supply crossings, written to doc/crossings.rst
 crossings: setup model
 	$(PYTHON) benches/crossings.py
+
+# ten-seed detector and pump static error at tt, ss_hot and ff_cold, written to doc/pd_cp.rst
+pd-cp: setup
+	$(PYTHON) benches/pd_cp_record.py $(PD_CP_FLAGS)
 
 # every bench at every corner at the corners' wire load and at twice it, written to doc/wire_load.rst
 wire-load: setup model
