@@ -42,6 +42,11 @@ LEVEL_SETTLE_CYCLES = 2
 CKDIV_RATIO = 8
 AVERAGE_CYCLES = CKDIV_RATIO
 
+# A seed reads its bands at the search level only where the mismatch-free copy's delay in
+# its band or the next slower one lies within BAND_MARGIN of T; elsewhere it takes the
+# copy's band. The seeds' delays at one VCTRL lie within 2.6% of T of the copy's at tt.
+BAND_MARGIN = 0.05
+
 # Zero search in volts. The mismatch-free copy starts just below the search level, since
 # its band is the slowest that fits there. A zero between two levels at most CLOSE apart,
 # or within EXTRAPOLATE of the nearer of two, is taken; otherwise the next level goes to
@@ -50,7 +55,7 @@ AVERAGE_CYCLES = CKDIV_RATIO
 # widens by WIDEN, doubled with every level. The line's delay is straight within 3% over
 # 40 mV of VCTRL (ss_hot, 3.2 GHz).
 FIRST_LEVELS = (-0.006, -0.030)
-CLOSE = 0.024
+CLOSE = 0.012
 EXTRAPOLATE = 0.002
 MIN_STEP = 0.004
 REACH = 0.060
@@ -344,6 +349,17 @@ def band_choice(delays, period):
     return None, band + 1
 
 
+def band_reads(delays, band, period):
+    """The bands a seed reads: band and the next slower one when either of the
+    mismatch-free copy's delays there lies within BAND_MARGIN of T, else none."""
+    pair = [value for value in (band + 1, band) if value in range(8)]
+    if any(value not in delays for value in pair):
+        raise lm.MeasureError(f"the mismatch-free copy has no delay for band {band} or {band + 1}")
+    if any(abs(delays[value] - period) < BAND_MARGIN * period for value in pair):
+        return pair
+    return []
+
+
 def zero_search(points, floor, ceiling):
     """The zero of net pump current from the points of one band, or the next level to run.
 
@@ -446,6 +462,7 @@ class Seed:
         self.points = {}
         self.runs = 0
         self.start = 0
+        self.band_read = True
         self.cpu = 0.0
 
     def run(self, plan):
@@ -484,16 +501,20 @@ class Seed:
         """Band choice, then the zero of net pump charge in that band.
 
         The mismatch-free copy (nominal None) reads every band and starts its zero search
-        just below the search level. A seed reads the copy's band and the next slower one,
-        then one level at the copy's zero, all in one run, and its second level goes to
-        the zero on the copy's slope.
+        just below the search level. A seed runs one level at the copy's zero from the DC
+        point, followed in the same run by the band reads that band_reads asks for, and its
+        second level goes to the zero on the copy's slope.
         """
         if nominal is None:
             self.run([(band, self.search, "band") for band in range(8)])
         else:
-            plan = [(band, self.search, "band") for band in (nominal.band + 1, nominal.band)
-                    if band in range(8)]
-            self.run(plan + [(nominal.band, nominal.zero, "zero")])
+            reads = band_reads(nominal.delays, nominal.band, self.period)
+            if not reads:
+                self.delays = {band: nominal.delays[band]
+                               for band in (nominal.band, nominal.band + 1) if band in nominal.delays}
+                self.band_read = False
+            self.run([(nominal.band, nominal.zero, "zero")]
+                     + [(band, self.search, "band") for band in reads])
         while True:
             chosen, missing = band_choice(self.delays, self.period)
             if chosen is not None:
@@ -547,7 +568,8 @@ def frequency_runs(folder, corner, vdd, frequency, tap, seeds):
         if seed == NOMINAL:
             nominal = result
         results.append(result)
-        print(f"line_mc: {name} at {frequency / 1e9:.1f} GHz: band {result.band}, "
+        taken = "" if result.band_read else " as the copy's"
+        print(f"line_mc: {name} at {frequency / 1e9:.1f} GHz: band {result.band}{taken}, "
               f"VCTRL {result.zero:.4f} V, static {result.static * 1e12:+.3f} ps, "
               f"spacings {' '.join(f'{s * 1e12:.2f}' for s in result.spacings)} ps, "
               f"{result.runs} runs, {result.cpu:.0f} CPU s", file=sys.stderr, flush=True)
@@ -606,6 +628,7 @@ def main():
         for result in seeded:
             name = f"seed{result.seed}_{suffix}"
             print(f"band_{name} = {result.band}")
+            print(f"band_read_{name} = {int(result.band_read)}")
             print(f"static_error_ps_{name} = {result.static * 1e12:.3f}")
             print(f"alternating_ps_{name} = {result.alternating * 1e12:.3f}")
             print(f"spacing_error_ps_{name} = {result.error * 1e12:.3f}")

@@ -201,6 +201,18 @@ def test_band_choice_takes_the_slowest_that_fits():
         line_mc.band_choice({0: T + 1e-12}, T)
 
 
+def test_seed_reads_its_bands_only_near_t():
+    clear = {3: 0.90 * T, 4: 1.08 * T, 7: 0.90 * T}
+    assert line_mc.band_reads(clear, 3, T) == []
+    assert line_mc.band_reads({3: 0.97 * T, 4: 1.08 * T}, 3, T) == [4, 3]
+    assert line_mc.band_reads({3: 0.90 * T, 4: 1.03 * T}, 3, T) == [4, 3]
+    # the slowest band has no slower neighbour
+    assert line_mc.band_reads(clear, 7, T) == []
+    assert line_mc.band_reads({7: 0.98 * T}, 7, T) == [7]
+    with pytest.raises(lm.MeasureError):
+        line_mc.band_reads({3: 0.90 * T}, 3, T)
+
+
 # worst pick
 
 def test_worst_in_both_orders():
