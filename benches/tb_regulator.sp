@@ -5,7 +5,13 @@ regulator bench: DC, loop gain, supply rejection, ripple and start-up
 * The idle FAST switch has no voltage across it, which can leave the first
 * Newton step singular; we start the operating point with gmin stepping.
 .options method=trap noopiter
-.param iload=0.6m
+
+* full load
+* The line's highest current at 4.0 GHz for each process: 2.4 mA on ss, 2.7 mA
+* at tt and 3.6 mA on ff (about 1.25 times its 3.2 GHz figures of 1.9, 2.15 and
+* 2.85 mA at ss_hot, tt and ff_cold). The process is read from res_scale, so the
+* crossings take the current of their process.
+.param iload={res_scale > 1.1 ? 2.4m : (res_scale < 0.9 ? 3.6m : 2.7m)}
 .param ipeak=3m
 .param rload={0.88*vdd/iload}
 
@@ -80,10 +86,12 @@ let pass_gate_mv = 1000*v(xfull.xcore.gate)
 let vreg_off_mv = 1000*v(vreg_off)
 let off_current_ua = 1e6*(-i(vdd_off))
 let vdd_mv = 1000*vdd_v
+let full_load_ma = 1000*vreg_full_v/@rload_full[resistance]
 let half = 0.5*vdd_v
 set half_v = "$&half"
 set final_v = "$&vreg_full_v"
 echo "vdd_mv = $&vdd_mv"
+echo "full_load_ma = $&full_load_ma"
 echo "vreg_full_mv = $&vreg_full_mv"
 echo "vreg_idle_mv = $&vreg_idle_mv"
 echo "dropout_mv = $&dropout_mv"
@@ -174,7 +182,7 @@ circbyline regulator transient copies
 circbyline .include header.spice
 circbyline .include spice/regulator.sp
 circbyline .options method=trap noopiter
-circbyline .param iload=0.6m
+circbyline .param iload={res_scale > 1.1 ? 2.4m : (res_scale < 0.9 ? 3.6m : 2.7m)}
 circbyline .param ipeak=3m
 circbyline .param rload={0.88*vdd/iload}
 circbyline .subckt tb_regulator_drive in out vdd vss
