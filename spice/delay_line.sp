@@ -106,15 +106,15 @@ Cw_mid mid VSS {wire_c}
 Nrpd VBP VBP VREG VREG pmos_slvt l=40n nfin=64 $ diode, one stage pull-up
 Nrctl VBP VCTRL VSS VSS nmos_slvt l=120n nfin=16 $ one stage tuning device
 Nrfix VBP VREG VSS VSS nmos_slvt l=180n nfin=16 $ one stage fixed device
-Cbp VBP VREG {200f*cap_scale} $ 200 fF: holds VBP against the kick of 1280 pull-up fins
+Cbp VBP VREG {50f*cap_scale} $ 50 fF: VBP settles within two cycles of a VCTRL step; 200 fF left a tail of 0.4 ps a cycle at ss_hot
 
 * inverted band bits on VREG for the PMOS capacitors
-Nbi0p BANDB0 BAND0 VREG VREG pmos_slvt l=20n nfin=1 $ static, one fin
-Nbi0n BANDB0 BAND0 VSS VSS nmos_slvt l=20n nfin=1 $ static, one fin
-Nbi1p BANDB1 BAND1 VREG VREG pmos_slvt l=20n nfin=1 $ static, one fin
-Nbi1n BANDB1 BAND1 VSS VSS nmos_slvt l=20n nfin=1 $ static, one fin
-Nbi2p BANDB2 BAND2 VREG VREG pmos_slvt l=20n nfin=1 $ static, one fin
-Nbi2n BANDB2 BAND2 VSS VSS nmos_slvt l=20n nfin=1 $ static, one fin
+Nbi0p BANDB0 BAND0 VREG VREG pmos_slvt l=20n nfin=4 $ 4 fins: flips up to 320 fins of band gates within a cycle
+Nbi0n BANDB0 BAND0 VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: flips up to 320 fins of band gates within a cycle
+Nbi1p BANDB1 BAND1 VREG VREG pmos_slvt l=20n nfin=4 $ 4 fins: flips up to 320 fins of band gates within a cycle
+Nbi1n BANDB1 BAND1 VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: flips up to 320 fins of band gates within a cycle
+Nbi2p BANDB2 BAND2 VREG VREG pmos_slvt l=20n nfin=4 $ 4 fins: flips up to 320 fins of band gates within a cycle
+Nbi2n BANDB2 BAND2 VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: flips up to 320 fins of band gates within a cycle
 
 * input stage, so that P0 sees the same edges as P1..P8
 Xs0 REFL REFLB t0 c0 VCTRL VBP BAND0 BAND1 BAND2 BANDB0 BANDB1 BANDB2 VREG VSS delay_line_stage
