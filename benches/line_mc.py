@@ -32,8 +32,9 @@ CPU_LIMIT = 1200.0
 # Schedule in input cycles. From the DC point the line reads its settled delay from the
 # second cycle on, and the pump's current from the fourth; after a VCTRL step both take two
 # cycles (ss_hot, 3.2 GHz), and after a band step at fixed VCTRL the line takes one. The
-# current is averaged over one whole CKDIV cycle, over which it is periodic; its ripple
-# over the cycle is about 0.2 ps in delay.
+# current is averaged over one whole CKDIV cycle, since its ripple over that cycle reaches
+# 90 nA at tt and the two halves of a level read up to 0.35 ps apart in static error.
+# Note that the current still drifts by 20 to 70 nA over a level at tt (0.4 to 1 ps).
 START_CYCLES = 3
 BAND_START_CYCLES = 2
 BAND_SETTLE_CYCLES = 1
