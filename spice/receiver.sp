@@ -5,25 +5,34 @@ Np y a VDD VDD pmos_slvt l=20n nfin={p} $ set per instance
 Nn y a VSS VSS nmos_slvt l=20n nfin={n} $ set per instance
 .ends receiver_inv
 
+* REFL and REFLB come out of two identical halves. Only the first step differs: the
+* true half inverts node a and the complement half passes it through an always-on
+* pass gate, which stands in for one inversion. Cross-coupled pairs after each stage
+* pull the halves together, strongest at the outputs, so what is left of the split's
+* skew and of the pass gate's corner drift is well under a picosecond.
 .subckt receiver CKIN REFL REFLB REFD VDD VSS
 
 * input buffer
-Xin CKIN a VDD VSS receiver_inv n=4 p=5 $ drives both halves and the divider branch; the fifth P fin centres the threshold for duty
+Xin CKIN a VDD VSS receiver_inv n=6 p=8 $ drives the split and the divider branch; 14 fins are small beside the 60 fF pad
 
-* true half
-Xt1 a b VDD VSS receiver_inv n=2 p=3 $ 3 P fins: rising b keeps pace with the pass gate at ss_hot
-Xt2 b c VDD VSS receiver_inv n=3 p=3 $ 3 fins: fan-out 2 into the driver
-Xt3 c REFL VDD VSS receiver_inv n=4 p=4 $ 4 fins: 1.5 fF load with a fast edge
+* split
+Xt1 a b VDD VSS receiver_inv n=4 p=5 $ 4 fins through a 4-fin pass gate keep b and bb close before any coupling
+Np_pass bb VSS a VDD pmos_slvt l=20n nfin=4 $ always-on pass gate, as strong as Xt1
+Nn_pass bb VDD a VSS nmos_slvt l=20n nfin=4 $ always-on pass gate, as strong as Xt1
+Xk1a b bb VDD VSS receiver_inv n=2 p=2 $ half of Xt1: evens out the split without a latch
+Xk1b bb b VDD VSS receiver_inv n=2 p=2 $ same as Xk1a
 
-* complement half
-Np_pass bb VSS a VDD pmos_slvt l=20n nfin=2 $ always-on pass gate stands in for one inversion
-Nn_pass bb VDD a VSS nmos_slvt l=20n nfin=2 $ always-on pass gate stands in for one inversion
-Xc2 bb cb VDD VSS receiver_inv n=3 p=3 $ mirror of Xt2
-Xc3 cb REFLB VDD VSS receiver_inv n=4 p=4 $ mirror of Xt3
+* middle stage
+Xt2 b c VDD VSS receiver_inv n=12 p=16 $ fan-out of 3 into the output stage
+Xc2 bb cb VDD VSS receiver_inv n=12 p=16 $ same as Xt2
+Xk2a c cb VDD VSS receiver_inv n=6 p=8 $ half of Xt2
+Xk2b cb c VDD VSS receiver_inv n=6 p=8 $ same as Xk2a
 
-* cross-coupled pair pulls the two halves together
-Xk1 c cb VDD VSS receiver_inv n=2 p=2 $ 2 fins: skew under 0.25 ps at tt, ss_hot, ff_cold; below the 3-fin drivers
-Xk2 cb c VDD VSS receiver_inv n=2 p=2 $ 2 fins: skew under 0.25 ps at tt, ss_hot, ff_cold; below the 3-fin drivers
+* output stage
+Xt3 c REFL VDD VSS receiver_inv n=24 p=32 $ 3 ps edges into the line's 56-fin first stage; size sets the skew sigma
+Xc3 cb REFLB VDD VSS receiver_inv n=24 p=32 $ same as Xt3
+Xk3a REFL REFLB VDD VSS receiver_inv n=12 p=15 $ half of Xt3; 15 P fins put the crossing at mid-supply at tt, ss_hot and ff_cold
+Xk3b REFLB REFL VDD VSS receiver_inv n=12 p=15 $ same as Xk3a
 
 * divider branch, inverted from CKIN (the divider's phase does not matter)
 Xd1 a d VDD VSS receiver_inv n=1 p=1 $ 1 fin: keeps the divider load off node a
