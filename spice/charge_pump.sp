@@ -124,18 +124,23 @@ Cw_psrc psrc VSS {wire_c}
 * (4.6 ps of static error). Now each dummy switch follows its VCTRL switch by one local
 * gate, so both pairs overlap as a pulse starts and the gap as it ends empties into the
 * dummy node, for up and down alike.
-Np_ug upg UPB VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: one 2-fin switch gate
+* A pulse starts where the switch gate crosses its dummy gate. With equal local gates
+* the up pair started about 1 ps sooner after UPB than the down pair after DN, and UPB
+* is about 1 ps wider than DN, so the up pulse carried 1.8 ps more charge at tt. The slow
+* pull-up on upg and the strong pull-down on dng delay the up start and advance the
+* down start, which leaves under 0.3 ps at tt, ss_hot and ff_cold.
+Np_ug upg UPB VDD VDD pmos_slvt l=60n nfin=1 $ 1 fin, 60 nm: late up start, see above
 Nn_ug upg UPB VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: one 2-fin switch gate
 Np_dg dng DN VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: one 2-fin switch gate
-Nn_dg dng DN VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: one 2-fin switch gate
+Nn_dg dng DN VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: early down start, see above
 Cw_upg upg VSS {wire_c}
 Cw_dng dng VSS {wire_c}
 
 * the same gate load on UP and DNB, so the detector's outputs stay balanced
-Np_ul uload UP VDD VDD pmos_slvt l=20n nfin=1 $ copies Np_ug
+Np_ul uload UP VDD VDD pmos_slvt l=20n nfin=1 $ Np_ug's fin at minimum L
 Nn_ul uload UP VSS VSS nmos_slvt l=20n nfin=1 $ copies Nn_ug
 Np_dl dload DNB VDD VDD pmos_slvt l=20n nfin=1 $ copies Np_dg
-Nn_dl dload DNB VSS VSS nmos_slvt l=20n nfin=1 $ copies Nn_dg
+Nn_dl dload DNB VSS VSS nmos_slvt l=20n nfin=1 $ one of Nn_dg's fins
 Np_ulc uload UP VDD VDD pmos_slvt l=20n nfin=2 $ stands for the 2-fin switch gate UP drove
 Nn_dlc dload DNB VSS VSS nmos_slvt l=20n nfin=2 $ stands for the 2-fin switch gate DNB drove
 Cw_uload uload VSS {wire_c}
