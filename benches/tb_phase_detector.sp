@@ -20,16 +20,17 @@ vpd vddpd 0 {vdd}
 vbench vddb 0 {vdd}
 vreg vregb 0 {vreg}
 
-* taps: each line node from a 3-fin inverter on VREG, then the line's own tap buffer
+* taps: each tap node from a 12-fin inverter on VREG that stands for the line's tap
+* latch, then the line's own tap driver
 vp0a p0i p0m pulse({vreg} 0 {t0} {edge} {edge} {period/2-edge} {period} {npulse})
 vp0b p0m 0 pulse(0 {-vreg} {tback} {edge} {edge} {backpw} {period})
 vp8 p8i 0 pulse({vreg} 0 {t0+doff} {edge} {edge} {period/2-edge} {period})
-Nbp0p c0 p0i vregb vregb pmos_slvt l=20n nfin=3
-Nbp0n c0 p0i 0 0 nmos_slvt l=20n nfin=3
-Nbp8p c8 p8i vregb vregb pmos_slvt l=20n nfin=3
-Nbp8n c8 p8i 0 0 nmos_slvt l=20n nfin=3
-Xtap0 c0 p0 vregb 0 delay_line_buffer
-Xtap8d c8 p8d vregb 0 delay_line_buffer
+Nbp0p c0 p0i vregb vregb pmos_slvt l=20n nfin=12
+Nbp0n c0 p0i 0 0 nmos_slvt l=20n nfin=12
+Nbp8p c8 p8i vregb vregb pmos_slvt l=20n nfin=12
+Nbp8n c8 p8i 0 0 nmos_slvt l=20n nfin=12
+Xtap0 c0 p0 vregb 0 delay_line_driver
+Xtap8d c8 p8d vregb 0 delay_line_driver
 cw_c0 c0 0 {wire_c}
 cw_c8 c8 0 {wire_c}
 cw_p0 p0 0 {wire_c}
@@ -48,10 +49,10 @@ Npsw psrc upb vctrl vddb pmos_slvt l=20n nfin=2
 Nnsw vctrl dn nsrc 0 nmos_slvt l=20n nfin=2
 rpsrc psrc vctrl 1k
 rnsrc nsrc vctrl 1k
-Npug upg upb vddb vddb pmos_slvt l=20n nfin=1
+Npug upg upb vddb vddb pmos_slvt l=60n nfin=1
 Nnug upg upb 0 0 nmos_slvt l=20n nfin=1
 Npdg dng dn vddb vddb pmos_slvt l=20n nfin=1
-Nndg dng dn 0 0 nmos_slvt l=20n nfin=1
+Nndg dng dn 0 0 nmos_slvt l=20n nfin=2
 Npul uload up vddb vddb pmos_slvt l=20n nfin=1
 Nnul uload up 0 0 nmos_slvt l=20n nfin=1
 Npdl dload dnb vddb vddb pmos_slvt l=20n nfin=1
