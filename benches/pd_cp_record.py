@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ten-seed static error of the phase detector and charge pump at the specification's corners, written to doc/pd_cp.rst."""
+"""Ten-seed detector and pump static error at the specification's corners, written to doc/pd_cp.rst."""
 
 import argparse
 import concurrent.futures
