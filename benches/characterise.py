@@ -252,10 +252,19 @@ IDLE_DETECTOR = (("up", "up", "upi", 3), ("upb", "upb", "upbi", 3), ("dn", "dn",
 
 
 def tap_drive(name, source_node, port, supply):
-    """An inverter standing in for a line stage, then the line's own tap buffer."""
-    return (inverter(f"d{name}", f"{name}d", source_node, supply, 3)
-            + f"x{name}b {name}d {port} {supply} 0 delay_line_buffer\n"
-            + f"Cw_{name}d {name}d 0 {{wire_c}}\nCw_{port} {port} 0 {{wire_c}}\n")
+    """Two inverters standing in for a line stage's true and complement nodes, then the
+    line's own tap front end and driver.
+
+    The complement node is driven from a mirror image of the source about the supply's
+    middle, so the two nodes cross at the same instant as in the line.
+    """
+    return (f"e{name}m {name}m 0 {supply} {source_node} 1\n"
+            + inverter(f"a{name}", f"{name}a", source_node, supply, 12)
+            + inverter(f"b{name}", f"{name}b", f"{name}m", supply, 12)
+            + f"x{name}f {name}a {name}b {name}y {supply} 0 delay_line_tap\n"
+            + f"x{name}d {name}y {port} {supply} 0 delay_line_driver\n"
+            + "".join(f"Cw_{name}{node} {name}{node} 0 {{wire_c}}\n" for node in "aby")
+            + f"Cw_{port} {port} 0 {{wire_c}}\n")
 
 
 def wrdata(nodes):

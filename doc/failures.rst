@@ -98,16 +98,40 @@ Slow bands stop passing 4.0 GHz at ss_hot (open)
    at 4.0 GHz at ss_hot, and the line bench counts these levels in ``stopped_levels``.
    Once the detector read its own buffer P8D on c8, band 7 also stopped at the search level
    at 4.0 GHz at ss_hot (3 levels, CI run of 7f8fc71), since the buffer's input stage loads
-   c8 a little more than the dummy it replaced. No fix has gone in yet.
+   c8 a little more than the dummy it replaced. With the crossing taps and the scaled
+   stages only band 7 at VLO still stops at 4.0 GHz at ss_hot (1 level, line bench by hand
+   at 899cebf, schematic), where it would take 1.76 periods.
 
-Spacing error 7.86 ps under mismatch at tt (open)
-   The line_mc bench reads 7.86 ps at tt over four seeds (CI run of 7f8fc71), with the
-   worst seed's static error at only +1.5 ps, so the stages set it. Simulated sensitivities
-   at tt (band 3, VMID, 10 mV on one device at a time) put one spacing at about 2.1 ps
-   sigma. The largest shares are the stage's 16-fin pull-up mirror (1.24 ps) and the tap
-   buffer's 3-fin input NMOS (1.20 ps), ahead of the starving devices and keepers (0.4 to
-   0.5 ps each), so more fins on the starving devices alone cannot reach 0.7 ps a stage.
-   The redesign of the pull-up mirror and the tap buffer's input stage has not gone in yet.
+Spacing error 7.86 ps under mismatch at tt
+   The line_mc bench read 7.86 ps at tt over four seeds (CI run of 7f8fc71). The taps
+   alternated between the true and the complement line, so the random skew between the
+   two lines, held together only by 1-fin keepers, entered every spacing with alternating
+   sign, and each tap buffer's 3-fin input stage added about 1 ps sigma a tap. Every tap
+   is now read where its stage's rising node crosses the falling one, and the stages and
+   taps carry about four times the fins and current. A scratch bench of the line alone
+   (ideal VREG, tt, 3.2 GHz, seven seeds, spacings less their seed's mean) gave 2.8 ps
+   sigma a spacing before and 0.74 ps after, with 0.62 ps from the stages, 0.40 ps from the
+   tap front ends and 0.13 ps from the tap drivers.
+
+Differential-pair tap front end read one line more than the other
+   The first crossing tap was an NMOS pair with a PMOS mirror and a tail. The mirror's
+   delay let the diode-side input set the edge, with three times the sensitivity of the
+   other input (0.6 against 0.2 ps per 10 mV), and the ten tails drew 0.8 mA. An inverter
+   on each line, held complementary by a latch at half their size, reads both alike and
+   draws no static current.
+
+Stronger keepers raised the spacing error
+   With 2-fin 40 nm keepers the stages' share of the spacing sigma rose from 1.21 to 1.89 ps
+   (scratch bench, tt, band 3), and 4-fin 20 nm keepers stopped the line. The keepers fight
+   the starved edges that the next stage's switches read, so they slow them. The keepers
+   kept their ratio to the stage, 4 fins at 80 nm beside the scaled inverters.
+
+Band steps and VCTRL steps settled slowly after the scaling
+   The 1-fin band inverters took more than a cycle to flip 80 to 320 fins of band gates,
+   and the replica's 200 fF left VBP with a tail of about 0.4 ps a cycle after a VCTRL
+   step. The line bench then read the first level of some bands as not settled (band 1
+   and band 7 at VHI at ss_hot, band 4 at VHI at ff_cold). The band inverters are now 4 fins
+   and the VBP capacitor is back to 50 fF, which settles within two cycles.
 
 Line bench paired the wrong edges
    Pairing P8 with P0 by edge count was one period off where band 7 at 4 GHz lost its first

@@ -1033,8 +1033,9 @@ def test_detector_deck_loads_p0_and_p8d_alike(monkeypatch):
     plan = ch.detector_plan(T, *ch.detector_skews(T))
     text = ch.detector_deck(plan, VDD, 0.4, ".ic v(xcp.nbias)=0.28").lower()
     assert "xpd p0 p8d en " in text
-    assert "xp0b p0d p0 vregb 0 delay_line_buffer" in text
-    assert "xp8db p8dd p8d vregb 0 delay_line_buffer" in text
+    for tap in ("p0", "p8d"):
+        assert f"x{tap}f {tap}a {tap}b {tap}y vregb 0 delay_line_tap" in text
+        assert f"x{tap}d {tap}y {tap} vregb 0 delay_line_driver" in text
     # no load on either detector input beyond the detector and the wire
     loads = [line.split() for line in text.splitlines() if line.startswith("c")]
     assert not [fields for fields in loads if fields[1] in ("p0", "p8d", "p8")
