@@ -192,8 +192,9 @@ Cw_ao ao VSS {wire_c}
 Cw_acz acz VSS {wire_c}
 Cw_dummy dummy VSS {wire_c}
 
-* loop capacitor
-Clf VCTRL VSS {150f*cap_scale}
+* loop capacitor, 110 fF: puts the bandwidth near the middle of 25 to 75 MHz with the
+* scaled line's gain
+Clf VCTRL VSS {110f*cap_scale}
 
 * window thresholds, always on: VHI at 9/14 VDD, VLO at 3/7 VDD, about 1 uA
 * A threshold moves with its share of the 700k chain.
