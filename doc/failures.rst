@@ -33,6 +33,20 @@ Receiver supply shift read 0.03 ps per 20 mV
    The bench measured rising edges only, where the input threshold's shift cancels the
    faster chain. It now measures both edges. The falling one is the worse, 0.66 ps at tt.
 
+REFL and REFLB 0.7 ps apart on the scaled line
+   The receiver bench loaded REFL and REFLB with 1.5 fF, far less than the first stage of
+   the line scaled for matching (56 fins on each input). On the real load the 4-fin output
+   inverters rose in 8.2 ps and fell in 6.8 ps at tt, for +0.77 ps of skew on one edge and
+   -0.69 ps on the other (+1.07 and -0.93 ps at ss_hot). The two halves are now identical,
+   cross-coupled after every stage, with 24/32-fin outputs, and the bench drives the line
+   itself. The worst skew over 45% to 55% input duty is 0.10 ps at ss_hot and 0.04 ps at
+   tt, with 0.04 ps sigma from mismatch.
+
+Spacing alternation that was numerical
+   A scratch run of the line with a 3.1 ps maximum step showed about 0.3 ps of alternation
+   in the spacings that followed the receiver. At a 0.5 ps step the spacings do not change
+   with the receiver, and at T/80 they differ from the 0.5 ps run by up to 0.5 ps.
+
 Delay line
 ----------
 
@@ -207,6 +221,31 @@ Up and down 2.9% apart at VHI at ss_hot
    With the larger pump current, the replica amplifier ran out of range at the fast edge.
    The up source went from 32 to 48 fins and its replica from 16 to 24.
 
+Static error of -1.77 ps with no mismatch
+   The detector's UPB comes one gate after its UP and is about 1 ps wider than DN, and with
+   equal local gates the up pair began to conduct about 1 ps sooner after its switch edge
+   than the down pair. Together they left the mismatch-free detector and pump at -1.77 ps at
+   tt (pd_cp bench, 4.0 GHz). A slow 60 nm pull-up on the up pair's dummy gate and a 2-fin
+   pull-down on the down pair's bring it to -0.16, -0.03 and -0.25 ps at tt, ss_hot and
+   ff_cold. A 3-fin pull-down, and separately a 70 nm pull-up, stopped the pump bench on its
+   time step at ff_cold.
+
+Bias loop on the dummy node not adopted (open)
+   A loop that sets the up source from the net current into the dummy node was simulated
+   twice and not adopted. With its amplifier driving the up bias directly, it could not
+   slew through the reference's start (1 uA of up current in the pump bench at tt). With the
+   up source mirrored from a share of a tail on the reference, it started, and the main
+   sources' own mismatch dropped out (seed 6 at tt: -0.27 ps with only the sources
+   mismatched), but the dummy node, now the loop's integrator, needed tens of ns to follow a
+   VCTRL step, and its amplifier's offset reached VCTRL at every pulse (-3.09 ps with only the
+   integrator mismatched, -0.96 ps with 96-fin inputs). The pump keeps its replica loop, and
+   the worst of ten seeds is 2.9, 2.4 and 3.4 ps at tt, ss_hot and ff_cold against the
+   1.5 ps budget.
+
+Bandwidth of 25.9 MHz after the line's scaling
+   The scaled line's gain per volt of VCTRL is lower, and the model bench read 25.9 to
+   32.6 MHz at tt (revision 4abc4b0). C_LF went from 150 to 110 fF.
+
 Comparator offset as large as the search guard
    The window comparators read the dummy node, so the comparator's and the dummy buffer's
    4-fin input pairs added about 20 mV sigma, against 40 mV from the search level to VHI.
@@ -290,6 +329,21 @@ Dropout failed at ss_cold
 Full-load VREG 1% low at ss_hot
    The mirror's balanced gate level sat above the gate level that full load needs. The
    mirror has fewer fins now.
+
+First cut of the scaled regulator with 41 degrees of phase margin
+   The line scaled for matching draws about four times the current, 2.4 to 3.6 mA. Four
+   times the pass device and the decoupling gave 41 degrees at tt and 34.5 at ff_cold,
+   because the gate pole fell with four times the gate capacitance while the amplifier's
+   current stayed fixed by the idle power. The pass device is now 1600 fins at a lower gate
+   level, with a 20 nm input pair and a 5-fin mirror, and 0.8 nF of decoupling, which the
+   ff_cold phase margin sets (50.8 degrees).
+
+Regulator lost control at no load at 105 C
+   The amplifier cannot hold the gate closer than about 60 mV to VDD, where the scaled pass
+   device still conducted about 38 uA at ss_hot, more than the fixed bleed. VREG rose 10%,
+   the pass device went into triode and the no-load loop gain fell below 0 dB. The bleed is
+   now mirrored from an off copy of the pass device at 20 times its off current, so it
+   follows leakage over process and temperature (about 6 uA at tt, 99 uA at ss_hot).
 
 VREG sagging 50 mV in the ripple bench
    An ngspice PULSE with zero width takes the width as the whole run, so the load peaks
