@@ -134,8 +134,9 @@ bench or part is not built yet, the row names its entry in ``signoff/pending``.
        the design failures) and is now −1.8 ps. Longer current sources cut the worst seed to
        −5.9 ps at tt (−7.1 ps at ss_hot), still over 5 ps. The measured error is not yet fed
        into line_mc.
-     - Project row ``pd_cp_static_error`` on the ``pd_cp`` bench, met at every corner on the
-       switched-capacitor reference (worst 4.93 ps at ss_hot). ``case-pump-mismatch`` for line_mc.
+     - Project row ``pd_cp_static_error``, now on line_mc's seeds and held to 1.5 ps
+       (pending with its figure, see C3). line_mc runs every seed at its own zero of net
+       pump charge, so its static error is in its spacings.
    * - P4
      - medium
      - The ripple bench names no interpolator code or input frequency, so a code near P1 hides
@@ -149,8 +150,8 @@ Review of the first closed loop
 
 The first closed loop on transistors was read again with its netlists, benches and sign-off
 configuration, and the loop bench was run outside the three corners. These are the cases
-it found. L1, L5, L10 and L11 belong to parts not built yet and stand in ``signoff/pending``
-under their own names.
+it found. L1, L9, L10 and L11 belong to parts not built yet and stand in
+``signoff/pending`` under their own names.
 
 .. list-table::
    :header-rows: 1
@@ -170,10 +171,10 @@ under their own names.
        tap buffers in the mismatch set, and run line_mc and the interpolator at each seed's
        own static error.
      - The line_mc bench runs each seed in its own band with VCTRL at that seed's own zero
-       of net pump charge, so the seed's static error is in its spacings. The pump's bias
-       loop and the tap buffers in the pd_cp mismatch set are not built, pending ``L1``. On
-       the switched-capacitor reference the pd_cp bench's worst seed is 4.93 ps at ss_hot,
-       inside 5 ps with little margin, and at tt with the wire load doubled it reads 5.95 ps.
+       of net pump charge, so the seed's static error is in its spacings, and its worst
+       seed is the project row ``pd_cp_static_error`` at 1.5 ps. Two bias loops on the
+       dummy node's net current were simulated and not adopted (see the design failures),
+       so the pump keeps its replica loop and the row stands unmet, pending ``L1``.
    * - L2
      - high
      - The search level sat 12.5 mV inside VHI, so lock could sit where VHI reads high with
@@ -203,10 +204,10 @@ under their own names.
      - Line matching of about 1 ps a stage against 0.7 ps, and P8's extra load from the
        detector input.
      - More fins on the starving devices and keepers, and a detector buffer of its own on c8.
-     - The detector now reads its own buffer P8D on c8, so P1 to P8 carry equal loads. A
-       simulated-sensitivity estimate at tt puts one spacing at about 2.1 ps sigma, led by
-       the stage's pull-up mirror and the tap buffers' input stage rather than the starving
-       devices, and line_mc read 5.98 ps at tt (seed 1, by hand). Pending ``L5`` and
+     - The detector reads its own driver P8D on stage 8, so P1 to P8 carry equal loads. The
+       stages and taps now carry about four times the fins (C2), and a scratch bench of the
+       line alone gives 0.74 ps sigma a spacing at tt (estimate over seven seeds). The
+       line_mc figure is set by the detector and pump's offset, pending
        ``ramtine:spec:phase_spacing``.
    * - L6
      - high
@@ -254,3 +255,104 @@ under their own names.
      - The detector bench drives P0 and P8D through the line's own tap buffers and loads its
        outputs with the pump's switch gates. The delay-line bench carries P8D and the real
        tap loads. The other block benches are pending ``L11``.
+
+Review of the controller and model
+----------------------------------
+
+The controller, the model, the line and its mismatch bench, and the loop were read again
+with their netlists and logs, and the benches were run outside the project's own sweeps.
+These are the cases found. The ones that belong to parts not built yet stand in
+``signoff/pending`` under their own names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 38 30 19
+
+   * - Ref
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The taps alternated between the true and complement lines, so the random skew
+       between the lines entered every spacing with alternating sign (±3 to ±5 ps at tt).
+     - Every tap is read where its stage's rising node crosses the falling one, by a front
+       end of one inverter on each line held complementary by a latch, so a skew between
+       the lines moves every tap alike. REFL and REFLB come from identical receiver halves,
+       cross-coupled after every stage.
+     - The line_mc bench prints the mismatch-free spacings and each seed's alternating part
+       at every corner. The mismatch-free copy now alternates by 0.03 ps at tt and 0.10 ps at
+       ss_hot (revisions 964edc1 and 3533007). The receiver bench drives the line and fails
+       on a skew over 0.3 ps.
+   * - C2
+     - high
+     - The tap buffers' 3-fin input stages gave 1.2 to 1.5 ps sigma a spacing, against a
+       0.7 ps budget for the whole stage.
+     - The stages, replica, keepers, band capacitors and tap front ends carry about four
+       times the fins and current, and the regulator's pass device and decoupling were
+       resized for the line's current.
+     - The line_mc bench's ``spacing_error_ps``, the line bench, and the loop bench's
+       ``power_mw`` (1.97 mW at tt). A scratch bench of the line alone gives 0.74 ps sigma a
+       spacing at tt, an estimate over seven seeds. The line_mc figure stays pending, set by
+       the detector and pump's offset (C3).
+   * - C3
+     - high
+     - The detector-and-pump row held 5 ps, which lets through a static error that fails the
+       spacing and INL rows, and the mismatch-free loop sat at −1.6 to −2.1 ps.
+     - The project row holds the worst seed to the plan's 1.5 ps, on line_mc's seeds. The
+       up and down pairs' dummy gates were retimed, which brings the mismatch-free detector
+       and pump under 0.3 ps at every corner.
+     - Project row ``pd_cp_static_error`` on line_mc (pending with its figure while the
+       pump's bias loop on the main sources is open, ``L1``), and the loop bench's
+       ``static_error_ps``.
+   * - C4
+     - medium
+     - The interpolator's summing node settles too slowly against the tap spacing at
+       ff_cold and too little at ss_hot.
+     - Hold the summing time constant to about a third of a tap spacing with the swing
+       settled.
+     - Pending ``C4`` with the interpolator bench.
+   * - C5
+     - medium
+     - Between the model's five frequencies the ss_hot bandwidth fell to 26.9 MHz.
+     - C_LF went from 150 to 110 fF, which also restores the bandwidth that the scaled
+       line's lower gain took. The finer frequency grid is not built.
+     - The model bench's ``bw_mhz`` at every corner; pending ``C5`` for the finer grid.
+   * - C6
+     - medium
+     - CI heads past an hour on eight cores as the last benches arrive.
+     - Each bench has a CPU budget a corner in the README. The ten-seed detector-and-pump
+       run moved to ``make pd-cp``, whose results are recorded in ``doc/pd_cp.rst``, and its
+       row reads line_mc's seeds.
+     - CI's wall time and CPU in the closing record; benches over their budget stand in
+       ``signoff/pending``.
+   * - C7
+     - medium
+     - line_mc gave no figure at ss_hot (a run stopped on its time step) or ff_cold (no zero
+       of the pump's current near its level).
+     - A run that stops is repeated from another start and at a finer step, and the zero
+       search widens its bracket before it gives up.
+     - The line_mc bench at every corner.
+   * - C8
+     - medium
+     - A stopped line leaves a frozen pattern that can read as a live one.
+     - A missing-edge detector on P8D, read by the controller and the model.
+     - Pending ``C8``.
+   * - C9
+     - high
+     - The pump's reference starts from typed settled levels, and the model missed the
+       transistors by 29% and 36% with the passives against the transistors.
+     - Each bench finds its own settled level, the reference fills within a few CKDIV
+       cycles, and the crossings run the passives against the transistors.
+     - Pending ``C9``.
+   * - C10
+     - medium
+     - The closed-loop start found no operating point at 55% input duty.
+     - A start that converges from any state, and 45% and 55% duty in the crossings.
+     - Pending ``C10``.
+   * - C11
+     - medium
+     - With ripple on VDD the interpolator and its buffer carry nearly all the jitter.
+     - Run them from a supply that rejects the ripple, and measure both codes.
+     - Pending ``C11`` and ``ramtine:spec:supply_jitter``.
