@@ -127,6 +127,15 @@ Spacing error 7.86 ps under mismatch at tt
    sigma a spacing before and 0.74 ps after, with 0.62 ps from the stages, 0.40 ps from the
    tap front ends and 0.13 ps from the tap drivers.
 
+Spacing error still over 3 ps on the scaled line (open)
+   On the scaled line with crossing taps line_mc read 3.47 ps at tt, 4.81 ps at ss_hot and
+   5.08 ps at ff_cold (revision 46df37f), and with the new receiver and the retimed pump
+   gates 5.64 ps at tt (964edc1) and 6.03 ps at ss_hot (3533007). The mismatch-free copy's
+   spacings lie within 0.44 ps of T/8, but the seeds' static errors reach −4.4 to +6.7 ps,
+   and the wrap spacing carries 7/8 of them, so the detector and pump's random offset now
+   sets the figure. Matching the pump on its main sources has not gone in (see the charge
+   pump's failures).
+
 Differential-pair tap front end read one line more than the other
    The first crossing tap was an NMOS pair with a PMOS mirror and a tail. The mirror's
    delay let the diode-side input set the edge, with three times the sensitivity of the

@@ -34,82 +34,90 @@ sequence from reset on CKDIV, judges lock, and steps the interpolator's code.
 
 Every figure below is from the schematic (pre-layout, ASAP7 models, ngspice 45) or from
 the event-driven model run on tables that the same bench characterised from the schematic
-at that corner. Nothing is from an extracted layout. The figures come from
-the whole `make test` on a clean clone of revision 7f8fc71, where the detector reads its
-own buffer P8D (`build/signoff/ramtine/spec/BENCH/CORNER/command.log` of that run). The tt
-line, model and loop figures match the runs by hand at d45f4d9.
+at that corner. Nothing is from an extracted layout. The figures come from runs by hand of
+one bench at one corner (`signoff sim signoff/ramtine.toml BENCH --corner CORNER`) at the
+revisions named below the table, after the line was scaled for matching.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.578 | 2.146 | 2.930 | line, schematic |
-| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.199 | 4.708 | 7.359 | line, schematic |
-| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 62.2 | 57.6 | 62.6 | line, schematic |
-| Window levels where a band stops the clock (project row) | 0 | 0 | 3, unmet | 0 | line, schematic |
+| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.733 | 2.286 | 3.043 | line, schematic |
+| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.007 | 4.622 | 7.032 | line, schematic |
+| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 68.3 | 70.0 | 66.0 | line, schematic |
+| Window levels where a band stops the clock (project row) | 0 | 0 | 1, unmet | 0 | line, schematic |
 | Lock time from reset, worst (`model.lock_ns`) | ≤ 600 ns | 382.3 | 382.3 | 382.3 | model on that corner's tables |
 | Locks on the wrong cycle (`model.wrong_cycle_locks`) | 0 | 0 | 0 | 0 | model on that corner's tables |
-| Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 30.4 to 39.5 | 28.9 to 36.0 | 35.7 to 43.0 | model on that corner's tables |
+| Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 31.8 to 39.9 | 29.5 to 36.6 | 26.7 to 33.2 | model on that corner's tables |
 | Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop, schematic |
-| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 1.74 | 2.12 | 1.09 | loop, schematic |
-| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 13.1 | 4.3 | 16.4 | loop, schematic and model |
-| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 0.685 | 0.525 | 0.845 | loop, schematic |
-| Adjacent-phase spacing error under mismatch (`line_mc.spacing_error_ps`) | ≤ 3 ps | 7.86, unmet | no figure, a run stopped | no figure, a seed had no zero | line_mc, schematic |
+| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.16 | 0.11 | 0.61 | loop, schematic |
+| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 13.9 | 6.1 | 1.7 | loop, schematic and model |
+| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 1.97 | 1.54 | 2.52 | loop, schematic |
+| Adjacent-phase spacing error under mismatch (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.64, unmet | 6.03, unmet | 5.08, unmet (first cut) | line_mc, schematic |
+| Detector and pump static error, worst line_mc seed (project row) | ≤ 1.5 ps | 6.13, unmet | 6.29, unmet | 6.74, unmet (first cut) | line_mc, schematic |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
-| Detector and pump static error, worst of ten seeds (project row) | ≤ 5 ps | 4.66 | 4.93 | 4.89 | pd_cp, schematic |
+
+The line figures are from revision 649dc2c at tt and 899cebf at ss_hot and ff_cold, the
+model and loop figures from cfa5d2e, and the line_mc figures from 964edc1 at tt, 3533007
+at ss_hot and, for ff_cold, from 46df37f, the first cut of the scaled line before the
+receiver and the pump's gates were changed.
 
 Spacing error is the largest |spacing − T/8| over the eight spacings P1 to P2, ..., P7 to
 P8 and the wrap from P8 to the next cycle's P1, for each mismatch seed in the band the
 controller would choose and with VCTRL where that seed's own detector and pump deliver
 zero net charge, over seeds 1 to 4 at 3.2 and 4.0 GHz (line_mc bench, threshold sigma
-20 mV/√nfin on every device of dll_core). At tt the seeds' static errors lie between −3.0
-and +2.8 ps and their spacing errors between 2.8 and 7.9 ps, with the worst (seed 1,
-3.2 GHz) at a static error of only +1.5 ps, so the stages' own mismatch sets it. The bench
-took 1517 CPU s at tt against its 1200 s aim. At ss_hot one seed's run stopped on its time
-step, and at ff_cold one seed found no zero of the pump's current near its band's level,
-so neither corner has a figure yet. A simulated-sensitivity estimate at tt (band 3, VMID) puts one spacing at about
-2.1 ps sigma against the plan's 0.7 ps, led by the stage's pull-up mirror and the tap
-buffers' input stage.
+20 mV/√nfin on every device of dll_core). The bench also runs a mismatch-free copy of the
+core. Its spacings lie within 0.44 ps of T/8 at tt and ss_hot and alternate by no more
+than 0.10 ps, so the skew between the true and complement lines no longer reaches the
+spacings. Under mismatch the seeds' static errors lie between −2.2 and +6.1 ps at tt, and
+the wrap carries 7/8 of that, so the detector and pump set the figure. The line alone
+(scratch bench with an ideal VREG, tt, 3.2 GHz, seven seeds) gives 0.74 ps sigma a
+spacing against the plan's 0.7 ps, an estimate with 0.62 ps from the stages, 0.40 ps from
+the tap front ends and 0.13 ps from the tap drivers. The detector-and-pump row reads the
+same seeds' worst |static error|. The ten-seed detector-and-pump bench runs with
+`make pd-cp` and writes `doc/pd_cp.rst`.
+
+Each tap of the line is read where its stage's rising node crosses the falling one. A
+front end of one inverter on each line, held complementary by a latch at half their size,
+drives the tap driver, so a skew between the lines moves every tap alike. The stages, the
+bias replica, the keepers, the band capacitors and the tap front ends carry about four
+times the fins and current of the first line, which raised the power in lock at tt from
+0.69 to 1.97 mW, and the regulator was resized for the line's 2.4 to 3.6 mA.
 
 The model bench also prints how far the supply can drift slowly after lock before VCTRL
-leaves the window: 34.8 mV at tt, 33.1 mV at ss_hot and 59.6 mV at ff_cold. This is a
-figure of the project with no limit. Worst-case lock is the same run at every corner
-(3.2 GHz, a start with the samplers late), since the sequence's fixed steps set it. The
-per-frequency bandwidths are 30.4, 34.8, 37.1, 36.7 and 39.5 MHz at tt, 28.9, 31.1, 31.8,
-33.3 and 36.0 MHz at ss_hot, and 35.7, 40.4, 37.2, 37.6 and 43.0 MHz at ff_cold, from 3.2
-to 4.0 GHz.
+leaves the window. Worst-case lock is the same run at every corner (3.2 GHz, a start with
+the samplers late), since the sequence's fixed steps set it.
 
 The loop bench runs at 4.0 GHz at tt and ss_hot and at 3.2 GHz at ff_cold. Its band search
-chose band 4, 0 and 7, and the loop settled with VCTRL at 0.410, 0.337 and 0.362 V. P8
-settles early in every case (the signed error is negative). `locked` also needs the
-transistor FLD outputs to show the pattern of correct lock, and VHI and VLO to read low,
-at every CKDIV edge of the hold. The transistor loop's time constant is 4.65, 4.51 and
-4.66 ns, and the model started from the same band, VCTRL and error gives 4.14, 4.89 and
-3.92 ns on the same span. Over that span (28 to 30 ns) the transistor deck takes about
-500 CPU seconds and the model about 3 ms, about 10⁵ times less, or about 4×10⁴ times
-less counting the short characterisation the comparison needs. The detector and pump
-figures in the last row are from the whole sign-off run of `.ci/run` on a clean clone at
-revision d7f92ef, which met the row at every corner with 0.07 ps to spare at ss_hot.
+chose band 4, 1 and 7. `locked` also needs the transistor FLD outputs to show the pattern
+of correct lock, and VHI and VLO to read low, at every CKDIV edge of the hold. The
+transistor loop's time constant is 4.82, 4.43 and 5.48 ns, and the model started from the
+same band, VCTRL and error gives 4.15, 4.70 and 5.58 ns on the same span.
 
 The lock transient in `doc/plots/lock_transient_tt.png` is made by
-`doc/plots/lock_transient.py` from a typical-corner loop run (`make plots`).
+`doc/plots/lock_transient.py` from a typical-corner loop run (`make plots`). It was made
+before the line was scaled for matching.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 ### Run time
 
-CPU seconds of one bench at one corner, each run alone on one thread of an eight-core
-machine shared with one other bench run.
+CPU seconds of one bench at one corner, each run on one thread of an eight-core machine
+shared with other bench runs, against the budget that keeps CI with its faults within
+45 minutes on eight cores. Benches over budget stand in `signoff/pending`.
 
-| Bench | tt | ss_hot | ff_cold |
-| --- | --- | --- | --- |
-| line | 418 | 401 | 675 |
-| model (characterisation, of it the line table) | 652 to 737 (355 to 392) | 656 (341) | 959 (608) |
-| loop (search, transistor loop, short characterisation) | 856 | 949 | 915 |
+| Bench | Budget | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| line | 500 | 698 | 497 | 780 |
+| model (characterisation) | 800 | 919 | 1121 | 889 |
+| loop (search, transistor loop, short characterisation) | 900 | 901 | 882 | 1042 |
+| line_mc (two threads) | 1,200 | 1656 | 1373 | 1893 (first cut) |
+| pi (not built) | 600 | | | |
+| ripple (not built) | 1,200 | | | |
+| noise (not built) | 300 | | | |
 
-The model's characterisation takes more than the 8 CPU minutes a corner that we aimed for,
-and is on the pending list. At ff_cold the line table's run at T/80 stops on its time step
-and is repeated at T/120. The model's own sweep (80 runs from reset) takes 1.2 to 1.9 CPU
-seconds. Each bench stays under its 30-minute limit.
+The line bench's runs at T/80 stop on their time step at ff_cold and are repeated at
+T/120, and line_mc's at ff_cold go on to T/160. The model's own sweep (80 runs from reset)
+takes 1.2 to 1.8 CPU seconds. Each bench stays under its 30-minute limit.
 
 ### Line coverage
 
@@ -121,9 +129,8 @@ level V, the span of a band is d_b(VLO) − d_b(VHI). f_low is 1/d_7(VLO), f_hig
 1/d_0(VHI), and the overlap of bands b and b+1 is d_b(VLO) − d_{b+1}(VHI) divided by the
 narrower of the two spans. `overlap_pct` is the least overlap over the seven pairs. The
 search reach margin is the least over b of d_b(VLO)/d_{b+1}(search) − 1, the room the
-search has when it steps to the next slower band. It is 10.2%, 8.2% and 11.0% at tt,
-ss_hot and ff_cold. A level at which the line does not pass the clock counts in
-`stopped_levels`.
+search has when it steps to the next slower band. A level at which the line does not
+pass the clock counts in `stopped_levels`.
 
 ### Corner crossings
 
@@ -131,7 +138,9 @@ ss_hot and ff_cold. A level at which the line does not pass the clock counts in
 and fast-hot-low-supply (ff, 0.665 V, 105 C) crossings and writes `doc/crossings.rst`.
 The loop locked at both, with model agreement of 2.6% and 16.3%. The pump bench's overlap
 check and the delay-line bench's band 7 at VLO and 4.0 GHz fail there, as listed in
-`signoff/pending`. The run took 52 minutes and is not part of CI.
+`signoff/pending`. The run took 52 minutes and is not part of CI. The record is from the
+line before it was scaled for matching and has not been made again since. The regulator and
+receiver benches were run by hand at both crossings on the scaled line and pass there.
 
 ## Controller
 
@@ -193,8 +202,8 @@ characterisation wrote.
 
 | Block | File | Function |
 | --- | --- | --- |
-| receiver | `spice/receiver.sp` | inverter chain from CKIN to the line's true and complement inputs and the divider |
-| delay_line | `spice/delay_line.sp` | eight pseudo-differential starved stages on VREG, eight switched-capacitor bands about 8% apart, eleven equal tap buffers (P0, PS, P1 to P8, and P8D for the detector) |
+| receiver | `spice/receiver.sp` | two identical inverter chains from CKIN to the line's true and complement inputs, cross-coupled after every stage, and a branch to the divider |
+| delay_line | `spice/delay_line.sp` | eight pseudo-differential starved stages on VREG, eight switched-capacitor bands about 8% apart, a crossing tap front end on every stage and eleven equal tap drivers (P0 and PS on stage 0, P1 to P8, and P8D for the detector on stage 8) |
 | phase_detector | `spice/phase_detector.sp` | tri-state detector with its own fast flip-flops, arming latch and missing-edge detector |
 | charge_pump | `spice/charge_pump.sp` | current-steering pump on a switched-capacitor current reference clocked by CKDIV, amplifier-held dummy branch, C_LF, preset switches, and two clocked window comparators with their own preamplifiers |
 | false_lock_detector | `spice/false_lock_detector.sp` | eight samplers on PS, a held register and the CKDIV-domain register |
@@ -225,8 +234,9 @@ make test     # the project's tests, the whole sign-off run and the pending list
 ```
 
 `.ci/run` calls `make test`. A bench runs alone at one corner with
-`signoff sim signoff/ramtine.toml BENCH --corner CORNER` (line, model, loop, pd_cp, and
-logic without a corner). A block's own bench runs with
+`signoff sim signoff/ramtine.toml BENCH --corner CORNER` (line, model, loop, line_mc,
+and logic without a corner). `make pd-cp` runs the ten-seed detector-and-pump bench at
+the three corners (about 4,000 CPU s) and writes `doc/pd_cp.rst`. A block's own bench runs with
 `benches/ngrun CORNER benches/tb_BLOCK.sp`, the crossings with `make crossings`, the
 report of every row at each corner's wire load and at twice it with `make wire-load`
 (hours of CPU, not part of CI), the model
@@ -240,16 +250,18 @@ specification on the project's benches at the tt, ss_hot and ff_cold corners
 (`signoff run signoff/ramtine.toml`). Only `SIGNOFF PASS` on its last line is signed off.
 Until then the verdict is `SIGNOFF OPEN`, and every row, part and fault not met or not
 built yet stands in `signoff/pending` with its reason. CI prints that list. Today it holds
-the rows whose benches come later (line matching, the interpolator, supply ripple and the
-controller's place-and-route flow), the band 7 levels
-that stop at 4.0 GHz at ss_hot, the characterisation time, the review cases L1, L5, L9,
-L10 and L11, and the listed misses of the block benches and unit tests. Two planted slips
-in `tests/faults/` (a loop capacitor one tenth of its value, and lock judged without the
-window comparators) must be caught by the bandwidth and logic rows.
+the spacing and static-error rows, which the detector and pump's random offset sets, the
+rows whose benches come later (the interpolator, supply ripple and the controller's
+place-and-route flow), the band 7 level that stops at 4.0 GHz at ss_hot, the benches over
+their CPU budget, the review cases still open, and the listed misses of the block benches
+and unit tests. Two planted slips in `tests/faults/` (a loop capacitor one tenth of its
+value, and lock judged without the window comparators) must be caught by the bandwidth and
+logic rows.
 
 ## Documents
 
 - `doc/design_review.rst`: the reviews of the plan and of the first closed loop, and what covers each finding
 - `doc/failures.rst`: design failures met on the way, with cause and fix
-- `doc/crossings.rst`: the loop and block benches at the corners' crossings (generated)
+- `doc/crossings.rst`: the loop and block benches at the corners' crossings (generated, before the line was scaled for matching)
+- `doc/pd_cp.rst`: the detector and pump over fixed mismatch seeds at every corner (generated by `make pd-cp`)
 - `model/README.md`: the model's equations, events and commands
