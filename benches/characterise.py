@@ -613,7 +613,10 @@ def loop_capacitance_plan(period):
     rise = 1.75 * divided
     off = 3.25 * divided
     first = 3.5 * divided
-    presets = [(first, 0), (first + PRESET_HOLD, 1)]
+    # The search level comes first: it lies above VMID, and the current step raises VCTRL
+    # from the window's slow edge, so neither move can start on its own target (with C_LF
+    # a tenth of its value, VMID first left a move of 4 mV).
+    presets = [(first, 1), (first + PRESET_HOLD, 0)]
     stop = first + 2 * PRESET_HOLD
     return windows, rise, off, presets, stop
 
@@ -625,7 +628,7 @@ def loop_capacitance_deck(vdd, period, start, gates, reference, step=STEP, prese
                                      (off, CLF_CURRENT), (off + 20e-12, 0.0)], other="vctrl")
     if presets:
         controls = pump_controls(vdd, period, preset_changes=[(moves[0][0], 1)],
-                                 fastsel_changes=[(moves[1][0], 1)])
+                                 fastsel_changes=[(moves[1][0], 0)], fastsel_initial=1)
     else:
         controls = pump_controls(vdd, period)
         stop = moves[0][0]

@@ -1041,3 +1041,38 @@ def test_detector_deck_loads_p0_and_p8d_alike(monkeypatch):
     assert not [fields for fields in loads if fields[1] in ("p0", "p8d", "p8")
                 and not fields[0].startswith("cw_")]
     assert " p8 " not in text
+
+
+def source_points(text, name):
+    """(time, value) points of a PWL source written by pwl_text."""
+    start = text.index(f"{name} ")
+    body = text[text.index("pwl(", start) + 4:text.index(")", start)]
+    numbers = [float(field) for line in body.splitlines()
+               for field in line.strip().lstrip("+").split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def level_at(points, moment):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= moment <= t1:
+            return v0 + (v1 - v0) * (moment - t0) / (t1 - t0) if t1 > t0 else v1
+    return points[-1][1]
+
+
+def test_preset_moves_go_to_the_search_level_first(monkeypatch):
+    # VCTRL rises from the slow edge under the current step, so it can end near VMID but
+    # never above the search level; the first move then always has room to fit
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    _, _, off, moves, stop = ch.loop_capacitance_plan(T)
+    assert [fastsel for _, fastsel in moves] == [1, 0]
+    assert off < moves[0][0] < moves[1][0] < stop
+    text = ch.loop_capacitance_deck(VDD, T, 0.3, "", ".ic v(xcp.nbias)=0.28")
+    preset = source_points(text, "vpre")
+    fast = source_points(text, "vfast")
+    # both go through bench inverters, so a low source is a high control
+    assert level_at(preset, moves[0][0] - 0.1e-9) == pytest.approx(VDD)
+    assert level_at(preset, moves[0][0] + 0.1e-9) == pytest.approx(0.0)
+    assert level_at(fast, moves[0][0] + 0.1e-9) == pytest.approx(0.0)
+    assert level_at(fast, moves[1][0] - 0.1e-9) == pytest.approx(0.0)
+    assert level_at(fast, moves[1][0] + 0.1e-9) == pytest.approx(VDD)
