@@ -250,6 +250,13 @@ Bias loop on the dummy node not adopted (open)
    integrator mismatched, -0.96 ps with 96-fin inputs). The pump keeps its replica loop, and
    the worst of ten seeds is 2.9, 2.4 and 3.4 ps at tt, ss_hot and ff_cold against the
    1.5 ps budget.
+   On the whole core line_mc's worst seed (seed 1) reads +6.1 ps at tt and 4.0 GHz. Run
+   again with the mismatch on one group of devices at a time (revision 2d1fd80, the
+   mismatch-free copy at +0.45 ps), it reads +5.39 ps with the pump alone, +1.46 ps with the
+   detector alone and +0.11 ps with the line alone. Within the pump, the replica branch and
+   its amplifier give +3.15 ps, the main up source and down sink +2.07 ps, the dummy buffer
+   +0.74 ps and the switches and their gates +0.16 ps. The replica's 1-fin switches and its
+   amplifier's 4-fin inputs are the next place to look.
 
 Bandwidth of 25.9 MHz after the line's scaling
    The scaled line's gain per volt of VCTRL is lower, and the model bench read 25.9 to
