@@ -34,41 +34,38 @@ sequence from reset on CKDIV, judges lock, and steps the interpolator's code.
 
 Every figure below is from the schematic (pre-layout, ASAP7 models, ngspice 45) or from
 the event-driven model run on tables that the same bench characterised from the schematic
-at that corner. Nothing is from an extracted layout. The figures come from runs by hand of
-one bench at one corner (`signoff sim signoff/ramtine.toml BENCH --corner CORNER`) at the
-revisions named below the table, after the line was scaled for matching.
+at that corner. Nothing is from an extracted layout. The figures come from the whole
+`make test` on a clean clone of revision 562657e with an empty HOME
+(`build/signoff/ramtine/spec/BENCH/CORNER/command.log` of that run), after the line was
+scaled for matching. The run took 38 minutes on eight cores.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.733 | 2.286 | 3.043 | line, schematic |
-| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.007 | 4.622 | 7.032 | line, schematic |
-| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 68.3 | 70.0 | 66.0 | line, schematic |
+| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.736 | 2.286 | 3.044 | line, schematic |
+| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.038 | 4.622 | 7.030 | line, schematic |
+| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 70.2 | 70.0 | 66.0 | line, schematic |
 | Window levels where a band stops the clock (project row) | 0 | 0 | 1, unmet | 0 | line, schematic |
 | Lock time from reset, worst (`model.lock_ns`) | ≤ 600 ns | 382.3 | 382.3 | 382.3 | model on that corner's tables |
 | Locks on the wrong cycle (`model.wrong_cycle_locks`) | 0 | 0 | 0 | 0 | model on that corner's tables |
 | Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 31.8 to 39.9 | 29.5 to 36.6 | 26.7 to 33.2 | model on that corner's tables |
 | Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop, schematic |
-| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.16 | 0.11 | 0.61 | loop, schematic |
+| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.16 | 0.11 | 0.60 | loop, schematic |
 | Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 13.9 | 6.1 | 1.7 | loop, schematic and model |
 | Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 1.97 | 1.54 | 2.52 | loop, schematic |
-| Adjacent-phase spacing error under mismatch (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.64, unmet | 6.03, unmet | 5.08, unmet (first cut) | line_mc, schematic |
-| Detector and pump static error, worst line_mc seed (project row) | ≤ 1.5 ps | 6.13, unmet | 6.29, unmet | 6.74, unmet (first cut) | line_mc, schematic |
+| Adjacent-phase spacing error under mismatch (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.64, unmet | 6.03, unmet | 5.17, unmet | line_mc, schematic |
+| Detector and pump static error, worst line_mc seed (project row) | ≤ 1.5 ps | 6.13, unmet | 6.29, unmet | 5.28, unmet | line_mc, schematic |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
-
-The line figures are from revision 649dc2c at tt and 899cebf at ss_hot and ff_cold, the
-model and loop figures from cfa5d2e, and the line_mc figures from 964edc1 at tt, 3533007
-at ss_hot and, for ff_cold, from 46df37f, the first cut of the scaled line before the
-receiver and the pump's gates were changed.
 
 Spacing error is the largest |spacing − T/8| over the eight spacings P1 to P2, ..., P7 to
 P8 and the wrap from P8 to the next cycle's P1, for each mismatch seed in the band the
 controller would choose and with VCTRL where that seed's own detector and pump deliver
 zero net charge, over seeds 1 to 4 at 3.2 and 4.0 GHz (line_mc bench, threshold sigma
 20 mV/√nfin on every device of dll_core). The bench also runs a mismatch-free copy of the
-core. Its spacings lie within 0.44 ps of T/8 at tt and ss_hot and alternate by no more
-than 0.10 ps, so the skew between the true and complement lines no longer reaches the
-spacings. Under mismatch the seeds' static errors lie between −2.2 and +6.1 ps at tt, and
+core. Its spacings lie within 0.93, 0.39 and 1.20 ps of T/8 at tt, ss_hot and ff_cold,
+about what its own static error puts on the wrap, and alternate by no more than 0.19 ps,
+so the skew between the true and complement lines no longer reaches the spacings. Under
+mismatch the seeds' static errors lie between −2.1 and +6.1 ps at tt, and
 the wrap carries 7/8 of that, so the detector and pump set the figure. The line alone
 (scratch bench with an ideal VREG, tt, 3.2 GHz, seven seeds) gives 0.74 ps sigma a
 spacing against the plan's 0.7 ps, an estimate with 0.62 ps from the stages, 0.40 ps from
@@ -84,7 +81,7 @@ times the fins and current of the first line, which raised the power in lock at 
 0.69 to 1.97 mW, and the regulator was resized for the line's 2.4 to 3.6 mA.
 
 The model bench also prints how far the supply can drift slowly after lock before VCTRL
-leaves the window. Worst-case lock is the same run at every corner (3.2 GHz, a start with
+leaves the window: 38.7 mV at tt, 41.0 mV at ss_hot and 49.2 mV at ff_cold. Worst-case lock is the same run at every corner (3.2 GHz, a start with
 the samplers late), since the sequence's fixed steps set it.
 
 The loop bench runs at 4.0 GHz at tt and ss_hot and at 3.2 GHz at ff_cold. Its band search
@@ -101,16 +98,16 @@ before the line was scaled for matching.
 
 ### Run time
 
-CPU seconds of one bench at one corner, each run on one thread of an eight-core machine
-shared with other bench runs, against the budget that keeps CI with its faults within
-45 minutes on eight cores. Benches over budget stand in `signoff/pending`.
+CPU seconds of one bench at one corner in the same CI run, against the budget that keeps CI with its faults within
+45 minutes on eight cores. The whole run took 216 CPU minutes, the rows 1710 s and the
+two faults 520 s of wall time. Benches over budget stand in `signoff/pending`.
 
 | Bench | Budget | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| line | 500 | 698 | 497 | 780 |
-| model (characterisation) | 800 | 919 | 1121 | 889 |
-| loop (search, transistor loop, short characterisation) | 900 | 901 | 882 | 1042 |
-| line_mc (two threads) | 1,200 | 1656 | 1373 | 1893 (first cut) |
+| line | 500 | 544 | 488 | 726 |
+| model (characterisation) | 800 | 826 | 787 | 1010 |
+| loop (search, transistor loop, short characterisation) | 900 | 821 | 800 | 848 |
+| line_mc (two threads) | 1,200 | 1264 | 1108 | 1519 |
 | pi (not built) | 600 | | | |
 | ripple (not built) | 1,200 | | | |
 | noise (not built) | 300 | | | |
