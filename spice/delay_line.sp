@@ -70,7 +70,7 @@ Nap ya A VREG VREG pmos_slvt l=20n nfin=24 $ 24 fins: 4 mV sigma on a line edge 
 Nan ya A VSS VSS nmos_slvt l=20n nfin=24 $ 24 fins: 4 mV sigma on a line edge of about 10 mV/ps
 Nbp Y B VREG VREG pmos_slvt l=20n nfin=24 $ same as Nap
 Nbn Y B VSS VSS nmos_slvt l=20n nfin=24 $ same as Nan
-Nx1p ya Y VREG VREG pmos_slvt l=20n nfin=12 $ half the input inverters: pulls the two halves together without hysteresis
+Nx1p ya Y VREG VREG pmos_slvt l=20n nfin=12 $ half the input inverters: holds Y and ya complementary while the inputs cross
 Nx1n ya Y VSS VSS nmos_slvt l=20n nfin=12 $ half the input inverters
 Nx2p Y ya VREG VREG pmos_slvt l=20n nfin=12 $ same as Nx1p
 Nx2n Y ya VSS VSS nmos_slvt l=20n nfin=12 $ same as Nx1n
