@@ -503,3 +503,35 @@ Characterisation over its time budget
    The model bench's characterisation takes 652 to 959 CPU s a corner against 480 s. A
    step of T/64 or T/50 stops the core's transient within the first cycle, and three
    cycles a level leave VLO unsettled. Open, and on the pending list.
+
+Planted capacitor slip errored instead of failing
+   With C_LF at 11 fF the current step of the loop-capacitance run left VCTRL 4 mV from
+   VMID at tt, the first preset move was too small to fit, and the model bench stopped
+   without a bandwidth, so the fault run counted no row going from pass to fail (CI run of
+   2d1fd80). The preset now moves to the search level first, which lies above anywhere the
+   current step can leave VCTRL, and the slip reads 70 to 88 MHz at tt.
+
+Mismatch bench
+--------------
+
+No figure at ss_hot
+   Seed 4's operating point failed outright (gmin stepping, source stepping and the
+   transient operating point), so a finer time step could not help. A run whose operating
+   point fails now starts again with the input held high, which converges. Gmin stepping
+   is skipped, since it spent about 17 CPU s failing in every run first.
+
+No zero at ff_cold
+   The zero of the pump's current came from a least-squares line through every level of
+   the band, including levels far from lock where the current is not straight. The search
+   now works on the two levels around the zero and widens its bracket before it gives up.
+
+Runs stop on their time step at ff_cold (open)
+   At ff_cold a run at T/80 stops part-way at ckin and in the receiver at both frequencies,
+   and at T/120 at 3.2 GHz. The bench steps on to T/160, which runs, at 1.5 to 2 times the
+   CPU, so ff_cold is over its CPU budget.
+
+Static error read to about 0.5 ps
+   With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by
+   20 to 70 nA over a level at tt, worth 0.4 to 1 ps. Each seed's static error is good to
+   about ±0.5 ps, so the mismatch-free copy reads up to 1.1 ps at ff_cold where the loop
+   bench reads 0.60 ps.
