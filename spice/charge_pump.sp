@@ -146,14 +146,16 @@ Nn_dlc dload DNB VSS VSS nmos_slvt l=20n nfin=2 $ stands for the 2-fin switch ga
 Cw_uload uload VSS {wire_c}
 Cw_dload dload VSS {wire_c}
 
-* replica branch at half current, both switches on
+* replica branch at full current, both switches on
+* Its sources are as large as the main ones, since their mismatch against the main ones
+* is the pump's largest random offset.
 * The loop below sets pbias so that this branch balances with its midpoint at VCTRL,
 * which makes the up current equal the down current at the present VCTRL.
-Np_rsrc rp pbias VDD VDD pmos_slvt l=320n nfin=24 $ 24 fins: half of Np_src, 4 mV sigma
-Np_rsw rmid VSS rp VDD pmos_slvt l=20n nfin=1 $ 1 fin: half of Np_up, same drop
-Nn_rsw rmid VDD rn VSS nmos_slvt l=20n nfin=1 $ 1 fin: half of Nn_dn, same drop
-Nn_rsink rn nbias VSS VSS nmos_slvt l=320n nfin=16 $ 16 fins: half of Nn_sink, 5 mV sigma
-Crmid rmid VSS {20f*cap_scale}
+Np_rsrc rp pbias VDD VDD pmos_slvt l=320n nfin=48 $ 48 fins: the same as Np_src, so both carry 2.9 mV sigma
+Np_rsw rmid VSS rp VDD pmos_slvt l=20n nfin=2 $ 2 fins: the same as Np_up, same drop
+Nn_rsw rmid VDD rn VSS nmos_slvt l=20n nfin=2 $ 2 fins: the same as Nn_dn, same drop
+Nn_rsink rn nbias VSS VSS nmos_slvt l=320n nfin=32 $ 32 fins: the same as Nn_sink, 3.5 mV sigma
+Crmid rmid VSS {40f*cap_scale}
 Cw_rp rp VSS {wire_c}
 Cw_rn rn VSS {wire_c}
 Cw_rmid rmid VSS {wire_c}
@@ -176,11 +178,11 @@ Cw_bz bz VSS {wire_c}
 
 * dummy buffer: two stages, holds the dummy node at VCTRL
 Nn_atail atail nbias VSS VSS nmos_slvt l=320n nfin=8 $ 8 fins: 4 uA tail, same L as the diode
-Nn_ap ad dummy atail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: low VGS keeps the input range low
-Nn_an ao VCTRL atail VSS nmos_slvt l=40n nfin=4 $ 4 fins, 2x L: pairs with Nn_ap
-Np_ad ad ad VDD VDD pmos_slvt l=40n nfin=2 $ 2 fins, 2x L: mirror load
-Np_ao ao ad VDD VDD pmos_slvt l=40n nfin=2 $ 2 fins, 2x L: pairs with Np_ad
-Np_aout dummy ao VDD VDD pmos_slvt l=40n nfin=20 $ 20 fins: 10x the load at 10x its current, no systematic offset
+Nn_ap ad dummy atail VSS nmos_slvt l=40n nfin=48 $ 48 fins: 2.9 mV sigma; its offset times the switch nodes' capacitance lands on VCTRL at every pulse
+Nn_an ao VCTRL atail VSS nmos_slvt l=40n nfin=48 $ 48 fins: pairs with Nn_ap
+Np_ad ad ad VDD VDD pmos_slvt l=160n nfin=8 $ 8 fins, 160 nm: long, so its offset reaches the input at a low gm
+Np_ao ao ad VDD VDD pmos_slvt l=160n nfin=8 $ 8 fins, 160 nm: pairs with Np_ad
+Np_aout dummy ao VDD VDD pmos_slvt l=160n nfin=80 $ 80 fins, 160 nm: 10x the load at 10x its current, no systematic offset
 Nn_aout dummy nbias VSS VSS nmos_slvt l=320n nfin=40 $ 40 fins: 21 uA, sinks the whole up current while DN is on
 * Miller compensation with a nulling resistor; Cdummy takes the steering transients
 Cac ao acz {30f*cap_scale}

@@ -2,10 +2,10 @@
 
 * input buffer, one per tap; P0 and P8 each see only this
 .subckt phase_detector_input IN INB CK AUX VDD VSS
-Np_in INB IN VDD VDD pmos_lvt l=20n nfin=2 $ lvt: input high is VREG, keeps the leak off
-Nn_in INB IN VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: sharp edge into CK and AUX buffers
-Np_ck CK INB VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: clocks the flop's three gates
-Nn_ck CK INB VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: matches the rise
+Np_in INB IN VDD VDD pmos_lvt l=20n nfin=4 $ lvt, 4 fins: input high is VREG, keeps the leak off; 10 mV sigma
+Nn_in INB IN VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: its threshold sets the input edge, 10 mV sigma
+Np_ck CK INB VDD VDD pmos_slvt l=20n nfin=4 $ 4 fins: clocks the flop's three gates, 10 mV sigma
+Nn_ck CK INB VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: matches the rise
 Np_aux AUX INB VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: about 8 fins of gate on AUX
 Nn_aux AUX INB VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: matches the rise
 .ends phase_detector_input
@@ -22,7 +22,7 @@ Nn_xr X RST VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: in the reset loop
 Nn_xa X ARMB VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: disarming has no deadline
 
 * state node Y = not(X and (CK or Q)), static in every phase
-Np_yx Y X VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: in the reset loop
+Np_yx Y X VDD VDD pmos_slvt l=20n nfin=4 $ 4 fins: in the reset loop, 10 mV sigma
 Np_yc yb CK VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: keeper path only
 Np_yq Y Q yb VDD pmos_slvt l=20n nfin=1 $ 1 fin: keeper path only
 Nn_yx Y X yc VSS nmos_slvt l=20n nfin=4 $ 4 fins: clock to Y fall, about 14 fins on Y
@@ -30,8 +30,8 @@ Nn_yc yc CK VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: clock to Y fall, about 14 f
 Nn_yq yc Q VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: holds Y low after CK falls
 
 * feedback inverter, also the OUTB predriver
-Np_q Q Y VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: keeps OUTB close behind OUT
-Nn_q Q Y VSS VSS nmos_slvt l=20n nfin=2 $ 2 fins: keeps OUTB close behind OUT
+Np_q Q Y VDD VDD pmos_slvt l=20n nfin=4 $ 4 fins: keeps OUTB close behind OUT, 10 mV sigma
+Nn_q Q Y VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: keeps OUTB close behind OUT, 10 mV sigma
 
 * outputs
 Np_o OUT Y VDD VDD pmos_slvt l=20n nfin=3 $ 3 fins: 1 fF pump gate within a 20 ps pulse
@@ -63,10 +63,10 @@ Xup CKU RST ARMB YU QU UP UPB VDD VSS phase_detector_flop
 Xdn CKD RST ARMB YD QD DN DNB VDD VSS phase_detector_flop
 
 * reset when both fired: RST = not(YU or YD); the pull-up is split both ways so YU and YD see the same gate
-Np_r1 ra YU VDD VDD pmos_slvt l=30n nfin=1 $ 1 fin, 30 nm: sets the reset delay
-Np_r2 RST YD ra VDD pmos_slvt l=30n nfin=1 $ 1 fin, 30 nm: sets the reset delay
-Np_r3 rb YD VDD VDD pmos_slvt l=30n nfin=1 $ mirror half, order swapped
-Np_r4 RST YU rb VDD pmos_slvt l=30n nfin=1 $ mirror half, order swapped
+Np_r1 ra YU VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins: a short reset keeps the pulses short, and the pump's current mismatch acts only while both are on
+Np_r2 RST YD ra VDD pmos_slvt l=20n nfin=2 $ 2 fins: see Np_r1
+Np_r3 rb YD VDD VDD pmos_slvt l=20n nfin=2 $ mirror half, order swapped
+Np_r4 RST YU rb VDD pmos_slvt l=20n nfin=2 $ mirror half, order swapped
 Nn_ru RST YU VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: release has most of a period
 Nn_rd RST YD VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: release has most of a period
 
