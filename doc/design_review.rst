@@ -294,18 +294,22 @@ These are the cases found. The ones that belong to parts not built yet stand in
        resized for the line's current.
      - The line_mc bench's ``spacing_error_ps``, the line bench, and the loop bench's
        ``power_mw`` (1.97 mW at tt). A scratch bench of the line alone gives 0.74 ps sigma a
-       spacing at tt, an estimate over seven seeds. The line_mc figure stays pending, set by
-       the detector and pump's offset (C3).
+       spacing at tt, an estimate over seven seeds. The line_mc figure meets 3 ps at tt and
+       ff_cold and reads 3.10 ps at ss_hot, set by the detector and pump's offset (C3).
    * - C3
      - high
      - The detector-and-pump row held 5 ps, which lets through a static error that fails the
        spacing and INL rows, and the mismatch-free loop sat at −1.6 to −2.1 ps.
      - The project row holds the worst seed to the plan's 1.5 ps, on line_mc's seeds. The
-       up and down pairs' dummy gates were retimed, which brings the mismatch-free detector
-       and pump under 0.3 ps at every corner.
-     - Project row ``pd_cp_static_error`` on line_mc (pending with its figure while the
-       pump's bias loop on the main sources is open, ``L1``), and the loop bench's
-       ``static_error_ps``.
+       up and down pairs' dummy gates were retimed. The detector and pump were then sized
+       for matching, with a shorter reset, a full-size replica, a 48-fin dummy buffer pair
+       and 4-fin detector paths, which takes the estimate from single-device runs at tt
+       from 1.9 to 0.88 ps sigma.
+     - Project row ``pd_cp_static_error`` on line_mc, 2.72, 2.40 and 2.95 ps at tt, ss_hot
+       and ff_cold (revision cb951d9), pending with its figure while the pump's bias loop on
+       the main sources is open (``L1``). The loop bench's ``static_error_ps`` reads 0.25,
+       0.72 and 0.59 ps without mismatch, over the 0.5 ps budget at ss_hot and ff_cold
+       (pending ``C3``).
    * - C4
      - medium
      - The interpolator's summing node settles too slowly against the tap spacing at

@@ -131,10 +131,12 @@ Spacing error still over 3 ps on the scaled line (open)
    On the scaled line with crossing taps line_mc read 3.47 ps at tt, 4.81 ps at ss_hot and
    5.08 ps at ff_cold (revision 46df37f), and with the new receiver and the retimed pump
    gates 5.64 ps at tt (964edc1) and 6.03 ps at ss_hot (3533007). The mismatch-free copy's
-   spacings lie within 0.44 ps of T/8, but the seeds' static errors reach −4.4 to +6.7 ps,
-   and the wrap spacing carries 7/8 of them, so the detector and pump's random offset now
-   sets the figure. Matching the pump on its main sources has not gone in (see the charge
-   pump's failures).
+   spacings lay within 0.44 ps of T/8, but the seeds' static errors reached −4.4 to +6.7 ps,
+   and the wrap spacing carries 7/8 of them, so the detector and pump's random offset set
+   the figure. With the detector and pump sized for matching (see the charge pump's
+   failures) it reads 2.68, 3.10 and 2.92 ps at tt, ss_hot and ff_cold (cb951d9). At ss_hot
+   seed 3 at 4.0 GHz sets it, with −2.4 ps of static error where the mismatch-free copy
+   sits at −1.0 ps.
 
 Differential-pair tap front end read one line more than the other
    The first crossing tap was an NMOS pair with a PMOS mirror and a tail. The mirror's
@@ -257,6 +259,29 @@ Bias loop on the dummy node not adopted (open)
    its amplifier give +3.15 ps, the main up source and down sink +2.07 ps, the dummy buffer
    +0.74 ps and the switches and their gates +0.16 ps. The replica's 1-fin switches and its
    amplifier's 4-fin inputs are the next place to look.
+
+Random offset of 2.4 to 3.0 ps after sizing the detector and pump for matching (open)
+   One device at a time at +1 sigma (detector and pump bench, tt, 4.0 GHz, mid window)
+   put 1.75 ps sigma of static error in the pump and 0.82 ps in the detector. The main
+   sources and the half-size replica gave 1.45 ps of it, the dummy buffer 0.92 ps and the
+   switches 0.38 ps. A source's mismatch only counts while both pulses are on, so the reset
+   pull-ups went to 2 fins at 20 nm, which shortens the reset from 17.5 to 10.5 ps at tt and
+   halved the sources' share. The replica now runs at full current on sources as large as
+   the main ones, the dummy buffer has a 48-fin input pair with 160 nm loads, and the
+   detector's input, Q and reset-loop devices have 4 fins. The same runs then add up to
+   0.88 ps sigma. On line_mc (revision cb951d9) the worst seed went from 6.13, 6.29 and
+   5.28 ps to 2.72, 2.40 and 2.95 ps at tt, ss_hot and ff_cold, and the spacing error from
+   5.64, 6.03 and 5.17 ps to 2.68, 3.10 and 2.92 ps. The ten-seed detector-and-pump bench
+   reads 1.34, 2.00 and 1.44 ps at worst (make pd-cp at cb951d9), from 2.9, 2.4 and 3.4 ps.
+   Main sources with twice the fins at
+   the same length moved the mismatch-free static error to −1.9 ps at ss_hot, and with twice
+   the fins and twice the length to −0.7 ps, for about 0.1 ps off the sources' share, so
+   the main sources kept their size.
+   The mismatch-free static error now falls as VCTRL rises, from +0.19 to −0.55 ps over the
+   window at tt and from +0.03 to −1.16 ps at ss_hot, and the loop bench reads −0.25, −0.72
+   and +0.59 ps against the 0.5 ps budget. At ss_hot neither 3-fin switches, the dummy
+   buffer's old sizes nor an up source of twice the fins changed that slope, and the old
+   reset took only a fifth off it. With twice the pump current it reversed, so it is open.
 
 Bandwidth of 25.9 MHz after the line's scaling
    The scaled line's gain per volt of VCTRL is lower, and the model bench read 25.9 to

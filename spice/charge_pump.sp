@@ -128,7 +128,7 @@ Cw_psrc psrc VSS {wire_c}
 * the up pair started about 1 ps sooner after UPB than the down pair after DN, and UPB
 * is about 1 ps wider than DN, so the up pulse carried 1.8 ps more charge at tt. The slow
 * pull-up on upg and the strong pull-down on dng delay the up start and advance the
-* down start, which leaves under 0.3 ps at tt, ss_hot and ff_cold.
+* down start, which leaves under 0.5 ps at the middle of the window at tt, ss_hot and ff_cold.
 Np_ug upg UPB VDD VDD pmos_slvt l=60n nfin=1 $ 1 fin, 60 nm: late up start, see above
 Nn_ug upg UPB VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: one 2-fin switch gate
 Np_dg dng DN VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: one 2-fin switch gate

@@ -34,8 +34,8 @@ Np_q Q Y VDD VDD pmos_slvt l=20n nfin=4 $ 4 fins: keeps OUTB close behind OUT, 1
 Nn_q Q Y VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: keeps OUTB close behind OUT, 10 mV sigma
 
 * outputs
-Np_o OUT Y VDD VDD pmos_slvt l=20n nfin=3 $ 3 fins: 1 fF pump gate within a 20 ps pulse
-Nn_o OUT Y VSS VSS nmos_slvt l=20n nfin=3 $ 3 fins: 1 fF pump gate within a 20 ps pulse
+Np_o OUT Y VDD VDD pmos_slvt l=20n nfin=3 $ 3 fins: 1 fF pump gate within a 10 ps pulse
+Nn_o OUT Y VSS VSS nmos_slvt l=20n nfin=3 $ 3 fins: 1 fF pump gate within a 10 ps pulse
 Np_b OUTB Q VDD VDD pmos_slvt l=20n nfin=3 $ 3 fins: 1 fF pump gate
 Nn_b OUTB Q VSS VSS nmos_slvt l=20n nfin=3 $ 3 fins: 1 fF pump gate
 
