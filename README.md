@@ -35,25 +35,26 @@ sequence from reset on CKDIV, judges lock, and steps the interpolator's code.
 Every figure below is from the schematic (pre-layout, ASAP7 models, ngspice 45) or from
 the event-driven model run on tables that the same bench characterised from the schematic
 at that corner. Nothing is from an extracted layout. The figures come from the whole
-`make test` on a clean clone of revision 562657e with an empty HOME
-(`build/signoff/ramtine/spec/BENCH/CORNER/command.log` of that run), after the line was
-scaled for matching. The run took 38 minutes on eight cores.
+`make test` on a clean clone of revision f2ce2dd with an empty HOME
+(`build/signoff/ramtine/spec/BENCH/CORNER/command.log` of that run), after the detector
+and pump were sized for matching. The run took 42 minutes on eight cores.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.736 | 2.286 | 3.044 | line, schematic |
-| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.038 | 4.622 | 7.030 | line, schematic |
-| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 70.2 | 70.0 | 66.0 | line, schematic |
+| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.737 | 2.286 | 3.044 | line, schematic |
+| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.028 | 4.627 | 7.021 | line, schematic |
+| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 69.8 | 70.4 | 66.1 | line, schematic |
 | Window levels where a band stops the clock (project row) | 0 | 0 | 1, unmet | 0 | line, schematic |
 | Lock time from reset, worst (`model.lock_ns`) | ≤ 600 ns | 382.3 | 382.3 | 382.3 | model on that corner's tables |
 | Locks on the wrong cycle (`model.wrong_cycle_locks`) | 0 | 0 | 0 | 0 | model on that corner's tables |
-| Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 31.8 to 39.9 | 29.5 to 36.6 | 26.7 to 33.2 | model on that corner's tables |
+| Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 37.1 to 43.7 | 35.2 to 41.8 | 30.9 to 40.5 | model on that corner's tables |
 | Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop, schematic |
-| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.16 | 0.11 | 0.60 | loop, schematic |
-| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 13.9 | 6.1 | 1.7 | loop, schematic and model |
-| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 1.97 | 1.54 | 2.52 | loop, schematic |
-| Adjacent-phase spacing error under mismatch (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.64, unmet | 6.03, unmet | 5.17, unmet | line_mc, schematic |
-| Detector and pump static error, worst line_mc seed (project row) | ≤ 1.5 ps | 6.13, unmet | 6.29, unmet | 5.28, unmet | line_mc, schematic |
+| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.25 | 0.72 | 0.59 | loop, schematic |
+| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 5.1 | 8.7 | 2.4 | loop, schematic and model |
+| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 1.98 | 1.54 | 2.53 | loop, schematic |
+| Adjacent-phase spacing error under mismatch (`line_mc.spacing_error_ps`) | ≤ 3 ps | 2.68 | 3.10, unmet | 2.92 | line_mc, schematic |
+| Spacing error of the mismatch-free copy, worse of 3.2 and 4.0 GHz (`line_mc.nominal_spacing_error_ps_*`) | | 0.58 | 0.89 | 1.14 | line_mc, schematic |
+| Detector and pump static error, worst line_mc seed (project row) | ≤ 1.5 ps | 2.72, unmet | 2.40, unmet | 2.95, unmet | line_mc, schematic |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
 
@@ -62,16 +63,26 @@ P8 and the wrap from P8 to the next cycle's P1, for each mismatch seed in the ba
 controller would choose and with VCTRL where that seed's own detector and pump deliver
 zero net charge, over seeds 1 to 4 at 3.2 and 4.0 GHz (line_mc bench, threshold sigma
 20 mV/√nfin on every device of dll_core). The bench also runs a mismatch-free copy of the
-core. Its spacings lie within 0.93, 0.39 and 1.20 ps of T/8 at tt, ss_hot and ff_cold,
-about what its own static error puts on the wrap, and alternate by no more than 0.19 ps,
-so the skew between the true and complement lines no longer reaches the spacings. Under
-mismatch the seeds' static errors lie between −2.1 and +6.1 ps at tt, and
-the wrap carries 7/8 of that, so the detector and pump set the figure. The line alone
-(scratch bench with an ideal VREG, tt, 3.2 GHz, seven seeds) gives 0.74 ps sigma a
-spacing against the plan's 0.7 ps, an estimate with 0.62 ps from the stages, 0.40 ps from
-the tap front ends and 0.13 ps from the tap drivers. The detector-and-pump row reads the
-same seeds' worst |static error|. The ten-seed detector-and-pump bench runs with
-`make pd-cp` and writes `doc/pd_cp.rst`.
+core, whose spacings alternate by no more than 0.18 ps, so the skew between the true and
+complement lines no longer reaches the spacings. The copy's own static error (−1.11 to
++1.06 ps over the corners and both frequencies) sets its spacing error, since the wrap
+from P8 to P1 carries 7/8 of it. Under mismatch the seeds' static errors lie between
+−2.40 and +2.95 ps, so the detector and pump's random offset still sets the figure. The
+line alone (scratch bench with an ideal VREG, tt, 3.2 GHz, seven seeds) gives 0.74 ps
+sigma a spacing against the plan's 0.7 ps, an estimate with 0.62 ps from the stages,
+0.40 ps from the tap front ends and 0.13 ps from the tap drivers. The detector-and-pump
+row reads the same seeds' worst |static error|, and the loop bench's static error is the
+mismatch-free loop's.
+
+The detector and pump are sized for matching. The reset is short (10.5 ps at tt), since a
+current source's mismatch only counts while both pulses are on, the bias replica runs at
+full current on sources as large as the main ones, the dummy buffer has a 48-fin input
+pair, and the detector's input, Q and reset-loop devices have 4 fins. Runs with one device
+at a time at +1 sigma give 0.88 ps sigma of static error at tt, 0.60 ps of it from the
+sources, against 1.9 ps before. The ten-seed detector-and-pump bench (`make pd-cp`,
+`doc/pd_cp.rst`, revision cb951d9) reads 0.87 to 0.95 ps sigma and 1.34, 2.00 and 1.44 ps
+at worst at tt, ss_hot and ff_cold. The detector's gain near zero rose from 1.21 to 1.36
+(its own bench at tt), and the bandwidth by 16 to 19%.
 
 Each tap of the line is read where its stage's rising node crosses the falling one. A
 front end of one inverter on each line, held complementary by a latch at half their size,
@@ -81,33 +92,34 @@ times the fins and current of the first line, which raised the power in lock at 
 0.69 to 1.97 mW, and the regulator was resized for the line's 2.4 to 3.6 mA.
 
 The model bench also prints how far the supply can drift slowly after lock before VCTRL
-leaves the window: 38.7 mV at tt, 41.0 mV at ss_hot and 49.2 mV at ff_cold. Worst-case lock is the same run at every corner (3.2 GHz, a start with
+leaves the window: 38.5 mV at tt, 40.0 mV at ss_hot and 49.8 mV at ff_cold. Worst-case lock is the same run at every corner (3.2 GHz, a start with
 the samplers late), since the sequence's fixed steps set it.
 
 The loop bench runs at 4.0 GHz at tt and ss_hot and at 3.2 GHz at ff_cold. Its band search
 chose band 4, 1 and 7. `locked` also needs the transistor FLD outputs to show the pattern
 of correct lock, and VHI and VLO to read low, at every CKDIV edge of the hold. The
-transistor loop's time constant is 4.82, 4.43 and 5.48 ns, and the model started from the
-same band, VCTRL and error gives 4.15, 4.70 and 5.58 ns on the same span.
+transistor loop's time constant is 3.80, 3.68 and 4.84 ns, and the model started from the
+same band, VCTRL and error gives 3.60, 4.00 and 4.73 ns on the same span.
 
 The lock transient in `doc/plots/lock_transient_tt.png` is made by
 `doc/plots/lock_transient.py` from a typical-corner loop run (`make plots`). It was made
-before the line was scaled for matching.
+before the line was scaled for matching and the detector and pump sized for it.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 ### Run time
 
 CPU seconds of one bench at one corner in the same CI run, against the budget that keeps CI with its faults within
-45 minutes on eight cores. The whole run took 216 CPU minutes, the rows 1710 s and the
-two faults 520 s of wall time. Benches over budget stand in `signoff/pending`.
+45 minutes on eight cores. The benches took 234 CPU minutes in all (their own `cpu_s`
+figures, the faults' reruns included), the rows 1812 s and the two faults 632 s of wall
+time. Benches over budget stand in `signoff/pending`.
 
 | Bench | Budget | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| line | 500 | 544 | 488 | 726 |
-| model (characterisation) | 800 | 826 | 787 | 1010 |
-| loop (search, transistor loop, short characterisation) | 900 | 821 | 800 | 848 |
-| line_mc (two threads) | 1,200 | 1264 | 1108 | 1519 |
+| line | 500 | 538 | 486 | 692 |
+| model (characterisation) | 800 | 801 | 773 | 962 |
+| loop (search, transistor loop, short characterisation) | 900 | 846 | 775 | 989 |
+| line_mc (two threads) | 1,200 | 1472 | 1207 | 1927 |
 | pi (not built) | 600 | | | |
 | ripple (not built) | 1,200 | | | |
 | noise (not built) | 300 | | | |
