@@ -180,7 +180,7 @@ Cw_bz bz VSS {wire_c}
 Nn_atail atail nbias VSS VSS nmos_slvt l=320n nfin=8 $ 8 fins: 4 uA tail, same L as the diode
 Nn_ap ad dummy atail VSS nmos_slvt l=40n nfin=48 $ 48 fins: 2.9 mV sigma; its offset times the switch nodes' capacitance lands on VCTRL at every pulse
 Nn_an ao VCTRL atail VSS nmos_slvt l=40n nfin=48 $ 48 fins: pairs with Nn_ap
-Np_ad ad ad VDD VDD pmos_slvt l=160n nfin=8 $ 8 fins, 160 nm: long, so its offset reaches the input at a low gm
+Np_ad ad ad VDD VDD pmos_slvt l=160n nfin=8 $ 8 fins, 160 nm: long for a low gm, so little of its offset reaches the input
 Np_ao ao ad VDD VDD pmos_slvt l=160n nfin=8 $ 8 fins, 160 nm: pairs with Np_ad
 Np_aout dummy ao VDD VDD pmos_slvt l=160n nfin=80 $ 80 fins, 160 nm: 10x the load at 10x its current, no systematic offset
 Nn_aout dummy nbias VSS VSS nmos_slvt l=320n nfin=40 $ 40 fins: 21 uA, sinks the whole up current while DN is on
