@@ -105,7 +105,7 @@ Cw_nfa nfa VSS {wire_c}
 Cw_nbias nbias VSS {wire_c}
 
 * down current and its steering pair
-* The current sources are long and wide for matching: their 3 to 5 mV threshold
+* The current sources are long and wide for matching: their 2.9 to 3.5 mV threshold
 * sigma sets the random up/down mismatch, since the replica loop corrects only the mean.
 Nn_sink nsrc nbias VSS VSS nmos_slvt l=320n nfin=32 $ 32 fins, 16x L: 2x the diode, 17.5 uA; long for overdrive, so 3.5 mV sigma moves little current
 Nn_dn nsrc DN VCTRL VSS nmos_slvt l=20n nfin=2 $ 2 fins: little injection
