@@ -303,8 +303,8 @@ These are the cases found. The ones that belong to parts not built yet stand in
      - The project row holds the worst seed to the plan's 1.5 ps, on line_mc's seeds. The
        up and down pairs' dummy gates were retimed. The detector and pump were then sized
        for matching, with a shorter reset, a full-size replica, a 48-fin dummy buffer pair
-       and 4-fin detector paths, which takes the estimate from single-device runs at tt
-       from 1.9 to 0.88 ps sigma.
+       and 4-fin detector paths, which takes the estimate from scratch single-device runs
+       at tt from 1.9 to 0.88 ps sigma.
      - Project row ``pd_cp_static_error`` on line_mc, 2.72, 2.40 and 2.95 ps at tt, ss_hot
        and ff_cold (revision cb951d9), pending with its figure while the pump's bias loop on
        the main sources is open (``L1``). The loop bench's ``static_error_ps`` reads 0.25,

@@ -261,27 +261,36 @@ Bias loop on the dummy node not adopted (open)
    amplifier's 4-fin inputs are the next place to look.
 
 Random offset of 2.4 to 3.0 ps after sizing the detector and pump for matching (open)
-   One device at a time at +1 sigma (detector and pump bench, tt, 4.0 GHz, mid window)
-   put 1.75 ps sigma of static error in the pump and 0.82 ps in the detector. The main
-   sources and the half-size replica gave 1.45 ps of it, the dummy buffer 0.92 ps and the
-   switches 0.38 ps. A source's mismatch only counts while both pulses are on, so the reset
-   pull-ups went to 2 fins at 20 nm, which shortens the reset from 17.5 to 10.5 ps at tt and
-   halved the sources' share. The replica now runs at full current on sources as large as
-   the main ones, the dummy buffer has a 48-fin input pair with 160 nm loads, and the
-   detector's input, Q and reset-loop devices have 4 fins. The same runs then add up to
-   0.88 ps sigma. On line_mc (revision cb951d9) the worst seed went from 6.13, 6.29 and
-   5.28 ps to 2.72, 2.40 and 2.95 ps at tt, ss_hot and ff_cold, and the spacing error from
-   5.64, 6.03 and 5.17 ps to 2.68, 3.10 and 2.92 ps. The ten-seed detector-and-pump bench
-   reads 1.34, 2.00 and 1.44 ps at worst (make pd-cp at cb951d9), from 2.9, 2.4 and 3.4 ps.
-   Main sources with twice the fins at
-   the same length moved the mismatch-free static error to −1.9 ps at ss_hot, and with twice
-   the fins and twice the length to −0.7 ps, for about 0.1 ps off the sources' share, so
-   the main sources kept their size.
+   One device at a time at +1 sigma (a scratch script around the detector and pump bench,
+   tt, 4.0 GHz, mid window, so an estimate) put 1.75 ps sigma of static error in the pump
+   and 0.82 ps in the detector. The main sources and the half-size replica gave 1.45 ps of
+   it, the dummy buffer 0.92 ps and the switches 0.38 ps. A source's mismatch only counts
+   while both pulses are on, so the reset pull-ups went to 2 fins at 20 nm, which shortens
+   the reset from 17.5 to 10.5 ps at tt and halved the sources' share. The replica now runs
+   at full current on sources as large as the main ones, the dummy buffer has a 48-fin
+   input pair with 160 nm loads, and the detector's input, clock, Q and Y pull-up devices
+   have 4 fins. The same runs then add up to 0.88 ps sigma. On line_mc (revision cb951d9)
+   the worst seed went from 6.13, 6.29 and 5.28 ps to 2.72, 2.40 and 2.95 ps at tt, ss_hot
+   and ff_cold, and the spacing error from 5.64, 6.03 and 5.17 ps to 2.68, 3.10 and 2.92
+   ps. The ten-seed detector-and-pump bench reads 1.34, 2.00 and 1.44 ps at worst (make
+   pd-cp at cb951d9), from 2.9, 2.4 and 3.4 ps. The detector changes with a 4-fin
+   pull-down on the X node as well cut the reset to 9.5 ps but moved the mismatch-free
+   static error at ss_hot from −0.03 to −0.55 ps (−0.21 and −0.12 ps for the reset
+   pull-ups and the other 4-fin devices alone), so the X pull-down stayed at 2 fins. Main sources with twice the fins at the same
+   length moved the mismatch-free static error to −1.9 ps at ss_hot, and with twice the
+   fins and twice the length to −0.7 ps, for about 0.1 ps off the sources' share, so the
+   main sources kept their size.
    The mismatch-free static error now falls as VCTRL rises, from +0.19 to −0.55 ps over the
    window at tt and from +0.03 to −1.16 ps at ss_hot, and the loop bench reads −0.25, −0.72
    and +0.59 ps against the 0.5 ps budget. At ss_hot neither 3-fin switches, the dummy
    buffer's old sizes nor an up source of twice the fins changed that slope, and the old
    reset took only a fifth off it. With twice the pump current it reversed, so it is open.
+
+Longer pump sources at the same fins halved the pump current
+   Trying sources of twice and four times the length at their old fin counts, the sinks
+   mirror a 320 nm diode, so I_CP fell to 9.3 and 4.8 uA at ss_hot and the pump bench
+   failed its current and match checks. A source's length only moves with its fin count,
+   which keeps the mirror ratio.
 
 Bandwidth of 25.9 MHz after the line's scaling
    The scaled line's gain per volt of VCTRL is lower, and the model bench read 25.9 to

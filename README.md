@@ -74,15 +74,17 @@ sigma a spacing against the plan's 0.7 ps, an estimate with 0.62 ps from the sta
 row reads the same seeds' worst |static error|, and the loop bench's static error is the
 mismatch-free loop's.
 
-The detector and pump are sized for matching. The reset is short (10.5 ps at tt), since a
+The detector and pump are sized for matching. The reset is short (10.5 ps at tt in the detector's own bench,
+`benches/ngrun tt benches/tb_phase_detector.sp` at cb951d9), since a
 current source's mismatch only counts while both pulses are on, the bias replica runs at
 full current on sources as large as the main ones, the dummy buffer has a 48-fin input
-pair, and the detector's input, Q and reset-loop devices have 4 fins. Runs with one device
-at a time at +1 sigma give 0.88 ps sigma of static error at tt, 0.60 ps of it from the
-sources, against 1.9 ps before. The ten-seed detector-and-pump bench (`make pd-cp`,
+pair, and the detector's input, clock, Q and Y pull-up devices have 4 fins. A scratch
+script that moves one device at a time by +1 sigma on the detector-and-pump bench gives an
+estimate of 0.88 ps sigma of static error at tt, 0.60 ps of it from the sources, against
+1.9 ps before. The ten-seed detector-and-pump bench (`make pd-cp`,
 `doc/pd_cp.rst`, revision cb951d9) reads 0.87 to 0.95 ps sigma and 1.34, 2.00 and 1.44 ps
 at worst at tt, ss_hot and ff_cold. The detector's gain near zero rose from 1.21 to 1.36
-(its own bench at tt), and the bandwidth by 16 to 19%.
+(its own bench at tt, f2b2bf9 against cb951d9), and the bandwidth by 16 to 19%.
 
 Each tap of the line is read where its stage's rising node crosses the falling one. A
 front end of one inverter on each line, held complementary by a latch at half their size,
