@@ -10,6 +10,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "ramtine.limits.toml")
+PASSIVES = ("res_scale", "cap_scale")
 
 
 class CornerError(Exception):
@@ -17,10 +18,11 @@ class CornerError(Exception):
 
 
 def corners(path=LIMITS):
-    """Corner name -> (process, vdd, temp, params), with the two crossings of the extremes.
+    """Corner name -> (process, vdd, temp, params), with the crossings of the extremes.
 
     ss_cold is ss_hot at ff_cold's temperature; ff_hot is ff_cold at ss_hot's supply and
-    temperature.
+    temperature. ss_passives_low is ss_hot with ff_cold's res_scale and cap_scale, and
+    ff_passives_high is ff_cold with ss_hot's.
     """
     try:
         with open(path, "rb") as handle:
@@ -36,7 +38,18 @@ def corners(path=LIMITS):
     slow, fast = table["ss_hot"], table["ff_cold"]
     table["ss_cold"] = (slow[0], slow[1], fast[2], dict(slow[3]))
     table["ff_hot"] = (fast[0], slow[1], slow[2], dict(fast[3]))
+    table["ss_passives_low"] = slow[:3] + (swapped_passives(slow[3], fast[3], path),)
+    table["ff_passives_high"] = fast[:3] + (swapped_passives(fast[3], slow[3], path),)
     return table
+
+
+def swapped_passives(own, other, path):
+    params = dict(own)
+    for key in PASSIVES:
+        if key not in other:
+            raise CornerError(f"{path} has no {key} to cross")
+        params[key] = other[key]
+    return params
 
 
 def header(name, extra=(), path=LIMITS):
