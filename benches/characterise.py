@@ -12,6 +12,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import corners  # noqa: E402
 import loopmeasure as lm  # noqa: E402
+import pumpstart  # noqa: E402
 import spicerun  # noqa: E402
 import window  # noqa: E402
 
@@ -54,14 +55,6 @@ BUFFER_PAIR = ("Nn_ap", "Nn_an")
 BUFFER_MIRROR = ("Np_ad", "Np_ao")
 BUFFER_NODE = "dummy"
 BUFFER_LEVELS = (window.LOW, window.MID, window.HIGH)
-
-# The pump's switched-capacitor reference starts from its floor at the operating point and
-# takes about 30 ns at tt to settle, longer than most pump decks. One run per CKDIV rate
-# settles it, and every pump deck then starts from its levels through .ic.
-REFERENCE_NODES = ("nref", "nfa", "nbias")
-REFERENCE_SETTLE = 50e-9
-REFERENCE_STEPS = (4e-12, 2.5e-12)
-REFERENCE_AGREE = 0.5e-3
 
 # detector skews, in periods away from zero and in seconds near it
 DETECTOR_FRESH = (-0.70, -0.60)
@@ -515,9 +508,10 @@ def detector_rows(frequency, vctrl, points, top=DETECTOR_TOP):
 
 # pump: loop capacitance, preset levels and comparators
 
-def pump_controls(vdd, period, preset_changes=(), fastsel_changes=(), fastsel_initial=0):
+def pump_controls(vdd, period, preset_changes=(), fastsel_changes=(), fastsel_initial=0,
+                  preset_initial=0, cell="charge_pump"):
     """The pump's inputs as the idle detector and the controller drive them, through inverters."""
-    sources = (level_pwl("vpre", "prei", preset_changes, (vdd, 0.0))
+    sources = (level_pwl("vpre", "prei", preset_changes, (vdd, 0.0), initial=preset_initial)
                + level_pwl("vfast", "fasti", fastsel_changes, (vdd, 0.0), initial=fastsel_initial)
                + f"vck cki 0 pulse({vdd:.6g} 0 {period / 2:.6e} {EDGE:.3g} {EDGE:.3g} "
                f"{4 * period - EDGE:.6e} {8 * period:.6e})\n")
@@ -527,7 +521,7 @@ vupbi upbi 0 0
 vdni dni 0 {vdd:.6g}
 vdnbi dnbi 0 0
 {inverters("vddb", *IDLE_DETECTOR)}{sources}{inverters("vddb", *CONTROL_INVERTERS)}
-xcp up upb dn dnb preset fastsel ckdiv vctrl vhi vlo vdd 0 charge_pump
+xcp up upb dn dnb preset fastsel ckdiv vctrl vhi vlo vdd 0 {cell}
 chi vhi 0 {{1f*cap_scale}}
 clo vlo 0 {{1f*cap_scale}}
 """
@@ -1224,61 +1218,13 @@ def gm_ratios(output, count):
 
 # pump reference
 
-REFERENCE_COLUMNS = [f"v(xcp.{node})" for node in REFERENCE_NODES]
-
-
-def reference_deck(vdd, period, step):
-    """The pump alone with CKDIV at F/8, from the reference's floor to its settled level."""
-    stop = REFERENCE_SETTLE + 4 * 8 * period
-    return f"""Ramtine pump: reference start-up, {1e-9 / period:.2f} GHz
-{includes()}
-vdd vdd 0 {vdd:.6g}
-{pump_controls(vdd, period)}
-vhold vctrl 0 {window.MID * vdd:.6f}
-.options method=trap
-.control
-tran {step:g} {stop:.6e} 0 {step:g}
-{wrdata(REFERENCE_COLUMNS)}.endc
-.end
-"""
-
-
-def reference_levels(table, period):
-    """Mean of each reference node over the last two CKDIV periods of the run.
-
-    The mean over the two periods before must agree within REFERENCE_AGREE, or the
-    reference is still moving and the run fails.
-    """
-    divided = 8 * period
-    time = table["time"]
-    end = time[-1]
-    levels = {}
-    for node, column in zip(REFERENCE_NODES, REFERENCE_COLUMNS):
-        last = integrate(time, table[column], end - 2 * divided, end) / (2 * divided)
-        before = integrate(time, table[column], end - 4 * divided, end - 2 * divided) / (
-            2 * divided)
-        if abs(last - before) > REFERENCE_AGREE:
-            raise lm.MeasureError(f"the pump's reference node {node} still moves "
-                                  f"{(last - before) * 1e3:.2f} mV in {2 * divided * 1e9:.1f} "
-                                  "ns at the end of its run")
-        levels[node] = last
-    return levels
-
-
-def reference_ic(levels, instance="xcp"):
-    """.ic line that starts the reference of the pump at instance (xcore.xpump inside the
-    core) at its settled levels."""
-    return ".ic " + " ".join(f"v({instance}.{node})={value:.6g}"
-                             for node, value in levels.items())
-
-
 def reference_nets(netlist):
     """Fails unless every reference node is a net of the pump."""
     cells = subcircuits(netlist)
     if "charge_pump" not in cells:
         raise lm.MeasureError("no charge_pump in the netlist")
     nets = {word for words in cells["charge_pump"][1] for word in words[1:]}
-    missing = [node for node in REFERENCE_NODES if node not in nets]
+    missing = [node for node in pumpstart.NODES if node not in nets]
     if missing:
         raise lm.MeasureError(f"the pump has no net {', '.join(missing)}, which the decks "
                               "start from the settled reference")
@@ -1562,6 +1508,12 @@ class Runs:
         texts = text if isinstance(text, list) else [(STEP, text)]
         return self.pool.submit(run_deck, self.folder, name, texts, columns)
 
+    def reference(self, vdd, period):
+        """The pump's reference run at this input period: (name, future of the .ic text
+        and CPU seconds)."""
+        return (pumpstart.reference_name(period),
+                self.pool.submit(pumpstart.reference_start, self.folder, vdd, period, "xcp"))
+
     def line(self, bands, vdd, fractions, frequency):
         return self.pool.submit(run_line, self.folder, vdd, list(bands), fractions, frequency)
 
@@ -1603,12 +1555,8 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
     try:
         # The line table is the longest run by far, so it takes one worker from the start.
         lines = runs.line(bands, vdd, line_levels, line_frequency)
-        references = {}
-        for frequency in frequencies:
-            name = f"reference_{frequency / 1e9:.1f}".replace(".", "g")
-            references[frequency] = (name, runs.deck(name, [
-                (step, reference_deck(vdd, 1.0 / frequency, step)) for step in REFERENCE_STEPS],
-                REFERENCE_COLUMNS))
+        references = {frequency: runs.reference(vdd, 1.0 / frequency)
+                      for frequency in frequencies}
         supply = runs.deck("supply", supply_deck(vdd, 1.0 / SUPPLY_FREQUENCY, SUPPLY_BAND,
                                                  window.SEARCH * vdd), SUPPLY_COLUMNS)
         gates = line_gates(netlist)
@@ -1618,8 +1566,7 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
         # pump decks from the settled reference
         starts = {}
         for frequency, (name, future) in references.items():
-            table, _, _ = runs.result(name, future)
-            starts[frequency] = reference_ic(reference_levels(table, 1.0 / frequency))
+            starts[frequency], _ = runs.result(name, future)
         plans = {}
         detectors = {}
         for frequency in frequencies:

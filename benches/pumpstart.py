@@ -1,10 +1,28 @@
-"""Initial conditions that start the pump's switched-capacitor reference where it settles."""
+"""Start of the pump's switched-capacitor reference: a run of the pump alone finds its settled level."""
 
+import math
+import os
+
+import characterise as ch
 import loopmeasure as lm
+import window
+
+NODES = ("nref", "nfa", "nbias")
+COLUMNS = [f"v(xcp.{node})" for node in NODES]
+CKDIV_RATIO = 8
+
+# From its operating point the reference holds only the current of its 2.5 Mohm floor and
+# fills by one charge transfer each CKDIV half period, so the run is a count of CKDIV
+# periods. PRESET is high for the first ones, as after power-up. The settle check reads
+# the last four, so a run that is too short fails there. In scratch runs of this deck over
+# 45 periods the check first passed at the 18th (tt, 4.0 GHz) and the 19th (ss_cold, 3.2 GHz).
+REFERENCE_PERIODS = 24
+PRESET_PERIODS = 4
+REFERENCE_STEPS = (4e-12, 2.5e-12)
+REFERENCE_AGREE = 0.5e-3
 
 # Settled level of the reference diode and its filter (nref, nfa, nbias) at CKDIV of 500 and
-# 400 MHz, from the pump bench on the schematic. From its DC point the reference holds only
-# the current of its 2.5 Mohm floor, and it takes 20 to 40 ns to fill, longer than most runs.
+# 400 MHz, from the pump bench on the schematic. The loop bench still starts from it.
 SETTLED = {
     "tt": (0.2776, 0.2670),
     "ss_hot": (0.2888, 0.2756),
@@ -13,7 +31,6 @@ SETTLED = {
     "ff_hot": (0.2320, 0.2213),
 }
 FAST, SLOW = 500e6, 400e6
-NODES = ("nref", "nfa", "nbias")
 
 
 def settled_level(corner, ckdiv):
@@ -40,3 +57,93 @@ def latch_nodesets(pump, vdd):
     """
     return (f".nodeset v({pump}.qhi)=0 v({pump}.qlo)=0 "
             f"v({pump}.xcmp_hi.qb)={vdd:g} v({pump}.xcmp_lo.qb)={vdd:g}\n")
+
+
+# reference run
+
+def reference_deck(vdd, period, step, netlist=None, cell="charge_pump"):
+    """The pump alone with CKDIV at F/8 from its operating point, PRESET high for the
+    first PRESET_PERIODS and low to the end of REFERENCE_PERIODS.
+
+    period is the input period. netlist replaces $SIGNOFF_NETLIST, and cell names the
+    pump's subcircuit in it (a mismatch copy renames the pump inside the core).
+    """
+    divided = CKDIV_RATIO * period
+    stop = REFERENCE_PERIODS * divided
+    source = netlist or os.environ["SIGNOFF_NETLIST"]
+    controls = ch.pump_controls(vdd, period, preset_changes=[(PRESET_PERIODS * divided, 0)],
+                                preset_initial=1, cell=cell)
+    return f"""Ramtine pump: reference start-up, {1e-9 / period:.2f} GHz
+.include {os.environ['SIGNOFF_HEADER']}
+.include {source}
+vdd vdd 0 {vdd:.6g}
+{controls}
+vhold vctrl 0 {window.MID * vdd:.6f}
+.options method=trap
+.control
+tran {step:g} {stop:.6e} 0 {step:g}
+{ch.wrdata(COLUMNS)}.endc
+.end
+"""
+
+
+def reference_levels(table, period):
+    """Mean of each reference node over the last two CKDIV periods of the run.
+
+    The mean over the two periods before must agree within REFERENCE_AGREE, or the
+    reference is still moving and the run fails.
+    """
+    missing = [column for column in ["time"] + COLUMNS if column not in table]
+    if missing:
+        raise lm.MeasureError(f"the reference run has no column {', '.join(missing)}")
+    time = table["time"]
+    if len(time) < 2:
+        raise lm.MeasureError("the reference run has fewer than two points")
+    if any(not math.isfinite(value) for column in ["time"] + COLUMNS for value in table[column]):
+        raise lm.MeasureError("the reference run holds a value that is not a finite number")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise lm.MeasureError("the reference run's time does not rise strictly")
+    divided = CKDIV_RATIO * period
+    end = time[-1]
+    levels = {}
+    for node, column in zip(NODES, COLUMNS):
+        last = ch.integrate(time, table[column], end - 2 * divided, end) / (2 * divided)
+        before = ch.integrate(time, table[column], end - 4 * divided, end - 2 * divided) / (
+            2 * divided)
+        if abs(last - before) > REFERENCE_AGREE:
+            raise lm.MeasureError(f"the pump's reference node {node} still moves "
+                                  f"{(last - before) * 1e3:.2f} mV in {2 * divided * 1e9:.1f} "
+                                  "ns at the end of its run")
+        levels[node] = last
+    return levels
+
+
+def reference_ic(levels, instance):
+    """.ic line that starts the reference of the pump at instance (xcp, or xcore.xpump
+    inside the core) at its settled levels."""
+    missing = [node for node in NODES if node not in levels]
+    if missing:
+        raise lm.MeasureError(f"no settled level for {', '.join(missing)}")
+    return ".ic " + " ".join(f"v({instance}.{node})={levels[node]:.6g}" for node in NODES) + "\n"
+
+
+def reference_name(period, netlist=None):
+    """Folder of one reference run, named after the netlist's file when it is given, so
+    that every seed's run keeps its own."""
+    tag = f"{1e-9 / period:.1f}".replace(".", "g")
+    if netlist is None:
+        return f"reference_{tag}"
+    stem = os.path.splitext(os.path.basename(netlist))[0]
+    return f"reference_{stem}_{tag}"
+
+
+def reference_start(folder, vdd, period, instance, netlist=None, cell="charge_pump"):
+    """Run the reference deck in its own folder under folder and return the .ic text for
+    the pump at instance and the CPU seconds of the run.
+
+    Each step of REFERENCE_STEPS is tried in turn after a 'timestep too small'.
+    """
+    name = reference_name(period, netlist)
+    texts = [(step, reference_deck(vdd, period, step, netlist, cell)) for step in REFERENCE_STEPS]
+    table, _, seconds = ch.run_deck(folder, name, texts, COLUMNS)
+    return reference_ic(reference_levels(table, period), instance), seconds

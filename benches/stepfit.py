@@ -159,11 +159,8 @@ def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
     runs = ch.Runs(folder)
     try:
         line = runs.line([band], vdd, fractions, frequency)
-        reference = runs.deck("reduced_reference", [
-            (step, ch.reference_deck(vdd, period, step)) for step in ch.REFERENCE_STEPS],
-            ch.REFERENCE_COLUMNS)
-        table, _, _ = runs.result("reduced_reference", reference)
-        start = ch.reference_ic(ch.reference_levels(table, period))
+        name, reference = runs.reference(vdd, period)
+        start, _ = runs.result(name, reference)
         plans = {}
         detectors = {}
         for offset in REDUCED_DETECTOR:

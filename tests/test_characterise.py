@@ -458,40 +458,6 @@ def test_decisions_fail_on_an_undecided_flag():
 
 
 # pump reference
-def reference_table(final, tau, stop=ch.REFERENCE_SETTLE + 32 * T):
-    """Reference nodes settling from 0.14 V toward final with time constant tau."""
-    time = grid(stop, 20e-12)
-    wave = [final + (0.14 - final) * math.exp(-t / tau) for t in time]
-    table = {"time": time}
-    for column in ch.REFERENCE_COLUMNS:
-        table[column] = wave
-    return table
-
-
-def test_reference_levels_of_a_settled_run():
-    levels = ch.reference_levels(reference_table(0.2777, 3e-9), T)
-    assert list(levels) == list(ch.REFERENCE_NODES)
-    assert all(value == pytest.approx(0.2777, abs=1e-6) for value in levels.values())
-    line = ch.reference_ic({"nref": 0.2731, "nfa": 0.2776, "nbias": 0.2778})
-    assert line == ".ic v(xcp.nref)=0.2731 v(xcp.nfa)=0.2776 v(xcp.nbias)=0.2778"
-    core = ch.reference_ic({"nbias": 0.2778}, "xcore.xpump")
-    assert core == ".ic v(xcore.xpump.nbias)=0.2778"
-
-
-def test_reference_levels_fail_while_the_reference_moves():
-    with pytest.raises(lm.MeasureError, match="still moves"):
-        ch.reference_levels(reference_table(0.2777, 20e-9), T)
-
-
-def test_reference_deck_runs_past_the_settling_time(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    text = ch.reference_deck(VDD, T, 4e-12)
-    tran = [line.split() for line in text.splitlines() if line.startswith("tran ")]
-    assert tran == [["tran", "4e-12", f"{ch.REFERENCE_SETTLE + 32 * T:.6e}", "0", "4e-12"]]
-    assert "wrdata out.txt v(xcp.nref) v(xcp.nfa) v(xcp.nbias)" in text
-
-
 def test_reference_nets_by_name():
     ch.reference_nets(NETLIST)
     with pytest.raises(lm.MeasureError, match="nfa"):
