@@ -135,6 +135,22 @@ def seed_netlist(source, seed):
     return text, values
 
 
+def pump_cell(text):
+    """Subcircuit of the core's pump in a netlist, which a mismatch copy renames."""
+    try:
+        cells = mismatch.parse(text)
+    except mismatch.MismatchError as error:
+        raise lm.MeasureError(f"cannot read the netlist: {error}") from error
+    if "dll_core" not in cells:
+        raise lm.MeasureError("no dll_core subcircuit in the netlist")
+    for raw in cells["dll_core"][1]:
+        code, _ = mismatch.split_comment(raw)
+        fields = code.split()
+        if fields and fields[0].lower() == "xpump":
+            return mismatch.instance_cell(code)[1]
+    raise lm.MeasureError("dll_core has no instance xpump")
+
+
 def columns(tap):
     return ["time"] + [f"v(xcore.{name})" for name in LINE_TAPS + ([tap] if tap != "p8" else [])] \
         + ["v(xcore.vreg)", "i(vforce)"]
@@ -153,13 +169,12 @@ def clock_source(vdd, period, start="low"):
     raise lm.MeasureError(f"no clock start '{start}'")
 
 
-def deck(title, netlist, corner, vdd, period, segments, tap, steps_per_cycle, start="low",
+def deck(title, netlist, reference, vdd, period, segments, tap, steps_per_cycle, start="low",
          vreg=None):
     spans = [(segment.step, segment.ready, segment.end) for segment in segments]
     order = [(segment.band, index) for index, segment in enumerate(segments)]
     sources = linemeasure.control_sources(vdd, [segment.vctrl for segment in segments],
                                           order, spans)
-    ckdiv = 1.0 / (CKDIV_RATIO * period)
     stop = segments[-1].end + period / 4
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
@@ -175,7 +190,7 @@ cpad ckin 0 60f
 * VCTRL forced, band bits stepped; i(vforce) is the pump's net current into VCTRL
 {sources}
 .ic v(xcore.vreg)={f"{vreg:.4f}" if vreg else "{0.88*vdd}"}
-{pumpstart.initial_conditions("xcore.xpump", corner, ckdiv)}{pumpstart.latch_nodesets("xcore.xpump", vdd)}
+{reference}{pumpstart.latch_nodesets("xcore.xpump", vdd)}
 * Gmin stepping never finds this core's operating point and takes about 17 CPU s to
 * give up, so source stepping goes first.
 .options method=trap rshunt=1e9 gminsteps=0
@@ -447,11 +462,12 @@ class Seed:
 
     VREG starts each run where the copy's last run left it, and a seed's first run where
     the mismatch-free copy's did. From 0.88 VDD the regulator takes about ten cycles to
-    settle, by up to 10 mV (ss_hot), which would move the band reads by a few ps.
+    settle, by up to 10 mV (ss_hot), which would move the band reads by a few ps. The
+    pump's reference starts where a run of the copy's own pump left it.
     """
 
-    def __init__(self, folder, corner, vdd, frequency, seed, netlist, tap, vreg=None):
-        self.folder, self.corner, self.vdd = folder, corner, vdd
+    def __init__(self, folder, vdd, frequency, seed, netlist, tap, vreg=None):
+        self.folder, self.vdd = folder, vdd
         self.vreg = vreg
         self.frequency = frequency
         self.period = 1.0 / frequency
@@ -474,7 +490,7 @@ class Seed:
                  f"{1e-9 / self.period:.1f} GHz")
 
         def text(steps, start):
-            return deck(title, self.netlist, self.corner, self.vdd, self.period, segments,
+            return deck(title, self.netlist, self.reference, self.vdd, self.period, segments,
                         self.tap, steps, start, self.vreg)
 
         # a copy whose operating point needed another start keeps it
@@ -506,6 +522,14 @@ class Seed:
         point, followed in the same run by the band reads that band_reads asks for, and its
         second level goes to the zero on the copy's slope.
         """
+        with open(self.netlist) as handle:
+            cell = pump_cell(handle.read())
+        self.reference, seconds = pumpstart.reference_start(
+            self.folder, self.vdd, self.period, "xcore.xpump", self.netlist, cell)
+        self.cpu += seconds
+        print(f"line_mc: {self.tag}: {self.reference.strip()}, {seconds:.0f} CPU s",
+              file=sys.stderr, flush=True)
+
         if nominal is None:
             self.run([(band, self.search, "band") for band in range(8)])
         else:
@@ -555,7 +579,7 @@ class Seed:
         return self
 
 
-def frequency_runs(folder, corner, vdd, frequency, tap, seeds):
+def frequency_runs(folder, vdd, frequency, tap, seeds):
     """The mismatch-free copy, then every seed, at one frequency."""
     results = []
     nominal = None
@@ -564,7 +588,7 @@ def frequency_runs(folder, corner, vdd, frequency, tap, seeds):
         netlist = os.path.join(folder, f"dll_core_{name}.sp")
         if not os.path.exists(netlist):
             raise lm.MeasureError(f"{netlist} was not written")
-        result = Seed(folder, corner, vdd, frequency, seed, netlist, tap,
+        result = Seed(folder, vdd, frequency, seed, netlist, tap,
                       nominal.vreg if nominal else None).measure(nominal)
         if seed == NOMINAL:
             nominal = result
@@ -590,7 +614,7 @@ def main():
                                                 "line_mc", options.corner)
         loop.hand_environment(options.corner, folder)
     seeds, frequencies = options.seeds, options.frequencies
-    corner, vdd, folder = pd_cp_mismatch.environment()
+    _, vdd, folder = pd_cp_mismatch.environment()
     before = loop.child_cpu()
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         blocks = handle.read()
@@ -612,7 +636,7 @@ def main():
 
     # the two frequencies side by side, one process and one ngspice each
     with ProcessPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(frequency_runs, folder, corner, vdd, frequency, tap, seeds)
+        jobs = [pool.submit(frequency_runs, folder, vdd, frequency, tap, seeds)
                 for frequency in frequencies]
         runs = [job.result() for job in jobs]
 

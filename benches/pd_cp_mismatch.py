@@ -84,8 +84,11 @@ def environment():
     return os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"]
 
 
-def deck(netlist, vdd, vctrl, skews):
-    """One run: the detector into the pump, VCTRL held, one transient for each skew."""
+def deck(netlist, vdd, vctrl, skews, reference):
+    """One run: the detector into the pump, VCTRL held, one transient for each skew.
+
+    reference is the .ic text of the pump's settled reference from this netlist's own run.
+    """
     period = 1.0 / FREQUENCY
     start = SETTLE_CYCLES * period
     stop = start + AVERAGE_CYCLES * period
@@ -141,8 +144,8 @@ xcp up upb dn dnb preset fastsel ckdiv vctrl vhi vlo vdd 0 charge_pump
 * VCTRL held; i(vhold) is the pump's net current into VCTRL
 vhold vctrl 0 {vctrl:.6f}
 
-* the pump's reference starts settled
-{pumpstart.initial_conditions("xcp", os.environ["SIGNOFF_CORNER"], FREQUENCY / CKDIV_RATIO)}{pumpstart.latch_nodesets("xcp", vdd)}
+* the pump's reference starts where its own run settled
+{reference}{pumpstart.latch_nodesets("xcp", vdd)}
 * flag loads, one logic gate each
 closs clkloss 0 {{1f*cap_scale}}
 chi vhi 0 {{1f*cap_scale}}
@@ -180,14 +183,16 @@ def parse_points(output, count):
     return [found[index] for index in range(count)]
 
 
-def static_error(folder, tag, netlist, vdd, vctrl):
+def static_error(folder, tag, netlist, vdd, vctrl, reference):
     """Skew at zero net pump current: two probes and a fit, then one check run near zero."""
-    points, cpu = simulate(folder, f"{tag}_probe", deck(netlist, vdd, vctrl, PROBE), len(PROBE))
+    points, cpu = simulate(folder, f"{tag}_probe", deck(netlist, vdd, vctrl, PROBE, reference),
+                           len(PROBE))
     estimate, slope = zero_crossing(points)
     if slope <= 0:
         raise lm.MeasureError(f"{tag}: a later P8 lowers the pump current ({slope:.3g} A/s)")
     if min(abs(estimate - skew) for skew, _ in points) > REFINE:
-        more, seconds = simulate(folder, f"{tag}_check", deck(netlist, vdd, vctrl, [estimate]), 1)
+        more, seconds = simulate(folder, f"{tag}_check",
+                                 deck(netlist, vdd, vctrl, [estimate], reference), 1)
         cpu += seconds
         points += more
         near = sorted(points, key=lambda point: abs(point[0] - estimate))[:2]
@@ -215,21 +220,33 @@ def main():
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         source = handle.read()
 
+    # Each seed's reference runs on its own mismatch copy, since the diode's and the
+    # switches' draws move I_CP.
     cpu = 0.0
+    netlists = {}
+    references = {}
+    for seed in options.seeds:
+        netlist = os.path.join(folder, f"blocks_seed{seed}.sp")
+        if seed == 0:
+            text, _ = mismatch.write(source, 1, BLOCKS, keep=lambda path: False)
+        else:
+            text, _ = mismatch.write(source, seed, BLOCKS, keep=keep)
+        with open(netlist, "w") as handle:
+            handle.write(text)
+        references[seed], seconds = pumpstart.reference_start(folder, vdd, 1.0 / FREQUENCY,
+                                                              "xcp", netlist)
+        cpu += seconds
+        netlists[seed] = netlist
+        print(f"seed {seed}: {references[seed].strip()}, {seconds:.0f} CPU s", file=sys.stderr)
+
     for place in options.window:
         vctrl = WINDOW[place] * vdd
         suffix = "" if place == "mid" else f"_{place}"
         errors = {}
         for seed in options.seeds:
-            netlist = os.path.join(folder, f"blocks_seed{seed}.sp")
-            if seed == 0:
-                text, _ = mismatch.write(source, 1, BLOCKS, keep=lambda path: False)
-            else:
-                text, _ = mismatch.write(source, seed, BLOCKS, keep=keep)
-            with open(netlist, "w") as handle:
-                handle.write(text)
             error, slope, points, seconds = static_error(folder, f"{place}_seed{seed}",
-                                                          netlist, vdd, vctrl)
+                                                          netlists[seed], vdd, vctrl,
+                                                          references[seed])
             cpu += seconds
             errors[seed] = error
             for skew, current in points:

@@ -6,7 +6,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import characterise as ch  # noqa: E402
+import line_mc  # noqa: E402
 import loopmeasure as lm  # noqa: E402
+import mismatch  # noqa: E402
 import pumpstart  # noqa: E402
 
 T = 250e-12
@@ -245,3 +247,29 @@ def test_runs_of_two_netlists_keep_their_own_folders():
     assert pumpstart.reference_name(T, "a/dll_core_seed1.sp") != \
         pumpstart.reference_name(T, "a/dll_core_seed2.sp")
 
+
+# the core's pump in a mismatch copy
+CORE = """.subckt charge_pump A B
+Nn_ref A A B B nmos_slvt l=20n nfin=4 $ diode
+.ends charge_pump
+.subckt dll_core A B
+Xline A B delay_line
+Xpump A B charge_pump
+.ends dll_core
+.subckt delay_line A B
+Nn_a A B B B nmos_slvt l=20n nfin=2 $ stage
+.ends delay_line
+"""
+
+
+def test_core_pump_of_a_mismatch_copy():
+    text, _ = mismatch.write(CORE, 3, ["dll_core"])
+    assert line_mc.pump_cell(text) == "charge_pump_dll_core_xpump"
+    assert line_mc.pump_cell(CORE) == "charge_pump"
+
+
+def test_core_without_a_pump_fails():
+    with pytest.raises(lm.MeasureError, match="xpump"):
+        line_mc.pump_cell(CORE.replace("Xpump", "Xother"))
+    with pytest.raises(lm.MeasureError, match="dll_core"):
+        line_mc.pump_cell(CORE.replace("dll_core", "other_core"))
