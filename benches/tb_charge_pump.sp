@@ -287,8 +287,8 @@ while k < 5
       set nfail = "$&nf"
     end
 
-    * I_CP = 2 * I_ref = 4 * cref * f * (VDD - V(nref)), with the pump's cref of 19.5 fF
-    let expected = 4 * 19.5e-15 * cap_v * 500e6 * (vdd_v - nref_v) * 1e6
+    * I_CP = 2 * I_ref = 4 * cref * f * (VDD - V(nref)), with the pump's cref of 23 fF
+    let expected = 4 * 23e-15 * cap_v * 500e6 * (vdd_v - nref_v) * 1e6
     let charge_ratio = i_cp / expected
     echo "pump.ref_charge_ratio_500 = $&charge_ratio"
     set cr500 = "$&charge_ratio"
@@ -421,7 +421,7 @@ meas tran iu avg i(vhold) from=55.5n to=60.5n
 meas tran id avg i(vhold) from=65.5n to=70.5n
 let start_ns = 1e9 * (t_start - 0.5e-9)
 let i_cp = 1e6 * (iu - id) / 2
-let expected = 4 * 19.5e-15 * cap_v * 400e6 * (vdd_v - nref_v) * 1e6
+let expected = 4 * 23e-15 * cap_v * 400e6 * (vdd_v - nref_v) * 1e6
 let charge_ratio = i_cp / expected
 let ratio = $icp500 / i_cp
 let cr_step = charge_ratio - $cr500

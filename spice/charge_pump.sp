@@ -66,9 +66,10 @@ Cw_nqb nqb VSS {wire_c}
 * switched-capacitor reference, cref sets I_CP
 * Two capacitors take turns: each charges to VDD for half a CKDIV period and empties into
 * the diode for the other half. The diode then carries I_ref = 2*cref*f_CKDIV*(VDD - VGS),
-* and I_CP = 2*I_ref, about 17.5 uA at tt and 500 MHz. cref is of C_LF's kind, so the loop
-* bandwidth no longer carries the passives' spread.
-.param cref=19.5f
+* and I_CP = 2*I_ref, about 20 uA at tt and 500 MHz. cref is of C_LF's kind, so the loop
+* bandwidth no longer carries the passives' spread. At 23 fF the model's bandwidth over the
+* input range sits about as far above 25 MHz as below 75 MHz.
+.param cref=23f
 Np_ckb ckb CKDIV VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: two switch gates and an inverter
 Nn_ckb ckb CKDIV VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin: two switch gates and an inverter
 Np_ck ck ckb VDD VDD pmos_slvt l=20n nfin=1 $ 1 fin: two switch gates
@@ -107,13 +108,13 @@ Cw_nbias nbias VSS {wire_c}
 * down current and its steering pair
 * The current sources are long and wide for matching: their 2.9 to 3.5 mV threshold
 * sigma sets the random up/down mismatch, since the replica loop corrects only the mean.
-Nn_sink nsrc nbias VSS VSS nmos_slvt l=320n nfin=32 $ 32 fins, 16x L: 2x the diode, 17.5 uA; long for overdrive, so 3.5 mV sigma moves little current
+Nn_sink nsrc nbias VSS VSS nmos_slvt l=320n nfin=32 $ 32 fins, 16x L: 2x the diode, 20 uA; long for overdrive, so 3.5 mV sigma moves little current
 Nn_dn nsrc DN VCTRL VSS nmos_slvt l=20n nfin=2 $ 2 fins: little injection
 Nn_dnd nsrc dng dummy VSS nmos_slvt l=20n nfin=2 $ 2 fins: pairs with Nn_dn
 Cw_nsrc nsrc VSS {wire_c}
 
 * up current and its steering pair; pbias comes from the replica loop
-Np_src psrc pbias VDD VDD pmos_slvt l=320n nfin=48 $ 48 fins, 16x L: 17.5 uA; wide, so the replica loop still matches it at VHI at ss_hot
+Np_src psrc pbias VDD VDD pmos_slvt l=320n nfin=48 $ 48 fins, 16x L: 20 uA; wide, so the replica loop still matches it at VHI at ss_hot
 Np_up psrc UPB VCTRL VDD pmos_slvt l=20n nfin=2 $ 2 fins: little injection, but 0.12 V of drop at VHI at ss_hot
 Np_upd psrc upg dummy VDD pmos_slvt l=20n nfin=2 $ 2 fins: pairs with Np_up
 Cw_psrc psrc VSS {wire_c}
@@ -183,7 +184,7 @@ Nn_an ao VCTRL atail VSS nmos_slvt l=40n nfin=48 $ 48 fins: pairs with Nn_ap
 Np_ad ad ad VDD VDD pmos_slvt l=160n nfin=8 $ 8 fins, 160 nm: long for a low gm, so little of its offset reaches the input
 Np_ao ao ad VDD VDD pmos_slvt l=160n nfin=8 $ 8 fins, 160 nm: pairs with Np_ad
 Np_aout dummy ao VDD VDD pmos_slvt l=160n nfin=80 $ 80 fins, 160 nm: 10x the load at 10x its current, no systematic offset
-Nn_aout dummy nbias VSS VSS nmos_slvt l=320n nfin=40 $ 40 fins: 21 uA, sinks the whole up current while DN is on
+Nn_aout dummy nbias VSS VSS nmos_slvt l=320n nfin=40 $ 40 fins: 25 uA, sinks the whole up current while DN is on
 * Miller compensation with a nulling resistor; Cdummy takes the steering transients
 Cac ao acz {30f*cap_scale}
 Raz acz dummy {5k*res_scale}
@@ -194,8 +195,7 @@ Cw_ao ao VSS {wire_c}
 Cw_acz acz VSS {wire_c}
 Cw_dummy dummy VSS {wire_c}
 
-* loop capacitor, 110 fF: puts the bandwidth near the middle of 25 to 75 MHz with the
-* scaled line's gain
+* loop capacitor, 110 fF; cref sets the bandwidth against it
 Clf VCTRL VSS {110f*cap_scale}
 
 * window thresholds, always on: VHI at 9/14 VDD, VLO at 3/7 VDD, about 1 uA
