@@ -16,7 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "ramtine_model")
 
 # the sweep's input frequencies, in the order it prints bw_mhz
-SWEEP_GHZ = (3.2, 3.4, 3.6, 3.8, 4.0)
+SWEEP_GHZ = tuple((320 + step) / 100 for step in range(81))
 
 FIGURE = re.compile(r"^\s*(lock_ns|wrong_cycle_locks|bw_mhz|drift_margin_mv)\s*=\s*(.*?)\s*$")
 
@@ -81,7 +81,9 @@ def main():
     for value in figures["bw_mhz"]:
         print(f"bw_mhz = {value:.2f}")
     for frequency, value in zip(SWEEP_GHZ, figures["bw_mhz"]):
-        print(f"bw_mhz_{frequency:.1f}".replace(".", "g") + f" = {value:.2f}")
+        print(f"bw_mhz_{frequency:.2f}".replace(".", "g") + f" = {value:.2f}")
+    lowest = min(range(len(SWEEP_GHZ)), key=lambda index: figures["bw_mhz"][index])
+    print(f"bw_lowest_ghz = {SWEEP_GHZ[lowest]:.2f}")
     print(f"drift_margin_mv = {figures['drift_margin_mv']:.2f}")
     print(f"characterisation_cpu_s = {characterisation:.0f}")
     print(f"model_cpu_s = {model_seconds:.1f}")

@@ -46,7 +46,10 @@ double option_number(const std::map<std::string, std::string> &found, const std:
 int sweep(const std::string &folder, const std::string &csv)
 {
     Blocks blocks(read_tables(folder));
-    const double frequencies[] = {3.2, 3.4, 3.6, 3.8, 4.0};
+    // 10 MHz steps: a band's slow end, where the bandwidth is lowest, lies between coarser points
+    std::vector<double> frequencies;
+    for (int step = 0; step <= 80; ++step)
+        frequencies.push_back((320 + step) / 100.0);
     std::vector<StartState> states = start_states(blocks.params());
 
     std::vector<Record> records;

@@ -883,16 +883,10 @@ def test_environment_fails_without_the_signoff_variables(monkeypatch):
 
 
 # model bench
-SWEEP = """per-run table: model_sweep.csv
-lock_ns = 382.19
-wrong_cycle_locks = 0
-bw_mhz = 41.43
-bw_mhz = 42.15
-bw_mhz = 43.45
-bw_mhz = 46.23
-bw_mhz = 42.62
-drift_margin_mv = 60.25
-"""
+BANDWIDTHS = [round(40 + 0.1 * step, 2) for step in range(81)]
+SWEEP = ("per-run table: model_sweep.csv\nlock_ns = 382.19\nwrong_cycle_locks = 0\n"
+         + "".join(f"bw_mhz = {value:.2f}\n" for value in BANDWIDTHS)
+         + "drift_margin_mv = 60.25\n")
 
 
 def test_parse_sweep_reads_every_figure():
@@ -900,7 +894,7 @@ def test_parse_sweep_reads_every_figure():
     figures = model.parse_sweep(SWEEP)
     assert figures["lock_ns"] == pytest.approx(382.19)
     assert figures["wrong_cycle_locks"] == 0
-    assert figures["bw_mhz"] == pytest.approx([41.43, 42.15, 43.45, 46.23, 42.62])
+    assert figures["bw_mhz"] == pytest.approx(BANDWIDTHS)
     assert figures["drift_margin_mv"] == pytest.approx(60.25)
 
 
@@ -909,7 +903,7 @@ def test_parse_sweep_fails_on_missing_repeated_or_garbled_figures():
     with pytest.raises(lm.MeasureError):
         model.parse_sweep(SWEEP.replace("drift_margin_mv = 60.25\n", ""))
     with pytest.raises(lm.MeasureError):
-        model.parse_sweep(SWEEP.replace("bw_mhz = 46.23\n", ""))
+        model.parse_sweep(SWEEP.replace("bw_mhz = 40.30\n", ""))
     with pytest.raises(lm.MeasureError):
         model.parse_sweep(SWEEP + "lock_ns = 400\n")
     with pytest.raises(lm.MeasureError):
@@ -917,7 +911,7 @@ def test_parse_sweep_fails_on_missing_repeated_or_garbled_figures():
     with pytest.raises(lm.MeasureError):
         model.parse_sweep(SWEEP.replace("wrong_cycle_locks = 0", "wrong_cycle_locks = 1.5"))
     with pytest.raises(lm.MeasureError):
-        model.parse_sweep(SWEEP.replace("bw_mhz = 41.43", "bw_mhz = nan"))
+        model.parse_sweep(SWEEP.replace("bw_mhz = 40.00", "bw_mhz = nan"))
 
 
 def test_run_model_fails_clearly_without_the_binary(tmp_path, monkeypatch):

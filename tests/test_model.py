@@ -17,7 +17,7 @@ OFFSET_WINDOW = os.path.join(CASES, "model_offset_window")
 
 # model_linear: T_L = T + 300 ps/V (0.375 V - VCTRL), Q = 0.04 fC/ps x skew, C_LF = 150 fF
 DECAY = 300 * 0.04 / 150
-FREQUENCIES = [3.2, 3.4, 3.6, 3.8, 4.0]
+FREQUENCIES = [(320 + step) / 100 for step in range(81)]
 
 
 @pytest.fixture(scope="session")
@@ -172,7 +172,7 @@ def test_sweep_bandwidth_matches_the_table_gain(linear_sweep):
 def test_sweep_locks_every_start(linear_sweep):
     values, rows = linear_sweep
     locks = [row for row in rows if row["kind"] == "lock"]
-    assert len(locks) == 5 * 16
+    assert len(locks) == len(FREQUENCIES) * 16
     assert values["wrong_cycle_locks"] == [0]
     assert values["lock_ns"] == [pytest.approx(max(float(row["lock_ns"]) for row in locks), abs=0.01)]
     assert values["lock_ns"][0] < 600
@@ -204,7 +204,7 @@ def test_sweep_common_shift_fails_only_the_late_narrowed_starts(model, tmp_path)
     table = tmp_path / "offsets.csv"
     result = run(model, "sweep", OFFSET_WINDOW, "--csv", str(table))
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["wrong_cycle_locks"] == [15]
+    assert figures(result.stdout)["wrong_cycle_locks"] == [3 * len(FREQUENCIES)]
     with open(table) as handle:
         rows = [row for row in csv.DictReader(handle) if row["kind"] == "lock"]
     assert {int(row["state"]) for row in rows if row["wrong"] == "1"} == {8, 12, 14}
@@ -240,7 +240,7 @@ def test_hand_table_sweep_is_fast_and_complete(model, tmp_path):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert set(values) == {"lock_ns", "wrong_cycle_locks", "bw_mhz", "drift_margin_mv"}
-    assert len(values["bw_mhz"]) == 5
+    assert len(values["bw_mhz"]) == len(FREQUENCIES)
 
 
 # bad tables

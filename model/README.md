@@ -52,7 +52,7 @@ values, and both registers take their new values after it.
 | `ramtine_model summary CSV` | the sweep's figures, from a per-run table |
 | `logic_bench TABLES` | one line per case and `failures` |
 
-The sweep runs 3.2 to 4.0 GHz in 0.2 GHz steps, each from 16 starts. The starts spread
+The sweep runs 3.2 to 4.0 GHz in 10 MHz steps (81 frequencies), each from 16 starts. The starts spread
 VCTRL from rail to rail, the input's phase against reset release and the divider's phase.
 The first eight run without offsets. In the other eight every sampler sits at
 ±3 sampler_sigma_ps (all late, all early, odd taps against even ones, or the first half
