@@ -313,6 +313,66 @@ def fit_span(rows, settled, begin, floor, share):
     return late[0][0], stop
 
 
+def final_state(path):
+    """Time and node voltages at the last row of a file written by wrdata with every vector
+    (all), as (time, {node: volts}).
+
+    Branch currents (names with '#') and the time columns are left out of the voltages. A
+    missing file, a row of another length than the header, a field that is no finite
+    number or a file with no time or no node fails.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data row")
+    header, last = [name.lower() for name in lines[0]], lines[-1]
+    if len(last) != len(header):
+        raise MeasureError(f"{path}: last row has {len(last)} fields, header has {len(header)}")
+    state, time = {}, None
+    for name, field in zip(header, last):
+        try:
+            value = float(field)
+        except ValueError as error:
+            raise MeasureError(f"{path}: '{field}' in {name} is not a number") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {field} in {name}")
+        if name == "time":
+            time = value
+        elif "#" not in name:
+            state[name] = value
+    if time is None or not state:
+        raise MeasureError(f"{path}: no {'time' if time is None else 'node voltage'}")
+    return time, state
+
+
+def voltage_settings(text):
+    """Node voltages of .ic and .nodeset lines, v(node)=value each, node names lowered."""
+    settings = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() not in (".ic", ".nodeset"):
+            raise MeasureError(f"'{line.strip()}' is no .ic or .nodeset line")
+        for word in words[1:]:
+            name, sign, value = word.partition("=")
+            if not (sign and name.lower().startswith("v(") and name.endswith(")")):
+                raise MeasureError(f"'{word}' is not v(node)=value")
+            try:
+                level = float(value)
+            except ValueError as error:
+                raise MeasureError(f"'{word}' is not v(node)=value") from error
+            if not math.isfinite(level):
+                raise MeasureError(f"'{word}' holds no finite level")
+            settings[name[2:-1].lower()] = level
+    if not settings:
+        raise MeasureError("no node voltage in the settings")
+    return settings
+
+
 def operating_point(text):
     """Node voltages of the "Initial Transient Solution" table in an ngspice log.
 
