@@ -572,13 +572,13 @@ def main():
     # The pump's switched-capacitor reference runs through the whole calibration before the
     # release, but from its DC point it takes tens of ns to build up I_CP, so it starts at
     # the level of a run of the pump alone at this corner and input frequency.
-    reference, seconds = pumpstart.reference_start(folder, vdd, period, PUMP)
-    cpu += seconds
+    reference, cpu_start = pumpstart.reference_start(folder, vdd, period, PUMP)
     held = lm.voltage_settings(reference)
     held.update({"xcore.vctrl": start, "xcore.vreg": VREG_START * vdd})
     loop_levels = (band, 1, 0, 0)
     levels, seconds = settled_start(folder, vdd, period, duty, loop_levels, held)
-    cpu += seconds
+    cpu_start += seconds
+    cpu += cpu_start
     cpu_search, wall_search = cpu, clock.monotonic() - began
 
     # closed loop: settle, then hold
