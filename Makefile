@@ -21,9 +21,10 @@ loop: setup model
 test: setup model
 	scripts/test
 
-# loop and block benches at the slow-cold and fast-hot-low-supply crossings, written to doc/crossings.rst
+# loop and block benches at the corners' crossings, the loop at 45% and 55% input duty and
+# near the window's slow edge, written to doc/crossings.rst
 crossings: setup model
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)
 
 # ten-seed detector and pump static error at tt, ss_hot and ff_cold, written to doc/pd_cp.rst
 pd-cp: setup

@@ -310,10 +310,53 @@ Preset taps 9 mV high
 Benches read the reference before it had settled
    From its operating point the switched-capacitor reference holds only the 2% of its
    current that the 2.5 MΩ floor gives, and it takes 20 to 40 ns to fill. The detector and
-   pump bench read +93 ps of static error that way. Benches now start the reference's nodes
-   at their settled level (``benches/pumpstart.py``), and the characterisation settles it in
-   a run of its own. The comparator latches are also started decided, since an operating
-   point on their balanced state stopped the first steps.
+   pump bench read +93 ps of static error that way. The comparator latches are also started
+   decided, since an operating point on their balanced state stopped the first steps.
+
+Benches started the reference from typed levels
+   The fix above first started every bench's reference at levels typed in from a pump run at
+   five named corners. Those matched the mismatch-free pump within 0.1 mV, but a seed's own
+   pump settles elsewhere (seed 1 of line_mc 2.7 mV higher, seed 3 of the detector and pump
+   bench 2.1 mV higher), and ss_hot with the fast passives settles 21.9 mV below ss_hot and
+   had no typed level at all. A run of the pump alone, 24 CKDIV periods with PRESET high for
+   the first four, now gives every bench its own level at its corner, frequency and seed
+   (``benches/pumpstart.py``).
+
+Bandwidth lowest between the model's frequencies
+   The model swept five input frequencies 0.2 GHz apart. On the tables of the CI run of
+   f2ce2dd a 10 MHz grid found 34.6 MHz at tt (3.22 GHz) and 30.9 MHz at ff_cold, at a
+   band's slow end, against 37.1 and 30.9 MHz on the five points. The sweep now runs the
+   10 MHz grid, and C_REF went from 19.5 to 23 fF (about 18% more pump current), which put
+   the lowest and highest bandwidth about equally far inside 25 to 75 MHz.
+
+Reference start-up not adopted (open)
+   The reference takes 21 to 40 ns from its floor to within 0.5 mV of its level (pump
+   bench with 23 fF). Three start-ups meant to cut that to a few CKDIV periods were tried on
+   the pump alone at tt, ss_hot and ff_cold, 400 and 500 MHz (scratch runs, not a project
+   command), and none was adopted.
+
+   A clocked boost pair stopped by a resistor-loaded sense device brought tt to 0.5 mV in
+   16 ns, but its trip moves with the product of the passives' scales and with CKDIV. At
+   ff_cold it stopped above the level and at ss_hot far below it. A switched-capacitor load
+   for the sense device tracks the reference, but it starts from zero at the operating
+   point, lags the boost, and its transfers kicked the mirror gates by 0.5 to 0.8 mV. Three
+   more reference branches in parallel while PRESET is high (three times the capacitors and
+   the diode, with Rfb shorted) settled 1.5 to 8 mV below the reference's own level, and the
+   release stepped the mirror gates by up to 7.8 mV.
+
+   The last millivolts settle with the mirror-gate filter, Rfb against Cfb and about 110 fF
+   of mirror gates (about 4 ns), which holds the ripple on the mirror gates under 0.5 mV.
+   From reset the controller holds PRESET for at least 30 CKDIV periods before the pump
+   drives VCTRL (the regulator's start, the preset and the release with a forced band), and
+   86 more with the band search. After a clock loss with a forced band the loop closes six
+   periods after PRESET, so it starts on a reference still filling and is judged 24 periods
+   later.
+
+Pump bench fails with CKDIV stopped (listed miss)
+   With CKDIV stopped for 80 ns and VCTRL floating, VCTRL drifts 6.1 to 7.0 mV against the
+   bench's 5 mV, with the 19.5 fF and the 23 fF reference alike (pump bench at tt and
+   ff_cold). With 23 fF the dummy node also ends 1.30 mV off VCTRL 50 ns after the restart
+   at ff_cold, against 1 mV (0.37 mV with 19.5 fF).
 
 False-lock detector
 -------------------
