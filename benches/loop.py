@@ -53,7 +53,7 @@ SETTLE_STEP = 5e-9
 SETTLE_OPTIONS = ".options method=gear rshunt=1e9"
 EVENT_SPAN = 2e-9
 EVENT_STEPS = (10e-12, STEP)
-MAX_EVENTS = 8
+MAX_EVENTS = 20
 VREG_START = 0.88
 
 # slow-edge point: lock at this share of the control window, 0 at VLO and 1 at VHI
