@@ -21,34 +21,6 @@ PRESET_PERIODS = 4
 REFERENCE_STEPS = (4e-12, 2.5e-12)
 REFERENCE_AGREE = 0.5e-3
 
-# Settled level of the reference diode and its filter (nref, nfa, nbias) at CKDIV of 500 and
-# 400 MHz, from the pump bench on the schematic. The loop bench still starts from it.
-SETTLED = {
-    "tt": (0.2776, 0.2670),
-    "ss_hot": (0.2888, 0.2756),
-    "ff_cold": (0.2594, 0.2502),
-    "ss_cold": (0.3027, 0.2919),
-    "ff_hot": (0.2320, 0.2213),
-}
-FAST, SLOW = 500e6, 400e6
-
-
-def settled_level(corner, ckdiv):
-    """Diode voltage at this corner and CKDIV frequency, straight between 400 and 500 MHz."""
-    if corner not in SETTLED:
-        raise lm.MeasureError(f"no settled pump reference for corner '{corner}'")
-    if not 0.8 * SLOW <= ckdiv <= 1.2 * FAST:
-        raise lm.MeasureError(f"CKDIV of {ckdiv / 1e6:.0f} MHz is outside the pump table's reach")
-    fast, slow = SETTLED[corner]
-    return slow + (fast - slow) * (ckdiv - SLOW) / (FAST - SLOW)
-
-
-def initial_conditions(pump, corner, ckdiv):
-    """.ic line for the reference nodes of the pump instance (for example xcore.xpump)."""
-    level = settled_level(corner, ckdiv)
-    return ".ic " + " ".join(f"v({pump}.{node})={level:.4f}" for node in NODES) + "\n"
-
-
 def latch_nodesets(pump, vdd):
     """.nodeset line that starts the window comparators' latches decided low.
 

@@ -321,8 +321,10 @@ These are the cases found. The ones that belong to parts not built yet stand in
      - medium
      - Between the model's five frequencies the ss_hot bandwidth fell to 26.9 MHz.
      - C_LF went from 150 to 110 fF, which also restores the bandwidth that the scaled
-       line's lower gain took. The finer frequency grid is not built.
-     - The model bench's ``bw_mhz`` at every corner; pending ``C5`` for the finer grid.
+       line's lower gain took. The model now sweeps 3.2 to 4.0 GHz in 10 MHz steps, and
+       C_REF went from 19.5 to 23 fF (about 18% more pump current), which moved the lowest
+       and highest bandwidth about equally far inside 25 to 75 MHz.
+     - The model bench's ``bw_mhz`` at 81 frequencies at every corner.
    * - C6
      - medium
      - CI heads past an hour on eight cores as the last benches arrive.
@@ -347,14 +349,19 @@ These are the cases found. The ones that belong to parts not built yet stand in
      - high
      - The pump's reference starts from typed settled levels, and the model missed the
        transistors by 29% and 36% with the passives against the transistors.
-     - Each bench finds its own settled level, the reference fills within a few CKDIV
-       cycles, and the crossings run the passives against the transistors.
-     - Pending ``C9``.
+     - Every bench settles the reference in a run of the pump alone at its own corner,
+       frequency and mismatch seed (``benches/pumpstart.py``), and the crossings run the
+       passives against the transistors and the loop near the window's slow edge at tt,
+       ss_hot and ff_cold. No start-up was adopted: three designs did not bring the
+       reference within 0.5 mV in a few CKDIV periods (see the design failures).
+     - ``doc/crossings.rst``; pending ``C9`` for the start-up.
    * - C10
      - medium
      - The closed-loop start found no operating point at 55% input duty.
-     - A start that converges from any state, and 45% and 55% duty in the crossings.
-     - Pending ``C10``.
+     - The loop bench powers the core up from 0 V with the input held low, lets it settle
+       for 500 ns and solves the operating point from the settled levels, with no nodesets.
+       The crossings run the loop at 45% and 55% input duty.
+     - The loop bench at every corner; ``doc/crossings.rst``.
    * - C11
      - medium
      - With ripple on VDD the interpolator and its buffer carry nearly all the jitter.
