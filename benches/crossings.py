@@ -46,8 +46,8 @@ POINT = {point.name: point for point in POINTS}
 # A loop run holds two ngspice runs at once while its model comparison characterises the
 # blocks, so it takes two of the --jobs slots.
 LOOP_RUNS = 2
-LOOPS_AT_ONCE = 2
-MOST_JOBS = 4
+LOOPS_AT_ONCE = 4
+MOST_JOBS = 8
 
 # counters a block bench prints at its end; any other name = number line is a figure
 COUNTERS = {"failures", "fails", "fail", "failed_measurements"}
