@@ -510,6 +510,25 @@ Lock 1 mV outside the window at ff_cold
    past the edge. The search level now sits 1/56 of VDD inside the edge, and ff_cold
    keeps band 5 and locks at 0.413 V.
 
+Closed-loop start left to ngspice's operating point
+   The loop bench solved the core's starting point with ngspice's own search. Gmin stepping
+   failed at every point and source stepping found it at tt, with the pump comparators'
+   latches balanced at 0.349 V. It had failed at the slow-cold crossing, and a review run
+   at 55% input duty failed the same way (the old start converged at 55% here).
+   The core is now powered up from 0 V with the input held low and left to settle for
+   500 ns, and the operating point is solved directly from the settled levels. Steps of
+   10 ps and more ran the devices into NaN wherever a latch or dynamic node flipped inside
+   a step (the clock-loss flag at tt, the divider's first stage at ss_hot), and every retry
+   then failed the same way, so the settling run restarts in 10 ps steps for 2 ns wherever
+   it stops. At tt with the same pump reference the static error is −0.246 ps with either
+   start, and τ 3.377 against 3.364 ns (hand runs of the loop bench).
+
+Model slower than the transistors near the window's slow edge (open)
+   At tt with band 3 at 3.758 GHz, where VCTRL locks at 0.15 of the window, the transistor
+   loop settles with τ 4.34 ns and the model with 3.37 ns, 22.3% apart (loop bench with
+   ``--slow-edge`` by hand). At the corners' own points, higher in the window, the two agree
+   within 15%.
+
 Controller
 ----------
 
