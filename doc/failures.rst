@@ -526,8 +526,9 @@ Closed-loop start left to ngspice's operating point
 Model slower than the transistors near the window's slow edge (open)
    At tt with band 3 at 3.758 GHz, where VCTRL locks at 0.15 of the window, the transistor
    loop settles with τ 4.34 ns and the model with 3.37 ns, 22.3% apart (loop bench with
-   ``--slow-edge`` by hand). At the corners' own points, higher in the window, the two agree
-   within 15%.
+   ``--slow-edge`` by hand on the schematic at daeb5ef). At the corners' own points, higher
+   in the window, the two agree within 15% (clean-clone CI run of dc14d5a). The cause is not
+   found yet.
 
 Controller
 ----------
@@ -606,6 +607,11 @@ Planted capacitor slip errored instead of failing
    without a bandwidth, so the fault run counted no row going from pass to fail (CI run of
    2d1fd80). The preset now moves to the search level first, which lies above anywhere the
    current step can leave VCTRL, and the slip reads 70 to 88 MHz at tt.
+
+Planted capacitor slip no longer applied
+   The loop capacitor's comment changed with C_REF, so the planted slip's patch found no
+   matching context and the clean-clone CI run of dc14d5a failed its faults. The patch
+   now carries the new context (2d03100); it applies, and CI has not been run on it yet.
 
 Mismatch bench
 --------------

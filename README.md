@@ -231,9 +231,10 @@ The control window of VCTRL is 3/7 to 9/14 of VDD (0.30 to 0.45 V at 0.7 V). The
 comparators flag VCTRL outside it. Its preset levels are the search level, 41/70 of VDD
 (40 mV inside the fast edge at 0.7 V), and the window's middle (VMID, 15/28 of VDD).
 The pump current is I_CP = 4·C_REF·f_CKDIV·(VDD − V_GS), with C_REF = 23 fF about 20 µA at
-tt and 500 MHz (pump bench at df30cd3: 19.98 µA), with C_REF of C_LF's kind, so the passive
-spread cancels in the loop's bandwidth. From its floor the reference takes 21 to 40 ns to
-come within 0.5 mV of its level, and every bench settles it first in a run of the pump
+tt and 500 MHz (pump bench on the schematic at df30cd3: 19.98 µA), with C_REF of C_LF's
+kind, so the passive spread cancels in the loop's bandwidth. From its floor the reference
+takes 21 to 40 ns to come within 0.5 mV of its level (same runs, tt, ss_hot and ff_cold at
+400 and 500 MHz), and every bench settles it first in a run of the pump
 alone at its own corner, frequency and mismatch seed (`benches/pumpstart.py`). The loop
 bench powers the core up from 0 V with the input held low, lets it settle and solves the
 operating point from there, so its start needs no nodesets.
