@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ramtine.toml
 
-.PHONY: all setup model loop test crossings pd-cp plots behavioural wire-load clean
+.PHONY: all setup model loop test crossings pd-cp line-mc-seeds plots behavioural wire-load clean
 
 all: test
 
@@ -29,6 +29,11 @@ crossings: setup model
 # ten-seed detector and pump static error at tt, ss_hot and ff_cold, written to doc/pd_cp.rst
 pd-cp: setup
 	$(PYTHON) benches/pd_cp_record.py $(PD_CP_FLAGS)
+
+# line_mc at seeds 1 to 20 at tt, ss_hot and ff_cold, the three corners at once on six
+# ngspice runs, written to doc/line_mc_seeds.rst
+line-mc-seeds: setup
+	$(PYTHON) benches/line_mc_seeds.py $(LINE_MC_SEEDS_FLAGS)
 
 # every bench at every corner at the corners' wire load and at twice it, written to doc/wire_load.rst
 wire-load: setup model

@@ -25,6 +25,8 @@ FREQUENCIES = (3.2e9, 4.0e9)
 # Every device of dll_core gets delvtrand of sigma 20 mV/sqrt(nfin) (mismatch.SIGMA_ONE_FIN),
 # drawn from random.Random(seed). The mismatch-free copy is written the same way with every
 # draw set to zero, and gives each frequency's band and the first guess of each seed's zero.
+# Which four seeds are drawn moves the worst seed by up to 1.4 ps (ss_hot), so each row
+# takes the larger of its worst seed and |mean| + 3 sigma over the seeds (spread_figures).
 SEEDS = (1, 2, 3, 4)
 NOMINAL = "nominal"
 CPU_LIMIT = 1200.0
@@ -323,13 +325,18 @@ def mean_current(table, segment):
     return lm.average_power(table["time"], table["i(vforce)"], 1.0, segment.ready, segment.end)
 
 
-def spacing_errors(spacings, period):
-    """|spacing - T/8| of each spacing."""
+def signed_spacing_errors(spacings, period):
+    """spacing - T/8 of each spacing."""
     if len(spacings) != 8:
         raise lm.MeasureError(f"8 spacings are needed, not {len(spacings)}")
-    if period <= 0 or any(not math.isfinite(value) for value in spacings):
+    if not period > 0 or any(not math.isfinite(value) for value in spacings):
         raise lm.MeasureError("spacings and period must be finite, the period positive")
-    return [abs(value - period / 8) for value in spacings]
+    return [value - period / 8 for value in spacings]
+
+
+def spacing_errors(spacings, period):
+    """|spacing - T/8| of each spacing."""
+    return [abs(error) for error in signed_spacing_errors(spacings, period)]
 
 
 def alternating(spacings):
@@ -457,6 +464,87 @@ def worst(results, key="error"):
     return max(results, key=lambda result: abs(result[key]))
 
 
+# Spread over the seeds
+
+def pooled_sigma(groups):
+    """Sample sigma of the values in groups (one list a frequency), pooled over the groups.
+
+    Each value's deviation is taken from its own group's mean, and the squares are summed
+    over every group and divided by the total count less the number of groups. A mean
+    that moves with frequency is not counted as spread. Every group needs two finite
+    values or more, since one value gives no sigma at all.
+    """
+    if not groups:
+        raise lm.MeasureError("no frequency to take a sigma over")
+    squares = 0.0
+    for group in groups:
+        if len(group) < 2:
+            raise lm.MeasureError(f"a sigma needs two seeds or more at every frequency, "
+                                  f"not {len(group)}")
+        if any(not math.isfinite(value) for value in group):
+            raise lm.MeasureError("a seed's figure is not a finite number")
+        mean = sum(group) / len(group)
+        squares += sum((value - mean) ** 2 for value in group)
+    count = sum(len(group) for group in groups)
+    return math.sqrt(squares / (count - len(groups)))
+
+
+def three_sigma(groups):
+    """|mean| + 3 sigma of the values in groups (one list a frequency).
+
+    The mean is taken in each group on its own and sigma is pooled over the groups
+    (pooled_sigma). Returns (the largest |mean| + 3 sigma over the groups, the means,
+    sigma). A negative mean counts by its magnitude.
+    """
+    sigma = pooled_sigma(groups)
+    means = [sum(group) / len(group) for group in groups]
+    return max(abs(mean) for mean in means) + 3 * sigma, means, sigma
+
+
+def by_frequency(results, frequencies, value):
+    """[[value(result) of every seed] for each frequency]; each result holds 'frequency'."""
+    stray = {result["frequency"] for result in results} - set(frequencies)
+    if stray:
+        raise lm.MeasureError(f"results at {', '.join(f'{f:g}' for f in sorted(stray))} Hz, "
+                              f"which was not run")
+    return [[value(result) for result in results if result["frequency"] == frequency]
+            for frequency in frequencies]
+
+
+def spread_figures(results, frequencies):
+    """Seed spread of the spacing and the static error, in seconds.
+
+    results hold each seed's 'frequency', 'period', 'spacings' and 'static'. Spacing k
+    (the eighth is the wrap) takes three_sigma of its signed error spacing_k - T/8, and
+    the spacing's three-sigma figure is the largest over k. The static error takes
+    three_sigma of its signed value. Each row's figure is the larger of its worst seed
+    and its three-sigma figure.
+    """
+    errors = by_frequency(results, frequencies,
+                          lambda result: signed_spacing_errors(result["spacings"],
+                                                               result["period"]))
+    spacing = [three_sigma([[seed[k] for seed in group] for group in errors])
+               for k in range(8)]
+    worst_spacing = max(abs(error) for group in errors for seed in group for error in seed)
+    spacing_three = max(figure for figure, _, _ in spacing)
+
+    statics = by_frequency(results, frequencies, lambda result: result["static"])
+    static_three, static_means, static_sigma = three_sigma(statics)
+    worst_static = max(abs(value) for group in statics for value in group)
+
+    return {"spacing_worst_seed": worst_spacing,
+            "spacing_three_sigma": spacing_three,
+            "spacing": max(worst_spacing, spacing_three),
+            "spacing_three_sigmas": [figure for figure, _, _ in spacing],
+            "spacing_means": [means for _, means, _ in spacing],
+            "spacing_sigmas": [sigma for _, _, sigma in spacing],
+            "static_worst_seed": worst_static,
+            "static_three_sigma": static_three,
+            "static": max(worst_static, static_three),
+            "static_means": static_means,
+            "static_sigma": static_sigma}
+
+
 class Seed:
     """The runs of one mismatch copy at one frequency.
 
@@ -579,6 +667,11 @@ class Seed:
         return self
 
 
+def frequency_suffix(frequency):
+    """3g2 for 3.2 GHz."""
+    return f"{frequency / 1e9:.1f}".replace(".", "g")
+
+
 def frequency_runs(folder, vdd, frequency, tap, seeds):
     """The mismatch-free copy, then every seed, at one frequency."""
     results = []
@@ -614,6 +707,8 @@ def main():
                                                 "line_mc", options.corner)
         loop.hand_environment(options.corner, folder)
     seeds, frequencies = options.seeds, options.frequencies
+    if len(set(frequencies)) != len(frequencies) or len(set(seeds)) != len(seeds):
+        raise lm.MeasureError("a seed or frequency is given twice")
     _, vdd, folder = pd_cp_mismatch.environment()
     before = loop.child_cpu()
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
@@ -642,7 +737,7 @@ def main():
 
     results = []
     for frequency, found in zip(frequencies, runs):
-        suffix = f"{frequency / 1e9:.1f}".replace(".", "g")
+        suffix = frequency_suffix(frequency)
         nominal, seeded = found[0], found[1:]
         print(f"nominal_band_{suffix} = {nominal.band}")
         print(f"nominal_static_error_ps_{suffix} = {nominal.static * 1e12:.3f}")
@@ -658,19 +753,37 @@ def main():
             print(f"alternating_ps_{name} = {result.alternating * 1e12:.3f}")
             print(f"spacing_error_ps_{name} = {result.error * 1e12:.3f}")
             results.append({"error": result.error, "seed": result.seed, "frequency": frequency,
-                            "static": result.static, "alternating": result.alternating})
+                            "static": result.static, "alternating": result.alternating,
+                            "spacings": result.spacings, "period": result.period})
         local = worst([{"error": result.error} for result in seeded])
         print(f"spacing_error_ps_{suffix} = {local['error'] * 1e12:.3f}")
         print(f"cpu_s_{suffix} = {sum(result.cpu for result in found):.0f}")
 
+    # rows: the worst seed or |mean| + 3 sigma, whichever is larger
+    spread = spread_figures(results, frequencies)
+    suffixes = [frequency_suffix(frequency) for frequency in frequencies]
+    for k in range(8):
+        for suffix, mean in zip(suffixes, spread["spacing_means"][k]):
+            print(f"spacing_mean_ps_k{k + 1}_{suffix} = {mean * 1e12:.3f}")
+        print(f"spacing_sigma_ps_k{k + 1} = {spread['spacing_sigmas'][k] * 1e12:.3f}")
+        print(f"spacing_three_sigma_ps_k{k + 1} = "
+              f"{spread['spacing_three_sigmas'][k] * 1e12:.3f}")
     spacing = worst(results)
-    print(f"spacing_error_ps = {spacing['error'] * 1e12:.3f}")
+    print(f"spacing_worst_seed_ps = {spacing['error'] * 1e12:.3f}")
+    print(f"spacing_three_sigma_ps = {spread['spacing_three_sigma'] * 1e12:.3f}")
+    print(f"spacing_error_ps = {spread['spacing'] * 1e12:.3f}")
     print(f"worst_seed = {spacing['seed']}")
     print(f"worst_frequency_ghz = {spacing['frequency'] / 1e9:.1f}")
     print(f"worst_seed_static_error_ps = {spacing['static'] * 1e12:.3f}")
+
     static = worst(results, "static")
     print(f"worst_static_error_ps = {static['static'] * 1e12:.3f}")
-    print(f"worst_static_error_abs_ps = {abs(static['static']) * 1e12:.3f}")
+    print(f"static_worst_seed_abs_ps = {abs(static['static']) * 1e12:.3f}")
+    for suffix, mean in zip(suffixes, spread["static_means"]):
+        print(f"static_mean_ps_{suffix} = {mean * 1e12:.3f}")
+    print(f"static_sigma_ps = {spread['static_sigma'] * 1e12:.3f}")
+    print(f"static_three_sigma_ps = {spread['static_three_sigma'] * 1e12:.3f}")
+    print(f"worst_static_error_abs_ps = {spread['static'] * 1e12:.3f}")
     print(f"worst_static_seed = {static['seed']}")
     print(f"worst_static_frequency_ghz = {static['frequency'] / 1e9:.1f}")
     print(f"worst_alternating_abs_ps = {abs(worst(results, 'alternating')['alternating']) * 1e12:.3f}")

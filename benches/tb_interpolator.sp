@@ -15,8 +15,7 @@ Vvreg VREG 0 {vreg}
 
 * eight phases: ideal pulses that fall at k*T/8, inverted by tap-like buffers on VREG
 * Q5..Q8 start low so that the operating point sees a real tap snapshot, four taps
-* high and four low. With every tap low, the idle pair tails float and the
-* operating point goes singular.
+* high and four low.
 Vq1 Q1 0 pulse({vreg} 0 {1*per/8} {edge} {edge} {per/2-edge} {per})
 Vq2 Q2 0 pulse({vreg} 0 {2*per/8} {edge} {edge} {per/2-edge} {per})
 Vq3 Q3 0 pulse({vreg} 0 {3*per/8} {edge} {edge} {per/2-edge} {per})
@@ -65,8 +64,14 @@ Vw14 W14 0 dc 0
 Vw15 W15 0 dc 0
 Vw16 W16 0 dc 0
 
+* band of the line at each frequency, as the controller picks it at tt
+Vband0 BAND0 0 dc 0
+Vband1 BAND1 0 dc 0
+Vband2 BAND2 0 dc 0
+
 Xpi P1 P2 P3 P4 P5 P6 P7 P8 SELE0 SELE1 SELE2 SELE3 SELO0 SELO1 SELO2 SELO3
-+ W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 W16 CKSAMP VDD 0 interpolator
++ W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 W16 BAND0 BAND1 BAND2 CKSAMP VDD VREG 0
++ interpolator
 
 * eight sampler clock inputs
 Cload CKSAMP 0 {8f*cap_scale}
@@ -88,11 +93,22 @@ let vtap = vregc/2
 let failed = 0
 let power_mw = 0
 
-save v(p1) v(cksamp) i(vvdd)
+save v(p1) v(cksamp) i(vvdd) i(vvreg)
 foreach freq 4e9 3.2e9
   setplot const
   alterparam freq = $freq
   reset
+
+  * band 4 at 4.0 GHz and band 7 at 3.2 GHz
+  if $freq eq 4e9
+    alter vband0 dc = 0
+    alter vband1 dc = 0
+    alter vband2 dc = vhi
+  else
+    alter vband0 dc = vhi
+    alter vband1 dc = vhi
+    alter vband2 dc = vhi
+  end
   let per = 1/$freq
   let tmeas = 3*per
   let tstop = 4.4*per
@@ -143,11 +159,12 @@ foreach freq 4e9 3.2e9
     let failed = failed + (tp1 lt 0) + (tck lt 0)
     let dly[index] = tck - tp1
 
-    * supply power of the block over one cycle at 4.0 GHz; the tail current does not depend on the code
+    * power drawn from VDD over one cycle at 4.0 GHz, VREG's share through the regulator
     if (index eq 0) & ($freq eq 4e9)
       let tpow = tmeas + per
       meas tran ivdd avg i(vvdd) from=$&tmeas to=$&tpow
-      let power_mw = -ivdd*vddc*1e3
+      meas tran ivreg avg i(vvreg) from=$&tmeas to=$&tpow
+      let power_mw = -(ivdd + ivreg)*vddc*1e3
     end
     destroy $curplot
     let index = index + 1
@@ -218,6 +235,48 @@ foreach freq 4e9 3.2e9
     echo "FAIL pi_{$tag}: INL above 3 ps"
   end
 end
+
+* delay per volt of VDD at code 8, 4.0 GHz, band 4, with VREG held
+setplot const
+alterparam freq = 4e9
+reset
+let per = 1/4e9
+let tmeas = 3*per
+let tstop = 4.4*per
+alter vband0 dc = 0
+alter vband1 dc = 0
+alter vband2 dc = vhi
+alter vsele0 dc = vhi
+alter vsele1 dc = 0
+alter vsele2 dc = 0
+alter vsele3 dc = 0
+alter vselo0 dc = vhi
+alter vselo1 dc = 0
+alter vselo2 dc = 0
+alter vselo3 dc = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let level = vhi*($unit le 8)
+  alter vw$unit dc = level
+end
+let supply_dly = vector(2)*0
+let index = 0
+foreach supply 0.01 -0.01
+  let level = vddc + $supply
+  alter vvdd dc = level
+  let vck = level/2
+  tran 0.25p $&tstop 0 0.25p
+  let tp1 = -1
+  let tck = -1
+  meas tran tp1 when v(p1)=$&vtap rise=1 td=$&tmeas
+  meas tran tck when v(cksamp)=$&vck rise=1 td=$&tp1
+  let failed = failed + (tp1 lt 0) + (tck lt 0)
+  let supply_dly[index] = tck - tp1
+  destroy $curplot
+  let index = index + 1
+end
+alter vvdd dc = vddc
+let delay_per_vdd_ps_per_v = (supply_dly[0] - supply_dly[1])/0.02*1e12
+echo "pi.delay_per_vdd_ps_per_v = $&delay_per_vdd_ps_per_v"
 
 echo "pi.power_mw = $&power_mw"
 echo "pi.failed_measurements = $&failed"

@@ -314,9 +314,12 @@ These are the cases found. The ones that belong to parts not built yet stand in
      - medium
      - The interpolator's summing node settles too slowly against the tap spacing at
        ff_cold and too little at ss_hot.
-     - Hold the summing time constant to about a third of a tap spacing with the swing
-       settled.
-     - Pending ``C4`` with the interpolator bench.
+     - The summing capacitance is switched with BAND[2:0] on top of a fixed share, the
+       phase buffers were made strong enough that their edges do not move with the
+       weight, and the complements are inverters on the chosen phases rather than taps
+       half a line away, so the line's static error does not skew the pairs' inputs.
+     - The pi bench's ``inl_ps`` and ``monotonic`` at every corner, over all 128 codes at
+       3.2 and 4.0 GHz, at the lock and with 3 ps of static error.
    * - C5
      - medium
      - Between the model's five frequencies the ss_hot bandwidth fell to 26.9 MHz.
@@ -367,3 +370,63 @@ These are the cases found. The ones that belong to parts not built yet stand in
      - With ripple on VDD the interpolator and its buffer carry nearly all the jitter.
      - Run them from a supply that rejects the ripple, and measure both codes.
      - Pending ``C11`` and ``ramtine:spec:supply_jitter``.
+
+Review of the matched core
+--------------------------
+
+The matched line, the detector and pump sized for matching, and the first interpolator
+were read with their benches, and the mismatch bench was run on seeds 5 to 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 38 30 19
+
+   * - Ref
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - The mismatch rows rested on four seeds. Seeds 5 to 8 read a spacing error of 2.89,
+       1.90 and 3.31 ps at tt, ss_hot and ff_cold where seeds 1 to 4 read 2.58, 3.34 and
+       2.64 ps, and at three sigma the spacing error is about 4 ps at every corner.
+     - line_mc's spacing and static-error figures are the larger of the worst seed and
+       \|mean\| + 3σ over the seeds, for each spacing with the wrap, with σ pooled over the
+       two frequencies, and ``make line-mc-seeds`` records 20 seeds a corner. Cutting the
+       detector and pump's sigma waits until the specification is built.
+     - line_mc at every corner; ``doc/line_mc_seeds.rst``; the rows stay pending with
+       their three-sigma figures.
+   * - M2
+     - medium
+     - After lock the supply may move only 30 to 43 mV before VCTRL leaves the window, and
+       drift with temperature after lock is not measured.
+     - State the tracking range after lock in supply and temperature, place lock nearer
+       the window's centre, and add the logic and model cases for a window edge reached in
+       lock.
+     - Pending ``M2``.
+   * - M3
+     - high
+     - The interpolator ran on VDD with a bias that followed VDD and one fixed summing RC,
+       and carried nearly all of the jitter under supply ripple.
+     - The mix and its CML-to-CMOS stage run on VREG, the unit bias hangs from VREG, and
+       the summing capacitance is switched with BAND[2:0]. Only the output inverter is on
+       VDD. Its delay per volt of VDD fell from 82.7 to 39.9 ps/V (block bench, tt,
+       4.0 GHz, code 8, VREG held).
+     - The pi bench at every corner; the ripple row stays pending (``C11``) until its bench
+       is built.
+   * - M4
+     - medium
+     - A pi bench that ran the whole line through 128 codes would take about 9,000 CPU s a
+       corner.
+     - The pi bench reads the tap edges from short runs of the line at its own lock point
+       and drives the interpolator from edges at those times through the tap drivers, with
+       the codes in one transient split over two workers.
+     - CPU time a corner in the README; benches over budget stand in ``bench-cpu-budget``.
+   * - M5
+     - low
+     - The regulator's 0.8 nF on VREG is about 0.04 mm² at 20 fF/µm², more than the rest
+       of a lane's clocking.
+     - State every capacitor's area at a stated density in the datasheet.
+     - Pending ``M5``.
+

@@ -395,6 +395,48 @@ Singular operating point from a MOS summing capacitor
    A gate capacitor with drain, source and body on VSS made every operating point singular.
    It was removed, and the ideal 23 fF kept.
 
+Shared pairs bent every segment by 3.5 to 3.9 ps on VREG
+   In the first version on VREG each of the two phases had one pair shared by all the
+   units steered to it. A pair carrying one or two units switched later than one carrying
+   fifteen, so every segment bowed (scratch bench of one segment, six corner and band
+   cases). Wider shared pairs and switches brought it to 1.9 to 2.8 ps. Each unit now has
+   its own 1-fin pair, and transmission gates choose whether its gates see the even or the
+   odd phase, so every pair carries exactly one unit at every code.
+
+Jumps at the pure codes with steered unit sinks
+   Giving each unit an even and an odd pair and steering its sink between them left the
+   idle pair's tail floating. When a unit moved over, its tail charge went into the sum,
+   and the delay jumped at the codes where the select changes (4.6 to 4.9 ps). Steering at
+   the gates, with one pair a unit, removed it.
+
+PMOS loads in triode bent the mix
+   PMOS summing loads with their gates at VSS gave 1.45 to 3.1 ps, since their resistance
+   changes over the swing. The loads are resistors of the same kind as the rest.
+
+Summing load of 3.5 kOhm bowed the segments at 3.2 GHz
+   With 3.5 kOhm the segment from code 16 to 32 bowed by 1.5 ps at tt and 3.2 GHz in band
+   7, against 0.48 ps with 5 kOhm (scratch runs of codes 8 to 33 on the pi bench's tap
+   edges).
+
+Segment bow of 3.1 ps at ss_hot, 4.0 GHz
+   With 4-fin phase buffers each of E, EB, O and OB slowed as more unit gates were steered
+   to it, and its edge moved with the weight. In band 1 at ss_hot and 4.0 GHz the segment
+   from code 16 to 32 bent by 3.1 ps. More summing capacitance, a stronger CML-to-CMOS
+   stage or more unit current each left it at 3.2 to 3.4 ps. Buffers of 12 fins turned it
+   into an even 1.9 ps bow, and twice the fixed summing capacitance (64 fins) then brought
+   it to 0.27 ps, and the segment to 0.27 to 0.76 ps at tt, ss_hot and ff_cold (same
+   scratch runs).
+
+INL of 3.46 ps with the line's static error, ff_cold
+   The complements EB and OB came from the taps half a line away (P6 for P2, P1 for P5).
+   With 3 ps of static error those pairs are no longer half a period apart, by +1.5 ps on
+   one half of the circle and -1.5 ps on the other, and the skew at the pair's inputs
+   moved the mix. The segment from code 48 to 64 spanned 27.5 ps instead of 31.6 ps, and
+   the pi bench read 3.46 ps at ff_cold and 4.0 GHz (2.98 ps at tt). The complements are
+   now inverters on E and O. Driving them from the 12-fin phase buffers bent the segments
+   by 1.1 to 2.3 ps again, since the buffers' load then moved two edges, and with the
+   buffers and inverters at 24 fins a segment bends by 0.17 to 0.40 ps (scratch runs).
+
 Regulator
 ---------
 

@@ -21,9 +21,10 @@ Xpump UP UPB DN DNB PRESET FASTSEL CKDIV VCTRL VHI VLO VDD VSS charge_pump
 Xfalselock PS CKDIV P1 P2 P3 P4 P5 P6 P7 P8 FLD1 FLD2 FLD3 FLD4 FLD5 FLD6 FLD7 FLD8 VDD VREG VSS
 + false_lock_detector
 
-* sampling clock
+* sampling clock, on the regulated supply but for its output driver
 Xinterp P1 P2 P3 P4 P5 P6 P7 P8 SELE0 SELE1 SELE2 SELE3 SELO0 SELO1 SELO2 SELO3
-+ W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 W16 CKSAMP VDD VSS interpolator
++ W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 W16 BAND0 BAND1 BAND2 CKSAMP VDD VREG VSS
++ interpolator
 
 * wire load on the nets between blocks
 Cw_vreg VREG VSS {wire_c}

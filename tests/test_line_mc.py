@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -374,3 +375,109 @@ def test_mismatch_free_copy_has_no_draw():
     assert len(values) == len(seeded_values) > 100
     assert not any(values.values()) and all(seeded_values.values())
     assert nominal.count("delvtrand=0.000000e+00") == nominal.count("delvtrand=")
+
+
+# spread over the seeds
+
+PS = 1e-12
+
+
+def test_pooled_sigma_of_a_hand_set():
+    # means 2 and 6 ps: pooled over the two frequencies sqrt(4/2), where all four taken
+    # together would give sqrt(20/3) and the population form 1
+    groups = [[1 * PS, 3 * PS], [5 * PS, 7 * PS]]
+    assert line_mc.pooled_sigma(groups) == pytest.approx(math.sqrt(2) * PS, rel=1e-9)
+    figure, means, sigma = line_mc.three_sigma(groups)
+    assert means == pytest.approx([2 * PS, 6 * PS], rel=1e-9)
+    assert figure == pytest.approx((6 + 3 * math.sqrt(2)) * PS, rel=1e-9)
+
+
+def test_unequal_groups_pool_by_count():
+    # squares 2 + 8 over 5 - 2 values
+    groups = [[0.0, 2 * PS], [-2 * PS, 0.0, 2 * PS]]
+    assert line_mc.pooled_sigma(groups) == pytest.approx(math.sqrt(10 / 3) * PS, rel=1e-9)
+
+
+def test_negative_mean_counts_by_magnitude():
+    figure, means, _ = line_mc.three_sigma([[-7 * PS, -5 * PS], [1 * PS, 3 * PS]])
+    assert means == pytest.approx([-6 * PS, 2 * PS], rel=1e-9)
+    assert figure == pytest.approx((6 + 3 * math.sqrt(2)) * PS, rel=1e-9)
+
+
+def test_sigma_needs_two_finite_seeds_at_every_frequency():
+    for groups in ([], [[1 * PS]], [[1 * PS, 2 * PS], [3 * PS]], [[1 * PS, 2 * PS], []],
+                   [[1 * PS, float("nan")]], [[1 * PS, float("inf")], [1 * PS, 2 * PS]]):
+        with pytest.raises(lm.MeasureError):
+            line_mc.pooled_sigma(groups)
+
+
+def seed_result(frequency, errors, static, seed=1):
+    """A seed's result with spacing k at T/8 + errors[k]."""
+    period = 1 / frequency
+    return {"seed": seed, "frequency": frequency, "period": period, "static": static,
+            "spacings": [period / 8 + error for error in errors]}
+
+
+def spacing_case():
+    # spacing 3 reads +1 and +3 ps at 3.2 GHz, +5 and +7 ps at 4.0 GHz, the rest exact
+    results = []
+    for frequency, values, statics in ((3.2e9, (1, 3), (-1, -3)), (4.0e9, (5, 7), (-2, -2))):
+        for seed, (value, static) in enumerate(zip(values, statics), start=1):
+            errors = [0.0] * 8
+            errors[2] = value * PS
+            results.append(seed_result(frequency, errors, static * PS, seed))
+    return results
+
+
+def test_spread_figures_of_a_known_set():
+    results = spacing_case()
+    for order in (results, results[::-1]):
+        found = line_mc.spread_figures(order, (3.2e9, 4.0e9))
+        assert found["spacing_sigmas"][2] == pytest.approx(math.sqrt(2) * PS, rel=1e-6)
+        assert found["spacing_means"][2] == pytest.approx([2 * PS, 6 * PS], rel=1e-6)
+        assert found["spacing_sigmas"][0] == pytest.approx(0.0, abs=1e-18)
+        assert found["spacing_worst_seed"] == pytest.approx(7 * PS, rel=1e-6)
+        assert found["spacing_three_sigma"] == pytest.approx((6 + 3 * math.sqrt(2)) * PS,
+                                                             rel=1e-6)
+        # three sigma is the larger here
+        assert found["spacing"] == found["spacing_three_sigma"]
+
+        # static: means -2 and -2 ps, squares 2 over 4 - 2 values
+        assert found["static_means"] == pytest.approx([-2 * PS, -2 * PS], rel=1e-9)
+        assert found["static_sigma"] == pytest.approx(1 * PS, rel=1e-9)
+        assert found["static_three_sigma"] == pytest.approx(5 * PS, rel=1e-9)
+        assert found["static_worst_seed"] == pytest.approx(3 * PS, rel=1e-9)
+        assert found["static"] == pytest.approx(5 * PS, rel=1e-9)
+
+
+def test_worst_seed_wins_over_a_tight_spread():
+    # one seed of twelve at +10 ps: |mean| + 3 sigma is 0.83 + 3 x 2.89 = 9.49 ps
+    results = [seed_result(3.2e9, [10 * PS] + [0.0] * 7, -10 * PS, seed=1)]
+    results += [seed_result(3.2e9, [0.0] * 8, 0.0, seed=seed) for seed in range(2, 13)]
+    for order in (results, results[::-1]):
+        found = line_mc.spread_figures(order, (3.2e9,))
+        assert found["spacing_three_sigma"] == pytest.approx(9.49 * PS, abs=0.01 * PS)
+        assert found["spacing"] == pytest.approx(10 * PS, rel=1e-6)
+        assert found["static_three_sigma"] == pytest.approx(9.49 * PS, abs=0.01 * PS)
+        assert found["static"] == pytest.approx(10 * PS, rel=1e-9)
+
+
+def test_spread_of_a_missing_frequency_or_a_single_seed_fails():
+    results = spacing_case()
+    with pytest.raises(lm.MeasureError):
+        line_mc.spread_figures([r for r in results if r["frequency"] == 3.2e9], (3.2e9, 4.0e9))
+    with pytest.raises(lm.MeasureError):
+        line_mc.spread_figures([r for r in results if r["seed"] == 1], (3.2e9, 4.0e9))
+    with pytest.raises(lm.MeasureError):
+        line_mc.spread_figures(results, (3.2e9,))
+
+
+def test_spread_of_a_nan_fails():
+    results = spacing_case()
+    results[1] = dict(results[1], static=float("nan"))
+    with pytest.raises(lm.MeasureError):
+        line_mc.spread_figures(results, (3.2e9, 4.0e9))
+    results = spacing_case()
+    results[2]["spacings"][4] = float("nan")
+    with pytest.raises(lm.MeasureError):
+        line_mc.spread_figures(results, (3.2e9, 4.0e9))

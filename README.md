@@ -8,7 +8,7 @@ transistor level on the ASAP7 predictive FinFET models, at 0.7 V ±5% from 0 to 
 pre-layout.
 
 ```
-            VDD ──► regulator ──► VREG (delay line and its tap buffers only)
+            VDD ──► regulator ──► VREG (delay line, its tap buffers and the interpolator but for its output inverter)
 
  CKIN ──► receiver ──► REFL, REFLB ──► delay_line (8 stages, BAND[2:0], VCTRL) ──► P1..P8 ──┬──► interpolator ──► CKSAMP
               │                          │ P0, P8D               │ PS                          │
@@ -47,7 +47,7 @@ and pump were sized for matching. The run took 42 minutes on eight cores.
 | Window levels where a band stops the clock (project row) | 0 | 0 | 1, unmet | 0 | line, schematic |
 | Lock time from reset, worst (`model.lock_ns`) | ≤ 600 ns | 382.3 | 382.3 | 382.3 | model on that corner's tables |
 | Locks on the wrong cycle (`model.wrong_cycle_locks`) | 0 | 0 | 0 | 0 | model on that corner's tables |
-| Loop bandwidth, 3.2 to 4.0 GHz (`model.bw_mhz`) | 25 to 75 MHz | 37.1 to 43.7 | 35.2 to 41.8 | 30.9 to 40.5 | model on that corner's tables |
+| Loop bandwidth, 3.2 to 4.0 GHz on a 10 MHz grid (`model.bw_mhz`) | 25 to 75 MHz | 39.5 to 50.0 | 38.3 to 46.7 | 33.7 to 46.2 | model on that corner's tables, clean-clone CI run of dc14d5a |
 | Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop, schematic |
 | Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.25 | 0.72 | 0.59 | loop, schematic |
 | Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 5.1 | 8.7 | 2.4 | loop, schematic and model |
@@ -93,6 +93,10 @@ bias replica, the keepers, the band capacitors and the tap front ends carry abou
 times the fins and current of the first line, which raised the power in lock at tt from
 0.69 to 1.97 mW, and the regulator was resized for the line's 2.4 to 3.6 mA.
 
+The model bench sweeps the input from 3.2 to 4.0 GHz in 10 MHz steps (81 inputs) and reads
+the bandwidth at each, so the lowest point between bands is seen; the bandwidth row gives
+the lowest and highest of the 81.
+
 The model bench also prints how far the supply can drift slowly after lock before VCTRL
 leaves the window: 38.5 mV at tt, 40.0 mV at ss_hot and 49.8 mV at ff_cold. Worst-case lock is the same run at every corner (3.2 GHz, a start with
 the samplers late), since the sequence's fixed steps set it.
@@ -111,24 +115,23 @@ before the line was scaled for matching and the detector and pump sized for it.
 
 ### Run time
 
-CPU seconds of one bench at one corner in the same CI run, against the budget that keeps CI with its faults within
-45 minutes on eight cores. The benches took 234 CPU minutes in all (their own `cpu_s`
-figures, the faults' reruns included), the rows 1812 s and the two faults 632 s of wall
-time. Benches over budget stand in `signoff/pending`.
+CPU seconds of one bench at one corner in the clean-clone CI run of dc14d5a, against the
+budget that keeps CI with its faults within 45 minutes on eight cores. Benches over budget
+stand in `signoff/pending`.
 
 | Bench | Budget | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| line | 500 | 538 | 486 | 692 |
-| model (characterisation) | 800 | 801 | 773 | 962 |
-| loop (search, transistor loop, short characterisation) | 900 | 846 | 775 | 989 |
-| line_mc (two threads) | 1,200 | 1472 | 1207 | 1927 |
+| line | 500 | 625 | 556 | 804 |
+| model (characterisation and the 10 MHz sweep) | 800 | 916 | 874 | 1094 |
+| loop (reference runs, search, transistor loop, short characterisation) | 900 | 995 | 1018 | 1196 |
+| line_mc (two threads) | 1,200 | 1997 | 1750 | 2618 |
 | pi (not built) | 600 | | | |
 | ripple (not built) | 1,200 | | | |
 | noise (not built) | 300 | | | |
 
 The line bench's runs at T/80 stop on their time step at ff_cold and are repeated at
-T/120, and line_mc's at ff_cold go on to T/160. The model's own sweep (80 runs from reset)
-takes 1.2 to 1.8 CPU seconds. Each bench stays under its 30-minute limit.
+T/120, and line_mc's at ff_cold go on to T/160. The model's own sweep (81 inputs on the 10 MHz grid, and
+the lock runs from reset) takes about 20 CPU seconds. Each bench stays under its 30-minute limit.
 
 ### Line coverage
 
@@ -143,15 +146,64 @@ search reach margin is the least over b of d_b(VLO)/d_{b+1}(search) − 1, the r
 search has when it steps to the next slower band. A level at which the line does not
 pass the clock counts in `stopped_levels`.
 
+### Interpolator
+
+The interpolator mixes one even tap (P2, P4, P6 or P8) and one odd tap (P1, P3, P5 or P7),
+chosen by SELE and SELO, in sixteen current cells. Each cell has its own pair, and W[k]
+chooses at its gates whether it follows the even or the odd phase, so every pair carries
+exactly one unit at every code. The complements are inverters on the chosen phases. The
+mix, its bias and its CML-to-CMOS stage run on VREG, and the unit current hangs from VREG
+through 100 kΩ. Only the output inverter into the samplers is on VDD. The summing
+capacitance is a fixed PMOS channel with three more switched by BAND[2:0], in the line's
+binary steps. The block draws 0.159 mW at tt and 4.0 GHz, and its delay moves by
+39.9 ps per volt of VDD with VREG held, against 82.7 ps/V for the earlier design on VDD
+(block bench `benches/tb_interpolator.sp` at tt, code 8).
+
+The pi bench (`benches/pi.py`) first finds the band the controller would choose and the
+VCTRL where P8D − P0 = T, with short runs of `dll_core` at its corner, and reads the edges
+of the tap front ends there. It then drives the line's own tap drivers from sources with
+those edges, loaded by eight of the kit's DFFHQNx1 clock pins, and walks the codes once
+round the circle in the order `dll_ctrl` decodes them (`benches/pi_codes.sv` in Icarus),
+each code held for two periods, changes falling on P0's phase. Each code's delay d_k is
+the last CKSAMP edge before the next change. With T the period, the INL is
+max |d_k − d_0 − k·T/128| over k = 0 to 127, so the line runs through code 0 and code 128
+(code 0 one period later). The row is monotonic when every step is positive, the steps
+add to one period, no CKSAMP period is more than T/32 from T and no high or low phase
+is shorter than T/4. Every case runs at 3.2
+and 4.0 GHz, with the taps at the lock and stretched by 3 ps of static error, about the
+worst line_mc seed's. A step of 100 points a period (2.5 ps at most) moves the edges by
+0.25 ps at most against 200 points.
+
+| pi bench, schematic | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| Band at 3.2 / 4.0 GHz | 7 / 4 | 4 / 1 | 7 / 6 |
+| INL at the lock, 3.2 / 4.0 GHz (ps) | 0.72 / 0.40 | 0.62 / 0.41 | 0.67 / 0.54 |
+| INL with 3 ps static error, 3.2 / 4.0 GHz (ps) | 3.05 / 3.07 | 3.04 / 3.04 | 3.06 / 2.70 |
+| Monotonic, no glitch | yes | yes | yes |
+| Delay per volt of VDD at code 8, 4.0 GHz (ps/V) | −26.6 | −37.7 | −21.5 |
+| CPU (s) | 1771 | 1713 | 2575 |
+
+These runs were made by hand (`python3 benches/pi.py --corner CORNER`) on the tree that
+became this revision, with other runs sharing the machine, so the CPU figures are high.
+With 3 ps of static error the taps alone give 7/8 of it, 2.63 ps, on the wrap from P8 to
+P1, so the INL row stays pending on the detector and pump's offset. The delay per volt
+here is with the DFF load and the kit's flop clock pins on VDD.
+
 ### Corner crossings
 
-`make crossings` runs the loop and every block bench at the slow-cold (ss, 0.665 V, 0 C)
-and fast-hot-low-supply (ff, 0.665 V, 105 C) crossings and writes `doc/crossings.rst`.
-The loop locked at both, with model agreement of 2.6% and 16.3%. The pump bench's overlap
-check and the delay-line bench's band 7 at VLO and 4.0 GHz fail there, as listed in
-`signoff/pending`. The run took 52 minutes and is not part of CI. The record is from the
-line before it was scaled for matching and has not been made again since. The regulator and
-receiver benches were run by hand at both crossings on the scaled line and pass there.
+`make crossings` runs the loop and every block bench at the slow-cold and fast-hot
+crossings (both at 0.665 V) and with the passives against the transistors (ss with
+passives x0.8, ff with x1.2), and the loop alone at 45% and 55% input duty and locked
+near the window's slow edge at tt, ss_hot and ff_cold. It writes `doc/crossings.rst`. The
+record was made at 11dfce9, before the interpolator was redesigned, and took about
+100 minutes with six runs at a time. The loop locked at every point. The model agrees
+with the transistors within 20% at the slow-cold and fast-hot crossings, at ff with
+passives x1.2 and at both duty cycles (1.1 to 14.3%). It misses by 49.1% at ss with
+passives x0.8, and near the slow edge by 22.3% at tt and 35.0% at ss_hot, which stand in
+`signoff/pending` with the block benches that fail at the crossings (the pump's overlap
+and stop checks, the detector's missing-edge timer with passives x0.8, band 7 at VLO and
+4.0 GHz, the regulator's idle loop gain and the first interpolator's INL, all at ss with
+passives x0.8).
 
 ## Controller
 
@@ -218,7 +270,7 @@ characterisation wrote.
 | phase_detector | `spice/phase_detector.sp` | tri-state detector with its own fast flip-flops, arming latch and missing-edge detector |
 | charge_pump | `spice/charge_pump.sp` | current-steering pump on a switched-capacitor current reference clocked by CKDIV, amplifier-held dummy branch, C_LF, preset switches, and two clocked window comparators with their own preamplifiers |
 | false_lock_detector | `spice/false_lock_detector.sp` | eight samplers on PS, a held register and the CKDIV-domain register |
-| interpolator | `spice/interpolator.sp` | even and odd 4:1 pair selection, 16 thermometer current cells, buffer into the sampler load |
+| interpolator | `spice/interpolator.sp` | even and odd 4:1 phase selectors, 16 thermometer current cells each with its own pair steered at its gates, summing capacitance switched with BAND[2:0], CML-to-CMOS stage on VREG and an output inverter on VDD into the sampler load |
 | divider | `spice/divider.sp` | three TSPC divide-by-2 stages |
 | regulator | `spice/regulator.sp` | PMOS pass device, five-transistor error amplifier, RC-filtered k·VDD reference |
 | dll_ctrl | `rtl/dll_ctrl.sv` | start-up, band search, lock and loss of lock, CLKLOSS and CAL_FAIL handling, registers, interpolator code decode |
@@ -267,18 +319,20 @@ specification on the project's benches at the tt, ss_hot and ff_cold corners
 (`signoff run signoff/ramtine.toml`). Only `SIGNOFF PASS` on its last line is signed off.
 Until then the verdict is `SIGNOFF OPEN`, and every row, part and fault not met or not
 built yet stands in `signoff/pending` with its reason. CI prints that list. Today it holds
-the spacing and static-error rows, which the detector and pump's random offset sets, the
-rows whose benches come later (the interpolator, supply ripple and the controller's
+the spacing and static-error rows, which the detector and pump's random offset sets and
+which line_mc now judges at three sigma, the interpolator's INL with 3 ps of the line's
+static error, the rows whose benches come later (supply ripple and the controller's
 place-and-route flow), the band 7 level that stops at 4.0 GHz at ss_hot, the benches over
 their CPU budget, the review cases still open, and the listed misses of the block benches
-and unit tests. Two planted slips in `tests/faults/` (a loop capacitor one tenth of its
-value, and lock judged without the window comparators) must be caught by the bandwidth and
-logic rows.
+and unit tests. Three planted slips in `tests/faults/` (a loop capacitor one tenth of its
+value, one interpolator cell with its even and odd phases swapped, and lock judged without
+the window comparators) must be caught by the bandwidth, interpolator monotonic and logic
+rows.
 
 ## Documents
 
 - `doc/design_review.rst`: the reviews of the plan and of the first closed loop, and what covers each finding
 - `doc/failures.rst`: design failures met on the way, with cause and fix
-- `doc/crossings.rst`: the loop and block benches at the corners' crossings (generated, before the line was scaled for matching)
+- `doc/crossings.rst`: the loop and block benches at the corners' crossings (generated by `make crossings` at 11dfce9, before the interpolator was redesigned)
 - `doc/pd_cp.rst`: the detector and pump over fixed mismatch seeds at every corner (generated by `make pd-cp`)
 - `model/README.md`: the model's equations, events and commands
