@@ -68,7 +68,8 @@ SEARCH_RUNS = 4
 # ngspice does not recover from a failed Newton step on this core, and every shorter
 # retry fails too. A run that stops part-way is repeated at a finer fixed step, and later
 # runs of this frequency start there. A run whose operating point fails is repeated with
-# the input clock high at the start, which puts every latch in another state.
+# the input clock at its other level at the start, which puts every latch in another
+# state, and then at the finer step, whose ramp to the operating point is shorter.
 STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 160)
 STARTS = ("low", "high")
 
@@ -220,8 +221,8 @@ def stopped_at_start(log):
 
 def simulate(folder, name, text, start=0):
     """Run text(steps per cycle, clock start) until a run finishes, stepping along
-    STEPS_PER_CYCLE after a stop part-way and along STARTS (from index start) after a
-    failed operating point.
+    STEPS_PER_CYCLE after a stop part-way, and after a failed operating point trying the
+    other STARTS (from index start) and then the next step.
 
     Returns (folder name of the run that finished, its steps per cycle, the index of its
     start, CPU s of all tries).
@@ -229,6 +230,7 @@ def simulate(folder, name, text, start=0):
     global _finest
     steps = _finest
     seconds = 0.0
+    tried = set()
     while True:
         place = name + (f"_t{STEPS_PER_CYCLE[steps]}" if steps else "") \
             + ("" if start == 0 else f"_{STARTS[start]}")
@@ -242,8 +244,12 @@ def simulate(folder, name, text, start=0):
                     at_start = stopped_at_start(handle.read())
             except (OSError, lm.MeasureError):
                 raise error from None
-            if at_start and start + 1 < len(STARTS):
-                start += 1
+            tried.add((steps, start))
+            untried = [index for index in range(len(STARTS)) if (steps, index) not in tried]
+            if at_start and untried:
+                start = untried[0]
+            elif at_start and steps + 1 < len(STEPS_PER_CYCLE):
+                steps += 1
             elif not at_start and steps + 1 < len(STEPS_PER_CYCLE):
                 steps += 1
                 _finest = max(_finest, steps)

@@ -395,8 +395,9 @@ were read with their benches, and the mismatch bench was run on seeds 5 to 8.
        \|mean\| + 3σ over the seeds, for each spacing with the wrap, with σ pooled over the
        two frequencies, and ``make line-mc-seeds`` records 20 seeds a corner. Cutting the
        detector and pump's sigma waits until the specification is built.
-     - line_mc at every corner; ``doc/line_mc_seeds.rst``; the rows stay pending with
-       their three-sigma figures.
+     - line_mc at every corner; the rows stay pending with their three-sigma figures.
+       The 20-seed record (``make line-mc-seeds``) is pending as
+       ``line-mc-seeds-record``.
    * - M2
      - medium
      - After lock the supply may move only 30 to 43 mV before VCTRL leaves the window, and

@@ -487,6 +487,12 @@ VREG sagging 50 mV in the ripple bench
 Closed loop
 -----------
 
+Loop bench timed out at ff_cold in CI
+   With the pi bench's two workers a corner added to CI, the loop at ff_cold, about 1,200
+   CPU s alone, had not finished after its 30-minute limit in the clean-clone CI run of
+   a687384. The limit is now 50 minutes. The loop and pi benches are both over their CPU
+   budgets, which is open.
+
 Behavioural loop ran to minimum delay
    The first behavioural deck armed its detector at time zero. The first P0 edge then set
    UP and waited a whole period for P8, so the detector paired each P0 edge with the P8
@@ -673,6 +679,12 @@ Runs stop on their time step at ff_cold (open)
    At ff_cold a run at T/80 stops part-way at ckin and in the receiver at both frequencies,
    and at T/120 at 3.2 GHz. The bench steps on to T/160, which runs, at 1.5 to 2 times the
    CPU, so ff_cold is over its CPU budget.
+
+No operating point for seed 2 at tt after the interpolator moved to VREG
+   In the clean-clone CI run of a687384, seed 2 at 3.2 GHz had learnt the high input
+   start from its first run, and its second run found no operating point there, so the
+   bench stopped with no figure at tt. A failed operating point now tries every start at
+   its step and then the finer step. This is not yet run in CI.
 
 Static error read to about 0.5 ps
    With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by

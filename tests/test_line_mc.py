@@ -332,6 +332,18 @@ def test_failed_operating_point_starts_high(monkeypatch, tmp_path):
     assert [text for _, text in tried] == ["80 low", "80 high", "80 high"]
 
 
+def test_failed_operating_point_tries_the_other_start_then_a_finer_step(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, tmp_path, {"a_high": "start"})
+    place, steps, start, _ = line_mc.simulate(str(tmp_path), "a",
+                                              lambda steps, start: f"{steps} {start}", 1)
+    assert place == "a" and steps == 80 and start == 0
+    tried = fake_runs(monkeypatch, tmp_path, {"b_high": "start", "b": "start"})
+    place, steps, start, _ = line_mc.simulate(str(tmp_path), "b",
+                                              lambda steps, start: f"{steps} {start}", 1)
+    assert place == "b_t120" and steps == 120 and start == 0
+    assert [text for _, text in tried] == ["80 high", "80 low", "120 low"]
+
+
 def test_stop_part_way_takes_a_finer_step_for_later_runs(monkeypatch, tmp_path):
     tried = fake_runs(monkeypatch, tmp_path, {"a": "part-way"})
     place, steps, _, _ = line_mc.simulate(str(tmp_path), "a",
@@ -344,7 +356,9 @@ def test_stop_part_way_takes_a_finer_step_for_later_runs(monkeypatch, tmp_path):
 
 
 def test_retries_run_out(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, tmp_path, {"a": "start", "a_high": "start"})
+    fake_runs(monkeypatch, tmp_path, {"a": "start", "a_high": "start", "a_t120": "start",
+                                      "a_t120_high": "start", "a_t160": "start",
+                                      "a_t160_high": "start"})
     with pytest.raises(lm.MeasureError):
         line_mc.simulate(str(tmp_path), "a", lambda steps, start: "")
     fake_runs(monkeypatch, tmp_path, {"b": "part-way", "b_t120": "part-way",

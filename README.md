@@ -47,17 +47,24 @@ and pump were sized for matching. The run took 42 minutes on eight cores.
 | Window levels where a band stops the clock (project row) | 0 | 0 | 1, unmet | 0 | line, schematic |
 | Lock time from reset, worst (`model.lock_ns`) | ≤ 600 ns | 382.3 | 382.3 | 382.3 | model on that corner's tables |
 | Locks on the wrong cycle (`model.wrong_cycle_locks`) | 0 | 0 | 0 | 0 | model on that corner's tables |
-| Loop bandwidth, 3.2 to 4.0 GHz on a 10 MHz grid (`model.bw_mhz`) | 25 to 75 MHz | 39.5 to 50.0 | 38.3 to 46.7 | 33.7 to 46.2 | model on that corner's tables, clean-clone CI run of dc14d5a |
+| Loop bandwidth, 3.2 to 4.0 GHz on a 10 MHz grid (`model.bw_mhz`) | 25 to 75 MHz | 39.4 to 49.1 | 38.0 to 46.8 | 33.7 to 46.2 | model on that corner's tables, clean-clone CI run of a687384 |
 | Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop, schematic |
 | Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.25 | 0.72 | 0.59 | loop, schematic |
 | Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 5.1 | 8.7 | 2.4 | loop, schematic and model |
 | Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 1.98 | 1.54 | 2.53 | loop, schematic |
-| Adjacent-phase spacing error under mismatch (`line_mc.spacing_error_ps`) | ≤ 3 ps | 2.68 | 3.10, unmet | 2.92 | line_mc, schematic |
+| Adjacent-phase spacing error under mismatch, worst seed or three sigma (`line_mc.spacing_error_ps`) | ≤ 3 ps | no figure | 7.37, unmet | 6.03, unmet | line_mc, schematic, clean-clone CI run of a687384 |
 | Spacing error of the mismatch-free copy, worse of 3.2 and 4.0 GHz (`line_mc.nominal_spacing_error_ps_*`) | | 0.58 | 0.89 | 1.14 | line_mc, schematic |
-| Detector and pump static error, worst line_mc seed (project row) | ≤ 1.5 ps | 2.72, unmet | 2.40, unmet | 2.95, unmet | line_mc, schematic |
+| Detector and pump static error, worst seed or three sigma (project row) | ≤ 1.5 ps | no figure | 5.82, unmet | 4.85, unmet | line_mc, schematic, clean-clone CI run of a687384 |
+| Interpolator monotonic over 128 codes (`pi.monotonic`) | 1 | 1 | 1 | 1 | pi, schematic, clean-clone CI run of a687384 |
+| Interpolator INL, with 3 ps of static error in the taps (`pi.inl_ps`) | ≤ 3 ps | 3.07, unmet | 3.04, unmet | 3.06, unmet | pi, schematic, clean-clone CI run of a687384 |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
 
+Since a687384 both mismatch rows read the larger of the worst seed and |mean| + 3σ over
+the seeds, taken for each of the eight spacings and for the static error, with the mean
+at each frequency and σ pooled over the two frequencies (deviations from each frequency's
+own mean). With four seeds that is about twice the worst seed. The rest of this
+paragraph describes the worst-seed figures of f2ce2dd.
 Spacing error is the largest |spacing − T/8| over the eight spacings P1 to P2, ..., P7 to
 P8 and the wrap from P8 to the next cycle's P1, for each mismatch seed in the band the
 controller would choose and with VCTRL where that seed's own detector and pump deliver
@@ -115,23 +122,26 @@ before the line was scaled for matching and the detector and pump sized for it.
 
 ### Run time
 
-CPU seconds of one bench at one corner in the clean-clone CI run of dc14d5a, against the
-budget that keeps CI with its faults within 45 minutes on eight cores. Benches over budget
-stand in `signoff/pending`.
+CPU seconds of one bench at one corner in the clean-clone CI run of a687384, against the
+budget that keeps CI with its faults within 45 minutes on eight cores. Its rows took 57
+minutes, and the loop at ff_cold and line_mc at tt gave no figure there (see
+`signoff/pending`). Benches over budget stand in `signoff/pending`.
 
 | Bench | Budget | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| line | 500 | 625 | 556 | 804 |
-| model (characterisation and the 10 MHz sweep) | 800 | 916 | 874 | 1094 |
-| loop (reference runs, search, transistor loop, short characterisation) | 900 | 995 | 1018 | 1196 |
-| line_mc (two threads) | 1,200 | 1997 | 1750 | 2618 |
-| pi (not built) | 600 | | | |
+| line | 500 | 887 | 644 | 916 |
+| model (characterisation and the 10 MHz sweep) | 800 | 1147 | 996 | 1239 |
+| loop (reference runs, search, transistor loop, short characterisation) | 900 | 1036 | 1205 | timed out |
+| line_mc (two threads) | 1,200 | failed | 2129 | 3007 |
+| pi (two threads) | 600 | 2130 | 2045 | 2891 |
 | ripple (not built) | 1,200 | | | |
 | noise (not built) | 300 | | | |
 
 The line bench's runs at T/80 stop on their time step at ff_cold and are repeated at
 T/120, and line_mc's at ff_cold go on to T/160. The model's own sweep (81 inputs on the 10 MHz grid, and
-the lock runs from reset) takes about 20 CPU seconds. Each bench stays under its 30-minute limit.
+the lock runs from reset) takes about 20 CPU seconds. The loop's time limit is 50 minutes and line_mc's and pi's 40.
+The loop at ff_cold passed 30 minutes in the CI run above, with the pi bench sharing the
+machine.
 
 ### Line coverage
 
@@ -184,7 +194,8 @@ worst line_mc seed's. A step of 100 points a period (2.5 ps at most) moves the e
 | CPU (s) | 1771 | 1713 | 2575 |
 
 These runs were made by hand (`python3 benches/pi.py --corner CORNER`) on the tree that
-became this revision, with other runs sharing the machine, so the CPU figures are high.
+became a687384, with other runs sharing the machine. Its clean-clone CI run read the same
+INL and monotonic figures.
 With 3 ps of static error the taps alone give 7/8 of it, 2.63 ps, on the wrap from P8 to
 P1, so the INL row stays pending on the detector and pump's offset. The delay per volt
 here is with the DFF load and the kit's flop clock pins on VDD.
