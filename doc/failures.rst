@@ -684,7 +684,9 @@ No operating point for seed 2 at tt after the interpolator moved to VREG
    In the clean-clone CI run of a687384, seed 2 at 3.2 GHz had learnt the high input
    start from its first run, and its second run found no operating point there, so the
    bench stopped with no figure at tt. A failed operating point now tries every start at
-   its step and then the finer step. This is not yet run in CI.
+   its step and then the finer step, but a run by hand at tt (seeds 1 and 2, 3.2 GHz)
+   found no operating point for that run at either start at T/120 or T/160 either. Open,
+   and on the pending list.
 
 Static error read to about 0.5 ps
    With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by
