@@ -67,7 +67,7 @@ Cw_pstub2 pstub2 VSS {wire_c}
 + W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 W16 BAND0 BAND1 BAND2 CKSAMP VDD VREG VSS
 
 * unit bias from the regulated supply
-Rbias VREG VB {100k*res_scale} $ 100 kOhm from VREG: about 3 uA a unit at tt, so the sum swings about 0.25 V on 5 kOhm
+Rbias VREG VB {100k*res_scale} $ 100 kOhm from VREG: about 3 uA a unit at tt (estimate), so the sum swings about 0.25 V on 5 kOhm
 Nbias VB VB VSS VSS nmos_lvt l=160n nfin=4 $ mirrors the unit sinks 1:1
 Cvb VB VSS {50f*cap_scale} $ 50 fF: holds VB against the units' gate kicks at every edge
 

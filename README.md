@@ -167,7 +167,8 @@ through 100 kΩ. Only the output inverter into the samplers is on VDD. The summi
 capacitance is a fixed PMOS channel with three more switched by BAND[2:0], in the line's
 binary steps. The block draws 0.159 mW at tt and 4.0 GHz, and its delay moves by
 39.9 ps per volt of VDD with VREG held, against 82.7 ps/V for the earlier design on VDD
-(block bench `benches/tb_interpolator.sp` at tt, code 8).
+(block bench `benches/tb_interpolator.sp` at tt, code 8, schematic, by hand on the tree that became
+a687384 and on 11dfce9).
 
 The pi bench (`benches/pi.py`) first finds the band the controller would choose and the
 VCTRL where P8D − P0 = T, with short runs of `dll_core` at its corner, and reads the edges
