@@ -685,7 +685,9 @@ No operating point for seed 2 at tt after the interpolator moved to VREG
    start from its first run, and its second run found no operating point there, so the
    bench stopped with no figure at tt. A failed operating point now tries every start at
    its step and then the finer step, but a run by hand at tt (seeds 1 and 2, 3.2 GHz)
-   found no operating point for that run at either start at T/120 or T/160 either. Open,
+   found no operating point for that run at either start at T/120 or T/160 either. Source
+   stepping fails and the transient operating point stops at the regulator's enable node
+   (xcore.xregulator.enb), which now also carries the interpolator's load on VREG. Open,
    and on the pending list.
 
 Static error read to about 0.5 ps
