@@ -69,9 +69,12 @@ SEARCH_RUNS = 4
 # retry fails too. A run that stops part-way is repeated at a finer fixed step, and later
 # runs of this frequency start there. A run whose operating point fails is repeated with
 # the input clock at its other level at the start, which puts every latch in another
-# state, and then at the finer step, whose ramp to the operating point is shorter.
+# state, then with VREG only guessed (a nodeset) rather than held at the last run's mean,
+# and then at the finer step, whose ramp to the operating point is shorter. Held at its
+# mean, VREG can sit where the regulator's enable node has no operating point (seed 2 at
+# tt, 3.2 GHz: held at 0.6221 V it fails, and the free operating point is 0.6295 V).
 STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 160)
-STARTS = ("low", "high")
+STARTS = ("low", "high", "free")
 
 CLOCK_START = 100e-12
 CLOCK_EDGE = 25e-12
@@ -162,10 +165,11 @@ def columns(tap):
 def clock_source(vdd, period, start="low"):
     """The input clock, with its rising edges from CLOCK_START + k T. A high start adds a
     source in series that holds the input high at the operating point and ramps away by
-    CLOCK_START / 2."""
+    CLOCK_START / 2. A free start has the clock low, as the low start does; what frees it
+    is in the deck."""
     pulse = (f"pulse(0 {vdd:g} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
              f"{period / 2 - CLOCK_EDGE:.6g} {period:.6g})")
-    if start == "low":
+    if start in ("low", "free"):
         return f"vck src 0 {pulse}\n"
     if start == "high":
         return f"vck src kick {pulse}\nvkick kick 0 pwl(0 {vdd:g} {CLOCK_START / 2:g} 0)\n"
@@ -192,7 +196,7 @@ cpad ckin 0 60f
 {linemeasure.LOADS}
 * VCTRL forced, band bits stepped; i(vforce) is the pump's net current into VCTRL
 {sources}
-.ic v(xcore.vreg)={f"{vreg:.4f}" if vreg else "{0.88*vdd}"}
+.{"nodeset" if start == "free" else "ic"} v(xcore.vreg)={f"{vreg:.4f}" if vreg else "{0.88*vdd}"}
 {reference}{pumpstart.latch_nodesets("xcore.xpump", vdd)}
 * Gmin stepping never finds this core's operating point and takes about 17 CPU s to
 * give up, so source stepping goes first.

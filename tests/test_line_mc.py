@@ -290,6 +290,22 @@ def test_high_start_holds_the_input_high_only_at_the_start():
         line_mc.clock_source(0.7, T, "middle")
 
 
+def test_free_start_guesses_vreg_where_the_others_hold_it(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    segments = line_mc.schedule([(3, 0.35, "zero")], T)
+
+    def vreg_lines(start, vreg):
+        text = line_mc.deck("t", "core.sp", "", 0.7, T, segments, "p8d", 80, start, vreg)
+        return [line for line in text.splitlines() if "v(xcore.vreg)=" in line]
+
+    assert vreg_lines("low", 0.6221) == [".ic v(xcore.vreg)=0.6221"]
+    assert vreg_lines("high", 0.6221) == [".ic v(xcore.vreg)=0.6221"]
+    assert vreg_lines("free", 0.6221) == [".nodeset v(xcore.vreg)=0.6221"]
+    assert vreg_lines("free", None) == [".nodeset v(xcore.vreg)={0.88*vdd}"]
+    # the free start's clock is the low start's
+    assert line_mc.clock_source(0.7, T, "free") == line_mc.clock_source(0.7, T, "low")
+
+
 def test_stop_at_the_operating_point_or_part_way():
     with open(os.path.join(CASES, "line_mc_stop_start.log")) as handle:
         assert line_mc.stopped_at_start(handle.read()) is True
@@ -340,8 +356,15 @@ def test_failed_operating_point_tries_the_other_start_then_a_finer_step(monkeypa
     tried = fake_runs(monkeypatch, tmp_path, {"b_high": "start", "b": "start"})
     place, steps, start, _ = line_mc.simulate(str(tmp_path), "b",
                                               lambda steps, start: f"{steps} {start}", 1)
-    assert place == "b_t120" and steps == 120 and start == 0
-    assert [text for _, text in tried] == ["80 high", "80 low", "120 low"]
+    assert place == "b_free" and steps == 80 and start == 2
+    assert [text for _, text in tried] == ["80 high", "80 low", "80 free"]
+    tried = fake_runs(monkeypatch, tmp_path, {"c_high": "start", "c": "start",
+                                              "c_free": "start"})
+    place, steps, start, _ = line_mc.simulate(str(tmp_path), "c",
+                                              lambda steps, start: f"{steps} {start}", 1)
+    # the finer step starts from the last start tried
+    assert place == "c_t120_free" and steps == 120 and start == 2
+    assert [text for _, text in tried] == ["80 high", "80 low", "80 free", "120 free"]
 
 
 def test_stop_part_way_takes_a_finer_step_for_later_runs(monkeypatch, tmp_path):
@@ -356,9 +379,9 @@ def test_stop_part_way_takes_a_finer_step_for_later_runs(monkeypatch, tmp_path):
 
 
 def test_retries_run_out(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, tmp_path, {"a": "start", "a_high": "start", "a_t120": "start",
-                                      "a_t120_high": "start", "a_t160": "start",
-                                      "a_t160_high": "start"})
+    fake_runs(monkeypatch, tmp_path, {f"a{step}{start}": "start"
+                                      for step in ("", "_t120", "_t160")
+                                      for start in ("", "_high", "_free")})
     with pytest.raises(lm.MeasureError):
         line_mc.simulate(str(tmp_path), "a", lambda steps, start: "")
     fake_runs(monkeypatch, tmp_path, {"b": "part-way", "b_t120": "part-way",
