@@ -687,8 +687,14 @@ No operating point for seed 2 at tt after the interpolator moved to VREG
    its step and then the finer step, but a run by hand at tt (seeds 1 and 2, 3.2 GHz)
    found no operating point for that run at either start at T/120 or T/160 either. Source
    stepping fails and the transient operating point stops at the regulator's enable node
-   (xcore.xregulator.enb), which now also carries the interpolator's load on VREG. Open,
-   and on the pending list.
+   (xcore.xregulator.enb), which now also carries the interpolator's load on VREG.
+   Cause: every run after a frequency's first holds VREG at the operating point at the
+   mean that the last run read (0.6221 V there), and the regulator has no operating point
+   with its output held at that level and VCTRL forced; freed, it finds 0.6295 V and
+   settles to 0.6223 V by the end of the run. The failing deck of a run by hand at
+   d9fb787 ran when VREG was given as a nodeset, was left out, or was held at 0.616 V.
+   Fix (ba73cab): after both clock starts fail at a step, the bench tries a third start
+   with the clock low and VREG only guessed (a nodeset), before it goes to the finer step.
 
 Static error read to about 0.5 ps
    With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by

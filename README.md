@@ -52,9 +52,9 @@ and pump were sized for matching. The run took 42 minutes on eight cores.
 | Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.25 | 0.72 | 0.59 | loop, schematic |
 | Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 5.1 | 8.7 | 2.4 | loop, schematic and model |
 | Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 1.98 | 1.54 | 2.53 | loop, schematic |
-| Adjacent-phase spacing error under mismatch, worst seed or three sigma (`line_mc.spacing_error_ps`) | ≤ 3 ps | no figure | 7.37, unmet | 6.03, unmet | line_mc, schematic, clean-clone CI run of a687384 |
+| Adjacent-phase spacing error under mismatch, worst seed or three sigma (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.76, unmet | 7.37, unmet | 6.03, unmet | line_mc, schematic, clean-clone CI run of a687384 (tt: signoff sim at ba73cab) |
 | Spacing error of the mismatch-free copy, worse of 3.2 and 4.0 GHz (`line_mc.nominal_spacing_error_ps_*`) | | 0.58 | 0.89 | 1.14 | line_mc, schematic |
-| Detector and pump static error, worst seed or three sigma (project row) | ≤ 1.5 ps | no figure | 5.82, unmet | 4.85, unmet | line_mc, schematic, clean-clone CI run of a687384 |
+| Detector and pump static error, worst seed or three sigma (project row) | ≤ 1.5 ps | 4.79, unmet | 5.82, unmet | 4.85, unmet | line_mc, schematic, clean-clone CI run of a687384 (tt: signoff sim at ba73cab) |
 | Interpolator monotonic over 128 codes (`pi.monotonic`) | 1 | 1 | 1 | 1 | pi, schematic, clean-clone CI run of a687384 |
 | Interpolator INL, with 3 ps of static error in the taps (`pi.inl_ps`) | ≤ 3 ps | 3.07, unmet | 3.04, unmet | 3.06, unmet | pi, schematic, clean-clone CI run of a687384 |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
