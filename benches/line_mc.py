@@ -70,11 +70,15 @@ SEARCH_RUNS = 4
 # runs of this frequency start there. A run whose operating point fails is repeated with
 # the input clock at its other level at the start, which puts every latch in another
 # state, then with VREG only guessed (a nodeset) rather than held at the last run's mean,
-# and then at the finer step, whose ramp to the operating point is shorter. Held at its
-# mean, VREG can sit where the regulator's enable node has no operating point (seed 2 at
-# tt, 3.2 GHz: held at 0.6221 V it fails, and the free operating point is 0.6295 V).
+# then with gmin stepping allowed ahead of source stepping, and then at the finer step,
+# whose ramp to the operating point is shorter. Held at its mean, VREG can sit where the
+# regulator's enable node has no operating point (seed 2 at tt, 3.2 GHz: held at
+# 0.6221 V it fails, and the free operating point is 0.6295 V). Seed 9 at tt found no
+# operating point at the first three starts, stopping at ckin or at the regulator's
+# enable node, and found it with gmin stepping. A start from 0 V with no operating point
+# (uic) is not taken: VREG then ends its run 11 to 15 mV low and P8 3 to 4 ps late.
 STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 160)
-STARTS = ("low", "high", "free")
+STARTS = ("low", "high", "free", "gmin")
 
 CLOCK_START = 100e-12
 CLOCK_EDGE = 25e-12
@@ -165,11 +169,11 @@ def columns(tap):
 def clock_source(vdd, period, start="low"):
     """The input clock, with its rising edges from CLOCK_START + k T. A high start adds a
     source in series that holds the input high at the operating point and ramps away by
-    CLOCK_START / 2. A free start has the clock low, as the low start does; what frees it
-    is in the deck."""
+    CLOCK_START / 2. The free and gmin starts have the clock low, as the low start does;
+    what else they change is in the deck."""
     pulse = (f"pulse(0 {vdd:g} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
              f"{period / 2 - CLOCK_EDGE:.6g} {period:.6g})")
-    if start in ("low", "free"):
+    if start in ("low", "free", "gmin"):
         return f"vck src 0 {pulse}\n"
     if start == "high":
         return f"vck src kick {pulse}\nvkick kick 0 pwl(0 {vdd:g} {CLOCK_START / 2:g} 0)\n"
@@ -198,9 +202,9 @@ cpad ckin 0 60f
 {sources}
 .{"nodeset" if start == "free" else "ic"} v(xcore.vreg)={f"{vreg:.4f}" if vreg else "{0.88*vdd}"}
 {reference}{pumpstart.latch_nodesets("xcore.xpump", vdd)}
-* Gmin stepping never finds this core's operating point and takes about 17 CPU s to
-* give up, so source stepping goes first.
-.options method=trap rshunt=1e9 gminsteps=0
+* Gmin stepping mostly fails on this core and takes about 17 CPU s to give up, so source
+* stepping goes first except at the gmin start.
+.options method=trap rshunt=1e9{"" if start == "gmin" else " gminsteps=0"}
 .tran 1e-12 {stop:.6g} 0 {period / steps_per_cycle:.4g}
 .control
 set wr_singlescale

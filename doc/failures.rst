@@ -695,6 +695,13 @@ No operating point for seed 2 at tt after the interpolator moved to VREG
    d9fb787 ran when VREG was given as a nodeset, was left out, or was held at 0.616 V.
    Fix (ba73cab): after both clock starts fail at a step, the bench tries a third start
    with the clock low and VREG only guessed (a nodeset), before it goes to the finer step.
+   That was not enough: in the 20-seed run at ba73cab, seed 9 at tt found no operating
+   point at any of the three starts and any step, at 3.2 GHz (second run) and at 4.0 GHz
+   (first run), stopping at ckin or at the regulator's enable node, and the bench stopped.
+   By hand, both decks ran with gmin stepping allowed (it is switched off to save the
+   17 CPU s it spends failing on most runs). A start from 0 V with no operating point
+   (uic) also ran, but VREG then ended the run 11 to 15 mV low and P8 3 to 4 ps late, so
+   it would bias the seed. Fix: a fourth start with gmin stepping allowed.
 
 Static error read to about 0.5 ps
    With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by

@@ -302,8 +302,23 @@ def test_free_start_guesses_vreg_where_the_others_hold_it(monkeypatch):
     assert vreg_lines("high", 0.6221) == [".ic v(xcore.vreg)=0.6221"]
     assert vreg_lines("free", 0.6221) == [".nodeset v(xcore.vreg)=0.6221"]
     assert vreg_lines("free", None) == [".nodeset v(xcore.vreg)={0.88*vdd}"]
-    # the free start's clock is the low start's
+    assert vreg_lines("gmin", 0.6221) == [".ic v(xcore.vreg)=0.6221"]
+    # the free and gmin starts' clock is the low start's
     assert line_mc.clock_source(0.7, T, "free") == line_mc.clock_source(0.7, T, "low")
+    assert line_mc.clock_source(0.7, T, "gmin") == line_mc.clock_source(0.7, T, "low")
+
+
+def test_only_the_gmin_start_allows_gmin_stepping(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    segments = line_mc.schedule([(3, 0.35, "zero")], T)
+
+    def options(start):
+        text = line_mc.deck("t", "core.sp", "", 0.7, T, segments, "p8d", 80, start, 0.62)
+        return [line for line in text.splitlines() if line.startswith(".options")]
+
+    for start in ("low", "high", "free"):
+        assert options(start) == [".options method=trap rshunt=1e9 gminsteps=0"]
+    assert options("gmin") == [".options method=trap rshunt=1e9"]
 
 
 def test_stop_at_the_operating_point_or_part_way():
@@ -362,9 +377,16 @@ def test_failed_operating_point_tries_the_other_start_then_a_finer_step(monkeypa
                                               "c_free": "start"})
     place, steps, start, _ = line_mc.simulate(str(tmp_path), "c",
                                               lambda steps, start: f"{steps} {start}", 1)
+    assert place == "c_gmin" and steps == 80 and start == 3
+    assert [text for _, text in tried] == ["80 high", "80 low", "80 free", "80 gmin"]
+    tried = fake_runs(monkeypatch, tmp_path, {"d_high": "start", "d": "start",
+                                              "d_free": "start", "d_gmin": "start"})
+    place, steps, start, _ = line_mc.simulate(str(tmp_path), "d",
+                                              lambda steps, start: f"{steps} {start}", 1)
     # the finer step starts from the last start tried
-    assert place == "c_t120_free" and steps == 120 and start == 2
-    assert [text for _, text in tried] == ["80 high", "80 low", "80 free", "120 free"]
+    assert place == "d_t120_gmin" and steps == 120 and start == 3
+    assert [text for _, text in tried] == ["80 high", "80 low", "80 free", "80 gmin",
+                                           "120 gmin"]
 
 
 def test_stop_part_way_takes_a_finer_step_for_later_runs(monkeypatch, tmp_path):
@@ -381,7 +403,7 @@ def test_stop_part_way_takes_a_finer_step_for_later_runs(monkeypatch, tmp_path):
 def test_retries_run_out(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, {f"a{step}{start}": "start"
                                       for step in ("", "_t120", "_t160")
-                                      for start in ("", "_high", "_free")})
+                                      for start in ("", "_high", "_free", "_gmin")})
     with pytest.raises(lm.MeasureError):
         line_mc.simulate(str(tmp_path), "a", lambda steps, start: "")
     fake_runs(monkeypatch, tmp_path, {"b": "part-way", "b_t120": "part-way",
