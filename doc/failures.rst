@@ -703,6 +703,18 @@ No operating point for seed 2 at tt after the interpolator moved to VREG
    (uic) also ran, but VREG then ended the run 11 to 15 mV low and P8 3 to 4 ps late, so
    it would bias the seed. Fix: a fourth start with gmin stepping allowed.
 
+No operating point for seed 17 at ff_cold (open)
+   In the 20-seed run at c23d390, seed 17 at ff_cold and 3.2 GHz found no operating point
+   at any of the four starts. That frequency had already gone to T/160, so no finer step
+   was left, and the bench stopped with no figure at ff_cold. The log shows Newton
+   failing, then source stepping, then gmin stepping (at the gmin start) and ngspice's
+   transient operating point, which names the regulator's enable node. By hand the same
+   deck found its operating point by plain Newton when the transient was cut to 20 ps,
+   and not when it ran to 90 ps or longer, even with the input clock held at 0 V, so the
+   operating point sits where a change that should not matter tips it. Open: a start
+   that does not rest on a single Newton solve of the whole core is still to be found,
+   and the record's ff_cold row is pending.
+
 Static error read to about 0.5 ps
    With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by
    20 to 70 nA over a level at tt, worth 0.4 to 1 ps. Each seed's static error is good to

@@ -35,36 +35,44 @@ sequence from reset on CKDIV, judges lock, and steps the interpolator's code.
 Every figure below is from the schematic (pre-layout, ASAP7 models, ngspice 45) or from
 the event-driven model run on tables that the same bench characterised from the schematic
 at that corner. Nothing is from an extracted layout. The figures come from the whole
-`make test` on a clean clone of revision f2ce2dd with an empty HOME
-(`build/signoff/ramtine/spec/BENCH/CORNER/command.log` of that run), after the detector
-and pump were sized for matching. The run took 42 minutes on eight cores.
+`make test` on a clean clone of revision c23d390 with an empty HOME
+(`build/signoff/ramtine/spec/BENCH/CORNER/command.log` of that run). Its rows took
+2784 s (46 minutes) on eight cores, with the 20-seed line_mc run sharing the machine at
+a lower priority.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.737 | 2.286 | 3.044 | line, schematic |
-| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.028 | 4.627 | 7.021 | line, schematic |
-| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 69.8 | 70.4 | 66.1 | line, schematic |
+| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.740 | 2.283 | 3.043 | line, schematic |
+| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.027 | 4.626 | 7.020 | line, schematic |
+| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 69.0 | 70.4 | 66.1 | line, schematic |
 | Window levels where a band stops the clock (project row) | 0 | 0 | 1, unmet | 0 | line, schematic |
 | Lock time from reset, worst (`model.lock_ns`) | ≤ 600 ns | 382.3 | 382.3 | 382.3 | model on that corner's tables |
 | Locks on the wrong cycle (`model.wrong_cycle_locks`) | 0 | 0 | 0 | 0 | model on that corner's tables |
-| Loop bandwidth, 3.2 to 4.0 GHz on a 10 MHz grid (`model.bw_mhz`) | 25 to 75 MHz | 39.4 to 49.1 | 38.0 to 46.8 | 33.7 to 46.2 | model on that corner's tables, clean-clone CI run of a687384 |
+| Loop bandwidth, 3.2 to 4.0 GHz on a 10 MHz grid (`model.bw_mhz`) | 25 to 75 MHz | 39.4 to 49.1 | 38.0 to 46.8 | 33.7 to 46.2 | model on that corner's tables |
 | Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop, schematic |
-| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.25 | 0.72 | 0.59 | loop, schematic |
-| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 5.1 | 8.7 | 2.4 | loop, schematic and model |
-| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 1.98 | 1.54 | 2.53 | loop, schematic |
-| Adjacent-phase spacing error under mismatch, worst seed or three sigma (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.76, unmet | 7.37, unmet | 6.03, unmet | line_mc, schematic, clean-clone CI run of a687384 (tt: signoff sim at ba73cab) |
-| Spacing error of the mismatch-free copy, worse of 3.2 and 4.0 GHz (`line_mc.nominal_spacing_error_ps_*`) | | 0.58 | 0.89 | 1.14 | line_mc, schematic |
-| Detector and pump static error, worst seed or three sigma (project row) | ≤ 1.5 ps | 4.79, unmet | 5.82, unmet | 4.85, unmet | line_mc, schematic, clean-clone CI run of a687384 (tt: signoff sim at ba73cab) |
-| Interpolator monotonic over 128 codes (`pi.monotonic`) | 1 | 1 | 1 | 1 | pi, schematic, clean-clone CI run of a687384 |
-| Interpolator INL, with 3 ps of static error in the taps (`pi.inl_ps`) | ≤ 3 ps | 3.07, unmet | 3.04, unmet | 3.06, unmet | pi, schematic, clean-clone CI run of a687384 |
+| Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.25 | 0.93 | 0.45 | loop, schematic |
+| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 3.8 | 8.4 | 0.1 | loop, schematic and model |
+| Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 2.05 | 1.61 | 2.60 | loop, schematic |
+| Adjacent-phase spacing error under mismatch, worst seed or three sigma (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.76, unmet | 7.37, unmet | 6.03, unmet | line_mc, schematic, seeds 1 to 4 |
+| Spacing error of the mismatch-free copy, worse of 3.2 and 4.0 GHz (`line_mc.nominal_spacing_error_ps_*`) | | 0.60 | 1.43 | 1.13 | line_mc, schematic |
+| Detector and pump static error, worst seed or three sigma (project row) | ≤ 1.5 ps | 4.79, unmet | 5.82, unmet | 4.85, unmet | line_mc, schematic, seeds 1 to 4 |
+| Interpolator monotonic over 128 codes (`pi.monotonic`) | 1 | 1 | 1 | 1 | pi, schematic |
+| Interpolator INL, with 3 ps of static error in the taps (`pi.inl_ps`) | ≤ 3 ps | 3.07, unmet | 3.04, unmet | 3.06, unmet | pi, schematic |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
 
 Since a687384 both mismatch rows read the larger of the worst seed and |mean| + 3σ over
 the seeds, taken for each of the eight spacings and for the static error, with the mean
 at each frequency and σ pooled over the two frequencies (deviations from each frequency's
-own mean). With four seeds that is about twice the worst seed. The rest of this
-paragraph describes the worst-seed figures of f2ce2dd.
+own mean). With four seeds that is about twice the worst seed. `make line-mc-seeds`
+runs seeds 1 to 20 at each corner and writes `doc/line_mc_seeds.rst` (schematic, at
+c23d390): there the spacing error reads 3.87 ps at tt and 4.82 ps at ss_hot at three
+sigma (worst seed 2.96 and 3.56 ps), and the static error 3.76 and 4.41 ps (σ 1.01 and
+1.25 ps, worst seed 2.32 and 2.78 ps). Both miss their limits at 20 seeds too, and the
+wrap from P8 to P1 sets the spacing figure. The ff_cold run stopped at seed 17, which
+found no operating point, so ff_cold has no 20-seed figure (pending). The table above
+gives CI's four seeds. The rest of this paragraph describes the worst-seed figures of
+f2ce2dd.
 Spacing error is the largest |spacing − T/8| over the eight spacings P1 to P2, ..., P7 to
 P8 and the wrap from P8 to the next cycle's P1, for each mismatch seed in the band the
 controller would choose and with VCTRL where that seed's own detector and pump deliver
@@ -122,26 +130,27 @@ before the line was scaled for matching and the detector and pump sized for it.
 
 ### Run time
 
-CPU seconds of one bench at one corner in the clean-clone CI run of a687384, against the
-budget that keeps CI with its faults within 45 minutes on eight cores. Its rows took 57
-minutes, and the loop at ff_cold and line_mc at tt gave no figure there (see
-`signoff/pending`). Benches over budget stand in `signoff/pending`.
+CPU seconds of one bench at one corner in the clean-clone CI run of c23d390, against the
+budget that keeps CI with its faults within 45 minutes on eight cores. Its rows took 46
+minutes, with the 20-seed line_mc run sharing the machine at a lower priority, and the
+whole run is in `signoff/pending` under ci-time. Benches over budget stand in
+`signoff/pending`.
 
 | Bench | Budget | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| line | 500 | 887 | 644 | 916 |
-| model (characterisation and the 10 MHz sweep) | 800 | 1147 | 996 | 1239 |
-| loop (reference runs, search, transistor loop, short characterisation) | 900 | 1036 | 1205 | timed out |
-| line_mc (two threads) | 1,200 | failed | 2129 | 3007 |
-| pi (two threads) | 600 | 2130 | 2045 | 2891 |
+| line | 500 | 724 | 532 | 754 |
+| model (characterisation and the 10 MHz sweep) | 800 | 974 | 816 | 1029 |
+| loop (reference runs, search, transistor loop, short characterisation) | 900 | 875 | 944 | 1069 |
+| line_mc (two threads) | 1,200 | 1771 | 1647 | 2303 |
+| pi (two threads) | 600 | 1549 | 1496 | 2236 |
 | ripple (not built) | 1,200 | | | |
 | noise (not built) | 300 | | | |
 
 The line bench's runs at T/80 stop on their time step at ff_cold and are repeated at
 T/120, and line_mc's at ff_cold go on to T/160. The model's own sweep (81 inputs on the 10 MHz grid, and
 the lock runs from reset) takes about 20 CPU seconds. The loop's time limit is 50 minutes and line_mc's and pi's 40.
-The loop at ff_cold passed 30 minutes in the CI run above, with the pi bench sharing the
-machine.
+The loop at ff_cold passed 30 minutes in the clean-clone CI run of a687384, with the pi
+bench sharing the machine.
 
 ### Line coverage
 
@@ -316,8 +325,10 @@ make test     # the project's tests, the whole sign-off run and the pending list
 
 `.ci/run` calls `make test`. A bench runs alone at one corner with
 `signoff sim signoff/ramtine.toml BENCH --corner CORNER` (line, model, loop, line_mc,
-and logic without a corner). `make pd-cp` runs the ten-seed detector-and-pump bench at
-the three corners (about 4,000 CPU s) and writes `doc/pd_cp.rst`. A block's own bench runs with
+pi, and logic without a corner). `make pd-cp` runs the ten-seed detector-and-pump bench at
+the three corners (about 4,000 CPU s) and writes `doc/pd_cp.rst`, and `make line-mc-seeds`
+runs line_mc at seeds 1 to 20 at the three corners (about 6,500 to 8,500 CPU s a corner,
+on six cores at once) and writes `doc/line_mc_seeds.rst`. A block's own bench runs with
 `benches/ngrun CORNER benches/tb_BLOCK.sp`, the crossings with `make crossings`, the
 report of every row at each corner's wire load and at twice it with `make wire-load`
 (hours of CPU, not part of CI), the model
