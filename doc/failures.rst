@@ -689,9 +689,9 @@ No operating point for seed 2 at tt after the interpolator moved to VREG
    stepping fails and the transient operating point stops at the regulator's enable node
    (xcore.xregulator.enb), which now also carries the interpolator's load on VREG.
    Cause: every run after a frequency's first holds VREG at the operating point at the
-   mean that the last run read (0.6221 V there), and the regulator has no operating point
-   with its output held at that level and VCTRL forced; freed, it finds 0.6295 V and
-   settles to 0.6223 V by the end of the run. The failing deck of a run by hand at
+   mean that the last run read (0.6221 V there), and with VREG held at that level and
+   VCTRL forced the operating point failed; freed, VREG starts at 0.6295 V and settles to
+   0.6223 V by the end of the run. The failing deck of a run by hand at
    d9fb787 ran when VREG was given as a nodeset, was left out, or was held at 0.616 V.
    Fix (ba73cab): after both clock starts fail at a step, the bench tries a third start
    with the clock low and VREG only guessed (a nodeset), before it goes to the finer step.
@@ -701,7 +701,7 @@ No operating point for seed 2 at tt after the interpolator moved to VREG
    By hand, both decks ran with gmin stepping allowed (it is switched off to save the
    17 CPU s it spends failing on most runs). A start from 0 V with no operating point
    (uic) also ran, but VREG then ended the run 11 to 15 mV low and P8 3 to 4 ps late, so
-   it would bias the seed. Fix: a fourth start with gmin stepping allowed.
+   it would bias the seed. Fix (c23d390): a fourth start with gmin stepping allowed.
 
 No operating point for seed 17 at ff_cold (open)
    In the 20-seed run at c23d390, seed 17 at ff_cold and 3.2 GHz found no operating point

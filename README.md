@@ -350,7 +350,8 @@ their CPU budget, the review cases still open, and the listed misses of the bloc
 and unit tests. Three planted slips in `tests/faults/` (a loop capacitor one tenth of its
 value, one interpolator cell with its even and odd phases swapped, and lock judged without
 the window comparators) must be caught by the bandwidth, interpolator monotonic and logic
-rows.
+rows. In the clean-clone CI run of c23d390 all three were caught: the bandwidth read 58.8
+to 132.1 MHz, monotonic read 0 at every corner and the logic bench counted 2 failures.
 
 ## Documents
 
