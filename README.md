@@ -331,7 +331,11 @@ runs line_mc at seeds 1 to 20 at the three corners (about 6,500 to 8,500 CPU s a
 on six cores at once) and writes `doc/line_mc_seeds.rst`. A block's own bench runs with
 `benches/ngrun CORNER benches/tb_BLOCK.sp`, the crossings with `make crossings`, the
 report of every row at each corner's wire load and at twice it with `make wire-load`
-(hours of CPU, not part of CI), the model
+(about 13 CPU hours, not part of CI; `doc/wire_load.rst`, schematic, loop runs at ba73cab
+and the rest at c23d390). No row met at 0.15 fF is missed at 0.30 fF. The rows that move
+most are model_agreement (tt 3.8 to 16.3%), phase_spacing (5.76 to 7.30 ps at tt, 7.37 to
+8.63 ps at ss_hot), the static error (4.79 to 6.45 ps at tt), the bandwidth's lowest point
+(39.4 to 35.4 MHz at tt) and f_high at ss_hot (4.626 to 4.511 GHz). The model runs
 alone with `make model` and `build/model/ramtine_model`, and the behavioural loop that set
 the loop's numbers with `make behavioural`.
 
