@@ -71,12 +71,13 @@ SEARCH_RUNS = 4
 # the input clock at its other level at the start, which puts every latch in another
 # state, then with VREG only guessed (a nodeset) rather than held at the last run's mean,
 # then with gmin stepping allowed ahead of source stepping, and then at the finer step,
-# whose ramp to the operating point is shorter. Held at its mean, VREG can sit where the
-# regulator's enable node has no operating point (seed 2 at tt, 3.2 GHz: held at
-# 0.6221 V it fails, and the free operating point is 0.6295 V). Seed 9 at tt found no
-# operating point at the first three starts, stopping at ckin or at the regulator's
-# enable node, and found it with gmin stepping. A start from 0 V with no operating point
-# (uic) is not taken: VREG then ends its run 11 to 15 mV low and P8 3 to 4 ps late.
+# whose ramp to the operating point is shorter. Held at its mean, VREG can leave the
+# operating point failing, with ngspice naming the regulator's enable node (seed 2 at
+# tt, 3.2 GHz: held at 0.6221 V it failed, and freed VREG starts at 0.6295 V). Seed 9
+# at tt found no operating point at the first three starts, stopping at ckin or at the
+# regulator's enable node, and found it with gmin stepping. A start from 0 V with no
+# operating point (uic) is not taken: VREG then ends its run 11 to 15 mV low and P8 3 to
+# 4 ps late. Seed 17 at ff_cold still finds none at any start (in the design failures).
 STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 160)
 STARTS = ("low", "high", "free", "gmin")
 
