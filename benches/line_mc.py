@@ -77,9 +77,11 @@ SEARCH_RUNS = 4
 # at tt found no operating point at the first three starts, stopping at ckin or at the
 # regulator's enable node, and found it with gmin stepping. A start from 0 V with no
 # operating point (uic) is not taken: VREG then ends its run 11 to 15 mV low and P8 3 to
-# 4 ps late. Seed 17 at ff_cold still finds none at any start (in the design failures).
+# 4 ps late. Seed 17 at ff_cold, 3.2 GHz, found none at those four starts, and found it
+# with the band bits low at the operating point and stepped to the run's band before the
+# clock starts, VREG guessed and gmin stepping allowed (the band0 start).
 STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 160)
-STARTS = ("low", "high", "free", "gmin")
+STARTS = ("low", "high", "free", "gmin", "band0")
 
 CLOCK_START = 100e-12
 CLOCK_EDGE = 25e-12
@@ -170,11 +172,11 @@ def columns(tap):
 def clock_source(vdd, period, start="low"):
     """The input clock, with its rising edges from CLOCK_START + k T. A high start adds a
     source in series that holds the input high at the operating point and ramps away by
-    CLOCK_START / 2. The free and gmin starts have the clock low, as the low start does;
+    CLOCK_START / 2. The free, gmin and band0 starts have the clock low, as the low start does;
     what else they change is in the deck."""
     pulse = (f"pulse(0 {vdd:g} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
              f"{period / 2 - CLOCK_EDGE:.6g} {period:.6g})")
-    if start in ("low", "free", "gmin"):
+    if start in ("low", "free", "gmin", "band0"):
         return f"vck src 0 {pulse}\n"
     if start == "high":
         return f"vck src kick {pulse}\nvkick kick 0 pwl(0 {vdd:g} {CLOCK_START / 2:g} 0)\n"
@@ -185,6 +187,9 @@ def deck(title, netlist, reference, vdd, period, segments, tap, steps_per_cycle,
          vreg=None):
     spans = [(segment.step, segment.ready, segment.end) for segment in segments]
     order = [(segment.band, index) for index, segment in enumerate(segments)]
+    if start == "band0":
+        order = [(0, 0)] + order
+        spans = [spans[0], (CLOCK_START / 2, None, None)] + spans[1:]
     sources = linemeasure.control_sources(vdd, [segment.vctrl for segment in segments],
                                           order, spans)
     stop = segments[-1].end + period / 4
@@ -201,11 +206,11 @@ cpad ckin 0 60f
 {linemeasure.LOADS}
 * VCTRL forced, band bits stepped; i(vforce) is the pump's net current into VCTRL
 {sources}
-.{"nodeset" if start == "free" else "ic"} v(xcore.vreg)={f"{vreg:.4f}" if vreg else "{0.88*vdd}"}
+.{"nodeset" if start in ("free", "band0") else "ic"} v(xcore.vreg)={f"{vreg:.4f}" if vreg else "{0.88*vdd}"}
 {reference}{pumpstart.latch_nodesets("xcore.xpump", vdd)}
 * Gmin stepping mostly fails on this core and takes about 17 CPU s to give up, so source
-* stepping goes first except at the gmin start.
-.options method=trap rshunt=1e9{"" if start == "gmin" else " gminsteps=0"}
+* stepping goes first except at the gmin and band0 starts.
+.options method=trap rshunt=1e9{"" if start in ("gmin", "band0") else " gminsteps=0"}
 .tran 1e-12 {stop:.6g} 0 {period / steps_per_cycle:.4g}
 .control
 set wr_singlescale

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import line_mc  # noqa: E402
+import linemeasure  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -303,9 +304,10 @@ def test_free_start_guesses_vreg_where_the_others_hold_it(monkeypatch):
     assert vreg_lines("free", 0.6221) == [".nodeset v(xcore.vreg)=0.6221"]
     assert vreg_lines("free", None) == [".nodeset v(xcore.vreg)={0.88*vdd}"]
     assert vreg_lines("gmin", 0.6221) == [".ic v(xcore.vreg)=0.6221"]
-    # the free and gmin starts' clock is the low start's
-    assert line_mc.clock_source(0.7, T, "free") == line_mc.clock_source(0.7, T, "low")
-    assert line_mc.clock_source(0.7, T, "gmin") == line_mc.clock_source(0.7, T, "low")
+    assert vreg_lines("band0", 0.6221) == [".nodeset v(xcore.vreg)=0.6221"]
+    # the free, gmin and band0 starts' clock is the low start's
+    for start in ("free", "gmin", "band0"):
+        assert line_mc.clock_source(0.7, T, start) == line_mc.clock_source(0.7, T, "low")
 
 
 def test_only_the_gmin_start_allows_gmin_stepping(monkeypatch):
@@ -318,7 +320,33 @@ def test_only_the_gmin_start_allows_gmin_stepping(monkeypatch):
 
     for start in ("low", "high", "free"):
         assert options(start) == [".options method=trap rshunt=1e9 gminsteps=0"]
-    assert options("gmin") == [".options method=trap rshunt=1e9"]
+    for start in ("gmin", "band0"):
+        assert options(start) == [".options method=trap rshunt=1e9"]
+
+
+def test_band0_start_holds_the_band_bits_low_until_before_the_clock(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    segments = line_mc.schedule([(5, 0.35, "zero"), (6, 0.40, "zero")], T)
+
+    def source(start, name):
+        """(time, value) pairs of one PWL source, flattened."""
+        text = line_mc.deck("t", "core.sp", "", 0.7, T, segments, "p8d", 80, start, 0.62)
+        block = text[text.index(f"{name} "):]
+        block = block[:block.index(")") + 1]
+        return [float(word) for word in block.split("pwl(")[1].replace("+", " ")
+                .replace(")", " ").split()]
+
+    ramp = linemeasure.CONTROL_RAMP
+    second = segments[1].step
+    # band 5 is bits 0 and 2, band 6 bits 1 and 2
+    assert source("low", "vband0") == pytest.approx([0, 0.7, second, 0.7, second + ramp, 0])
+    assert source("band0", "vband0") == pytest.approx(
+        [0, 0, 50e-12, 0, 50e-12 + ramp, 0.7, second, 0.7, second + ramp, 0])
+    assert source("band0", "vband2") == pytest.approx([0, 0, 50e-12, 0, 50e-12 + ramp, 0.7])
+    assert source("band0", "vband1")[:2] == [0, 0]
+    assert 50e-12 + ramp < line_mc.CLOCK_START
+    # VCTRL is the low start's
+    assert source("band0", "vforce") == source("low", "vforce")
 
 
 def test_stop_at_the_operating_point_or_part_way():
@@ -384,9 +412,18 @@ def test_failed_operating_point_tries_the_other_start_then_a_finer_step(monkeypa
     place, steps, start, _ = line_mc.simulate(str(tmp_path), "d",
                                               lambda steps, start: f"{steps} {start}", 1)
     # the finer step starts from the last start tried
-    assert place == "d_t120_gmin" and steps == 120 and start == 3
+    assert place == "d_band0" and steps == 80 and start == 4
     assert [text for _, text in tried] == ["80 high", "80 low", "80 free", "80 gmin",
-                                           "120 gmin"]
+                                           "80 band0"]
+    tried = fake_runs(monkeypatch, tmp_path, {"e_high": "start", "e": "start",
+                                              "e_free": "start", "e_gmin": "start",
+                                              "e_band0": "start"})
+    place, steps, start, _ = line_mc.simulate(str(tmp_path), "e",
+                                              lambda steps, start: f"{steps} {start}", 1)
+    # the finer step starts from the last start tried
+    assert place == "e_t120_band0" and steps == 120 and start == 4
+    assert [text for _, text in tried] == ["80 high", "80 low", "80 free", "80 gmin",
+                                           "80 band0", "120 band0"]
 
 
 def test_stop_part_way_takes_a_finer_step_for_later_runs(monkeypatch, tmp_path):
@@ -403,7 +440,7 @@ def test_stop_part_way_takes_a_finer_step_for_later_runs(monkeypatch, tmp_path):
 def test_retries_run_out(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, {f"a{step}{start}": "start"
                                       for step in ("", "_t120", "_t160")
-                                      for start in ("", "_high", "_free", "_gmin")})
+                                      for start in ("", "_high", "_free", "_gmin", "_band0")})
     with pytest.raises(lm.MeasureError):
         line_mc.simulate(str(tmp_path), "a", lambda steps, start: "")
     fake_runs(monkeypatch, tmp_path, {"b": "part-way", "b_t120": "part-way",
