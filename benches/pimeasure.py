@@ -181,7 +181,107 @@ def sampler_cells():
                 inside = False
     if not any(line.lower().startswith(f".subckt {SAMPLER.lower()} ") for line in kept):
         raise lm.MeasureError(f"{path} holds no {SAMPLER}")
-    return "".join(kept)
+    return merged_nets("".join(kept), SAMPLER)
+
+
+def merged_nets(text, cell):
+    """cell flattened, with the wiring resistors of every extracted net shorted so that each
+    net is one node carrying all of its capacitance.
+
+    The kit's nets are trees of 0.5 to 40 ohm segments loaded by a few aF to fF, whose time
+    constants are below 0.1 fs, but their nodes cost about a fifth of a walk's CPU time.
+    Every transistor and capacitor is kept, and a capacitor whose ends land on one node is
+    dropped.
+    """
+    joined = re.sub(r"\n\+", " ", text)
+    cells = {}
+    name = None
+    for line in joined.splitlines():
+        words = line.split("$", 1)[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise lm.MeasureError("a .subckt line without a name")
+            name = words[1].lower()
+            cells[name] = ([node.lower() for node in words[2:]], [])
+        elif keyword == ".ends":
+            name = None
+        elif name is None:
+            raise lm.MeasureError(f"'{line.strip()}' outside a subcircuit")
+        else:
+            cells[name][1].append(words)
+    if cell.lower() not in cells:
+        raise lm.MeasureError(f"no {cell} to merge")
+    ports, body = cells[cell.lower()]
+
+    # flatten the parasitic nets
+    devices, capacitors, resistors = [], [], []
+    for words in body:
+        kind = words[0][:1].lower()
+        if kind == "x":
+            child = words[-1].lower()
+            if child not in cells:
+                raise lm.MeasureError(f"{words[0]} calls unknown {words[-1]}")
+            child_ports, child_body = cells[child]
+            nodes = [node.lower() for node in words[1:-1]]
+            if len(nodes) != len(child_ports):
+                raise lm.MeasureError(f"{words[0]} has {len(nodes)} nodes for "
+                                      f"{len(child_ports)} ports")
+            local = dict(zip(child_ports, nodes))
+
+            def outer(node, prefix=words[0].lower(), local=local):
+                node = node.lower()
+                return local.get(node, f"{prefix}.{node}")
+
+            for element in child_body:
+                if element[0][:1].lower() not in "rc" or len(element) < 4:
+                    raise lm.MeasureError(f"parasitic net {child}: '{' '.join(element)}'")
+                target = resistors if element[0][:1].lower() == "r" else capacitors
+                target.append([element[0], outer(element[1]), outer(element[2]), element[3]])
+        elif kind == "c" and len(words) >= 4:
+            capacitors.append([words[0], words[1].lower(), words[2].lower(), words[3]])
+        elif kind == "n" and len(words) >= 6:
+            devices.append(words)
+        else:
+            raise lm.MeasureError(f"{cell}: '{' '.join(words)}'")
+
+    # one node a net, ports kept
+    parent = {}
+
+    def root(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    for _, first, second, _ in resistors:
+        first, second = root(first), root(second)
+        if first == second:
+            continue
+        if first in ports and second in ports:
+            raise lm.MeasureError(f"{cell}: ports {first} and {second} are one net")
+        if first in ports:
+            first, second = second, first
+        parent[first] = second
+
+    names = {}
+
+    def net(node):
+        node = root(node.lower())
+        if node in ports or node == "0":
+            return node
+        return names.setdefault(node, f"net{len(names) + 1}")
+
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for words in devices:
+        lines.append(" ".join([words[0]] + [net(node) for node in words[1:5]] + words[5:]))
+    for index, (_, first, second, value) in enumerate(capacitors):
+        first, second = net(first), net(second)
+        if first != second:
+            lines.append(f"c{index + 1} {first} {second} {value}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
 
 
 def sampler_load(node, supply="vdd"):

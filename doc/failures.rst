@@ -437,6 +437,20 @@ INL of 3.46 ps with the line's static error, ff_cold
    by 1.1 to 2.3 ps again, since the buffers' load then moved two edges, and with the
    buffers and inverters at 24 fins a segment bends by 0.17 to 0.40 ps (scratch runs).
 
+pi bench over its CPU budget (open)
+   The pi bench took 1,496 to 2,236 CPU s a corner in the clean-clone CI run of c23d390,
+   against 600 s. In a walk deck at tt about 28% of the time went to the two kit
+   flip-flops of the sampler load, whose extracted nets are trees of 0.5 to 40 ohm
+   segments with time constants below 0.1 fs. Attempt 1 (adopted): each flop's nets are
+   merged to one node a net, with every transistor and capacitance kept. On the first
+   walk deck of 3.2 GHz at the lock at tt, cut to 5.7 ns and run twice at once on the same
+   loaded machine, this took 43.6 CPU s against 61.1 s, and moved CKSAMP's 18 rising
+   edges by 0.09 ps at most (0.006 ps on average). The whole bench at tt then read an INL
+   of 3.074 ps (3.07 ps in that CI run) and took 3,205 CPU s with six other ngspice runs
+   on the eight cores, so its CPU time a corner waits for a CI run. A longer largest step
+   was tried on the same deck and not adopted: 4 ps moved the edges by 0.76 ps, and 6 ps
+   stopped the transient. The core runs that find the lock (350 to 500 s) are untouched.
+
 Regulator
 ---------
 
