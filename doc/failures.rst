@@ -449,7 +449,11 @@ pi bench over its CPU budget (open)
    of 3.074 ps (3.07 ps in that CI run) and took 3,205 CPU s with six other ngspice runs
    on the eight cores, so its CPU time a corner waits for a CI run. A longer largest step
    was tried on the same deck and not adopted: 4 ps moved the edges by 0.76 ps, and 6 ps
-   stopped the transient. The core runs that find the lock (350 to 500 s) are untouched.
+   stopped the transient. Looser tolerances (reltol 3e-3, vntol 1e-5, or both) were not
+   faster, since the 2.5 ps largest step sets the time points; run four at once, the
+   merged deck took 29.2 CPU s and the three looser ones 34.7 to 40.0 s, so one deck's
+   CPU time moves by a third or more with the machine's load. The core runs that find
+   the lock (350 to 500 s) are untouched.
 
 Regulator
 ---------
