@@ -396,10 +396,10 @@ were read with their benches, and the mismatch bench was run on seeds 5 to 8.
        two frequencies, and ``make line-mc-seeds`` records 20 seeds a corner. Cutting the
        detector and pump's sigma waits until the specification is built.
      - line_mc at every corner; the rows stay pending with their three-sigma figures.
-       The 20-seed record (``make line-mc-seeds`` at c23d390, the Phase spacing and static
+       The 20-seed record (``make line-mc-seeds`` at dc59fb8, the Phase spacing and static
        error at more seeds record in doc/) reads a spacing error of 3.87 and 4.82 ps and a
        static error of 3.76 and 4.41 ps at tt and ss_hot; its ff_cold run stopped at
-       seed 17, which found no operating point, so it stays pending as
+       seed 19, which found no operating point at 3.2 GHz, so it stays pending as
        ``line-mc-seeds-record``.
    * - M2
      - medium

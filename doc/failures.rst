@@ -721,17 +721,39 @@ No operating point for seed 2 at tt after the interpolator moved to VREG
    (uic) also ran, but VREG then ended the run 11 to 15 mV low and P8 3 to 4 ps late, so
    it would bias the seed. Fix (c23d390): a fourth start with gmin stepping allowed.
 
-No operating point for seed 17 at ff_cold (open)
+No operating point for seeds 17 and 19 at ff_cold (open)
    In the 20-seed run at c23d390, seed 17 at ff_cold and 3.2 GHz found no operating point
    at any of the four starts. That frequency had already gone to T/160, so no finer step
    was left, and the bench stopped with no figure at ff_cold. The log shows Newton
    failing, then source stepping, then gmin stepping (at the gmin start) and ngspice's
-   transient operating point, which names the regulator's enable node. By hand the same
-   deck found its operating point by plain Newton when the transient was cut to 20 ps,
-   and not when it ran to 90 ps or longer, even with the input clock held at 0 V, so the
-   operating point sits where a change that should not matter tips it. Open: a start
-   that does not rest on a single Newton solve of the whole core is still to be found,
-   and the record's ff_cold row is pending.
+   transient operating point, which names the regulator's enable node. Runs by hand of
+   that deck with its transient cut to 200 ps failed at the operating point in the same
+   way with rshunt at 1e8, VREG held at 0.655 V, VCTRL ramped from 0.40 V, the band bits
+   low at the operating point with VREG held, gmin at 1e-11, a 0.1 ps step, optran, the
+   reference's bias node given, and every initial condition as a nodeset. (An earlier
+   note here said the deck ran by plain Newton with the transient cut to 20 ps; those
+   runs' logs show the transient failing with no data, so that was wrong.) It ran with the
+   band bits low at the operating point, VREG only guessed and gmin stepping allowed
+   (gmin stepping failed and source stepping then completed), and with the 4.0 GHz
+   run's free-start deck driven at 3.2 GHz, while near variants of the latter failed, so
+   which starts converge is not predictable from the deck.
+   Cause: not found. The operating point is one Newton solve of the whole mismatched
+   core with VCTRL forced; with the band bits low it converged, and with the run's band
+   (7) it did not.
+   Fix (dc59fb8): a fifth start, band0, holds the band bits low at the operating point and
+   steps them to the run's band at 50 ps, before the clock starts at 100 ps, with VREG
+   guessed and gmin stepping allowed. In a run by hand of ``benches/line_mc.py --corner
+   ff_cold --seeds 17`` at dc59fb8 (schematic), the 3.2 GHz first run found no operating
+   point at the low, high, free and gmin starts at T/120 and ran at band0 (367 CPU s);
+   its second run failed at band0 and ran at the low start. The seed read a static error
+   of +1.29 ps and a spacing error of 1.37 ps at 3.2 GHz, and 0.72 ps at 4.0 GHz.
+   That was not enough: in the 20-seed run at dc59fb8 seed 17 at 3.2 GHz ran at band0
+   (T/160), but seed 19 at 3.2 GHz found no operating point at any of the five starts at
+   T/160. At band0, dynamic gmin, true gmin and source stepping all failed and the
+   transient operating point stopped on the regulator's core tail node
+   (xcore.xregulator.xcore.tail), so the bench stopped and ff_cold again has no figure.
+   Open: a start that does not rest on Newton finding the mismatched core's operating
+   point from scratch.
 
 Static error read to about 0.5 ps
    With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by

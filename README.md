@@ -66,11 +66,12 @@ the seeds, taken for each of the eight spacings and for the static error, with t
 at each frequency and σ pooled over the two frequencies (deviations from each frequency's
 own mean). With four seeds that is about twice the worst seed. `make line-mc-seeds`
 runs seeds 1 to 20 at each corner and writes `doc/line_mc_seeds.rst` (schematic, at
-c23d390): there the spacing error reads 3.87 ps at tt and 4.82 ps at ss_hot at three
-sigma (worst seed 2.96 and 3.56 ps), and the static error 3.76 and 4.41 ps (σ 1.01 and
-1.25 ps, worst seed 2.32 and 2.78 ps). Both miss their limits at 20 seeds too, and the
-wrap from P8 to P1 sets the spacing figure. The ff_cold run stopped at seed 17, which
-found no operating point, so ff_cold has no 20-seed figure (pending). The table above
+dc59fb8, the same figures as at c23d390): there the spacing error reads 3.87 ps at tt
+and 4.82 ps at ss_hot at three sigma (worst seed 2.96 and 3.56 ps), and the static error
+3.76 and 4.41 ps (σ 1.01 and 1.25 ps, worst seed 2.32 and 2.78 ps). Both miss their
+limits at 20 seeds too, and the wrap from P8 to P1 sets the spacing figure. The ff_cold
+run stopped at seed 19, which found no operating point at 3.2 GHz at any of the bench's
+five starts, so ff_cold has no 20-seed figure (pending, and in the design failures). The table above
 gives CI's four seeds. The rest of this paragraph describes the worst-seed figures of
 f2ce2dd.
 Spacing error is the largest |spacing − T/8| over the eight spacings P1 to P2, ..., P7 to
@@ -328,8 +329,9 @@ make test     # the project's tests, the whole sign-off run and the pending list
 `signoff sim signoff/ramtine.toml BENCH --corner CORNER` (line, model, loop, line_mc,
 pi, and logic without a corner). `make pd-cp` runs the ten-seed detector-and-pump bench at
 the three corners (about 4,000 CPU s) and writes `doc/pd_cp.rst`, and `make line-mc-seeds`
-runs line_mc at seeds 1 to 20 at the three corners (about 6,500 to 8,500 CPU s a corner,
-on six cores at once) and writes `doc/line_mc_seeds.rst`. A block's own bench runs with
+runs line_mc at seeds 1 to 20 at the three corners (6,500 to 8,500 CPU s a corner at
+c23d390, and 13,400 to 17,400 s at dc59fb8 with a pi run beside it on eight cores, on six
+cores at once; over two hours of wall time) and writes `doc/line_mc_seeds.rst`. A block's own bench runs with
 `benches/ngrun CORNER benches/tb_BLOCK.sp`, the crossings with `make crossings`, the
 report of every row at each corner's wire load and at twice it with `make wire-load`
 (about 13 CPU hours, not part of CI; `doc/wire_load.rst`, schematic, loop runs at ba73cab
