@@ -752,8 +752,16 @@ No operating point for seeds 17 and 19 at ff_cold (open)
    T/160. At band0, dynamic gmin, true gmin and source stepping all failed and the
    transient operating point stopped on the regulator's core tail node
    (xcore.xregulator.xcore.tail), so the bench stopped and ff_cold again has no figure.
+   Runs by hand of seed 19's 3.2 GHz low-start deck (transient cut to 20 ps) after the
+   run: nodesets on all 3,519 nodes from the mismatch-free copy's operating point in the
+   same deck did not help, with VREG held, VREG freed, or every initial condition given
+   as a nodeset; source stepping failed and the transient operating point stopped on the
+   regulator's enable node each time. With the threshold shifts kept on only the first
+   771 of the 1,543 devices it still failed, and with them kept on only the first or
+   only the second half of those 771 it ran, so no single device's shift sets it.
    Open: a start that does not rest on Newton finding the mismatched core's operating
-   point from scratch.
+   point, for example one that steps the threshold shifts in from zero during the
+   transient.
 
 Static error read to about 0.5 ps
    With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by
