@@ -760,8 +760,8 @@ No operating point for seeds 17 and 19 at ff_cold (open)
    771 of the 1,543 devices it still failed, and with them kept on only the first or
    only the second half of those 771 it ran, so no single device's shift sets it.
    Open: a start that does not rest on Newton finding the mismatched core's operating
-   point, for example one that steps the threshold shifts in from zero during the
-   transient.
+   point, for example continuation in the threshold shifts, solved in steps from zero
+   with each step's solution as the next one's nodesets.
 
 Static error read to about 0.5 ps
    With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by
