@@ -759,9 +759,12 @@ No operating point for seeds 17 and 19 at ff_cold (open)
    regulator's enable node each time. With the threshold shifts kept on only the first
    771 of the 1,543 devices it still failed, and with them kept on only the first or
    only the second half of those 771 it ran, so no single device's shift sets it.
-   Open: a start that does not rest on Newton finding the mismatched core's operating
-   point, for example continuation in the threshold shifts, solved in steps from zero
-   with each step's solution as the next one's nodesets.
+   Continuation in the threshold shifts found it: operating points of the same deck with
+   the shifts scaled by 0.5, 0.75, 0.9 and 1.0, each step given the one before's node
+   voltages as nodesets, all converged, and the low-start deck (transient cut to 200 ps)
+   then ran with the last step's nodesets (runs by hand after the 20-seed run at
+   dc59fb8). Open: that continuation as a start of the bench, and the ff_cold record
+   rerun with it.
 
 Static error read to about 0.5 ps
    With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by
