@@ -441,16 +441,22 @@ pi bench over its CPU budget (open)
    The pi bench took 1,496 to 2,236 CPU s a corner in the clean-clone CI run of c23d390,
    against 600 s. In a walk deck at tt about 28% of the time went to the two kit
    flip-flops of the sampler load, whose extracted nets are trees of 0.5 to 40 ohm
-   segments with time constants below 0.1 fs. Attempt 1 (adopted): each flop's nets are
-   merged to one node a net, with every transistor and capacitance kept. On the first
-   walk deck of 3.2 GHz at the lock at tt, cut to 5.7 ns and run twice at once on the same
+   segments with time constants below 0.1 fs. Attempt 1 (60150df, reverted): each flop's
+   nets were merged to one node a net, with every transistor and capacitance kept. On
+   the first walk deck of 3.2 GHz at the lock at tt, cut to 5.7 ns and run twice at once on the same
    loaded machine, this took 43.6 CPU s against 61.1 s, and moved CKSAMP's 18 rising
    edges by 0.09 ps at most (0.006 ps on average). The whole bench at tt then read an INL
    of 3.074 ps (3.07 ps in that CI run) and took 3,205 CPU s with six other ngspice runs
    on the eight cores, so its CPU time a corner waits for a CI run. A longer largest step
    was tried on the same deck and not adopted: 4 ps moved the edges by 0.76 ps, and 6 ps
-   stopped the transient. Looser tolerances (reltol 3e-3, vntol 1e-5, or both) were not
-   faster, since the 2.5 ps largest step sets the time points; run four at once, the
+   stopped the transient. In the clean-clone CI run of 1f44132, though, 11 of the first
+   13 walks at ff_cold with the merged flops stopped on their time step at 100 points a
+   period
+   ("timestep too small" at the tap source y1, 155.7 ps into the first walk) and ran
+   again at 200, and the bench had not finished after its 40 minutes; the same deck cut
+   to 400 ps ran with the kit's flops as extracted and stopped at 155.7 ps with them
+   merged. The merge was reverted. Looser tolerances (reltol 3e-3, vntol 1e-5, or both)
+   were not faster, since the 2.5 ps largest step sets the time points; run four at once, the
    merged deck took 29.2 CPU s and the three looser ones 34.7 to 40.0 s, so one deck's
    CPU time moves by a third or more with the machine's load. The core runs that find
    the lock (350 to 500 s) are untouched.

@@ -419,62 +419,6 @@ def test_sampler_cells_need_the_kit(monkeypatch, tmp_path):
         pm.sampler_cells()
 
 
-PARASITIC_CELL = """.subckt PM_flop%CLK vss 4 1 2
-c1 1 vss 0.5f $X=0.1
-c2 2 vss 0.25f
-c3 3 vss 1f
-r1 4 3 2.5 $w=1e-08
-r2 3 1 0.7
-+ $X=0.1 $Y=0.2
-r3 3 2 1.1
-.ends
-.subckt PM_flop%9 vss 1 2
-c1 2 vss 2f
-r1 1 2 3.0
-.ends
-.subckt flop VSS VDD CLK D QN
-NM0 VSS N_M0_g N_M0_s VSS nmos_rvt L=2e-08 nfin=2 $X=0.071
-NM1 N_M1_d N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=2
-x_PM_flop%CLK vss CLK N_M0_g N_M1_g PM_flop%CLK
-x_PM_flop%9 vss N_M0_s N_M1_d PM_flop%9
-cc_1 N_M0_g N_M1_d 0.125f
-cc_2 N_M0_g CLK 0.0625f
-.ends
-"""
-
-
-def test_merged_nets_keep_devices_and_capacitance():
-    text = pm.merged_nets(PARASITIC_CELL, "flop")
-    lines = text.splitlines()
-    assert lines[0] == ".subckt flop vss vdd clk d qn" and lines[-1] == ".ends"
-    assert not [line for line in lines if line[:1] in "rRxX"]
-    devices = [line.split() for line in lines if line.startswith("NM")]
-    assert devices[0][:5] == ["NM0", "vss", "clk", "net1", "vss"]
-    assert devices[1][:5] == ["NM1", "net1", "clk", "vdd", "vdd"]
-    assert devices[0][5:] == ["nmos_rvt", "L=2e-08", "nfin=2"]
-    # the coupling capacitor from the clock net onto itself goes
-    totals = {}
-    for line in lines:
-        if line.startswith("c"):
-            _, first, second, value = line.split()
-            pair = "-".join(sorted((first, second)))
-            totals[pair] = totals.get(pair, 0.0) + float(value.rstrip("f"))
-    assert totals == pytest.approx({"clk-vss": 1.75, "net1-vss": 2.0, "clk-net1": 0.125})
-
-
-def test_merged_nets_refuse_a_garbled_cell():
-    with pytest.raises(lm.MeasureError):
-        pm.merged_nets(PARASITIC_CELL, "nokit_flop")
-    with pytest.raises(lm.MeasureError):
-        pm.merged_nets(PARASITIC_CELL.replace(" PM_flop%9\n", " PM_flop%8\n"), "flop")
-    with pytest.raises(lm.MeasureError):
-        pm.merged_nets(PARASITIC_CELL.replace("vss N_M0_s N_M1_d", "vss N_M0_s"), "flop")
-    with pytest.raises(lm.MeasureError):
-        pm.merged_nets(PARASITIC_CELL.replace("r1 1 2 3.0", "q1 1 2 3.0"), "flop")
-    with pytest.raises(lm.MeasureError):
-        pm.merged_nets(PARASITIC_CELL.replace("vss N_M0_s N_M1_d", "vss VDD QN"), "flop")
-
-
 def test_output_table_reads_cksamp():
     rises, falls, outputs = pm.read_output(os.path.join(CASES, "pi_wrdata_no_taps.txt"), 0.7)
     assert rises == pytest.approx([250e-12], abs=1e-12)

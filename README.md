@@ -183,9 +183,8 @@ a687384 and on 11dfce9).
 The pi bench (`benches/pi.py`) first finds the band the controller would choose and the
 VCTRL where P8D − P0 = T, with short runs of `dll_core` at its corner, and reads the edges
 of the tap front ends there. It then drives the line's own tap drivers from sources with
-those edges, loaded by eight of the kit's DFFHQNx1 clock pins (each flop's extracted nets
-merged to one node a net, every transistor and capacitance kept; in the design failures),
-and walks the codes once round the circle in the order `dll_ctrl` decodes them (`benches/pi_codes.sv` in Icarus),
+those edges, loaded by eight of the kit's DFFHQNx1 clock pins, and walks the codes once
+round the circle in the order `dll_ctrl` decodes them (`benches/pi_codes.sv` in Icarus),
 each code held for two periods, changes falling on P0's phase. Each code's delay d_k is
 the last CKSAMP edge before the next change. With T the period, the INL is
 max |d_k − d_0 − k·T/128| over k = 0 to 127, so the line runs through code 0 and code 128
