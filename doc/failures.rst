@@ -515,11 +515,7 @@ Loop bench timed out at ff_cold in CI
    With the pi bench's two workers a corner added to CI, the loop at ff_cold, about 1,200
    CPU s alone, had not finished after its 30-minute limit in the clean-clone CI run of
    a687384. The limit is now 50 minutes. The loop and pi benches are both over their CPU
-   budgets, which is open. In the clean-clone CI run of 1f44132 line_mc and pi had not
-   finished at ff_cold after their 40 minutes (pi slowed by the merged sampler nets, since
-   reverted); the line, model and loop benches, unchanged, took 1.6 to 1.7 times the CPU
-   of the run of c23d390 at tt. Their limits are now 60 minutes; no CI run has used them
-   yet.
+   budgets, which is open.
 
 Behavioural loop ran to minimum delay
    The first behavioural deck armed its detector at time zero. The first P0 edge then set

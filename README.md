@@ -149,7 +149,7 @@ whole run is in `signoff/pending` under ci-time. Benches over budget stand in
 
 The line bench's runs at T/80 stop on their time step at ff_cold and are repeated at
 T/120, and line_mc's at ff_cold go on to T/160. The model's own sweep (81 inputs on the 10 MHz grid, and
-the lock runs from reset) takes about 20 CPU seconds. The loop's time limit is 50 minutes and line_mc's and pi's 60 (40 until the clean-clone CI run of 1f44132 timed out at ff_cold).
+the lock runs from reset) takes about 20 CPU seconds. The loop's time limit is 50 minutes and line_mc's and pi's 40.
 The loop at ff_cold passed 30 minutes in the clean-clone CI run of a687384, with the pi
 bench sharing the machine.
 
