@@ -438,28 +438,28 @@ INL of 3.46 ps with the line's static error, ff_cold
    buffers and inverters at 24 fins a segment bends by 0.17 to 0.40 ps (scratch runs).
 
 pi bench over its CPU budget (open)
-   The pi bench took 1,496 to 2,236 CPU s a corner in the clean-clone CI run of c23d390,
-   against 600 s. In a walk deck at tt about 28% of the time went to the two kit
-   flip-flops of the sampler load, whose extracted nets are trees of 0.5 to 40 ohm
-   segments with time constants below 0.1 fs. Attempt 1 (60150df, reverted): each flop's
-   nets were merged to one node a net, with every transistor and capacitance kept. On
-   the first walk deck of 3.2 GHz at the lock at tt, cut to 5.7 ns and run twice at once on the same
-   loaded machine, this took 43.6 CPU s against 61.1 s, and moved CKSAMP's 18 rising
-   edges by 0.09 ps at most (0.006 ps on average). The whole bench at tt then read an INL
-   of 3.074 ps (3.07 ps in that CI run) and took 3,205 CPU s with six other ngspice runs
-   on the eight cores, so its CPU time a corner waits for a CI run. A longer largest step
-   was tried on the same deck and not adopted: 4 ps moved the edges by 0.76 ps, and 6 ps
-   stopped the transient. In the clean-clone CI run of 1f44132, though, 11 of the first
-   13 walks at ff_cold with the merged flops stopped on their time step at 100 points a
-   period
-   ("timestep too small" at the tap source y1, 155.7 ps into the first walk) and ran
-   again at 200, and the bench had not finished after its 40 minutes; the same deck cut
-   to 400 ps ran with the kit's flops as extracted and stopped at 155.7 ps with them
-   merged. The merge was reverted. Looser tolerances (reltol 3e-3, vntol 1e-5, or both)
-   were not faster, since the 2.5 ps largest step sets the time points; run four at once, the
-   merged deck took 29.2 CPU s and the three looser ones 34.7 to 40.0 s, so one deck's
-   CPU time moves by a third or more with the machine's load. The core runs that find
-   the lock (350 to 500 s) are untouched.
+   The pi bench took 1,496 to 2,236 CPU s a corner in the clean-clone CI run of
+   c23d390, against 600 s. In a walk deck at tt about 28% of the time went to the two
+   kit flip-flops of the sampler load, whose extracted nets are trees of 0.5 to 40 ohm
+   segments with time constants below 0.1 fs. Attempt 1 (60150df, reverted): each
+   flop's nets were merged to one node a net, with every transistor and capacitance
+   kept. On the first walk deck of 3.2 GHz at the lock at tt, cut to 5.7 ns and run
+   twice at once on the same loaded machine, this took 43.6 CPU s against 61.1 s, and
+   moved CKSAMP's 18 rising edges by 0.09 ps at most (0.006 ps on average). The whole
+   bench at tt then read an INL of 3.074 ps (3.07 ps in that CI run) and took 3,205 CPU
+   s with six other ngspice runs on the eight cores, so its CPU time a corner waits for
+   a CI run. A longer largest step was tried on the same deck and not adopted: 4 ps
+   moved the edges by 0.76 ps, and 6 ps stopped the transient. In the clean-clone CI
+   run of 1f44132, though, 11 of the first 13 walks at ff_cold with the merged flops
+   stopped on their time step at 100 points a period ("timestep too small" at the tap
+   source y1, 155.7 ps into the first walk) and ran again at 200, and the bench had not
+   finished after its 40 minutes; the same deck cut to 400 ps ran with the kit's flops
+   as extracted and stopped at 155.7 ps with them merged. The merge was reverted.
+   Looser tolerances (reltol 3e-3, vntol 1e-5, or both) were not faster, since the 2.5
+   ps largest step sets the time points; run four at once, the merged deck took 29.2
+   CPU s and the three looser ones 34.7 to 40.0 s, so one deck's CPU time moves by a
+   third or more with the machine's load. The core runs that find the lock (350 to 500
+   s) are untouched.
 
 Regulator
 ---------
@@ -515,7 +515,11 @@ Loop bench timed out at ff_cold in CI
    With the pi bench's two workers a corner added to CI, the loop at ff_cold, about 1,200
    CPU s alone, had not finished after its 30-minute limit in the clean-clone CI run of
    a687384. The limit is now 50 minutes. The loop and pi benches are both over their CPU
-   budgets, which is open.
+   budgets, which is open. In the clean-clone CI run of 1f44132 line_mc and pi had not
+   finished at ff_cold after their 40 minutes (pi slowed by the merged sampler nets, since
+   reverted); the line, model and loop benches, unchanged, took 1.6 to 1.7 times the CPU
+   of the run of c23d390 at tt. The limits stay at 40 minutes, and the time-outs are under
+   ci-time on the pending list.
 
 Behavioural loop ran to minimum delay
    The first behavioural deck armed its detector at time zero. The first P0 edge then set
