@@ -79,9 +79,15 @@ SEARCH_RUNS = 4
 # operating point (uic) is not taken: VREG then ends its run 11 to 15 mV low and P8 3 to
 # 4 ps late. Seed 17 at ff_cold, 3.2 GHz, found none at those four starts, and found it
 # with the band bits low at the operating point and stepped to the run's band before the
-# clock starts, VREG guessed and gmin stepping allowed (the band0 start).
+# clock starts, VREG guessed and gmin stepping allowed (the band0 start). Seed 19 at
+# ff_cold, 3.2 GHz, found none at those five starts at any step, nor with the copy's own
+# node voltages as nodesets, and found it by continuation in the threshold shifts: the
+# operating point of the low start's deck with every delvtrand scaled by 0.5, then 0.75,
+# 0.9 and 1.0, each step given the one before's node voltages as nodesets, and the run
+# then started with the last step's (the continue start).
 STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 160)
-STARTS = ("low", "high", "free", "gmin", "band0")
+STARTS = ("low", "high", "free", "gmin", "band0", "continue")
+CONTINUATION = (0.5, 0.75, 0.9, 1.0)
 
 CLOCK_START = 100e-12
 CLOCK_EDGE = 25e-12
@@ -172,11 +178,11 @@ def columns(tap):
 def clock_source(vdd, period, start="low"):
     """The input clock, with its rising edges from CLOCK_START + k T. A high start adds a
     source in series that holds the input high at the operating point and ramps away by
-    CLOCK_START / 2. The free, gmin and band0 starts have the clock low, as the low start does;
-    what else they change is in the deck."""
+    CLOCK_START / 2. The free, gmin, band0 and continue starts have the clock low, as the low
+    start does; what else they change is in the deck."""
     pulse = (f"pulse(0 {vdd:g} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
              f"{period / 2 - CLOCK_EDGE:.6g} {period:.6g})")
-    if start in ("low", "free", "gmin", "band0"):
+    if start in ("low", "free", "gmin", "band0", "continue"):
         return f"vck src 0 {pulse}\n"
     if start == "high":
         return f"vck src kick {pulse}\nvkick kick 0 pwl(0 {vdd:g} {CLOCK_START / 2:g} 0)\n"
@@ -184,7 +190,10 @@ def clock_source(vdd, period, start="low"):
 
 
 def deck(title, netlist, reference, vdd, period, segments, tap, steps_per_cycle, start="low",
-         vreg=None):
+         vreg=None, nodesets="", probe=False):
+    """The run's deck. nodesets (the continue start's) go after the deck's own initial
+    conditions; probe makes it a deck that only finds the operating point and writes every
+    node voltage to op.raw (ascii)."""
     spans = [(segment.step, segment.ready, segment.end) for segment in segments]
     order = [(segment.band, index) for index, segment in enumerate(segments)]
     if start == "band0":
@@ -193,6 +202,13 @@ def deck(title, netlist, reference, vdd, period, segments, tap, steps_per_cycle,
     sources = linemeasure.control_sources(vdd, [segment.vctrl for segment in segments],
                                           order, spans)
     stop = segments[-1].end + period / 4
+    analysis = PROBE if probe else f""".tran 1e-12 {stop:.6g} 0 {period / steps_per_cycle:.4g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.txt {' '.join(columns(tap)[1:])}
+.endc"""
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
@@ -207,19 +223,126 @@ cpad ckin 0 60f
 * VCTRL forced, band bits stepped; i(vforce) is the pump's net current into VCTRL
 {sources}
 .{"nodeset" if start in ("free", "band0") else "ic"} v(xcore.vreg)={f"{vreg:.4f}" if vreg else "{0.88*vdd}"}
-{reference}{pumpstart.latch_nodesets("xcore.xpump", vdd)}
+{reference}{pumpstart.latch_nodesets("xcore.xpump", vdd)}{nodesets}
 * Gmin stepping mostly fails on this core and takes about 17 CPU s to give up, so source
 * stepping goes first except at the gmin and band0 starts.
 .options method=trap rshunt=1e9{"" if start in ("gmin", "band0") else " gminsteps=0"}
-.tran 1e-12 {stop:.6g} 0 {period / steps_per_cycle:.4g}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata out.txt {' '.join(columns(tap)[1:])}
-.endc
+{analysis}
 .end
 """
+
+
+# The continue start's steps: the transient's operating point and two tiny steps after it,
+# every vector written as ascii.
+PROBE = """.tran 1e-14 2e-14
+.control
+run
+set filetype=ascii
+write op.raw
+.endc"""
+
+
+def scale_shifts(text, factor):
+    """The netlist text with every delvtrand multiplied by factor; a delvtrand whose value
+    is not a plain number fails."""
+    found = len(re.findall(r"\bdelvtrand\b", text, re.IGNORECASE))
+    scaled, count = re.subn(
+        r"(\bdelvtrand\s*=\s*)([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)",
+        lambda match: f"{match.group(1)}{float(match.group(2)) * factor:.6e}",
+        text, flags=re.IGNORECASE | re.MULTILINE)
+    if count != found:
+        raise lm.MeasureError(f"{found - count} delvtrand value(s) are not plain numbers")
+    return scaled
+
+
+def operating_point(text):
+    """{node: volts} of the first point of an ngspice ascii raw file, node voltages only
+    (no branch currents, no device-internal nodes named with '#')."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:"))
+                    .split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise lm.MeasureError(f"not an ascii raw file: {error}") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) != 3 or fields[0] != str(len(names)):
+            raise lm.MeasureError(f"garbled variable line '{line.strip()}'")
+        names.append((fields[1], fields[2]))
+    numbers = []
+    for line in lines[values:values + count]:
+        fields = line.split()
+        if len(numbers) == 0:
+            if len(fields) != 2 or fields[0] != "0":
+                raise lm.MeasureError(f"garbled first value line '{line.strip()}'")
+            fields = fields[1:]
+        if len(fields) != 1:
+            raise lm.MeasureError(f"garbled value line '{line.strip()}'")
+        try:
+            number = float(fields[0])
+        except ValueError:
+            raise lm.MeasureError(f"garbled value '{fields[0]}'") from None
+        if not math.isfinite(number):
+            raise lm.MeasureError(f"value {fields[0]} is not finite")
+        numbers.append(number)
+    if len(numbers) != count or count < 2:
+        raise lm.MeasureError(f"{len(numbers)} values for {count} variables")
+    found = {}
+    for (name, kind), number in zip(names, numbers):
+        match = re.fullmatch(r"v\((.+)\)", name, re.IGNORECASE)
+        if kind == "voltage" and match and "#" not in name:
+            found[match.group(1)] = number
+    if not found:
+        raise lm.MeasureError("no node voltage in the raw file")
+    return found
+
+
+def held_nodes(text):
+    """Nodes that a deck's own .ic and .nodeset lines name."""
+    held = set()
+    for line in text.splitlines():
+        if re.match(r"\s*\.(ic|nodeset)\b", line, re.IGNORECASE):
+            held.update(name.lower() for name in re.findall(r"v\(([^)]+)\)", line, re.IGNORECASE))
+    return held
+
+
+def nodeset_lines(voltages, held):
+    """.nodeset lines for every node not held by the deck's own initial conditions."""
+    return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(voltages.items())
+                   if node.lower() not in held)
+
+
+def continuation(folder, place, text, netlist):
+    """The continue start's operating points, one deck a step of CONTINUATION with the
+    shifts scaled, each given the step before's node voltages as nodesets.
+
+    Returns (the last step's nodeset text, CPU s). A step that fails raises MeasureError.
+    """
+    with open(netlist) as handle:
+        source = handle.read()
+    nodesets = ""
+    seconds = 0.0
+    held = held_nodes(text(netlist=netlist))
+    for factor in CONTINUATION:
+        step = f"{place}_x{factor:g}".replace(".", "p")
+        copy = os.path.join(folder, step + ".sp")
+        with open(copy, "w") as handle:
+            handle.write(scale_shifts(source, factor))
+        before = loop.child_cpu()
+        try:
+            spicerun.run(folder, step, text(netlist=copy, nodesets=nodesets, probe=True))
+        finally:
+            seconds += loop.child_cpu() - before
+        try:
+            with open(os.path.join(folder, step, "op.raw")) as handle:
+                voltages = operating_point(handle.read())
+        except OSError as error:
+            raise lm.MeasureError(f"{step}: no operating point written: {error}") from None
+        nodesets = nodeset_lines(voltages, held)
+    return nodesets, seconds
 
 
 def stopped_at_start(log):
@@ -233,24 +356,41 @@ def stopped_at_start(log):
     raise lm.MeasureError("the log shows no stop on the time step")
 
 
-def simulate(folder, name, text, start=0):
+def simulate(folder, name, text, start=0, netlist=None):
     """Run text(steps per cycle, clock start) until a run finishes, stepping along
     STEPS_PER_CYCLE after a stop part-way, and after a failed operating point trying the
     other STARTS (from index start) and then the next step.
 
-    Returns (folder name of the run that finished, its steps per cycle, the index of its
-    start, CPU s of all tries).
+    The continue start needs the run's netlist, and text taking netlist, nodesets and probe
+    as keywords (deck's); without a netlist it is not tried. Returns (folder name of the
+    run that finished, its steps per cycle, the index of its start, CPU s of all tries).
     """
     global _finest
     steps = _finest
     seconds = 0.0
+    usable = [index for index, kind in enumerate(STARTS) if kind != "continue" or netlist]
     tried = set()
     while True:
         place = name + (f"_t{STEPS_PER_CYCLE[steps]}" if steps else "") \
             + ("" if start == 0 else f"_{STARTS[start]}")
         before = loop.child_cpu()
         try:
-            spicerun.run(folder, place, text(STEPS_PER_CYCLE[steps], STARTS[start]))
+            if STARTS[start] == "continue":
+                try:
+                    nodesets, _ = continuation(
+                        folder, place,
+                        lambda **keywords: text(STEPS_PER_CYCLE[steps], "continue", **keywords),
+                        netlist)
+                except lm.MeasureError as error:
+                    # a failed step counts as a failed operating point of this start
+                    os.makedirs(os.path.join(folder, place), exist_ok=True)
+                    with open(os.path.join(folder, place, "run.log"), "w") as handle:
+                        handle.write(f"continuation stopped: {error}\ntransient op failed\n")
+                    raise
+                deck_text = text(STEPS_PER_CYCLE[steps], "continue", nodesets=nodesets)
+            else:
+                deck_text = text(STEPS_PER_CYCLE[steps], STARTS[start])
+            spicerun.run(folder, place, deck_text)
         except lm.MeasureError as error:
             seconds += loop.child_cpu() - before
             try:
@@ -259,7 +399,7 @@ def simulate(folder, name, text, start=0):
             except (OSError, lm.MeasureError):
                 raise error from None
             tried.add((steps, start))
-            untried = [index for index in range(len(STARTS)) if (steps, index) not in tried]
+            untried = [index for index in usable if (steps, index) not in tried]
             if at_start and untried:
                 start = untried[0]
             elif at_start and steps + 1 < len(STEPS_PER_CYCLE):
@@ -597,12 +737,13 @@ class Seed:
         title = (f"Ramtine line under mismatch, {self.tag.split('_')[0]}, "
                  f"{1e-9 / self.period:.1f} GHz")
 
-        def text(steps, start):
-            return deck(title, self.netlist, self.reference, self.vdd, self.period, segments,
-                        self.tap, steps, start, self.vreg)
+        def text(steps, start, netlist=None, nodesets="", probe=False):
+            return deck(title, netlist or self.netlist, self.reference, self.vdd, self.period,
+                        segments, self.tap, steps, start, self.vreg, nodesets, probe)
 
         # a copy whose operating point needed another start keeps it
-        place, steps, self.start, seconds = simulate(self.folder, name, text, self.start)
+        place, steps, self.start, seconds = simulate(self.folder, name, text, self.start,
+                                                     self.netlist)
         self.cpu += seconds
         cycles = (segments[-1].end - CLOCK_START) / self.period
         print(f"line_mc: {place}: {len(segments)} level(s), {cycles:.0f} cycles at T/{steps}, "
@@ -692,26 +833,42 @@ def frequency_suffix(frequency):
     return f"{frequency / 1e9:.1f}".replace(".", "g")
 
 
-def frequency_runs(folder, vdd, frequency, tap, seeds):
-    """The mismatch-free copy, then every seed, at one frequency."""
-    results = []
-    nominal = None
-    for seed in [NOMINAL] + list(seeds):
-        name = NOMINAL if seed == NOMINAL else f"seed{seed}"
-        netlist = os.path.join(folder, f"dll_core_{name}.sp")
-        if not os.path.exists(netlist):
-            raise lm.MeasureError(f"{netlist} was not written")
-        result = Seed(folder, vdd, frequency, seed, netlist, tap,
-                      nominal.vreg if nominal else None).measure(nominal)
-        if seed == NOMINAL:
-            nominal = result
-        results.append(result)
-        taken = "" if result.band_read else " as the copy's"
-        print(f"line_mc: {name} at {frequency / 1e9:.1f} GHz: band {result.band}{taken}, "
-              f"VCTRL {result.zero:.4f} V, static {result.static * 1e12:+.3f} ps, "
-              f"spacings {' '.join(f'{s * 1e12:.2f}' for s in result.spacings)} ps, "
-              f"{result.runs} runs, {result.cpu:.0f} CPU s", file=sys.stderr, flush=True)
-    return results
+def report(result, frequency):
+    name = NOMINAL if result.seed == NOMINAL else f"seed{result.seed}"
+    taken = "" if result.band_read else " as the copy's"
+    print(f"line_mc: {name} at {frequency / 1e9:.1f} GHz: band {result.band}{taken}, "
+          f"VCTRL {result.zero:.4f} V, static {result.static * 1e12:+.3f} ps, "
+          f"spacings {' '.join(f'{s * 1e12:.2f}' for s in result.spacings)} ps, "
+          f"{result.runs} runs, {result.cpu:.0f} CPU s", file=sys.stderr, flush=True)
+
+
+def seed_run(folder, vdd, frequency, tap, seed, nominal):
+    netlist = os.path.join(folder, f"dll_core_seed{seed}.sp")
+    if not os.path.exists(netlist):
+        raise lm.MeasureError(f"{netlist} was not written")
+    result = Seed(folder, vdd, frequency, seed, netlist, tap, nominal.vreg).measure(nominal)
+    report(result, frequency)
+    return result
+
+
+def frequency_runs(folder, vdd, frequency, tap, seeds, workers=1):
+    """The mismatch-free copy, then every seed, at one frequency.
+
+    A seed reads only the copy's runs, so with workers above 1 the seeds run side by side
+    in that many processes, each of which starts with the copy's finest time step.
+    """
+    netlist = os.path.join(folder, f"dll_core_{NOMINAL}.sp")
+    if not os.path.exists(netlist):
+        raise lm.MeasureError(f"{netlist} was not written")
+    nominal = Seed(folder, vdd, frequency, NOMINAL, netlist, tap).measure()
+    report(nominal, frequency)
+    if workers <= 1:
+        return [nominal] + [seed_run(folder, vdd, frequency, tap, seed, nominal)
+                            for seed in seeds]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(seed_run, folder, vdd, frequency, tap, seed, nominal)
+                for seed in seeds]
+        return [nominal] + [job.result() for job in jobs]
 
 
 def main():
@@ -721,6 +878,8 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--frequencies", type=float, nargs="+", default=list(FREQUENCIES),
                         help="input frequencies in Hz")
+    parser.add_argument("--workers", type=int, default=1,
+                        help="processes a frequency for the seeds (the record's runs)")
     options = parser.parse_args()
     if options.corner:
         folder = options.folder or os.path.join(os.environ.get("TMPDIR", "/tmp"), "ramtine-runs",
@@ -751,7 +910,7 @@ def main():
 
     # the two frequencies side by side, one process and one ngspice each
     with ProcessPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(frequency_runs, folder, vdd, frequency, tap, seeds)
+        jobs = [pool.submit(frequency_runs, folder, vdd, frequency, tap, seeds, options.workers)
                 for frequency in frequencies]
         runs = [job.result() for job in jobs]
 

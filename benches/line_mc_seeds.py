@@ -134,11 +134,14 @@ def parse(output, seeds=None):
             "static": ps("worst_static_error_abs_ps")}
 
 
-def corner_job(corner, folder, seeds=SEEDS, bench=BENCH):
-    """One corner of the bench in a folder of its own, with the revision before and after."""
+def corner_job(corner, folder, seeds=SEEDS, bench=BENCH, workers=1):
+    """One corner of the bench in a folder of its own, with the revision before and after.
+    workers above 1 runs the seeds of each frequency that many at a time."""
     place = os.path.join(folder, corner)
     command = [sys.executable, bench, "--corner", corner, "--folder", place,
                "--seeds"] + [str(seed) for seed in seeds]
+    if workers > 1:
+        command += ["--workers", str(workers)]
     started = revision()
     try:
         status, output, errors, seconds = crossings.run(command, place,
@@ -268,6 +271,8 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--folder", default=os.path.join(os.environ.get("TMPDIR", "/tmp"),
                                                          "ramtine-runs", "line_mc_seeds"))
+    parser.add_argument("--workers", type=int, default=1,
+                        help="bench processes a frequency for the seeds, at each corner")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "line_mc_seeds.rst"))
     options = parser.parse_args()
     if len(options.seeds) < 2 or len(set(options.seeds)) != len(options.seeds):
@@ -275,7 +280,8 @@ def main():
     limit = limits()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=CORNERS_AT_ONCE) as pool:
-        jobs = [pool.submit(corner_job, corner, options.folder, options.seeds)
+        jobs = [pool.submit(corner_job, corner, options.folder, options.seeds, BENCH,
+                            options.workers)
                 for corner in options.corners]
         results = [job.result() for job in jobs]
     for result in results:

@@ -456,6 +456,139 @@ def test_other_failure_is_not_retried(monkeypatch, tmp_path):
     assert len(tried) == 1
 
 
+def test_continue_start_runs_only_with_a_netlist(monkeypatch, tmp_path):
+    stops = {f"a{start}": "start" for start in ("", "_high", "_free", "_gmin", "_band0")}
+    tried = fake_runs(monkeypatch, tmp_path, stops)
+    place, _, start, _ = line_mc.simulate(str(tmp_path), "a",
+                                          lambda steps, start: f"{steps} {start}")
+    # without a netlist the finer step follows band0
+    assert place == "a_t120_band0" and start == 4
+    assert "80 continue" not in [text for _, text in tried]
+
+
+def continuation_runs(monkeypatch, tmp_path, fail=None):
+    """spicerun.run whose runs stop at their operating point except at the continue start;
+    it writes the case raw file for each continuation step (the step named fail stops)."""
+    tried = []
+
+    def run(folder, place, text):
+        tried.append((place, text))
+        os.makedirs(os.path.join(folder, place), exist_ok=True)
+        if place == fail or "continue" not in place:
+            with open(os.path.join(CASES, "line_mc_stop_start.log")) as source, \
+                    open(os.path.join(folder, place, "run.log"), "w") as target:
+                target.write(source.read())
+            raise lm.MeasureError(f"{place}: ngspice says 'timestep too small'")
+        if "_x" in place:
+            with open(os.path.join(CASES, "line_mc_op.raw")) as source, \
+                    open(os.path.join(folder, place, "op.raw"), "w") as target:
+                target.write(source.read())
+        return "", 0.0
+
+    monkeypatch.setattr(line_mc.spicerun, "run", run)
+    monkeypatch.setattr(line_mc, "_finest", 0)
+    return tried
+
+
+def continue_text(steps, start, netlist=None, nodesets="", probe=False):
+    return (f"{steps} {start} {os.path.basename(netlist or 'own.sp')} probe={probe}\n"
+            f".ic v(a)=1\n{nodesets}")
+
+
+def test_continue_start_scales_the_shifts_and_chains_the_nodesets(monkeypatch, tmp_path):
+    netlist = tmp_path / "seed.sp"
+    netlist.write_text("m1 d g s b nmos nfin=2 delvtrand=2.000000e-02\n")
+    tried = continuation_runs(monkeypatch, tmp_path)
+    place, steps, start, _ = line_mc.simulate(str(tmp_path), "a", continue_text, 0,
+                                              str(netlist))
+    assert place == "a_continue" and steps == 80 and start == 5
+    steps_run = [(name, text) for name, text in tried if name.startswith("a_continue")]
+    assert [name for name, _ in steps_run] == ["a_continue_x0p5", "a_continue_x0p75",
+                                               "a_continue_x0p9", "a_continue_x1",
+                                               "a_continue"]
+    # each step's deck is a probe of its own scaled copy
+    assert "a_continue_x0p75.sp probe=True" in steps_run[1][1]
+    assert (tmp_path / "a_continue_x0p75.sp").read_text().split("delvtrand=")[1].strip() \
+        == "1.500000e-02"
+    # the first step has no nodesets, the later ones the case's node voltages, less the
+    # deck's own .ic node, the device-internal node and the current
+    assert ".nodeset" not in steps_run[0][1]
+    for _, text in steps_run[1:]:
+        assert text.count(".nodeset") == 2
+        assert ".nodeset v(c)=-0.3" in text and ".nodeset v(x1.b)=0.5" in text
+    assert "own.sp probe=False" in steps_run[-1][1]
+
+
+def test_failed_continuation_step_counts_as_a_failed_start(monkeypatch, tmp_path):
+    netlist = tmp_path / "seed.sp"
+    netlist.write_text("m1 d g s b nmos nfin=2 delvtrand=2.000000e-02\n")
+    tried = continuation_runs(monkeypatch, tmp_path, fail="a_continue_x0p9")
+    place, steps, start, _ = line_mc.simulate(str(tmp_path), "a", continue_text, 0,
+                                              str(netlist))
+    # the finer step starts from the continue start, which now runs through
+    assert place == "a_t120_continue" and steps == 120 and start == 5
+    assert "a_continue" not in [name for name, _ in tried]
+
+
+def test_scale_shifts_known_answer():
+    text = ("m1 d g s b nmos nfin=2 delvtrand=2.000000e-02 * one\n"
+            "m2 d g s b pmos nfin=1 DELVTRAND = -4e-3\n")
+    scaled = line_mc.scale_shifts(text, 0.5)
+    assert "delvtrand=1.000000e-02 * one" in scaled
+    assert "DELVTRAND = -2.000000e-03" in scaled
+    assert line_mc.scale_shifts(text, 1.0).count("delvtrand") == 1
+
+
+def test_scale_shifts_garbled_value_fails():
+    with pytest.raises(lm.MeasureError):
+        line_mc.scale_shifts("m1 d g s b nmos delvtrand=2e-02x\n", 0.5)
+    with pytest.raises(lm.MeasureError):
+        line_mc.scale_shifts("m1 d g s b nmos delvtrand={sh}\n", 0.5)
+
+
+def test_operating_point_reads_the_first_point():
+    with open(os.path.join(CASES, "line_mc_op.raw")) as handle:
+        voltages = line_mc.operating_point(handle.read())
+    # the first point's, not the second's (x1.b moved to 0.4 V there)
+    assert voltages == {"a": 1.0, "x1.b": pytest.approx(0.5), "c": -0.3}
+
+
+def test_garbled_or_cut_raw_fails():
+    with open(os.path.join(CASES, "line_mc_op_garbled.raw")) as handle:
+        garbled = handle.read()
+    with pytest.raises(lm.MeasureError):
+        line_mc.operating_point(garbled)
+    with open(os.path.join(CASES, "line_mc_op.raw")) as handle:
+        good = handle.read()
+    with pytest.raises(lm.MeasureError):
+        line_mc.operating_point(good[:good.index("Values:") + 30])
+    with pytest.raises(lm.MeasureError):
+        line_mc.operating_point(good.replace("Values:", "Points:"))
+    with pytest.raises(lm.MeasureError):
+        line_mc.operating_point("")
+
+
+def test_held_nodes_are_left_out_of_the_nodesets():
+    held = line_mc.held_nodes(".ic v(xcore.vreg)=0.6 v(xcore.xpump.vref)=0.3\n"
+                              ".nodeset v(xcore.xpump.qhi)=0\nr1 v(x) 0 1\n")
+    assert held == {"xcore.vreg", "xcore.xpump.vref", "xcore.xpump.qhi"}
+    lines = line_mc.nodeset_lines({"xcore.VREG": 0.6, "xcore.p0": 0.1}, held)
+    assert lines == ".nodeset v(xcore.p0)=0.1\n"
+
+
+def test_probe_deck_only_finds_the_operating_point(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
+    segments = line_mc.schedule([(3, 0.4, "zero")], 1 / 3.2e9)
+    probe = line_mc.deck("t", "n.sp", "", 0.7, 1 / 3.2e9, segments, "p8d", 80, "continue",
+                         0.62, ".nodeset v(xcore.p0)=0.1\n", probe=True)
+    assert ".tran 1e-14 2e-14" in probe and "write op.raw" in probe
+    assert "wrdata" not in probe and ".nodeset v(xcore.p0)=0.1" in probe
+    run = line_mc.deck("t", "n.sp", "", 0.7, 1 / 3.2e9, segments, "p8d", 80, "continue", 0.62)
+    low = line_mc.deck("t", "n.sp", "", 0.7, 1 / 3.2e9, segments, "p8d", 80, "low", 0.62)
+    # with no nodesets the continue start's run deck is the low start's
+    assert run == low
+
+
 # mismatch-free copy
 
 def test_mismatch_free_copy_has_no_draw():

@@ -84,6 +84,13 @@ def test_corner_runs_keep_figures_and_failures(runs):
     assert all(run["revision"] for run in runs)
 
 
+def test_workers_reach_the_bench(tmp_path):
+    run = line_mc_seeds.corner_job("tt", str(tmp_path), (1, 2), bench=FAKE, workers=4)
+    assert run["reasons"] == [] and run["record"]["spacing"] == 4.952
+    with open(os.path.join(str(tmp_path), "tt.log.stderr")) as handle:
+        assert "workers 4" in handle.read()
+
+
 def test_wrong_seeds_fail_the_corner(tmp_path):
     run = line_mc_seeds.corner_job("tt", str(tmp_path), (1, 2, 3), bench=FAKE)
     assert run["record"] is None and "not [1, 2, 3]" in run["reasons"][0]

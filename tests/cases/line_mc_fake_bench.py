@@ -8,7 +8,11 @@ parser = argparse.ArgumentParser()
 parser.add_argument("--corner")
 parser.add_argument("--folder")
 parser.add_argument("--seeds", nargs="+")
+parser.add_argument("--workers", type=int, default=1)
 options = parser.parse_args()
+if options.workers != 1:
+    # the stand-in marks a run with workers so the test sees the option reach it
+    print(f"line_mc: workers {options.workers}", file=sys.stderr)
 os.makedirs(options.folder, exist_ok=True)
 
 with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "line_mc_seeds_two.out")) as handle:
