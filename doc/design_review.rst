@@ -399,8 +399,9 @@ were read with their benches, and the mismatch bench was run on seeds 5 to 8.
        The 20-seed record (``make line-mc-seeds`` at dc59fb8, the Phase spacing and static
        error at more seeds record in doc/) reads a spacing error of 3.87 and 4.82 ps and a
        static error of 3.76 and 4.41 ps at tt and ss_hot; its ff_cold run stopped at
-       seed 19, which found no operating point at 3.2 GHz, so it stays pending as
-       ``line-mc-seeds-record``.
+       seed 19, which found no operating point at 3.2 GHz. With the bench's continue start
+       the ff_cold rerun at 7834e9e (its own record in doc/, 20 seeds) reads 4.71 and
+       4.33 ps.
    * - M2
      - medium
      - After lock the supply may move only 30 to 43 mV before VCTRL leaves the window, and

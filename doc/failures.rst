@@ -781,7 +781,9 @@ No operating point for seeds 17 and 19 at ff_cold
    ``benches/line_mc.py --corner ff_cold --seeds 19 --frequencies 3.2e9`` with it
    (schematic), seed 19's first run failed at the first five starts at T/120 and ran at
    the continue start, and the seed read a static error of +2.47 ps and a smallest
-   spacing of 37.05 ps (457 CPU s for the seed).
+   spacing of 37.05 ps (457 CPU s for the seed). In the ff_cold 20-seed rerun at 7834e9e
+   (doc/line_mc_seeds_ff_cold.rst) seed 17 ran at band0 and seed 19 at the continue start,
+   both at T/160, where seed 19 read +3.13 ps, and the corner has its figures.
 
 Static error read to about 0.5 ps
    With VCTRL forced, the pump's current ripples by 90 nA over a CKDIV cycle and drifts by

@@ -65,13 +65,19 @@ Since a687384 both mismatch rows read the larger of the worst seed and |mean| + 
 the seeds, taken for each of the eight spacings and for the static error, with the mean
 at each frequency and σ pooled over the two frequencies (deviations from each frequency's
 own mean). With four seeds that is about twice the worst seed. `make line-mc-seeds`
-runs seeds 1 to 20 at each corner and writes `doc/line_mc_seeds.rst` (schematic, at
-dc59fb8, the same figures as at c23d390): there the spacing error reads 3.87 ps at tt
-and 4.82 ps at ss_hot at three sigma (worst seed 2.96 and 3.56 ps), and the static error
-3.76 and 4.41 ps (σ 1.01 and 1.25 ps, worst seed 2.32 and 2.78 ps). Both miss their
-limits at 20 seeds too, and the wrap from P8 to P1 sets the spacing figure. The ff_cold
-run stopped at seed 19, which found no operating point at 3.2 GHz at any of the bench's
-five starts, so ff_cold has no 20-seed figure (pending, and in the design failures). The table above
+runs seeds 1 to 20 at each corner. Its record `doc/line_mc_seeds.rst` (schematic, at
+dc59fb8, the same figures as at c23d390) reads a spacing error of 3.87 ps at tt and
+4.82 ps at ss_hot at three sigma (worst seed 2.96 and 3.56 ps), and a static error of
+3.76 and 4.41 ps (σ 1.01 and 1.25 ps, worst seed 2.32 and 2.78 ps). Its ff_cold run
+stopped at seed 19, which found no operating point at 3.2 GHz. The bench's sixth start
+(continuation in the threshold shifts, in the design failures) found it, and the ff_cold
+rerun at 7834e9e, `doc/line_mc_seeds_ff_cold.rst` (schematic, seeds 1 to 20, four seeds
+of a frequency at a time, 18,103 CPU s), reads a spacing error of 4.71 ps at three sigma
+(worst seed 3.39 ps) and a static error of 4.33 ps (σ 1.14 ps, worst seed 3.13 ps).
+The tt and ss_hot records were not rerun at 7834e9e; there every seed found its
+operating point at the first five starts, which 7834e9e leaves as they were. All three
+corners miss both limits at 20 seeds, and the wrap from P8 to P1 sets the spacing
+figure. The table above
 gives CI's four seeds. The rest of this paragraph describes the worst-seed figures of
 f2ce2dd.
 Spacing error is the largest |spacing − T/8| over the eight spacings P1 to P2, ..., P7 to
@@ -330,7 +336,10 @@ pi, and logic without a corner). `make pd-cp` runs the ten-seed detector-and-pum
 the three corners (about 4,000 CPU s) and writes `doc/pd_cp.rst`, and `make line-mc-seeds`
 runs line_mc at seeds 1 to 20 at the three corners (6,500 to 8,500 CPU s a corner at
 c23d390, and 13,400 to 17,400 s at dc59fb8 with a pi run beside it on eight cores, on six
-cores at once; over two hours of wall time) and writes `doc/line_mc_seeds.rst`. A block's own bench runs with
+cores at once; over two hours of wall time) and writes `doc/line_mc_seeds.rst`;
+`LINE_MC_SEEDS_FLAGS="--corners ff_cold --workers 4 --out doc/line_mc_seeds_ff_cold.rst"`
+runs one corner's seeds four at a time a frequency on eight cores (18,103 CPU s and
+51 minutes at 7834e9e). A block's own bench runs with
 `benches/ngrun CORNER benches/tb_BLOCK.sp`, the crossings with `make crossings`, the
 report of every row at each corner's wire load and at twice it with `make wire-load`
 (about 13 CPU hours, not part of CI; `doc/wire_load.rst`, schematic, loop runs at ba73cab
