@@ -519,7 +519,13 @@ Loop bench timed out at ff_cold in CI
    finished at ff_cold after their 40 minutes (pi slowed by the merged sampler nets, since
    reverted); the line, model and loop benches, unchanged, took 1.6 to 1.7 times the CPU
    of the run of c23d390 at tt. The limits stay at 40 minutes, and the time-outs are under
-   ci-time on the pending list.
+   ci-time on the pending list. In the clean-clone CI run of 0c7f248 the line and model
+   benches also timed out, at two corners each after 30 minutes, and line_mc and pi at
+   all three; 11 to 13 processes shared the eight cores. Run alone afterwards, the line
+   bench at tt stopped part-way at 1.25 ns on ckin at T/80, and its rerun at T/120 took
+   over 14 CPU minutes for one run, where the whole bench took 724 CPU s at c23d390 with
+   the same netlists and bench. Cause: not found (open). The benches' CPU must come down
+   for CI to fit; the limits stay.
 
 Behavioural loop ran to minimum delay
    The first behavioural deck armed its detector at time zero. The first P0 edge then set
