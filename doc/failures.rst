@@ -523,9 +523,10 @@ Loop bench timed out at ff_cold in CI
    benches also timed out, at two corners each after 30 minutes, and line_mc and pi at
    all three; 11 to 13 processes shared the eight cores. Run alone afterwards, the line
    bench at tt stopped part-way at 1.25 ns on ckin at T/80, and its rerun at T/120 took
-   over 14 CPU minutes for one run, where the whole bench took 724 CPU s at c23d390 with
-   the same netlists and bench. Cause: not found (open). The benches' CPU must come down
-   for CI to fit; the limits stay.
+   over 16 CPU minutes for one run before it was stopped, where the whole bench took
+   724 CPU s at c23d390 with the same netlists and bench. The T/80 deck rerun by hand
+   stops at the same time on the same node. Cause: not found (open). The benches' CPU
+   must come down for CI to fit; the limits stay.
 
 Behavioural loop ran to minimum delay
    The first behavioural deck armed its detector at time zero. The first P0 edge then set
