@@ -525,8 +525,12 @@ Loop bench timed out at ff_cold in CI
    bench at tt stopped part-way at 1.25 ns on ckin at T/80, and its rerun at T/120 took
    over 16 CPU minutes for one run before it was stopped, where the whole bench took
    724 CPU s at c23d390 with the same netlists and bench. The T/80 deck rerun by hand
-   stops at the same time on the same node. Cause: not found (open). The benches' CPU
-   must come down for CI to fit; the limits stay.
+   stops at the same time on the same node. Variants of that deck run by hand (transient
+   cut short): reltol 1e-4 ran on to 7.18 ns and then stopped on ckin (203 CPU s);
+   method gear, trtol 1 and xmu 0.4 stopped earlier on ckin, and minbreak 1e-15 or
+   1e-13 at the same 1.25 ns. The stops fall between the input pulse's corners, so they
+   are not breakpoint rounding. Cause: not found (open). The benches' CPU must come down
+   for CI to fit; the limits stay.
 
 Behavioural loop ran to minimum delay
    The first behavioural deck armed its detector at time zero. The first P0 edge then set
