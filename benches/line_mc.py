@@ -315,34 +315,32 @@ def nodeset_lines(voltages, held):
                    if node.lower() not in held)
 
 
-def continuation(folder, place, text, netlist):
+def continuation(folder, place, text, netlist, steps_run):
     """The continue start's operating points, one deck a step of CONTINUATION with the
     shifts scaled, each given the step before's node voltages as nodesets.
 
-    Returns (the last step's nodeset text, CPU s). A step that fails raises MeasureError.
+    Each step's folder name is appended to steps_run as it starts, so a caller can read
+    the log of the step that stopped. Returns the last step's nodeset text; a step that
+    fails raises MeasureError.
     """
     with open(netlist) as handle:
         source = handle.read()
     nodesets = ""
-    seconds = 0.0
     held = held_nodes(text(netlist=netlist))
     for factor in CONTINUATION:
         step = f"{place}_x{factor:g}".replace(".", "p")
+        steps_run.append(step)
         copy = os.path.join(folder, step + ".sp")
         with open(copy, "w") as handle:
             handle.write(scale_shifts(source, factor))
-        before = loop.child_cpu()
-        try:
-            spicerun.run(folder, step, text(netlist=copy, nodesets=nodesets, probe=True))
-        finally:
-            seconds += loop.child_cpu() - before
+        spicerun.run(folder, step, text(netlist=copy, nodesets=nodesets, probe=True))
         try:
             with open(os.path.join(folder, step, "op.raw")) as handle:
                 voltages = operating_point(handle.read())
         except OSError as error:
             raise lm.MeasureError(f"{step}: no operating point written: {error}") from None
         nodesets = nodeset_lines(voltages, held)
-    return nodesets, seconds
+    return nodesets
 
 
 def stopped_at_start(log):
@@ -374,27 +372,25 @@ def simulate(folder, name, text, start=0, netlist=None):
         place = name + (f"_t{STEPS_PER_CYCLE[steps]}" if steps else "") \
             + ("" if start == 0 else f"_{STARTS[start]}")
         before = loop.child_cpu()
+        # the run whose log tells how a failure stopped: a continuation step, or the run
+        logged = []
         try:
             if STARTS[start] == "continue":
-                try:
-                    nodesets, _ = continuation(
-                        folder, place,
-                        lambda **keywords: text(STEPS_PER_CYCLE[steps], "continue", **keywords),
-                        netlist)
-                except lm.MeasureError as error:
-                    # a failed step counts as a failed operating point of this start
-                    os.makedirs(os.path.join(folder, place), exist_ok=True)
-                    with open(os.path.join(folder, place, "run.log"), "w") as handle:
-                        handle.write(f"continuation stopped: {error}\ntransient op failed\n")
-                    raise
+                nodesets = continuation(
+                    folder, place,
+                    lambda **keywords: text(STEPS_PER_CYCLE[steps], "continue", **keywords),
+                    netlist, logged)
                 deck_text = text(STEPS_PER_CYCLE[steps], "continue", nodesets=nodesets)
             else:
                 deck_text = text(STEPS_PER_CYCLE[steps], STARTS[start])
+            logged.append(place)
             spicerun.run(folder, place, deck_text)
         except lm.MeasureError as error:
             seconds += loop.child_cpu() - before
+            if not logged:
+                raise
             try:
-                with open(os.path.join(folder, place, "run.log")) as handle:
+                with open(os.path.join(folder, logged[-1], "run.log")) as handle:
                     at_start = stopped_at_start(handle.read())
             except (OSError, lm.MeasureError):
                 raise error from None
@@ -834,6 +830,7 @@ def frequency_suffix(frequency):
 
 
 def report(result, frequency):
+    """One copy's line of the log."""
     name = NOMINAL if result.seed == NOMINAL else f"seed{result.seed}"
     taken = "" if result.band_read else " as the copy's"
     print(f"line_mc: {name} at {frequency / 1e9:.1f} GHz: band {result.band}{taken}, "
@@ -881,6 +878,8 @@ def main():
     parser.add_argument("--workers", type=int, default=1,
                         help="processes a frequency for the seeds (the record's runs)")
     options = parser.parse_args()
+    if options.workers < 1:
+        parser.error("--workers needs one worker or more")
     if options.corner:
         folder = options.folder or os.path.join(os.environ.get("TMPDIR", "/tmp"), "ramtine-runs",
                                                 "line_mc", options.corner)
@@ -908,7 +907,8 @@ def main():
     print(f"detector_tap_p8d = {int(tap == 'p8d')}")
     sys.stdout.flush()
 
-    # the two frequencies side by side, one process and one ngspice each
+    # the two frequencies side by side, each a process with its own ngspice (and with
+    # --workers, that many more for its seeds)
     with ProcessPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(frequency_runs, folder, vdd, frequency, tap, seeds, options.workers)
                 for frequency in frequencies]

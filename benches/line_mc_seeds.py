@@ -275,6 +275,8 @@ def main():
                         help="bench processes a frequency for the seeds, at each corner")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "line_mc_seeds.rst"))
     options = parser.parse_args()
+    if options.workers < 1:
+        parser.error("--workers needs one worker or more")
     if len(options.seeds) < 2 or len(set(options.seeds)) != len(options.seeds):
         parser.error("--seeds needs two different seeds or more")
     limit = limits()

@@ -466,9 +466,31 @@ def test_continue_start_runs_only_with_a_netlist(monkeypatch, tmp_path):
     assert "80 continue" not in [text for _, text in tried]
 
 
-def continuation_runs(monkeypatch, tmp_path, fail=None):
+# An ngspice ascii raw file of two points, in the layout ngspice 45 writes: node a, a
+# subcircuit node, a device-internal node, a node below ground and a branch current.
+RAW_VARIABLES = (("time", "time"), ("v(a)", "voltage"), ("v(x1.b)", "voltage"),
+                 ("v(x1.m1#dnode)", "voltage"), ("v(c)", "voltage"), ("i(v1)", "current"))
+RAW_POINTS = ((0.0, 1.0, 0.5, 0.25, -0.3, -5e-4), (2e-18, 1.0, 0.4, 0.25, -0.3, -5e-4))
+
+
+def raw_text(points=RAW_POINTS, variables=RAW_VARIABLES):
+    lines = ["Title: divider", "Date: Thu Dec 24 13:51:51  2026", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(variables)}", f"No. Points: {len(points)}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(variables)]
+    lines.append("Values:")
+    for index, point in enumerate(points):
+        lines.append(f" {index}\t{point[0]:.15e}")
+        lines += [f"\t{value:.15e}" if isinstance(value, float) else f"\t{value}"
+                  for value in point[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def continuation_runs(monkeypatch, tmp_path, fail=None, raw=None):
     """spicerun.run whose runs stop at their operating point except at the continue start;
-    it writes the case raw file for each continuation step (the step named fail stops)."""
+    it writes raw (raw_text() unless given) for each continuation step (the step named
+    fail stops)."""
     tried = []
 
     def run(folder, place, text):
@@ -480,9 +502,10 @@ def continuation_runs(monkeypatch, tmp_path, fail=None):
                 target.write(source.read())
             raise lm.MeasureError(f"{place}: ngspice says 'timestep too small'")
         if "_x" in place:
-            with open(os.path.join(CASES, "line_mc_op.raw")) as source, \
-                    open(os.path.join(folder, place, "op.raw"), "w") as target:
-                target.write(source.read())
+            with open(os.path.join(folder, place, "op.raw"), "w") as target:
+                target.write(raw or raw_text())
+            with open(os.path.join(folder, place, "run.log"), "w") as target:
+                target.write("No. of Data Rows : 2\n")
         return "", 0.0
 
     monkeypatch.setattr(line_mc.spicerun, "run", run)
@@ -546,20 +569,28 @@ def test_scale_shifts_garbled_value_fails():
         line_mc.scale_shifts("m1 d g s b nmos delvtrand={sh}\n", 0.5)
 
 
+def test_garbled_raw_of_a_continuation_step_is_not_retried(monkeypatch, tmp_path):
+    netlist = tmp_path / "seed.sp"
+    netlist.write_text("m1 d g s b nmos nfin=2 delvtrand=2.000000e-02\n")
+    garbled = raw_text().replace("\t5.000000000000000e-01", "\t0.5v", 1)
+    tried = continuation_runs(monkeypatch, tmp_path, raw=garbled)
+    with pytest.raises(lm.MeasureError, match="garbled value"):
+        line_mc.simulate(str(tmp_path), "a", continue_text, 0, str(netlist))
+    assert [name for name, _ in tried][-1] == "a_continue_x0p5"
+
+
 def test_operating_point_reads_the_first_point():
-    with open(os.path.join(CASES, "line_mc_op.raw")) as handle:
-        voltages = line_mc.operating_point(handle.read())
+    voltages = line_mc.operating_point(raw_text())
     # the first point's, not the second's (x1.b moved to 0.4 V there)
     assert voltages == {"a": 1.0, "x1.b": pytest.approx(0.5), "c": -0.3}
 
 
 def test_garbled_or_cut_raw_fails():
-    with open(os.path.join(CASES, "line_mc_op_garbled.raw")) as handle:
-        garbled = handle.read()
     with pytest.raises(lm.MeasureError):
-        line_mc.operating_point(garbled)
-    with open(os.path.join(CASES, "line_mc_op.raw")) as handle:
-        good = handle.read()
+        line_mc.operating_point(raw_text().replace("\t5.000000000000000e-01", "\t0.5v", 1))
+    with pytest.raises(lm.MeasureError):
+        line_mc.operating_point(raw_text(points=((0.0, 1.0, float("nan"), 0.2, 0.1, 0.0),)))
+    good = raw_text()
     with pytest.raises(lm.MeasureError):
         line_mc.operating_point(good[:good.index("Values:") + 30])
     with pytest.raises(lm.MeasureError):
