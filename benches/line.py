@@ -2,7 +2,9 @@
 """Band coverage of the delay line over the pump's control window at one corner."""
 
 import os
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import linemeasure  # noqa: E402
@@ -79,8 +81,14 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    low, cpu_low = measure(folder, vdd, BANDS, LOW_FREQUENCY)
-    high, cpu_high = measure(folder, vdd, HIGH_FREQUENCY_BANDS, HIGH_FREQUENCY)
+    # the two frequencies' runs go side by side, so their CPU is read around both
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low_run = pool.submit(measure, folder, vdd, BANDS, LOW_FREQUENCY)
+        high_run = pool.submit(measure, folder, vdd, HIGH_FREQUENCY_BANDS, HIGH_FREQUENCY)
+        low, _ = low_run.result()
+        high, _ = high_run.result()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     for suffix, delays in (("", low), ("_4g0", high)):
         for (band, level), delay in sorted(delays.items()):
@@ -88,7 +96,7 @@ def main():
                 print(f"d_b{band}_{level}{suffix}_ps = {delay * 1e12:.2f}")
     stopped = stopped_levels([(low, LOW_FREQUENCY), (high, HIGH_FREQUENCY)])
     print(f"stopped_levels = {len(stopped)}")
-    print(f"cpu_s = {cpu_low + cpu_high:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
     for band, level, frequency in stopped:
         print(f"line: band {band} at {level} does not pass {frequency / 1e9:.1f} GHz",
               file=sys.stderr)

@@ -85,7 +85,7 @@ SEARCH_RUNS = 4
 # operating point of the low start's deck with every delvtrand scaled by 0.5, then 0.75,
 # 0.9 and 1.0, each step given the one before's node voltages as nodesets, and the run
 # then started with the last step's (the continue start).
-STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 160)
+STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 200)
 STARTS = ("low", "high", "free", "gmin", "band0", "continue")
 CONTINUATION = (0.5, 0.75, 0.9, 1.0)
 
@@ -333,7 +333,8 @@ def continuation(folder, place, text, netlist, steps_run):
         copy = os.path.join(folder, step + ".sp")
         with open(copy, "w") as handle:
             handle.write(scale_shifts(source, factor))
-        spicerun.run(folder, step, text(netlist=copy, nodesets=nodesets, probe=True))
+        spicerun.run(folder, step, text(netlist=copy, nodesets=nodesets, probe=True),
+                     gmin_fallback=False)
         try:
             with open(os.path.join(folder, step, "op.raw")) as handle:
                 voltages = operating_point(handle.read())
@@ -384,7 +385,7 @@ def simulate(folder, name, text, start=0, netlist=None):
             else:
                 deck_text = text(STEPS_PER_CYCLE[steps], STARTS[start])
             logged.append(place)
-            spicerun.run(folder, place, deck_text)
+            spicerun.run(folder, place, deck_text, gmin_fallback=False)
         except lm.MeasureError as error:
             seconds += loop.child_cpu() - before
             if not logged:

@@ -2,8 +2,11 @@
 
 import os
 import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import loopmeasure as lm
+import runcache
 import spicerun
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -28,13 +31,19 @@ LONGEST_CYCLES = 2.0
 
 # ngspice does not recover from a failed Newton step on this core: every shorter retry
 # fails as well, down to 1e-23 s. At T/50 that happens within the first cycles at tt, and
-# at T/80 on the detector's and samplers' regenerating nodes at ff_cold, so a run that
-# stops is repeated once at T/120.
-STEPS_PER_CYCLE = 80
-FINE_STEPS_PER_CYCLE = 120
+# at T/80 on the detector's and samplers' regenerating nodes at ff_cold. At T/80 the line
+# deck at tt, 3.2 GHz, stopped at 1.25 ns every time it was run, and with gmin at 1e-10,
+# the input 1 mV inside the rails, method gear or Sparse 1.3 in place of KLU at 0.6 to 1.9
+# ns; at T/90, T/100 and T/120 it ran 6 ns, and T/120 took 8% more CPU than T/90, since it
+# needs fewer Newton iterations a point (4.5 against 5.0). Runs start at T/120, and a run
+# that stops is repeated once at T/160.
+STEPS_PER_CYCLE = 120
+FINE_STEPS_PER_CYCLE = 160
 
-# Once a run has needed the finer step, later runs in this process start with it.
-_fine_first = False
+# Bands a transient. The whole line's 8 bands at 4 levels took one transient of 46 ns,
+# over the line bench's 30-minute limit when the corners' benches share the cores; two
+# bands a transient run side by side, each with its own START_CYCLES from the DC point.
+CHUNK_BANDS = 2
 
 # Read edges that differ by more than this show a line that does not settle to one
 # delay, which happens when a stage cannot finish its swing within half a period.
@@ -179,6 +188,39 @@ def drop_instances(text, cell, chosen, what, count):
     return "".join(kept)
 
 
+def used_subcircuits(text, top):
+    """text without the subcircuit definitions that top does not reach through its
+    instances (and theirs); what lies outside every definition is kept."""
+    bodies, names, current = {}, [], None
+    outside = []
+    for words, raw in logical_lines(text):
+        if words[:1] == [".subckt"] and len(words) > 1:
+            current = words[1]
+            bodies[current] = [raw]
+            names.append(current)
+        elif current is not None:
+            bodies[current].append(raw)
+            if words[:1] == [".ends"]:
+                current = None
+        else:
+            outside.append(raw)
+    if top not in bodies:
+        raise lm.MeasureError(f"no subcircuit {top}")
+    reached, waiting = set(), [top]
+    while waiting:
+        name = waiting.pop()
+        if name in reached:
+            continue
+        reached.add(name)
+        for words, _ in logical_lines("".join(bodies[name])):
+            if words and words[0].startswith("x"):
+                cells = [word for word in words[1:] if "=" not in word]
+                if cells and cells[-1] in bodies:
+                    waiting.append(cells[-1])
+    return "".join(outside) + "".join("".join(bodies[name]) for name in names
+                                       if name in reached)
+
+
 def circuit():
     """The blocks' netlist and dll_core for the line run, without the pump and without the
     false-lock detector's CKDIV-domain register.
@@ -201,7 +243,9 @@ def circuit():
                              and nets[4] == "vdd", "CKDIV-domain flops", 8)
     core = drop_instances(core, "dll_core", lambda nets, cell: cell == "charge_pump",
                           "pumps", 1)
-    return netlist + "\n" + core
+    # the pump's and the register's definitions go too, so that a deck's text holds only
+    # what it simulates (the run cache's key)
+    return used_subcircuits(netlist + "\n" + core, "dll_core")
 
 
 def deck(title, vdd, period, sources, stop, blocks, steps_per_cycle=STEPS_PER_CYCLE):
@@ -224,8 +268,9 @@ cpad ckin 0 60f
 * and its decoupling would keep it there through the run.
 .ic v(xcore.vreg)={{0.88*vdd}}
 
-* The 1 Gohm shunt lets the core's operating point converge.
-.options method=trap rshunt=1e9
+* The 1 Gohm shunt lets the core's operating point converge; source stepping alone finds it
+* (gmin stepping only when that fails, spicerun.SOURCE_STEPPING).
+.options method=trap rshunt=1e9{spicerun.SOURCE_STEPPING}
 .tran 1e-12 {stop:.6g} 0 {step:.4g}
 .control
 set wr_singlescale
@@ -330,14 +375,20 @@ def simulate(folder, name, texts):
     raise lm.MeasureError(f"{name}: no deck to run")
 
 
+def chunks(bands):
+    """The bands in runs of at most CHUNK_BANDS, in order."""
+    return [bands[index:index + CHUNK_BANDS] for index in range(0, len(bands), CHUNK_BANDS)]
+
+
 def line_table(folder, vdd, bands, fractions, frequency):
     """Delay of each band at each VCTRL level (fractions of vdd) on the corner's dll_core,
-    all in one transient.
+    CHUNK_BANDS bands a transient, the transients side by side and each shared through
+    the run cache.
 
     Returns (rows, cpu_s), rows being (band, vctrl_v, delay_s or None) in the order of
-    bands and fractions.
+    bands and fractions, and cpu_s the CPU seconds of the runs made here (none for a run
+    found in the cache).
     """
-    global _fine_first
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise lm.MeasureError(f"{name} is not set")
@@ -346,21 +397,35 @@ def line_table(folder, vdd, bands, fractions, frequency):
     period = 1.0 / frequency
     levels = [fraction * vdd for fraction in fractions]
     bands = list(bands)
+    schedule(bands, levels, period)
+    blocks = circuit()
+    parts = chunks(bands)
+    # the runs' CPU is read around all of them, since runs side by side finish in any order
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        done = list(pool.map(lambda part: chunk_table(folder, vdd, part, levels, frequency,
+                                                      blocks), parts))
+    found = {}
+    for part_found, _ in done:
+        found.update(part_found)
+    rows = [(band, levels[index], found[(band, index)])
+            for band in bands for index in range(len(levels))]
+    return rows, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+
+def chunk_table(folder, vdd, bands, levels, frequency, blocks):
+    """One transient over bands at every level: ({(band, level index): delay}, CPU s)."""
+    period = 1.0 / frequency
     order, spans, stop = schedule(bands, levels, period)
     tag = f"{frequency / 1e9:.2f}".replace(".", "g")
     name = f"line_{tag}_b" + "".join(str(band) for band in bands)
-
     title = f"Ramtine line delay, bands {' '.join(map(str, bands))}, {frequency / 1e9:.2f} GHz"
     sources = control_sources(vdd, levels, order, spans)
-    steps = (FINE_STEPS_PER_CYCLE,) if _fine_first else (STEPS_PER_CYCLE, FINE_STEPS_PER_CYCLE)
-    blocks = circuit()
-    texts = [deck(title, vdd, period, sources, stop, blocks, step) for step in steps]
-    place, cpu = simulate(folder, name, texts)
-    if place != name:
-        _fine_first = True
+    texts = [deck(title, vdd, period, sources, stop, blocks, step)
+             for step in (STEPS_PER_CYCLE, FINE_STEPS_PER_CYCLE)]
+    place, cpu, reused = runcache.shared(folder, name, texts, simulate)
+    if reused:
+        print(f"line: {place}: the same run from the run cache", file=sys.stderr, flush=True)
     table = lm.read_table(os.path.join(folder, place, "out.txt"), COLUMNS)
     delays = level_delays(tap_edges(table), spans, period)
-    found = dict(zip(order, delays))
-    rows = [(band, levels[index], found[(band, index)])
-            for band in bands for index in range(len(levels))]
-    return rows, cpu
+    return dict(zip(order, delays)), cpu

@@ -164,8 +164,9 @@ closs clkloss 0 1f
 """ + "".join(f"cfld{k} fld{k} 0 1f\n" for k in range(1, 9))
 
 # A 1 Gohm shunt on every node lets the core's operating point converge; without it the op
-# failed at some stop times, since ngspice's stepping depends on them.
-OPTIONS = ".options method=trap rshunt=1e9"
+# failed at some stop times, since ngspice's stepping depends on them. Source stepping alone
+# finds it, and gmin stepping comes only where that fails (spicerun.SOURCE_STEPPING).
+OPTIONS = ".options method=trap rshunt=1e9" + spicerun.SOURCE_STEPPING
 
 
 def deck(title, period, vdd, control_lines, stop, probes, extra="", regulator_ic=True,
@@ -258,10 +259,10 @@ def settled_start(folder, vdd, period, duty, control_levels, held):
         if node not in driven(held))
     text = deck(f"Ramtine closed loop start, operating point, {corner}", period, vdd,
                 controls(vdd, *control_levels), STEP, PROBES, extra=guess, regulator_ic=False,
-                duty=duty, options=OPTIONS + " gminsteps=0 srcsteps=0")
+                duty=duty, options=OPTIONS + " srcsteps=0")
     before = child_cpu()
     try:
-        output, _ = spicerun.run(folder, "loop_op", text)
+        output, _ = spicerun.run(folder, "loop_op", text, gmin_fallback=False)
         fallback = [line for line in output.splitlines()
                     if "stepping" in line.lower() or "transient op" in line.lower()]
         if not fallback:

@@ -6,8 +6,25 @@ import subprocess
 
 import loopmeasure as lm
 
+# A deck whose options carry this finds its operating point by source stepping alone. On
+# the whole core the dynamic and the true gmin stepping both fail before source stepping
+# finds the point, which then took 3,220 Newton iterations (38.6 CPU s) where source
+# stepping alone took 563 (6.9 s) and gave the same node voltages within 20 uV (line deck
+# at tt, 3.2 GHz, by hand). Where source stepping alone fails, run() tries once more with
+# gmin stepping allowed.
+SOURCE_STEPPING = " gminsteps=0"
 
-def run(folder, name, text):
+# What ngspice prints when a transient's operating point fails.
+OPERATING_POINT_FAILED = ("transient op failed", "initial timepoint")
+
+
+def operating_point_failed(log):
+    """True when an ngspice log shows that the operating point failed."""
+    lowered = log.lower()
+    return any(sign in lowered for sign in OPERATING_POINT_FAILED)
+
+
+def run_once(folder, name, text):
     """Write the deck and a single-threaded .spiceinit, run ngspice, and return its log and CPU seconds.
 
     A failure in the log or a non-zero exit raises MeasureError.
@@ -32,3 +49,24 @@ def run(folder, name, text):
     if status:
         raise lm.MeasureError(f"{name}: ngspice exit {status} (see {place}/run.log)")
     return output, seconds
+
+
+def run(folder, name, text, gmin_fallback=True):
+    """run_once; when the deck asks for source stepping alone (SOURCE_STEPPING) and its
+    operating point fails, the deck is run again in the same folder with gmin stepping
+    allowed, the first try's deck and log kept as deck_source.sp and run_source.log.
+    Returns the log of the run that finished and the CPU seconds of both."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        return run_once(folder, name, text)
+    except lm.MeasureError:
+        if not gmin_fallback or SOURCE_STEPPING not in text:
+            raise
+        place = os.path.join(folder, name)
+        with open(os.path.join(place, "run.log")) as log:
+            if not operating_point_failed(log.read()):
+                raise
+        os.replace(os.path.join(place, "run.log"), os.path.join(place, "run_source.log"))
+        os.replace(os.path.join(place, "deck.sp"), os.path.join(place, "deck_source.sp"))
+    output, _ = run_once(folder, name, text.replace(SOURCE_STEPPING, ""))
+    return output, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

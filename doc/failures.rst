@@ -532,6 +532,27 @@ Loop bench timed out at ff_cold in CI
    are not breakpoint rounding. Cause: not found (open). The benches' CPU must come down
    for CI to fit; the limits stay.
 
+   Later variants of the same deck by hand: gmin 1e-10 ran past 1.25 ns and stopped at
+   1.88 ns, the input held 1 mV inside each rail stopped at 1.56 ns, itl4 100 and trtol 50
+   stopped at 1.25 ns with the same count of Newton iterations (so the step is cut by
+   Newton failures, not by the truncation error), Sparse 1.3 in place of KLU stopped at
+   1.25 ns too, and with the receiver's pass gate or the divider left out the run stopped
+   at 0.65 and 1.56 ns. "ckin" is only the first free node ngspice checks, so the name
+   says little. At T/90, T/100 and T/120 the deck ran 6 ns, and T/120 took 8% more CPU
+   than T/90, since it needs fewer Newton iterations a point (4.5 against 5.0). Two
+   things changed in the benches: runs start at T/120 (T/160 after a stop), and the
+   core's operating point is found by source stepping alone, which took 563 Newton
+   iterations where the default took 3,220 (6.9 against 38.6 CPU s a run, the same node
+   voltages within 20 uV), with gmin stepping tried only where source stepping fails.
+   The line table of 8 bands at 4 levels, one 46 ns transient that the line and model
+   benches each ran, is now four transients of two bands side by side, and a run one
+   bench has made is taken from the run cache by the other (the same deck text, included
+   files and simulator). Measured with five benches at tt side by side on the eight
+   cores, line_mc's runs took 117 to 258 CPU s each (about 84 ms a time point of the
+   whole core at T/120), and a pi walk 199 to 238 CPU s (about 25 ms a time point of
+   1,791 equations; 27 ms by hand with the same load), so line_mc and pi each stay
+   several times over their budgets (open, bench-cpu-budget).
+
 Behavioural loop ran to minimum delay
    The first behavioural deck armed its detector at time zero. The first P0 edge then set
    UP and waited a whole period for P8, so the detector paired each P0 edge with the P8

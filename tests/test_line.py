@@ -99,6 +99,13 @@ def bench(monkeypatch, tmp_path, low, high):
         monkeypatch.setenv(name, value)
     runs = {line.LOW_FREQUENCY: (low, 600.0), line.HIGH_FREQUENCY: (high, 80.0)}
     monkeypatch.setattr(line, "measure", lambda folder, vdd, bands, frequency: runs[frequency])
+    # the children's CPU read before and after both runs: 680 s between them
+    readings = iter([100.0, 780.0])
+
+    class Usage:
+        def __init__(self):
+            self.ru_utime = next(readings)
+    monkeypatch.setattr(line.resource, "getrusage", lambda who: Usage())
 
 
 def test_a_stopped_level_at_4ghz_is_counted_not_failed(monkeypatch, tmp_path, capsys):

@@ -362,7 +362,9 @@ def fake_runs(monkeypatch, tmp_path, stops):
     """spicerun.run that stops as stops[place] says ('start' or 'part-way'), else finishes."""
     tried = []
 
-    def run(folder, place, text):
+    def run(folder, place, text, gmin_fallback=True):
+        # line_mc tries its own starts after a failed operating point, not spicerun's
+        assert gmin_fallback is False
         tried.append((place, text))
         os.makedirs(os.path.join(folder, place), exist_ok=True)
         kind = stops.get(place)
@@ -388,63 +390,63 @@ def test_failed_operating_point_starts_high(monkeypatch, tmp_path):
     place, _, start, _ = line_mc.simulate(str(tmp_path), "b",
                                           lambda steps, start: f"{steps} {start}", start)
     assert place == "b_high" and start == 1
-    assert [text for _, text in tried] == ["80 low", "80 high", "80 high"]
+    assert [text for _, text in tried] == ["120 low", "120 high", "120 high"]
 
 
 def test_failed_operating_point_tries_the_other_start_then_a_finer_step(monkeypatch, tmp_path):
     tried = fake_runs(monkeypatch, tmp_path, {"a_high": "start"})
     place, steps, start, _ = line_mc.simulate(str(tmp_path), "a",
                                               lambda steps, start: f"{steps} {start}", 1)
-    assert place == "a" and steps == 80 and start == 0
+    assert place == "a" and steps == 120 and start == 0
     tried = fake_runs(monkeypatch, tmp_path, {"b_high": "start", "b": "start"})
     place, steps, start, _ = line_mc.simulate(str(tmp_path), "b",
                                               lambda steps, start: f"{steps} {start}", 1)
-    assert place == "b_free" and steps == 80 and start == 2
-    assert [text for _, text in tried] == ["80 high", "80 low", "80 free"]
+    assert place == "b_free" and steps == 120 and start == 2
+    assert [text for _, text in tried] == ["120 high", "120 low", "120 free"]
     tried = fake_runs(monkeypatch, tmp_path, {"c_high": "start", "c": "start",
                                               "c_free": "start"})
     place, steps, start, _ = line_mc.simulate(str(tmp_path), "c",
                                               lambda steps, start: f"{steps} {start}", 1)
-    assert place == "c_gmin" and steps == 80 and start == 3
-    assert [text for _, text in tried] == ["80 high", "80 low", "80 free", "80 gmin"]
+    assert place == "c_gmin" and steps == 120 and start == 3
+    assert [text for _, text in tried] == ["120 high", "120 low", "120 free", "120 gmin"]
     tried = fake_runs(monkeypatch, tmp_path, {"d_high": "start", "d": "start",
                                               "d_free": "start", "d_gmin": "start"})
     place, steps, start, _ = line_mc.simulate(str(tmp_path), "d",
                                               lambda steps, start: f"{steps} {start}", 1)
     # the finer step starts from the last start tried
-    assert place == "d_band0" and steps == 80 and start == 4
-    assert [text for _, text in tried] == ["80 high", "80 low", "80 free", "80 gmin",
-                                           "80 band0"]
+    assert place == "d_band0" and steps == 120 and start == 4
+    assert [text for _, text in tried] == ["120 high", "120 low", "120 free", "120 gmin",
+                                           "120 band0"]
     tried = fake_runs(monkeypatch, tmp_path, {"e_high": "start", "e": "start",
                                               "e_free": "start", "e_gmin": "start",
                                               "e_band0": "start"})
     place, steps, start, _ = line_mc.simulate(str(tmp_path), "e",
                                               lambda steps, start: f"{steps} {start}", 1)
     # the finer step starts from the last start tried
-    assert place == "e_t120_band0" and steps == 120 and start == 4
-    assert [text for _, text in tried] == ["80 high", "80 low", "80 free", "80 gmin",
-                                           "80 band0", "120 band0"]
+    assert place == "e_t160_band0" and steps == 160 and start == 4
+    assert [text for _, text in tried] == ["120 high", "120 low", "120 free", "120 gmin",
+                                           "120 band0", "160 band0"]
 
 
 def test_stop_part_way_takes_a_finer_step_for_later_runs(monkeypatch, tmp_path):
     tried = fake_runs(monkeypatch, tmp_path, {"a": "part-way"})
     place, steps, _, _ = line_mc.simulate(str(tmp_path), "a",
                                           lambda steps, start: f"{steps} {start}")
-    assert place == "a_t120" and steps == 120
+    assert place == "a_t160" and steps == 160
     place, steps, _, _ = line_mc.simulate(str(tmp_path), "b",
                                           lambda steps, start: f"{steps} {start}")
-    assert place == "b_t120"
-    assert [text for _, text in tried] == ["80 low", "120 low", "120 low"]
+    assert place == "b_t160"
+    assert [text for _, text in tried] == ["120 low", "160 low", "160 low"]
 
 
 def test_retries_run_out(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, {f"a{step}{start}": "start"
-                                      for step in ("", "_t120", "_t160")
+                                      for step in ("", "_t160", "_t200")
                                       for start in ("", "_high", "_free", "_gmin", "_band0")})
     with pytest.raises(lm.MeasureError):
         line_mc.simulate(str(tmp_path), "a", lambda steps, start: "")
-    fake_runs(monkeypatch, tmp_path, {"b": "part-way", "b_t120": "part-way",
-                                      "b_t160": "part-way"})
+    fake_runs(monkeypatch, tmp_path, {"b": "part-way", "b_t160": "part-way",
+                                      "b_t200": "part-way"})
     with pytest.raises(lm.MeasureError):
         line_mc.simulate(str(tmp_path), "b", lambda steps, start: "")
 
@@ -462,8 +464,8 @@ def test_continue_start_runs_only_with_a_netlist(monkeypatch, tmp_path):
     place, _, start, _ = line_mc.simulate(str(tmp_path), "a",
                                           lambda steps, start: f"{steps} {start}")
     # without a netlist the finer step follows band0
-    assert place == "a_t120_band0" and start == 4
-    assert "80 continue" not in [text for _, text in tried]
+    assert place == "a_t160_band0" and start == 4
+    assert "120 continue" not in [text for _, text in tried]
 
 
 # An ngspice ascii raw file of two points, in the layout ngspice 45 writes: node a, a
@@ -493,7 +495,9 @@ def continuation_runs(monkeypatch, tmp_path, fail=None, raw=None):
     fail stops)."""
     tried = []
 
-    def run(folder, place, text):
+    def run(folder, place, text, gmin_fallback=True):
+        # line_mc tries its own starts after a failed operating point, not spicerun's
+        assert gmin_fallback is False
         tried.append((place, text))
         os.makedirs(os.path.join(folder, place), exist_ok=True)
         if place == fail or "continue" not in place:
@@ -524,7 +528,7 @@ def test_continue_start_scales_the_shifts_and_chains_the_nodesets(monkeypatch, t
     tried = continuation_runs(monkeypatch, tmp_path)
     place, steps, start, _ = line_mc.simulate(str(tmp_path), "a", continue_text, 0,
                                               str(netlist))
-    assert place == "a_continue" and steps == 80 and start == 5
+    assert place == "a_continue" and steps == 120 and start == 5
     steps_run = [(name, text) for name, text in tried if name.startswith("a_continue")]
     assert [name for name, _ in steps_run] == ["a_continue_x0p5", "a_continue_x0p75",
                                                "a_continue_x0p9", "a_continue_x1",
@@ -549,7 +553,7 @@ def test_failed_continuation_step_counts_as_a_failed_start(monkeypatch, tmp_path
     place, steps, start, _ = line_mc.simulate(str(tmp_path), "a", continue_text, 0,
                                               str(netlist))
     # the finer step starts from the continue start, which now runs through
-    assert place == "a_t120_continue" and steps == 120 and start == 5
+    assert place == "a_t160_continue" and steps == 160 and start == 5
     assert "a_continue" not in [name for name, _ in tried]
 
 

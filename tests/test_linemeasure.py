@@ -359,18 +359,23 @@ def test_the_fine_deck_has_the_finer_step(monkeypatch):
     assert f".tran 1e-12 1e-09 0 {T / line.FINE_STEPS_PER_CYCLE:.4g}" in fine
 
 
-def fake_table(monkeypatch, decks, first_fine, delays=None):
-    """line_table with ngspice and the waveform left out: each run is recorded in decks,
-    the first one stops at T/80 when first_fine is set, and every level reads delays
-    (a function of the span's position) or 100 ps."""
+def fake_table(monkeypatch, decks, delays=None):
+    """line_table with ngspice, the run cache and the waveform left out: each run is
+    recorded in decks, and every level reads delays (a function of the span's position
+    in its run) or 100 ps."""
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
 
     def fake_simulate(folder, name, texts):
         decks.append((name, texts))
-        return (f"{name}_fine1" if first_fine and len(decks) == 1 else name), 0.0
+        return name, 0.0
+
+    def fake_shared(place, name, texts, run):
+        finished, seconds = run(place, name, texts)
+        return finished, seconds, False
 
     monkeypatch.setattr(line, "simulate", fake_simulate)
+    monkeypatch.setattr(line.runcache, "shared", fake_shared)
     monkeypatch.setattr(line, "circuit", lambda: "* blocks\n")
     monkeypatch.setattr(line.lm, "read_table", lambda path, columns: {})
     monkeypatch.setattr(line, "tap_edges", lambda table: [])
@@ -378,30 +383,44 @@ def fake_table(monkeypatch, decks, first_fine, delays=None):
         delays(position) if delays else 1e-10 for position in range(len(spans))])
 
 
-def test_all_bands_run_in_one_deck(monkeypatch, tmp_path):
-    monkeypatch.setattr(line, "_fine_first", False)
+def test_bands_run_two_a_deck(monkeypatch, tmp_path):
     decks = []
-    # the run reads levels fastest first: 0.45, then 0.3, in each band
-    fake_table(monkeypatch, decks, False, delays=lambda position: (200 + position) * 1e-12)
+    # each run reads levels fastest first: 0.45, then 0.3, in each band
+    fake_table(monkeypatch, decks, delays=lambda position: (200 + position) * 1e-12)
     rows, _ = line.line_table(str(tmp_path), 0.7, [5, 2, 7], [3 / 7, 9 / 14], 3.2e9)
-    assert len(decks) == 1
-    name, texts = decks[0]
-    assert name == "line_3g20_b527"
+    assert sorted(name for name, _ in decks) == ["line_3g20_b52", "line_3g20_b7"]
+    texts = dict(decks)["line_3g20_b52"]
     assert "vband0 band0 0 pwl(" in texts[0] and "vforce xcore.vctrl 0 pwl(" in texts[0]
     assert [(band, round(vctrl, 4), round(delay * 1e12)) for band, vctrl, delay in rows] == [
         (5, 0.3, 201), (5, 0.45, 200), (2, 0.3, 203), (2, 0.45, 202),
-        (7, 0.3, 205), (7, 0.45, 204)]
+        (7, 0.3, 201), (7, 0.45, 200)]
 
 
-def test_runs_after_a_fine_run_start_fine(monkeypatch, tmp_path):
-    monkeypatch.setattr(line, "_fine_first", False)
+def test_every_run_has_its_finer_retry(monkeypatch, tmp_path):
     decks = []
-    fake_table(monkeypatch, decks, True)
-    line.line_table(str(tmp_path), 0.7, [0, 1, 2], [3 / 7, 9 / 14], 3.2e9)
+    fake_table(monkeypatch, decks)
     rows, _ = line.line_table(str(tmp_path), 0.7, [7], [3 / 7, 9 / 14], 4.0e9)
-    assert [len(texts) for _, texts in decks] == [2, 1]
-    assert f"0 {250e-12 / line.FINE_STEPS_PER_CYCLE:.4g}\n" in decks[1][1][0]
+    [(_, texts)] = decks
+    assert f"0 {250e-12 / line.STEPS_PER_CYCLE:.4g}\n" in texts[0]
+    assert f"0 {250e-12 / line.FINE_STEPS_PER_CYCLE:.4g}\n" in texts[1]
     assert len(rows) == 2
+
+
+def test_chunks_keep_the_band_order():
+    assert line.chunks([0, 1, 2, 3, 4]) == [[0, 1], [2, 3], [4]]
+    assert line.chunks([7]) == [[7]]
+
+
+def test_used_subcircuits_keeps_what_the_top_reaches():
+    text = ("* head\n.subckt top a\nxa a mid\n+ p=2\nxb a leaf\n.ends top\n"
+            ".subckt mid a\nxc a leaf\n.ends mid\n.subckt leaf a\nr1 a 0 1\n.ends leaf\n"
+            ".subckt unused a\nxd a leaf\n.ends unused\nvdd a 0 1\n")
+    kept = line.used_subcircuits(text, "top")
+    assert ".subckt unused" not in kept
+    assert all(f".subckt {name} " in kept for name in ("top", "mid", "leaf"))
+    assert kept.startswith("* head\n") and "vdd a 0 1\n" in kept
+    with pytest.raises(line.lm.MeasureError):
+        line.used_subcircuits(text, "nosuch")
 
 
 # netlist of the line run
@@ -436,8 +455,9 @@ def test_the_line_run_leaves_out_the_pump_and_the_ckdiv_register(tmp_path, monke
     assert "xpump" not in instances(text, "dll_core")
     assert instances(text, "dll_core") == ["xregulator", "xreceiver", "xdivider", "xline",
                                            "xdetector", "xfalselock", "xinterp"]
-    # the pump's own subcircuit stays defined, and so does every tap's sampler
-    assert ".subckt charge_pump " in text
+    # the pump's own subcircuit goes too, so that a change to it leaves the deck alone;
+    # every tap's sampler stays
+    assert ".subckt charge_pump " not in text and ".subckt delay_line " in text
     assert text.count("false_lock_detector_sampler\n") >= 8
 
 

@@ -153,8 +153,14 @@ whole run is in `signoff/pending` under ci-time. Benches over budget stand in
 | ripple (not built) | 1,200 | | | |
 | noise (not built) | 300 | | | |
 
-The line bench's runs at T/80 stop on their time step at ff_cold and are repeated at
-T/120, and line_mc's at ff_cold go on to T/160. The model's own sweep (81 inputs on the 10 MHz grid, and
+The core's runs start at T/120 and go on to T/160 after a stop on the time step (line_mc
+and pi to T/200): on this machine runs at T/80 stopped within the first nanoseconds, and
+T/120 costs about 8% more CPU than T/90 (see the design failures). The core's operating
+point is found by source stepping alone, with gmin stepping only where that fails. The
+line table (8 bands at 4 levels at 3.2 GHz) runs as four transients of two bands side by
+side, and the line and model benches of one build share them through the run cache
+(`benches/runcache.py`, under `build/run_cache`): a run with the same deck text, included
+files and simulator is made once and copied. The model's own sweep (81 inputs on the 10 MHz grid, and
 the lock runs from reset) takes about 20 CPU seconds. The loop's time limit is 50 minutes and line_mc's and pi's 40.
 The loop at ff_cold passed 30 minutes in the clean-clone CI run of a687384, with the pi
 bench sharing the machine.
