@@ -153,6 +153,20 @@ whole run is in `signoff/pending` under ci-time. Benches over budget stand in
 | ripple (not built) | 1,200 | | | |
 | noise (not built) | 300 | | | |
 
+On the machine CI runs on now (eight AMD EPYC cores at 2.0 GHz, 8 MB of shared cache)
+the same work takes about twice the CPU of the table above, and eight runs side by side
+each take 1.6 times the CPU of one run alone. In the clean-clone CI run of 0b276aa (red on
+time-outs; the run was stopped by hand while its pi fault ran at ff_cold) the line bench took 1765, 1688 and 1905 CPU s at
+tt, ss_hot and ff_cold, and the model bench 967, 1006 and 1008 CPU s with the line table
+from the run cache; the loop (50 minutes), line_mc and pi (40 minutes) had not finished at
+any corner when their time limits ran out, so their rows had no value there. In its fault
+runs the loop-capacitor fault's model bench took 754, 797 and 836 CPU s (line table from
+the run cache) and read 93.7 and 109.1 MHz at 3.2 GHz at tt and ss_hot, and the
+interpolator fault's pi bench read monotonic = 0 at tt and ss_hot in 3111 and 3017 CPU s.
+Run at tt
+with signoff sim, five benches side by side, at 2a00eae's time steps: loop 1968, line_mc
+4321 and pi 3819 CPU s. All of this is in `signoff/pending` (ci-time, bench-cpu-budget).
+
 The core's runs start at T/120 and go on to T/160 after a stop on the time step (line_mc
 and pi to T/200): on this machine runs at T/80 stopped within the first nanoseconds, and
 T/120 costs about 8% more CPU than T/90 (see the design failures). The core's operating
