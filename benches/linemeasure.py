@@ -2,11 +2,9 @@
 
 import os
 import resource
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import loopmeasure as lm
-import runcache
 import spicerun
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -188,39 +186,6 @@ def drop_instances(text, cell, chosen, what, count):
     return "".join(kept)
 
 
-def used_subcircuits(text, top):
-    """text without the subcircuit definitions that top does not reach through its
-    instances (and theirs); what lies outside every definition is kept."""
-    bodies, names, current = {}, [], None
-    outside = []
-    for words, raw in logical_lines(text):
-        if words[:1] == [".subckt"] and len(words) > 1:
-            current = words[1]
-            bodies[current] = [raw]
-            names.append(current)
-        elif current is not None:
-            bodies[current].append(raw)
-            if words[:1] == [".ends"]:
-                current = None
-        else:
-            outside.append(raw)
-    if top not in bodies:
-        raise lm.MeasureError(f"no subcircuit {top}")
-    reached, waiting = set(), [top]
-    while waiting:
-        name = waiting.pop()
-        if name in reached:
-            continue
-        reached.add(name)
-        for words, _ in logical_lines("".join(bodies[name])):
-            if words and words[0].startswith("x"):
-                cells = [word for word in words[1:] if "=" not in word]
-                if cells and cells[-1] in bodies:
-                    waiting.append(cells[-1])
-    return "".join(outside) + "".join("".join(bodies[name]) for name in names
-                                       if name in reached)
-
-
 def circuit():
     """The blocks' netlist and dll_core for the line run, without the pump and without the
     false-lock detector's CKDIV-domain register.
@@ -243,9 +208,7 @@ def circuit():
                              and nets[4] == "vdd", "CKDIV-domain flops", 8)
     core = drop_instances(core, "dll_core", lambda nets, cell: cell == "charge_pump",
                           "pumps", 1)
-    # the pump's and the register's definitions go too, so that a deck's text holds only
-    # what it simulates (the run cache's key)
-    return used_subcircuits(netlist + "\n" + core, "dll_core")
+    return netlist + "\n" + core
 
 
 def deck(title, vdd, period, sources, stop, blocks, steps_per_cycle=STEPS_PER_CYCLE):
@@ -382,12 +345,10 @@ def chunks(bands):
 
 def line_table(folder, vdd, bands, fractions, frequency):
     """Delay of each band at each VCTRL level (fractions of vdd) on the corner's dll_core,
-    CHUNK_BANDS bands a transient, the transients side by side and each shared through
-    the run cache.
+    CHUNK_BANDS bands a transient, the transients side by side.
 
     Returns (rows, cpu_s), rows being (band, vctrl_v, delay_s or None) in the order of
-    bands and fractions, and cpu_s the CPU seconds of the runs made here (none for a run
-    found in the cache).
+    bands and fractions.
     """
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
@@ -423,9 +384,7 @@ def chunk_table(folder, vdd, bands, levels, frequency, blocks):
     sources = control_sources(vdd, levels, order, spans)
     texts = [deck(title, vdd, period, sources, stop, blocks, step)
              for step in (STEPS_PER_CYCLE, FINE_STEPS_PER_CYCLE)]
-    place, cpu, reused = runcache.shared(folder, name, texts, simulate)
-    if reused:
-        print(f"line: {place}: the same run from the run cache", file=sys.stderr, flush=True)
+    place, cpu = simulate(folder, name, texts)
     table = lm.read_table(os.path.join(folder, place, "out.txt"), COLUMNS)
     delays = level_delays(tap_edges(table), spans, period)
     return dict(zip(order, delays)), cpu

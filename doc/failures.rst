@@ -545,9 +545,10 @@ Loop bench timed out at ff_cold in CI
    iterations where the default took 3,220 (6.9 against 38.6 CPU s a run, the same node
    voltages within 20 uV), with gmin stepping tried only where source stepping fails.
    The line table of 8 bands at 4 levels, one 46 ns transient that the line and model
-   benches each ran, is now four transients of two bands side by side, and a run one
-   bench has made is taken from the run cache by the other (the same deck text, included
-   files and simulator). Measured with five benches at tt side by side on the eight
+   benches each run, is now four transients of two bands side by side (7.5 minutes at
+   tt, where the one transient had not finished after 17). A run cache that let the model
+   bench copy the line bench's identical runs was tried (2a00eae) and removed, since a
+   figure must come from the bench's own simulation of its corner. Measured with five benches at tt side by side on the eight
    cores, line_mc's runs took 117 to 258 CPU s each (about 84 ms a time point of the
    whole core at T/120), and a pi walk 199 to 238 CPU s (about 25 ms a time point of
    1,791 equations; 27 ms by hand with the same load), so line_mc and pi each stay

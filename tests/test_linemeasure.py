@@ -360,7 +360,7 @@ def test_the_fine_deck_has_the_finer_step(monkeypatch):
 
 
 def fake_table(monkeypatch, decks, delays=None):
-    """line_table with ngspice, the run cache and the waveform left out: each run is
+    """line_table with ngspice and the waveform left out: each run is
     recorded in decks, and every level reads delays (a function of the span's position
     in its run) or 100 ps."""
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
@@ -370,12 +370,7 @@ def fake_table(monkeypatch, decks, delays=None):
         decks.append((name, texts))
         return name, 0.0
 
-    def fake_shared(place, name, texts, run):
-        finished, seconds = run(place, name, texts)
-        return finished, seconds, False
-
     monkeypatch.setattr(line, "simulate", fake_simulate)
-    monkeypatch.setattr(line.runcache, "shared", fake_shared)
     monkeypatch.setattr(line, "circuit", lambda: "* blocks\n")
     monkeypatch.setattr(line.lm, "read_table", lambda path, columns: {})
     monkeypatch.setattr(line, "tap_edges", lambda table: [])
@@ -411,18 +406,6 @@ def test_chunks_keep_the_band_order():
     assert line.chunks([7]) == [[7]]
 
 
-def test_used_subcircuits_keeps_what_the_top_reaches():
-    text = ("* head\n.subckt top a\nxa a mid\n+ p=2\nxb a leaf\n.ends top\n"
-            ".subckt mid a\nxc a leaf\n.ends mid\n.subckt leaf a\nr1 a 0 1\n.ends leaf\n"
-            ".subckt unused a\nxd a leaf\n.ends unused\nvdd a 0 1\n")
-    kept = line.used_subcircuits(text, "top")
-    assert ".subckt unused" not in kept
-    assert all(f".subckt {name} " in kept for name in ("top", "mid", "leaf"))
-    assert kept.startswith("* head\n") and "vdd a 0 1\n" in kept
-    with pytest.raises(line.lm.MeasureError):
-        line.used_subcircuits(text, "nosuch")
-
-
 # netlist of the line run
 def blocks_netlist(tmp_path, monkeypatch, text=None):
     if text is None:
@@ -455,9 +438,8 @@ def test_the_line_run_leaves_out_the_pump_and_the_ckdiv_register(tmp_path, monke
     assert "xpump" not in instances(text, "dll_core")
     assert instances(text, "dll_core") == ["xregulator", "xreceiver", "xdivider", "xline",
                                            "xdetector", "xfalselock", "xinterp"]
-    # the pump's own subcircuit goes too, so that a change to it leaves the deck alone;
-    # every tap's sampler stays
-    assert ".subckt charge_pump " not in text and ".subckt delay_line " in text
+    # the pump's own subcircuit stays defined, and so does every tap's sampler
+    assert ".subckt charge_pump " in text
     assert text.count("false_lock_detector_sampler\n") >= 8
 
 

@@ -157,11 +157,12 @@ On the machine CI runs on now (eight AMD EPYC cores at 2.0 GHz, 8 MB of shared c
 the same work takes about twice the CPU of the table above, and eight runs side by side
 each take 1.6 times the CPU of one run alone. In the clean-clone CI run of 0b276aa (red on
 time-outs; the run was stopped by hand while its pi fault ran at ff_cold) the line bench took 1765, 1688 and 1905 CPU s at
-tt, ss_hot and ff_cold, and the model bench 967, 1006 and 1008 CPU s with the line table
-from the run cache; the loop (50 minutes), line_mc and pi (40 minutes) had not finished at
+tt, ss_hot and ff_cold, and the model bench 967, 1006 and 1008 CPU s without its line
+table, which it then took from the line bench's runs through a run cache since removed
+(a result shared between benches is not the bench's own simulation); the loop (50 minutes), line_mc and pi (40 minutes) had not finished at
 any corner when their time limits ran out, so their rows had no value there. In its fault
-runs the loop-capacitor fault's model bench took 754, 797 and 836 CPU s (line table from
-the run cache) and read 93.7 and 109.1 MHz at 3.2 GHz at tt and ss_hot, and the
+runs the loop-capacitor fault's model bench took 754, 797 and 836 CPU s (line table
+shared, as above) and read 93.7 and 109.1 MHz at 3.2 GHz at tt and ss_hot, and the
 interpolator fault's pi bench read monotonic = 0 at tt and ss_hot in 3111 and 3017 CPU s.
 Run at tt
 with signoff sim, five benches side by side, at 2a00eae's time steps: loop 1968, line_mc
@@ -172,9 +173,8 @@ and pi to T/200): on this machine runs at T/80 stopped within the first nanoseco
 T/120 costs about 8% more CPU than T/90 (see the design failures). The core's operating
 point is found by source stepping alone, with gmin stepping only where that fails. The
 line table (8 bands at 4 levels at 3.2 GHz) runs as four transients of two bands side by
-side, and the line and model benches of one build share them through the run cache
-(`benches/runcache.py`, under `build/run_cache`): a run with the same deck text, included
-files and simulator is made once and copied. The model's own sweep (81 inputs on the 10 MHz grid, and
+side, in the line bench and again in the model bench, each on its own corner's files.
+The model's own sweep (81 inputs on the 10 MHz grid, and
 the lock runs from reset) takes about 20 CPU seconds. The loop's time limit is 50 minutes and line_mc's and pi's 40.
 The loop at ff_cold passed 30 minutes in the clean-clone CI run of a687384, with the pi
 bench sharing the machine.
