@@ -226,7 +226,7 @@ cpad ckin 0 60f
 {reference}{pumpstart.latch_nodesets("xcore.xpump", vdd)}{nodesets}
 * Gmin stepping mostly fails on this core and takes about 17 CPU s to give up, so source
 * stepping goes first except at the gmin and band0 starts.
-.options method=trap rshunt=1e9{"" if start in ("gmin", "band0") else " gminsteps=0"}
+.options method=trap rshunt=1e9{"" if start in ("gmin", "band0") else spicerun.SOURCE_STEPPING}
 {analysis}
 .end
 """
