@@ -162,8 +162,9 @@ table, which it then took from the line bench's runs through a run cache since r
 (a result shared between benches is not the bench's own simulation); the loop (50 minutes), line_mc and pi (40 minutes) had not finished at
 any corner when their time limits ran out, so their rows had no value there. In its fault
 runs the loop-capacitor fault's model bench took 754, 797 and 836 CPU s (line table
-shared, as above) and read 93.7 and 109.1 MHz at 3.2 GHz at tt and ss_hot, and the
-interpolator fault's pi bench read monotonic = 0 at tt and ss_hot in 3111 and 3017 CPU s.
+shared, as above) and read a bandwidth of 93.7 and 109.1 MHz at 3.2 GHz at tt and ss_hot
+(model, on the schematic's characterisation), and the interpolator fault's pi bench read
+monotonic = 0 at tt and ss_hot in 3111 and 3017 CPU s (schematic).
 Run at tt
 with signoff sim, five benches side by side, at 2a00eae's time steps: loop 1968, line_mc
 4321 and pi 3819 CPU s. All of this is in `signoff/pending` (ci-time, bench-cpu-budget).
