@@ -167,7 +167,8 @@ shared, as above) and read a bandwidth of 93.7 and 109.1 MHz at 3.2 GHz at tt an
 monotonic = 0 at tt and ss_hot in 3111 and 3017 CPU s (schematic).
 Run at tt
 with signoff sim, five benches side by side, at 2a00eae's time steps: loop 1968, line_mc
-4321 and pi 3819 CPU s. All of this is in `signoff/pending` (ci-time, bench-cpu-budget).
+4321 and pi 3819 CPU s. The model bench, running its own line table again, took 2024 CPU s
+at tt at 817a470 (signoff sim, alone, 9.5 minutes). All of this is in `signoff/pending` (ci-time, bench-cpu-budget).
 
 The core's runs start at T/120 and go on to T/160 after a stop on the time step (line_mc
 and pi to T/200): on this machine runs at T/80 stopped within the first nanoseconds, and
