@@ -439,7 +439,7 @@ closs clkloss 0 {{1f*cap_scale}}
 chi vhi 0 {{1f*cap_scale}}
 clo vlo 0 {{1f*cap_scale}}
 
-.options method=trap
+.options{spicerun.SOLVER} method=trap
 .control
 tran {step:g} {plan.stop:.6e} 0 {step:g}
 {wrdata(DETECTOR_COLUMNS)}.endc
@@ -635,7 +635,7 @@ vdd vdd 0 {vdd:.6g}
 * current step into VCTRL, which floats on the pump while PRESET is low
 {current}.ic v(vctrl)={start:.6f}
 {reference}
-.options method=trap
+.options{spicerun.SOLVER} method=trap
 .control
 tran {step:g} {stop:.6e} 0 {step:g}
 {wrdata(["v(vctrl)"])}.endc
@@ -799,7 +799,7 @@ vdd vdd 0 {vdd:.6g}
 {controls}
 * VCTRL held on a staircase
 {pwl_text("vhold", "vctrl", points)}{reference}
-.options method=trap
+.options{spicerun.SOLVER} method=trap
 .control
 tran {step:g} {stop:.6e} 0 {step:g}
 {wrdata(COMPARATOR_COLUMNS + list(probes))}.endc
@@ -967,7 +967,7 @@ xfld ps ckdiv {ports} {fld} vdd vreg 0 false_lock_detector
 .nodeset {" ".join(f"v(xfld.q{tap})=0.05" for tap in range(1, 9))}
 .nodeset {" ".join(f"v(xfld.qb{tap})={vreg - 0.05:.4f}" for tap in range(1, 9))}
 
-.options method=trap
+.options{spicerun.SOLVER} method=trap
 .control
 tran {STEP:g} {stop:.6e} 0 {STEP:g}
 {wrdata(SAMPLER_COLUMNS)}.endc
@@ -1195,7 +1195,7 @@ vdd vdd 0 {vdd:.6g}
 {pump_controls(vdd, period)}
 vhold vctrl 0 {levels[0]:.6g}
 {reference}
-.options method=trap
+.options{spicerun.SOLVER} method=trap
 .control
 {points}.endc
 .end
@@ -1292,7 +1292,7 @@ vctrl vctrl 0 {vctrl:.6f}
 
 {"".join(copies)}
 * VREG starts at its target; the unloaded regulator sits high and its 300 pF would hold that
-.options method=trap rshunt=1e9
+.options{spicerun.SOLVER} method=trap rshunt=1e9
 .control
 tran {STEP:g} {stop:.6e} 0 {STEP:g}
 {wrdata(SUPPLY_COLUMNS)}.endc
@@ -1366,7 +1366,7 @@ xlock vdd enon slow vlock 0 regulator
 rload vreg 0 {load:.6g}
 rlock vlock 0 {load:.6g}
 
-.options method=trap
+.options{spicerun.SOLVER} method=trap
 .control
 tran {step:g} {REGULATOR_STOP:.6e} 0 {step:g}
 {wrdata(["v(vreg)", "v(vlock)", "v(en)"])}.endc

@@ -138,10 +138,10 @@ def detector_tap(netlist):
 
 def seed_netlist(source, seed):
     """The blocks and dll_core with the seed's mismatch (none for NOMINAL), less the
-    false-lock detector's CKDIV-domain register.
+    false-lock detector's CKDIV-domain register and its samplers' StrongARMs and latches.
 
-    The register's flops take their draws, so every other device keeps its value; they
-    sit on VDD behind the samplers and load no tap (see linemeasure.circuit).
+    The left-out devices take their draws, so every other device keeps its value; they
+    load no tap (see linemeasure.circuit).
     """
     if seed == NOMINAL:
         text, values = mismatch.write(source, 1, ["dll_core"], keep=lambda path: False)
@@ -151,7 +151,7 @@ def seed_netlist(source, seed):
         text, "false_lock_detector_dll_core_xfalselock",
         lambda nets, cell: cell.startswith("false_lock_detector_flop") and nets[4] == "vdd",
         "CKDIV-domain flops", 8)
-    return text, values
+    return linemeasure.sampler_inputs(text), values
 
 
 def pump_cell(text):
@@ -226,7 +226,7 @@ cpad ckin 0 60f
 {reference}{pumpstart.latch_nodesets("xcore.xpump", vdd)}{nodesets}
 * Gmin stepping mostly fails on this core and takes about 17 CPU s to give up, so source
 * stepping goes first except at the gmin and band0 starts.
-.options method=trap rshunt=1e9{"" if start in ("gmin", "band0") else spicerun.SOURCE_STEPPING}
+.options{spicerun.SOLVER} method=trap rshunt=1e9{"" if start in ("gmin", "band0") else spicerun.SOURCE_STEPPING}
 {analysis}
 .end
 """

@@ -56,6 +56,11 @@ COLUMNS = ["time"] + [f"v(xcore.{tap})" for tap in TAPS] + ["v(xcore.vreg)"]
 
 PI_CODE = {"SELE0": 1, "SELO0": 1}
 
+# Lines the line runs leave out of a false-lock sampler (its StrongARM and latch, after the
+# tap's inverter chain) and of the phase detector (all but its two input buffers).
+SAMPLER_DECISION_DEVICES = 19
+DETECTOR_LOGIC_LINES = 71
+
 CORE = """xcore ckin cksamp ckdiv en preset fastsel band0 band1 band2 regen regfast
 + sele0 sele1 sele2 sele3 selo0 selo1 selo2 selo3
 + w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16
@@ -186,13 +191,103 @@ def drop_instances(text, cell, chosen, what, count):
     return "".join(kept)
 
 
-def circuit():
-    """The blocks' netlist and dll_core for the line run, without the pump and without the
-    false-lock detector's CKDIV-domain register.
+def device_lines(text, cells):
+    """Device and instance lines of every subcircuit whose name cells(name) accepts:
+    {name: (ports, [(words, raw)])}, words in lower case with the inline comment left out."""
+    found = {}
+    current = None
+    for words, raw in logical_lines(text):
+        if words[:1] == [".subckt"] and len(words) > 1:
+            current = words[1] if cells(words[1]) else None
+            if current is not None:
+                found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[:1] == [".ends"]:
+            current = None
+        elif current is not None and words and words[0][0] in "nx":
+            found[current][1].append((words, raw))
+    return found
 
-    VCTRL is forced, and neither part has a device on a tap or on VREG. Left out, they
-    take a third off the run's CPU time and move no delay by more than 0.001 ps (tt,
-    bands 0 and 1, every level).
+
+def inverter_chain(ports, lines):
+    """Device lines of the CMOS inverters reached from the first port through inverters:
+    an N and a P device with their gates on a reached net and one drain of their own,
+    which is reached in turn. Other devices gated by a reached net are not kept."""
+    devices = [(words, raw) for words, raw in lines if words[0][0] == "n" and len(words) > 5]
+    kept = []
+    reached = [ports[0]]
+    for net in reached:
+        drains = {}
+        for words, raw in devices:
+            if words[2] == net and words[1] not in reached:
+                drains.setdefault(words[1], []).append((words, raw))
+        for drain, pair in drains.items():
+            if sorted(words[5][0] for words, _ in pair) == ["n", "p"]:
+                kept += [raw for _, raw in pair]
+                reached.append(drain)
+    return kept
+
+
+def keep_lines(text, cells, keep, what, dropped_each):
+    """text with the device and instance lines of every subcircuit cells(name) accepts
+    left out where keep(ports, lines) did not list them. Each such subcircuit must lose
+    exactly dropped_each lines, and one subcircuit at least must be found."""
+    found = device_lines(text, cells)
+    if not found:
+        raise lm.MeasureError(f"no subcircuit holds {what}")
+    kept_lines = {}
+    for name, (ports, lines) in found.items():
+        kept = keep(ports, lines)
+        chosen = [any(raw is line for line in kept) for _, raw in lines]
+        if chosen.count(False) != dropped_each:
+            raise lm.MeasureError(f"{name} holds {chosen.count(False)} lines of {what}, "
+                                  f"not {dropped_each}")
+        kept_lines[name] = chosen
+    result = []
+    current = None
+    index = 0
+    for words, raw in logical_lines(text):
+        if words[:1] == [".subckt"] and len(words) > 1:
+            current = words[1] if words[1] in found else None
+            index = 0
+        elif words[:1] == [".ends"]:
+            current = None
+        elif current is not None and words and words[0][0] in "nx":
+            index += 1
+            if not kept_lines[current][index - 1]:
+                continue
+        result.append(raw)
+    return "".join(result)
+
+
+def detector_inputs(text):
+    """text with the phase detector cut to its two input buffers, all of it that P0 and
+    P8D see; its flops, arming and missing-edge detector go (they drive only the pump)."""
+    def buffers(ports, lines):
+        return [raw for words, raw in lines if words[0][0] == "x"
+                and [word for word in words if "=" not in word][-1] == "phase_detector_input"]
+
+    return keep_lines(text, lambda name: name == "phase_detector", buffers,
+                      "detector logic", DETECTOR_LOGIC_LINES)
+
+
+def sampler_inputs(text):
+    """text with each false-lock sampler cut to the inverter chain from its tap, which is
+    all of it that loads the tap; the StrongARM and latch after it go."""
+    return keep_lines(text, lambda name: name.startswith("false_lock_detector_sampler"),
+                      inverter_chain, "StrongARM and latch devices", SAMPLER_DECISION_DEVICES)
+
+
+def circuit():
+    """The blocks' netlist and dll_core for the line run: without the pump and the
+    false-lock detector's CKDIV-domain register, with the phase detector cut to its input
+    buffers and each false-lock sampler to its tap's inverter chain.
+
+    VCTRL is forced. The pump and the register have no device on a tap or on VREG; left
+    out, they take a third off the run's CPU time and move no delay by more than 0.001 ps
+    (tt, bands 0 and 1, every level). The detector's logic sits on VDD behind its input
+    buffers and drives only the pump. The samplers' StrongARMs and latches sit on VREG
+    behind the inverter chains, and fire only on the gated clock edges, once a CKDIV
+    period at most.
     """
     try:
         with open(os.environ["SIGNOFF_NETLIST"]) as handle:
@@ -206,6 +301,7 @@ def circuit():
     netlist = drop_instances(netlist, "false_lock_detector",
                              lambda nets, cell: cell == "false_lock_detector_flop"
                              and nets[4] == "vdd", "CKDIV-domain flops", 8)
+    netlist = sampler_inputs(detector_inputs(netlist))
     core = drop_instances(core, "dll_core", lambda nets, cell: cell == "charge_pump",
                           "pumps", 1)
     return netlist + "\n" + core
@@ -233,7 +329,7 @@ cpad ckin 0 60f
 
 * The 1 Gohm shunt lets the core's operating point converge; source stepping alone finds it
 * (gmin stepping only when that fails, spicerun.SOURCE_STEPPING).
-.options method=trap rshunt=1e9{spicerun.SOURCE_STEPPING}
+.options{spicerun.SOLVER} method=trap rshunt=1e9{spicerun.SOURCE_STEPPING}
 .tran 1e-12 {stop:.6g} 0 {step:.4g}
 .control
 set wr_singlescale

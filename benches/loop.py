@@ -50,7 +50,7 @@ RAMP_STEPS = (STEP, 1e-12)
 # window thresholds (30 to 46 ns); gear damps the fast nodes on long steps
 SETTLE_SPAN = 500e-9
 SETTLE_STEP = 5e-9
-SETTLE_OPTIONS = ".options method=gear rshunt=1e9"
+SETTLE_OPTIONS = ".options" + spicerun.SOLVER + " method=gear rshunt=1e9"
 EVENT_SPAN = 2e-9
 EVENT_STEPS = (10e-12, STEP)
 MAX_EVENTS = 20
@@ -166,7 +166,7 @@ closs clkloss 0 1f
 # A 1 Gohm shunt on every node lets the core's operating point converge; without it the op
 # failed at some stop times, since ngspice's stepping depends on them. Source stepping alone
 # finds it, and gmin stepping comes only where that fails (spicerun.SOURCE_STEPPING).
-OPTIONS = ".options method=trap rshunt=1e9" + spicerun.SOURCE_STEPPING
+OPTIONS = ".options" + spicerun.SOLVER + " method=trap rshunt=1e9" + spicerun.SOURCE_STEPPING
 
 
 def deck(title, period, vdd, control_lines, stop, probes, extra="", regulator_ic=True,

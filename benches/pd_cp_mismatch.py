@@ -151,7 +151,7 @@ closs clkloss 0 {{1f*cap_scale}}
 chi vhi 0 {{1f*cap_scale}}
 clo vlo 0 {{1f*cap_scale}}
 
-.options method=trap
+.options{spicerun.SOLVER} method=trap
 .control
 {''.join(runs)}.endc
 .end

@@ -18,7 +18,11 @@ import spicerun  # noqa: E402
 import window  # noqa: E402
 
 FREQUENCIES = (3.2e9, 4.0e9)
-WORKERS = 2
+# processes for the walks: four chunks of a case side by side
+WORKERS = 4
+# the case walked first, the cheapest (the shorter period), and the case of the supply runs
+FIRST_CASE = "4g0_lock"
+SUPPLY_CASE = "4g0_lock"
 CPU_LIMIT = 600.0
 
 # tap sets: the lock, and the lock stretched by a static error beyond the worst mismatch seed
@@ -253,7 +257,7 @@ cwck cksamp 0 {{wire_c}}
 {pm.sampler_load("cksamp")}
 * code, stepped through the walk
 {pm.pwl_sources(rows, vdd, stop, CONTROL_RAMP)}
-.options method=trap rshunt=1e9
+.options{spicerun.SOLVER} method=trap rshunt=1e9
 .tran {step:.4g} {stop:.6g} 0 {step:.4g}
 .control
 set wr_singlescale
@@ -351,6 +355,35 @@ def tap_agreement(outputs, taps, stop):
     return mean, max(abs(value - mean) for value in differences)
 
 
+def walk_jobs(pool, folder, vdd, case, parts, samplers):
+    """The chunks of one case's walk submitted to the pool: [(rows, stop, future)]."""
+    jobs = []
+    for index, chunk in enumerate(parts):
+        texts, rows, stop = chunk_runs(folder, vdd, case, chunk, samplers)
+        name = f"walk_{case['tag']}_{index}"
+        jobs.append((rows, stop, pool.submit(interpolator_run, folder, name, texts, vdd)))
+    return jobs
+
+
+def collect(jobs):
+    """(rows, stop, rises, falls) of each chunk, in the chunks' order."""
+    results = []
+    for rows, stop, job in jobs:
+        rises, falls, _, _ = job.result()
+        results.append((rows, stop, rises, falls))
+    return results
+
+
+def passes(result):
+    """True for a case whose delays rise over the codes with no glitch."""
+    return bool(result["monotonic"]) and not result["glitches"]
+
+
+def cpu_seconds(before):
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return loop.child_cpu() - before + own.ru_utime + own.ru_stime
+
+
 def report(tag, result):
     for text in result["glitches"]:
         print(f"pi: {tag}: {text}", file=sys.stderr)
@@ -388,7 +421,7 @@ def main():
 
     # line at its lock point
     search, vreg = search_delays(folder, vdd, BAND_FREQUENCY, range(8), 0.88 * vdd, "bands")
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+    with ProcessPoolExecutor(max_workers=len(FREQUENCIES)) as pool:
         jobs = {frequency: pool.submit(lock, folder, vdd, frequency, search, vreg)
                 for frequency in FREQUENCIES}
         locks = {frequency: job.result() for frequency, job in jobs.items()}
@@ -413,28 +446,32 @@ def main():
                           "band": found["band"]})
     sys.stdout.flush()
 
-    # walks and the supply runs
+    # walks, the first case alone: an interpolator that steps back there has no INL worth
+    # reading, so the bench stops with monotonic = 0 and prints no inl_ps
+    ordered = sorted(cases, key=lambda case: case["tag"] != FIRST_CASE)
+    supply_case = next(case for case in cases if case["tag"] == SUPPLY_CASE)
+    figures = {}
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        supply_case = next(case for case in cases if case["tag"] == "4g0_lock")
+        first = ordered[0]
+        figures[first["tag"]] = case_figures(first["taps"].period,
+                                             collect(walk_jobs(pool, folder, vdd, first, parts,
+                                                               samplers)))
+        report(first["tag"], figures[first["tag"]])
+        if not passes(figures[first["tag"]]):
+            print("monotonic = 0")
+            print(f"pi: case {first['tag']} is not monotonic, so the other cases and the supply "
+                  f"runs were not run and inl_ps is not printed", file=sys.stderr)
+            print(f"cpu_s = {cpu_seconds(before):.0f}")
+            return 0
         supply_jobs, supply_rows, supply_stop = supply_sensitivity(
             folder, vdd, supply_case, states, samplers, pool)
-        walk_jobs = []
-        for case in cases:
-            for index, chunk in enumerate(parts):
-                texts, rows, stop = chunk_runs(folder, vdd, case, chunk, samplers)
-                name = f"walk_{case['tag']}_{index}"
-                job = pool.submit(interpolator_run, folder, name, texts, vdd)
-                walk_jobs.append((case, rows, stop, job))
-        results = {}
-        for case, rows, stop, job in walk_jobs:
-            rises, falls, _, _ = job.result()
-            results.setdefault(case["tag"], []).append((rows, stop, rises, falls))
+        pending = [(case, walk_jobs(pool, folder, vdd, case, parts, samplers))
+                   for case in ordered[1:]]
+        for case, jobs in pending:
+            figures[case["tag"]] = case_figures(case["taps"].period, collect(jobs))
+            report(case["tag"], figures[case["tag"]])
         supply = [job.result() for job in supply_jobs]
 
-    figures = {}
-    for case in cases:
-        figures[case["tag"]] = case_figures(case["taps"].period, results[case["tag"]])
-        report(case["tag"], figures[case["tag"]])
     monotonic, inl, worst = pm.worst(figures)
     print(f"monotonic = {monotonic}")
     print(f"inl_ps = {inl * 1e12:.3f}")
@@ -454,8 +491,7 @@ def main():
     print(f"tap_offset_ps_4g0 = {sum(offset for offset, _ in offsets) / 2 * 1e12:.3f}")
     print(f"tap_spread_ps_4g0 = {max(spread for _, spread in offsets) * 1e12:.3f}")
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = loop.child_cpu() - before + own.ru_utime + own.ru_stime
+    cpu = cpu_seconds(before)
     print(f"cpu_s = {cpu:.0f}")
     if cpu > CPU_LIMIT:
         print(f"pi: {cpu:.0f} CPU s is over the {CPU_LIMIT:.0f} s a corner", file=sys.stderr)

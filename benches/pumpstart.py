@@ -5,6 +5,7 @@ import os
 
 import characterise as ch
 import loopmeasure as lm
+import spicerun
 import window
 
 NODES = ("nref", "nfa", "nbias")
@@ -51,7 +52,7 @@ def reference_deck(vdd, period, step, netlist=None, cell="charge_pump"):
 vdd vdd 0 {vdd:.6g}
 {controls}
 vhold vctrl 0 {window.MID * vdd:.6f}
-.options method=trap
+.options{spicerun.SOLVER} method=trap
 .control
 tran {step:g} {stop:.6e} 0 {step:g}
 {ch.wrdata(COLUMNS)}.endc

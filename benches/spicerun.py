@@ -14,6 +14,16 @@ import loopmeasure as lm
 # gmin stepping allowed.
 SOURCE_STEPPING = " gminsteps=0"
 
+# Every bench deck's options carry this: KLU as the direct solver in place of Sparse 1.3,
+# ngspice's default here. On an interpolator walk deck at tt it took 23% less CPU (44.8
+# against 58.4 s for 6 ns, CKSAMP's edges within 0.07 ps) and on a line deck 6.5% less
+# (71.8 against 76.8 s for 3 ns, tap edges within 0.001 ps), both run side by side; it
+# found the operating point of a line_mc seed's deck (seed 2, 3.2 GHz, tt) where Sparse
+# failed. At a largest step of T/80 the line deck still stops part-way with either solver
+# (at 1.25 ns with Sparse, 1.88 ns with KLU). The kit's notes warn that KLU breaks .noise;
+# no bench deck runs .noise.
+SOLVER = " klu"
+
 # What ngspice prints when a transient's operating point fails.
 OPERATING_POINT_FAILED = ("transient op failed", "initial timepoint")
 

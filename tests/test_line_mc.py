@@ -319,9 +319,9 @@ def test_only_the_gmin_start_allows_gmin_stepping(monkeypatch):
         return [line for line in text.splitlines() if line.startswith(".options")]
 
     for start in ("low", "high", "free"):
-        assert options(start) == [".options method=trap rshunt=1e9 gminsteps=0"]
+        assert options(start) == [".options klu method=trap rshunt=1e9 gminsteps=0"]
     for start in ("gmin", "band0"):
-        assert options(start) == [".options method=trap rshunt=1e9"]
+        assert options(start) == [".options klu method=trap rshunt=1e9"]
 
 
 def test_band0_start_holds_the_band_bits_low_until_before_the_clock(monkeypatch):

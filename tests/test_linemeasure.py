@@ -443,6 +443,72 @@ def test_the_line_run_leaves_out_the_pump_and_the_ckdiv_register(tmp_path, monke
     assert text.count("false_lock_detector_sampler\n") >= 8
 
 
+def devices(text, cell):
+    found = []
+    inside = False
+    for words, _ in line.logical_lines(text):
+        if words[:1] == [".subckt"]:
+            inside = words[1] == cell
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] == "n":
+            found.append(words[0])
+    return found
+
+
+def test_the_line_run_keeps_the_taps_loads(tmp_path, monkeypatch):
+    blocks_netlist(tmp_path, monkeypatch)
+    text = line.circuit()
+    # each sampler keeps its tap's five inverters, the detector its two input buffers
+    assert devices(text, "false_lock_detector_sampler") == [
+        f"n{kind}_t{k}" for k in range(1, 6) for kind in "pn"]
+    assert instances(text, "phase_detector") == ["xin0", "xin8"]
+    assert devices(text, "phase_detector") == []
+    assert len(devices(text, "phase_detector_input")) == 6
+    # the interpolator and the line stay whole
+    full = "".join(open(os.path.join(ROOT, "spice", f"{block}.sp")).read()
+                   for block in ("interpolator", "delay_line"))
+    for cell in ("interpolator", "interpolator_unit", "delay_line_stage", "delay_line_tap"):
+        assert devices(text, cell) == devices(full, cell)
+
+
+CHAIN = """.subckt false_lock_detector_sampler TAP CK Q QB VREG VSS
+Np_1 a TAP VREG VREG pmos_slvt l=20n nfin=1
+Nn_1 a TAP VSS VSS nmos_slvt l=20n nfin=1
+Np_2 b a VREG VREG pmos_slvt l=20n nfin=1
+Nn_2 b a VSS VSS nmos_slvt l=20n nfin=1
+Nn_side x b tail VSS nmos_slvt l=20n nfin=2
+Nn_tail tail CK VSS VSS nmos_slvt l=20n nfin=2
+Np_load x x VREG VREG pmos_slvt l=20n nfin=1
+Cw_a a VSS 1f
+.ends false_lock_detector_sampler
+"""
+
+
+def test_a_sampler_keeps_its_inverter_chain_alone():
+    kept = line.keep_lines(CHAIN, lambda name: name.startswith("false_lock_detector_sampler"),
+                           line.inverter_chain, "decision", 3)
+    assert devices(kept, "false_lock_detector_sampler") == ["np_1", "nn_1", "np_2", "nn_2"]
+    assert "Cw_a a VSS 1f" in kept
+    # a device gated by the chain that is not half of an inverter stops it there
+    assert "Nn_side" not in kept
+
+
+def test_a_sampler_that_loses_another_count_fails():
+    with pytest.raises(lm.MeasureError, match="not 2"):
+        line.keep_lines(CHAIN, lambda name: name.startswith("false_lock_detector_sampler"),
+                        line.inverter_chain, "decision", 2)
+    with pytest.raises(lm.MeasureError, match="no subcircuit"):
+        line.sampler_inputs(CHAIN.replace("false_lock_detector_sampler", "other"))
+
+
+def test_a_detector_without_its_input_buffers_fails():
+    text = (".subckt phase_detector P0 P8 VDD VSS\nNn_a a P0 VSS VSS nmos_slvt nfin=1\n"
+            ".ends phase_detector\n")
+    with pytest.raises(lm.MeasureError, match="not 71"):
+        line.detector_inputs(text)
+
+
 def test_continuation_lines_go_with_their_instance():
     text = (".subckt dll_core a b\nXpump a b\n+ charge_pump\nXline a b\n+ delay_line\n"
             ".ends dll_core\n")

@@ -132,3 +132,85 @@ def test_core_deck_fails_when_the_line_deck_changes(monkeypatch):
                         lambda *args: real(*args).replace(".ic v(xcore.vreg)", ".ic v(vreg)"))
     with pytest.raises(lm.MeasureError):
         pi.core_deck("title", 0.7, T, [segment], 0.6123, ["time", "v(xcore.p0)"], 200)
+
+
+# walk order: a first case that steps back ends the bench
+
+class _Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+class _Pool:
+    """A pool that runs each job at once, in this process."""
+
+    def __init__(self, max_workers=None):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def submit(self, function, *args):
+        return _Done(function(*args))
+
+
+class _Taps:
+    period = T
+    rises = []
+
+    def stretched(self, period, tap):
+        return self
+
+
+def _bench(monkeypatch, tmp_path, first_monotonic):
+    walked = []
+    monkeypatch.setattr(pi.pd_cp_mismatch, "environment", lambda: ("tt", 0.7, str(tmp_path)))
+    monkeypatch.setattr(pi.pm, "code_sequence", lambda folder: [])
+    monkeypatch.setattr(pi.pm, "steps", lambda sequence: [])
+    monkeypatch.setattr(pi.pm, "chunks", lambda states, starts: [[], [], [], []])
+    monkeypatch.setattr(pi.pm, "sampler_cells", lambda: "")
+    monkeypatch.setattr(pi, "search_delays", lambda *args: ({}, 0.6))
+    monkeypatch.setattr(pi, "lock", lambda *args: {"band": 4, "vctrl": 0.4, "vreg": 0.62,
+                                                   "residual": 0.0, "taps": _Taps()})
+    monkeypatch.setattr(pi, "ProcessPoolExecutor", _Pool)
+    monkeypatch.setattr(pi, "walk_jobs", lambda pool, folder, vdd, case, parts, samplers:
+                        walked.append(case["tag"]) or [case["tag"]])
+    monkeypatch.setattr(pi, "supply_sensitivity", lambda *args: ([], [], 0.0))
+    monkeypatch.setattr(pi, "collect", lambda jobs: jobs)
+    monkeypatch.setattr(pi, "report", lambda tag, result: None)
+
+    def figures(period, jobs):
+        good = first_monotonic or jobs != [pi.FIRST_CASE]
+        return {"monotonic": int(good), "glitches": [], "inl": 1e-12 * len(walked)}
+
+    monkeypatch.setattr(pi, "case_figures", figures)
+    monkeypatch.setattr(sys, "argv", ["pi.py"])
+    return walked
+
+
+def test_a_first_case_that_steps_back_ends_the_bench(monkeypatch, tmp_path, capsys):
+    walked = _bench(monkeypatch, tmp_path, first_monotonic=False)
+    assert pi.main() == 0
+    out = capsys.readouterr().out
+    assert walked == [pi.FIRST_CASE]
+    assert "monotonic = 0\n" in out
+    assert "inl_ps" not in out
+
+
+def test_a_monotonic_first_case_walks_every_case(monkeypatch, tmp_path, capsys):
+    walked = _bench(monkeypatch, tmp_path, first_monotonic=True)
+    # the supply runs are stubbed out with no result, so the bench stops after the
+    # linearity figures
+    with pytest.raises(IndexError):
+        pi.main()
+    out = capsys.readouterr().out
+    assert walked[0] == pi.FIRST_CASE
+    assert sorted(walked) == ["3g2_lock", "3g2_static", "4g0_lock", "4g0_static"]
+    assert "monotonic = 1\n" in out
+    assert "inl_ps = 4.000\n" in out
