@@ -535,8 +535,9 @@ Loop bench timed out at ff_cold in CI
    Later variants of the same deck by hand: gmin 1e-10 ran past 1.25 ns and stopped at
    1.88 ns, the input held 1 mV inside each rail stopped at 1.56 ns, itl4 100 and trtol 50
    stopped at 1.25 ns with the same count of Newton iterations (so the step is cut by
-   Newton failures, not by the truncation error), Sparse 1.3 in place of KLU stopped at
-   1.25 ns too, and with the receiver's pass gate or the divider left out the run stopped
+   Newton failures, not by the truncation error), the deck's solver was ngspice's default
+   here, Sparse 1.3, as its log says (KLU, tried at the next session, stopped the same
+   T/80 deck at 1.88 ns instead), and with the receiver's pass gate or the divider left out the run stopped
    at 0.65 and 1.56 ns. "ckin" is only the first free node ngspice checks, so the name
    says little. At T/90, T/100 and T/120 the deck ran 6 ns, and T/120 took 8% more CPU
    than T/90, since it needs fewer Newton iterations a point (4.5 against 5.0). Two
@@ -553,6 +554,24 @@ Loop bench timed out at ff_cold in CI
    whole core at T/120), and a pi walk 199 to 238 CPU s (about 25 ms a time point of
    1,791 equations; 27 ms by hand with the same load), so line_mc and pi each stay
    several times over their budgets (open, bench-cpu-budget).
+
+Benches on the default solver, and the line runs' idle gates
+   The benches ran on Sparse 1.3, ngspice's default here, and every line run simulated
+   the phase detector's logic and the false-lock samplers' StrongARMs and latches, none
+   of which loads a tap. With KLU named in every bench deck's options, an interpolator
+   walk deck took 23% less CPU (44.8 against 58.4 s for 6 ns at tt, CKSAMP's edges within
+   0.07 ps) and a line deck 6.5% less (tap edges within 0.001 ps), and KLU found the
+   operating point of seed 2's deck at 3.2 GHz (tt) where Sparse had failed. The line
+   runs (line and model benches' tables, the pi bench's core runs, the loop's reduced
+   table) now keep of the detector only its two input buffers and of each sampler only
+   its tap's five inverters, 991 devices of the core's 1,543; line_mc keeps the detector
+   and drops the samplers' StrongARMs and latches after their draws. Run at tt with
+   signoff sim, three or more benches side by side: the line bench's 36 delays moved by
+   0.02 ps at most (977 CPU s, was 1547 to 1765), line_mc's seeds by 0.07 ps at most
+   (2830, was 4321), the model's bandwidth from 39.51 to 39.50 MHz (1570, was 2024), and
+   the pi bench took 2639 CPU s (was 3819) with its INL at 3.046 ps. A pi run whose first
+   case (4.0 GHz, taps at lock) steps back now stops there, so the interpolator fault
+   reruns a quarter of the walks. All five benches stay over their budgets (open).
 
 Behavioural loop ran to minimum delay
    The first behavioural deck armed its detector at time zero. The first P0 edge then set

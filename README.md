@@ -177,7 +177,17 @@ point is found by source stepping alone, with gmin stepping only where that fail
 line table (8 bands at 4 levels at 3.2 GHz) runs as four transients of two bands side by
 side, in the line bench and again in the model bench, each on its own corner's files.
 The model's own sweep (81 inputs on the 10 MHz grid, and
-the lock runs from reset) takes about 20 CPU seconds. The loop's time limit is 50 minutes and line_mc's and pi's 40.
+the lock runs from reset) takes about 20 CPU seconds. Every bench deck names KLU as its
+solver (ngspice's default here is Sparse 1.3), and the line runs keep of the phase
+detector only its input buffers and of each false-lock sampler only its tap's inverters
+(see the design failures). Run at tt with signoff sim on the tree of 41cecbe, three
+benches side by side and then two: line 977, model 1570, loop 1262, line_mc 2830 and pi
+2639 CPU s, every figure within 0.07 ps (line_mc), 0.02 ps (line) and 0.01 MHz (model
+bandwidth) of the runs before, and the loop's static error, power and lock unchanged.
+The loop's time limit is 60 minutes and line_mc's and pi's 60 (they were 50 and 40, and
+all three timed out in CI's run of 0b276aa while the machine was shared by more
+processes than cores); a limit only stops a bench that hangs, and the CPU budgets above
+stay open.
 The loop at ff_cold passed 30 minutes in the clean-clone CI run of a687384, with the pi
 bench sharing the machine.
 
@@ -221,7 +231,10 @@ add to one period, no CKSAMP period is more than T/32 from T and no high or low 
 is shorter than T/4. Every case runs at 3.2
 and 4.0 GHz, with the taps at the lock and stretched by 3 ps of static error, about the
 worst line_mc seed's. A step of 100 points a period (2.5 ps at most) moves the edges by
-0.25 ps at most against 200 points.
+0.25 ps at most against 200 points. The case at 4.0 GHz with the taps at the lock walks
+first, four chunks side by side; where it is not monotonic the bench prints monotonic = 0
+and stops there, with no INL figure (the pi_inl row then has no value), since the INL of
+an interpolator that steps back is no figure to design to.
 
 | pi bench, schematic | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
