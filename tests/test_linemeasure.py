@@ -418,7 +418,8 @@ def blocks_netlist(tmp_path, monkeypatch, text=None):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
 
 
-def instances(text, cell):
+def lines_of(text, cell, first):
+    """Names of the lines in subcircuit cell whose name starts with first ("x" or "n")."""
     found = []
     inside = False
     for words, _ in line.logical_lines(text):
@@ -426,9 +427,13 @@ def instances(text, cell):
             inside = words[1] == cell
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and words and words[0].startswith("x"):
+        elif inside and words and words[0].startswith(first):
             found.append(words[0])
     return found
+
+
+def instances(text, cell):
+    return lines_of(text, cell, "x")
 
 
 def test_the_line_run_leaves_out_the_pump_and_the_ckdiv_register(tmp_path, monkeypatch):
@@ -444,16 +449,7 @@ def test_the_line_run_leaves_out_the_pump_and_the_ckdiv_register(tmp_path, monke
 
 
 def devices(text, cell):
-    found = []
-    inside = False
-    for words, _ in line.logical_lines(text):
-        if words[:1] == [".subckt"]:
-            inside = words[1] == cell
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0][0] == "n":
-            found.append(words[0])
-    return found
+    return lines_of(text, cell, "n")
 
 
 def test_the_line_run_keeps_the_taps_loads(tmp_path, monkeypatch):
