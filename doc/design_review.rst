@@ -426,7 +426,7 @@ were read with their benches, and the mismatch bench was run on seeds 5 to 8.
        corner.
      - The pi bench reads the tap edges from short runs of the line at its own lock point
        and drives the interpolator from edges at those times through the tap drivers, with
-       the codes in one transient split over two workers.
+       the codes in one transient split over four workers.
      - CPU time a corner in the README; benches over budget stand in ``bench-cpu-budget``.
    * - M5
      - low
