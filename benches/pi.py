@@ -457,20 +457,23 @@ def main():
                                              collect(walk_jobs(pool, folder, vdd, first, parts,
                                                                samplers)))
         report(first["tag"], figures[first["tag"]])
-        if not passes(figures[first["tag"]]):
-            print("monotonic = 0")
-            print(f"pi: case {first['tag']} is not monotonic, so the other cases and the supply "
-                  f"runs were not run and inl_ps is not printed", file=sys.stderr)
-            print(f"cpu_s = {cpu_seconds(before):.0f}")
-            return 0
-        supply_jobs, supply_rows, supply_stop = supply_sensitivity(
-            folder, vdd, supply_case, states, samplers, pool)
-        pending = [(case, walk_jobs(pool, folder, vdd, case, parts, samplers))
-                   for case in ordered[1:]]
-        for case, jobs in pending:
-            figures[case["tag"]] = case_figures(case["taps"].period, collect(jobs))
-            report(case["tag"], figures[case["tag"]])
-        supply = [job.result() for job in supply_jobs]
+        stepped_back = not passes(figures[first["tag"]])
+        if not stepped_back:
+            supply_jobs, supply_rows, supply_stop = supply_sensitivity(
+                folder, vdd, supply_case, states, samplers, pool)
+            pending = [(case, walk_jobs(pool, folder, vdd, case, parts, samplers))
+                       for case in ordered[1:]]
+            for case, jobs in pending:
+                figures[case["tag"]] = case_figures(case["taps"].period, collect(jobs))
+                report(case["tag"], figures[case["tag"]])
+            supply = [job.result() for job in supply_jobs]
+    # the pool's workers are reaped by now, so the CPU count holds their runs
+    if stepped_back:
+        print("monotonic = 0")
+        print(f"pi: case {first['tag']} is not monotonic, so the other cases and the supply "
+              f"runs were not run and inl_ps is not printed", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds(before):.0f}")
+        return 0
 
     monotonic, inl, worst = pm.worst(figures)
     print(f"monotonic = {monotonic}")

@@ -147,13 +147,17 @@ class _Done:
 class _Pool:
     """A pool that runs each job at once, in this process."""
 
+    open = 0
+
     def __init__(self, max_workers=None):
         pass
 
     def __enter__(self):
+        _Pool.open += 1
         return self
 
     def __exit__(self, *exc):
+        _Pool.open -= 1
         return False
 
     def submit(self, function, *args):
@@ -196,6 +200,8 @@ def _bench(monkeypatch, tmp_path, first_monotonic):
 
 def test_a_first_case_that_steps_back_ends_the_bench(monkeypatch, tmp_path, capsys):
     walked = _bench(monkeypatch, tmp_path, first_monotonic=False)
+    # the CPU count is read once the pool's workers are gone, so it holds their runs
+    monkeypatch.setattr(pi, "cpu_seconds", lambda before: 0.0 if _Pool.open == 0 else 1 / 0)
     assert pi.main() == 0
     out = capsys.readouterr().out
     assert walked == [pi.FIRST_CASE]
