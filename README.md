@@ -137,38 +137,34 @@ before the line was scaled for matching and the detector and pump sized for it.
 
 ### Run time
 
-CPU seconds of one bench at one corner in the clean-clone CI run of c23d390, against the
-budget that keeps CI with its faults within 45 minutes on eight cores. Its rows took 46
-minutes, with the 20-seed line_mc run sharing the machine at a lower priority, and the
-whole run is in `signoff/pending` under ci-time. Benches over budget stand in
-`signoff/pending`.
+CPU seconds of one bench at one corner in the clean-clone CI run of 0b71f49 (empty HOME,
+green: SIGNOFF OPEN, 657 tests, three faults caught), against the budget that keeps CI
+with its faults within 45 minutes on eight cores. That run took 101 minutes in all: the
+rows 4521 s (75 minutes) and the faults 1305 s (22 minutes). Signoff ran eight benches
+at a time, each with up to four ngspice processes, so the cores were shared by more
+processes than there are, and every figure below is the CPU of a run that shared them.
+Benches over budget and the CI time stand in `signoff/pending` (bench-cpu-budget,
+characterisation-cpu, ci-time).
 
 | Bench | Budget | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| line | 500 | 724 | 532 | 754 |
-| model (characterisation and the 10 MHz sweep) | 800 | 974 | 816 | 1029 |
-| loop (reference runs, search, transistor loop, short characterisation) | 900 | 875 | 944 | 1069 |
-| line_mc (two threads) | 1,200 | 1771 | 1647 | 2303 |
-| pi (two threads) | 600 | 1549 | 1496 | 2236 |
+| line | 500 | 1090 | 1014 | 1521 |
+| model (characterisation and the 10 MHz sweep) | 800 | 1741 | 1716 | 2235 |
+| loop (reference runs, search, transistor loop, short characterisation) | 900 | 1478 | 1545 | 1752 |
+| line_mc (four processes) | 1,200 | 2974 | 3066 | 3781 |
+| pi (four processes for the walks) | 600 | 2726 | 2596 | 3696 |
 | ripple (not built) | 1,200 | | | |
 | noise (not built) | 300 | | | |
 
-On the machine CI runs on now (eight AMD EPYC cores at 2.0 GHz, 8 MB of shared cache)
-the same work takes about twice the CPU of the table above, and eight runs side by side
-each take 1.6 times the CPU of one run alone. In the clean-clone CI run of 0b276aa (red on
-time-outs; the run was stopped by hand while its pi fault ran at ff_cold) the line bench took 1765, 1688 and 1905 CPU s at
-tt, ss_hot and ff_cold, and the model bench 967, 1006 and 1008 CPU s without its line
-table, which it then took from the line bench's runs through a run cache since removed
-(a result shared between benches is not the bench's own simulation); the loop (50 minutes), line_mc and pi (40 minutes) had not finished at
-any corner when their time limits ran out, so their rows had no value there. In its fault
-runs the loop-capacitor fault's model bench took 754, 797 and 836 CPU s (line table
-shared, as above) and read a bandwidth of 93.7 and 109.1 MHz at 3.2 GHz at tt and ss_hot
-(model, on the schematic's characterisation), and the interpolator fault's pi bench read
-monotonic = 0 at tt and ss_hot in 3111 and 3017 CPU s (schematic).
-Run at tt
-with signoff sim, five benches side by side, at 2a00eae's time steps: loop 1968, line_mc
-4321 and pi 3819 CPU s. The model bench, running its own line table again, took 2024 CPU s
-at tt at 817a470 (signoff sim, alone, 9.5 minutes). All of this is in `signoff/pending` (ci-time, bench-cpu-budget).
+In that run's faults the interpolator fault's pi bench read monotonic = 0 at every corner
+after its first case (schematic); its printed CPU then left out the walks' workers, which
+is mended at 98c5b79. Its rows' CPU comes to about 32,900 s, against 21,600 s that eight
+cores give in 45 minutes. The run before, of 0b276aa, was red on time-outs (the loop at
+50 minutes, line_mc and pi at 40, at every corner). Run at tt with signoff sim on the
+tree of 41cecbe, three benches side by side and then two: line 977, model 1570, loop
+1262, line_mc 2830 and pi 2639 CPU s; before that change, at 2a00eae with five benches
+side by side, loop 1968, line_mc 4321 and pi 3819, and the model bench 2024 alone at
+817a470.
 
 The core's runs start at T/120 and go on to T/160 after a stop on the time step (line_mc
 and pi to T/200): on this machine runs at T/80 stopped within the first nanoseconds, and
@@ -180,10 +176,9 @@ The model's own sweep (81 inputs on the 10 MHz grid, and
 the lock runs from reset) takes about 20 CPU seconds. Every bench deck names KLU as its
 solver (ngspice's default here is Sparse 1.3), and the line runs keep of the phase
 detector only its input buffers and of each false-lock sampler only its tap's inverters
-(see the design failures). Run at tt with signoff sim on the tree of 41cecbe, three
-benches side by side and then two: line 977, model 1570, loop 1262, line_mc 2830 and pi
-2639 CPU s, every figure within 0.07 ps (line_mc), 0.02 ps (line) and 0.01 MHz (model
-bandwidth) of the runs before, and the loop's static error, power and lock unchanged.
+(see the design failures). In the runs at tt of 41cecbe every figure came within 0.07 ps
+(line_mc), 0.02 ps (line) and 0.01 MHz (model bandwidth) of the runs before, and the
+loop's static error, power and lock were unchanged.
 The loop's time limit is 60 minutes and line_mc's and pi's 60 (they were 50 and 40, and
 all three timed out in CI's run of 0b276aa while the machine was shared by more
 processes than cores); a limit only stops a bench that hangs, and the CPU budgets above
@@ -194,7 +189,9 @@ bench sharing the machine.
 ### Line coverage
 
 The line bench measures the delay from P0 to P8 of every band on `dll_core`, so that the
-taps carry their real detector, sampler and interpolator loads. VCTRL is forced to the
+taps carry their real loads: the whole interpolator, the detector's input buffers and each
+false-lock sampler's inverter chain (the parts behind those, which load no tap, are left
+out of the line runs). VCTRL is forced to the
 pump's own levels as fractions of VDD (VLO 3/7, the search level 41/70, VMID 15/28 and VHI
 9/14) at 3.2 GHz in every band and at 4.0 GHz in band 7. With d_b(V) the delay of band b at
 level V, the span of a band is d_b(VLO) − d_b(VHI). f_low is 1/d_7(VLO), f_high is
