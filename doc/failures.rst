@@ -553,7 +553,12 @@ Loop bench timed out at ff_cold in CI
    cores, line_mc's runs took 117 to 258 CPU s each (about 84 ms a time point of the
    whole core at T/120), and a pi walk 199 to 238 CPU s (about 25 ms a time point of
    1,791 equations; 27 ms by hand with the same load), so line_mc and pi each stay
-   several times over their budgets (open, bench-cpu-budget).
+   several times over their budgets (open, bench-cpu-budget). In the clean-clone CI run
+   of 0b276aa the loop (50 minutes), line_mc and pi (40) timed out at every corner, with
+   more ngspice processes than cores. With KLU and the line runs' idle gates left out (see
+   the next entry) and the three limits at 60 minutes, the clean-clone CI run of 0b71f49
+   was green in 101 minutes; the loop at ff_cold, started 15 minutes into the rows, was
+   still running 48 minutes after its start and finished inside its 60.
 
 Benches on the default solver, and the line runs' idle gates
    The benches ran on Sparse 1.3, ngspice's default here, and every line run simulated
