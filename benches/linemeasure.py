@@ -286,8 +286,9 @@ def circuit():
     out, they take a third off the run's CPU time and move no delay by more than 0.001 ps
     (tt, bands 0 and 1, every level). The detector's logic sits on VDD behind its input
     buffers and drives only the pump. The samplers' StrongARMs and latches sit on VREG
-    behind the inverter chains, and fire only on the gated clock edges, once a CKDIV
-    period at most.
+    behind the inverter chains and fire only on the gated clock edges, in the enabled half
+    of each CKDIV period. With these two cut as well (and KLU in place of Sparse), the
+    line bench's 36 delays at tt moved by 0.02 ps at most (41cecbe).
     """
     try:
         with open(os.environ["SIGNOFF_NETLIST"]) as handle:
