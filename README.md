@@ -179,10 +179,11 @@ detector only its input buffers and of each false-lock sampler only its tap's in
 (see the design failures). In the runs at tt of 41cecbe every figure came within 0.07 ps
 (line_mc), 0.02 ps (line) and 0.01 MHz (model bandwidth) of the runs before, and the
 loop's static error, power and lock were unchanged.
-The loop's time limit is 60 minutes and line_mc's and pi's 60 (they were 50 and 40, and
+The loop's time limit is 80 minutes and line_mc's and pi's 60 (they were 50 and 40, and
 all three timed out in CI's run of 0b276aa while the machine was shared by more
-processes than cores); a limit only stops a bench that hangs, and the CPU budgets above
-stay open.
+processes than cores; in the clean-clone CI run of 98c5b79 the loop at ss_hot, started
+with the first benches, finished 59 minutes later, one minute inside the 60 it then had);
+a limit only stops a bench that hangs, and the CPU budgets above stay open.
 The loop at ff_cold passed 30 minutes in the clean-clone CI run of a687384, with the pi
 bench sharing the machine.
 
