@@ -140,7 +140,10 @@ before the line was scaled for matching and the detector and pump sized for it.
 CPU seconds of one bench at one corner in the clean-clone CI run of 0b71f49 (empty HOME,
 green: SIGNOFF OPEN, 657 tests, three faults caught), against the budget that keeps CI
 with its faults within 45 minutes on eight cores. That run took 101 minutes in all: the
-rows 4521 s (75 minutes) and the faults 1305 s (22 minutes). Signoff ran eight benches
+rows 4521 s (75 minutes) and the faults 1305 s (22 minutes). The clean-clone CI run of
+98c5b79 (green, the same code but for the pi bench's CPU count) took 96 minutes, about
+39,300 CPU s with its faults (the interpolator fault's pi bench 815, 808 and 1081 CPU s,
+the loop-capacitor fault's model bench 1504, 1447 and 1838). Signoff ran eight benches
 at a time, each with up to four ngspice processes, so the cores were shared by more
 processes than there are, and every figure below is the CPU of a run that shared them.
 Benches over budget and the CI time stand in `signoff/pending` (bench-cpu-budget,
