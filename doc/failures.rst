@@ -578,6 +578,21 @@ Benches on the default solver, and the line runs' idle gates
    case (4.0 GHz, taps at lock) steps back now stops there, so the interpolator fault
    reruns a quarter of the walks. All five benches stay over their budgets (open).
 
+The pi bench's CPU left out its walks after a first case that stepped back
+   The bench printed cpu_s inside its process pool, before the pool's workers were reaped,
+   so the interpolator fault's pi bench printed 362 and 370 CPU s at tt and ss_hot in the
+   clean-clone CI run of 0b71f49. The count is now read after the pool closes (98c5b79,
+   with a test that fails on the old order); the CI run of 98c5b79 printed 815, 808 and
+   1081 CPU s.
+
+Benches reordered to start the long ones first, to no effect
+   The [[bench]] entries were reordered so that line_mc and pi would start first (98c5b79).
+   Signoff starts bench-corners in the order of the specification's rows (line, model,
+   loop, then line_mc and pi), so the CI run of 98c5b79 started the same benches first,
+   and pi at ff_cold again ran near alone at the end of the rows. The order was taken back
+   (dfe903a). In that run the loop at ss_hot finished 59 minutes after its start, one
+   inside its 60-minute limit; the limit is now 80 minutes (c8e2141, not CI-run since).
+
 Behavioural loop ran to minimum delay
    The first behavioural deck armed its detector at time zero. The first P0 edge then set
    UP and waited a whole period for P8, so the detector paired each P0 edge with the P8
