@@ -172,23 +172,17 @@ def logical_lines(text):
 def drop_instances(text, cell, chosen, what, count):
     """text without the instances inside subcircuit cell for which chosen(nets, subcircuit)
     holds; exactly count of them must be found."""
-    kept = []
-    inside = False
-    dropped = 0
-    for words, raw in logical_lines(text):
-        if words[:1] == [".subckt"]:
-            inside = len(words) > 1 and words[1] == cell
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0].startswith("x"):
-            nets = [word for word in words[1:] if "=" not in word]
-            if chosen(nets[:-1], nets[-1]):
-                dropped += 1
-                continue
-        kept.append(raw)
-    if dropped != count:
-        raise lm.MeasureError(f"{cell} holds {dropped} {what}, not {count}")
-    return "".join(kept)
+    def kept(ports, lines):
+        return [raw for words, raw in lines if words[0][0] != "x"
+                or not chosen(*split_instance(words))]
+
+    return keep_lines(text, lambda name: name == cell, kept, what, count)
+
+
+def split_instance(words):
+    """(nets, subcircuit) of an instance line's words."""
+    nets = [word for word in words[1:] if "=" not in word]
+    return nets[:-1], nets[-1]
 
 
 def device_lines(text, cells):
@@ -264,7 +258,7 @@ def detector_inputs(text):
     P8D see; its flops, arming and missing-edge detector go (they drive only the pump)."""
     def buffers(ports, lines):
         return [raw for words, raw in lines if words[0][0] == "x"
-                and [word for word in words if "=" not in word][-1] == "phase_detector_input"]
+                and split_instance(words)[1] == "phase_detector_input"]
 
     return keep_lines(text, lambda name: name == "phase_detector", buffers,
                       "detector logic", DETECTOR_LOGIC_LINES)
