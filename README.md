@@ -179,7 +179,7 @@ The model's own sweep (81 inputs on the 10 MHz grid, and
 the lock runs from reset) takes about 20 CPU seconds. Every bench deck names KLU as its
 solver (ngspice's default here is Sparse 1.3), and the line runs keep of the phase
 detector only its input buffers and of each false-lock sampler only its tap's inverters
-(see the design failures). In the runs at tt of 41cecbe every figure came within 0.07 ps
+(see the design failures). In the runs at tt of 41cecbe (schematic) every figure came within 0.07 ps
 (line_mc), 0.02 ps (line) and 0.01 MHz (model bandwidth) of the runs before, and the
 loop's static error, power and lock were unchanged.
 The loop's time limit is 80 minutes and line_mc's and pi's 60 (they were 50 and 40, and
@@ -248,7 +248,9 @@ an interpolator that steps back is no figure to design to.
 
 These runs were made by hand (`python3 benches/pi.py --corner CORNER`) on the tree that
 became a687384, with other runs sharing the machine. Its clean-clone CI run read the same
-INL and monotonic figures.
+INL and monotonic figures. The clean-clone CI run of 98c5b79 (schematic) read INL 3.046,
+3.053 and 3.064 ps at tt, ss_hot and ff_cold, monotonic at every corner, in 2653, 2450
+and 3318 CPU s.
 With 3 ps of static error the taps alone give 7/8 of it, 2.63 ps, on the wrap from P8 to
 P1, so the INL row stays pending on the detector and pump's offset. The delay per volt
 here is with the DFF load and the kit's flop clock pins on VDD.
