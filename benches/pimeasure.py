@@ -444,9 +444,12 @@ def linearity(delays, period):
 
     The delays are unwrapped so that each step lies within half a period, the wrap step
     runs from code 127 to code 0 one period later, and the steps must add to one period.
-    INL is the largest deviation from the line through code 0 and code 128 (code 0 one
-    period later), whose slope is T/128. Returns a dict of unwrapped, steps, deviations,
-    inl, step_min, step_max and monotonic.
+    Each code's deviation is taken from the ideal staircase of T/128, whose offset is the
+    least-squares fit over the 128 codes (the mean deviation), and INL is the largest of
+    them. The line through code 0 and code 128 (code 0 one period later) gives the
+    anchored INL, and the peak-to-peak deviation is the same from either origin. Returns
+    a dict of unwrapped, steps, deviations, anchored, inl, inl_anchored, peak_to_peak,
+    step_min, step_max and monotonic.
     """
     if not period > 0:
         raise lm.MeasureError("period must be positive")
@@ -461,26 +464,60 @@ def linearity(delays, period):
     steps = [later - earlier for earlier, later in zip(unwrapped, unwrapped[1:])]
     steps.append(nearest(delays[0] - delays[CODES - 1], period))
     turns = round(sum(steps) / period)
-    deviations = [value - delays[0] - code * period / CODES for code, value in enumerate(unwrapped)]
+    anchored = [value - delays[0] - code * period / CODES for code, value in enumerate(unwrapped)]
+    offset = sum(anchored) / CODES
+    deviations = [value - offset for value in anchored]
     return {
         "unwrapped": unwrapped,
         "steps": steps,
         "deviations": deviations,
+        "anchored": anchored,
         "inl": max(abs(value) for value in deviations),
+        "inl_anchored": max(abs(value) for value in anchored),
+        "peak_to_peak": max(anchored) - min(anchored),
         "step_min": min(steps),
         "step_max": max(steps),
         "monotonic": int(min(steps) > 0 and turns == 1),
     }
 
 
-def worst(cases):
-    """monotonic (1 only if every case is, with no glitch) and the worst INL and its case,
-    from {name: dict with monotonic, inl and glitches}."""
+def stretched_delays(delays, outputs, error, period):
+    """Delays of codes 0 to 111 on the taps stretched about P0 by error, from their delays
+    at the lock ({code: seconds}, any wrap) and the lock's P1..P8 delays after P0.
+
+    The stretch moves tap Pk by error times its delay over T and widens each segment from
+    P1 to P8 by (T + error)/T, so a code moves with the first tap of its segment and its
+    distance from that tap grows with the segment. Only the segment's bow changes beyond
+    that, by a share of the error over T. The segment from P8 round to P1 changes by 7/8
+    of the error and is left to a walk.
+    """
+    if not period > 0:
+        raise lm.MeasureError("period must be positive")
+    if sorted(delays) != list(range(CODES)):
+        raise lm.MeasureError("a delay for every code is needed")
+    if len(outputs) != TAPS or not 0 < outputs[0] < outputs[-1] < 2 * period:
+        raise lm.MeasureError("the eight taps' delays must rise from P1 to P8 within two periods")
+    if any(not math.isfinite(value) for value in list(delays.values()) + list(outputs) + [error]):
+        raise lm.MeasureError("a delay is not a finite number")
+
+    moved = {}
+    for code in range(CODES - SEGMENT):
+        segment = code // SEGMENT
+        into = nearest(delays[code] - delays[segment * SEGMENT], period)
+        moved[code] = (delays[code] + error * (outputs[segment] + into) / period) % period
+    return moved
+
+
+def worst(cases, key="inl"):
+    """monotonic (1 only if every case is, with no glitch) and the largest figure under key
+    and its case, from {name: dict with monotonic, glitches and key}."""
     if not cases:
         raise lm.MeasureError("no cases")
     for name, case in cases.items():
-        if not math.isfinite(case["inl"]):
-            raise lm.MeasureError(f"case {name}: INL is not a finite number")
+        if key not in case:
+            raise lm.MeasureError(f"case {name} has no {key}")
+        if not math.isfinite(case[key]):
+            raise lm.MeasureError(f"case {name}: {key} is not a finite number")
     monotonic = int(all(case["monotonic"] and not case["glitches"] for case in cases.values()))
-    name = max(cases, key=lambda key: cases[key]["inl"])
-    return monotonic, cases[name]["inl"], name
+    name = max(cases, key=lambda case: cases[case][key])
+    return monotonic, cases[name][key], name

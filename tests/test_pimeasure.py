@@ -28,52 +28,111 @@ def walk(tmp_path_factory):
 
 # linearity
 
-def test_ideal_walk_has_no_inl():
-    result = pm.linearity(ideal(), T)
-    assert result["inl"] == pytest.approx(0.0, abs=1e-18)
-    assert result["step_min"] == pytest.approx(STEP, rel=1e-9)
-    assert result["step_max"] == pytest.approx(STEP, rel=1e-9)
-    assert result["monotonic"] == 1
+def near(value, rel=1e-6):
+    """A known answer in seconds, tight at the picosecond scale (pytest.approx alone
+    allows 1e-12 absolute)."""
+    return pytest.approx(value, rel=rel, abs=1e-18)
 
 
-def test_one_code_off_reads_its_whole_error():
-    # endpoint INL is the largest deviation, not half the peak to peak
-    delays = ideal()
-    delays[40] += 1e-12
-    result = pm.linearity(delays, T)
-    assert result["inl"] == pytest.approx(1e-12, rel=1e-6)
-    assert result["step_min"] == pytest.approx(STEP - 1e-12, rel=1e-6)
-    assert result["step_max"] == pytest.approx(STEP + 1e-12, rel=1e-6)
-    assert max(range(pm.CODES), key=lambda code: abs(result["deviations"][code])) == 40
-
-
-def test_stretched_taps_put_their_error_on_the_last_segment():
-    # taps 3 ps late at P8: seven segments of (T + 3 ps)/8 and a short last one, so a
-    # perfect interpolator reads 112/128 of 3 ps at code 112
-    long_step = (T + 3e-12) / pm.CODES
-    short_step = (T - 7 * (T + 3e-12) / 8) / pm.SEGMENT
-    delays, value = {}, 100e-12
+def stretched(error, offset=100e-12):
+    """Delays of a perfect interpolator on taps stretched by a static error: seven segments
+    of (T + error)/8 from code 0 on P1, and the wrap from P8 to the next P1 short by 7/8 of
+    the error."""
+    long_step = (T + error) / pm.CODES
+    short_step = (T - 7 * (T + error) / 8) / pm.SEGMENT
+    delays, value = {}, offset
     for code in range(pm.CODES):
         delays[code] = value % T
         value += long_step if code < 112 else short_step
-    result = pm.linearity(delays, T)
-    assert result["inl"] == pytest.approx(3e-12 * 112 / 128, rel=1e-6)
-    assert max(range(pm.CODES), key=lambda code: abs(result["deviations"][code])) == 112
-    assert result["step_min"] == pytest.approx(short_step, rel=1e-6)
+    return delays
+
+
+def test_ideal_walk_has_no_inl():
+    result = pm.linearity(ideal(), T)
+    for key in ("inl", "inl_anchored", "peak_to_peak"):
+        assert result[key] == near(0.0)
+    assert result["step_min"] == near(STEP, rel=1e-9)
+    assert result["step_max"] == near(STEP, rel=1e-9)
     assert result["monotonic"] == 1
 
 
+def test_a_pure_offset_has_no_inl():
+    for offset in (0.0, 37e-12, 249e-12):
+        result = pm.linearity(ideal(offset=offset), T)
+        assert result["inl"] == near(0.0)
+        assert max(abs(value) for value in result["deviations"]) == near(0.0)
+
+
+def test_one_code_off_is_fitted_over_the_circle():
+    # every other code then sits d/128 below the fitted staircase and code 40 127d/128
+    # above it; from code 0 the whole d shows
+    delays = ideal()
+    delays[40] += 1e-12
+    result = pm.linearity(delays, T)
+    assert result["inl"] == near(1e-12 * 127 / 128)
+    assert result["deviations"][40] == near(1e-12 * 127 / 128)
+    assert result["deviations"][7] == near(-1e-12 / 128)
+    assert result["inl_anchored"] == near(1e-12)
+    assert result["peak_to_peak"] == near(1e-12)
+    assert result["step_min"] == near(STEP - 1e-12)
+    assert result["step_max"] == near(STEP + 1e-12)
+    assert max(range(pm.CODES), key=lambda code: abs(result["deviations"][code])) == 40
+
+
+def test_one_code_early_reads_a_negative_deviation():
+    delays = ideal()
+    delays[90] -= 0.5e-12
+    result = pm.linearity(delays, T)
+    assert result["deviations"][90] == near(-0.5e-12 * 127 / 128)
+    assert result["inl"] == near(0.5e-12 * 127 / 128)
+
+
+def test_code_zero_off_moves_only_the_anchored_figure():
+    # the line through code 0 carries code 0's own error to every other code
+    delays = ideal()
+    delays[0] -= 0.8e-12
+    result = pm.linearity(delays, T)
+    assert result["inl"] == near(0.8e-12 * 127 / 128)
+    assert result["inl_anchored"] == near(0.8e-12)
+    assert result["anchored"][0] == near(0.0)
+    assert result["anchored"][64] == near(0.8e-12)
+    assert result["peak_to_peak"] == near(0.8e-12)
+
+
+def test_static_error_gives_seven_sixteenths():
+    # the deviations run from -7e/16 at code 0 to +7e/16 at code 112 (P8) and back
+    for error in (5e-12, -5e-12, 3e-12):
+        result = pm.linearity(stretched(error), T)
+        assert result["inl"] == near(7 * abs(error) / 16)
+        assert result["deviations"][0] == near(-7 * error / 16)
+        assert result["deviations"][112] == near(7 * error / 16)
+        assert result["inl_anchored"] == near(7 * abs(error) / 8)
+        assert result["peak_to_peak"] == near(7 * abs(error) / 8)
+        assert result["monotonic"] == 1
+
+
+def test_static_error_steps():
+    result = pm.linearity(stretched(5e-12), T)
+    assert result["step_max"] == near((T + 5e-12) / pm.CODES)
+    assert result["step_min"] == near((T - 7 * (T + 5e-12) / 8) / pm.SEGMENT)
+    result = pm.linearity(stretched(-5e-12), T)
+    assert result["step_min"] == near((T - 5e-12) / pm.CODES)
+
+
 def test_uniform_long_steps_turn_the_wrap_back():
+    # a gain error: the wrap step carries the whole 127/128 of 3 ps, and the fit halves it
     result = pm.linearity(ideal(step=(T + 3e-12) / pm.CODES), T)
-    assert result["inl"] == pytest.approx(3e-12 * 127 / 128, rel=1e-6)
-    assert result["steps"][-1] == pytest.approx(STEP - 3e-12 * 127 / 128, rel=1e-6)
+    assert result["inl_anchored"] == near(3e-12 * 127 / 128)
+    assert result["inl"] == near(3e-12 * 127 / 256)
+    assert result["steps"][-1] == near(STEP - 3e-12 * 127 / 128)
     assert result["monotonic"] == 0
 
 
 def test_wrap_inside_the_walk_reads_the_same():
-    early = pm.linearity(ideal(offset=10e-12), T)
-    late = pm.linearity(ideal(offset=200e-12), T)
-    assert early["inl"] == pytest.approx(late["inl"], abs=1e-18)
+    early = pm.linearity(stretched(5e-12, offset=10e-12), T)
+    late = pm.linearity(stretched(5e-12, offset=200e-12), T)
+    for key in ("inl", "inl_anchored", "peak_to_peak"):
+        assert early[key] == near(late[key], rel=1e-9)
     assert late["monotonic"] == 1
 
 
@@ -82,7 +141,7 @@ def test_swapped_codes_are_not_monotonic():
     delays[50], delays[51] = delays[51], delays[50]
     result = pm.linearity(delays, T)
     assert result["monotonic"] == 0
-    assert result["step_min"] == pytest.approx(-STEP, rel=1e-6)
+    assert result["step_min"] == near(-STEP)
 
 
 def test_walk_the_wrong_way_is_not_monotonic():
@@ -130,6 +189,92 @@ def test_worst_of_nothing_or_nan_fails():
         pm.worst({})
     with pytest.raises(lm.MeasureError):
         pm.worst({"a": case(1e-12), "b": case(float("nan"))})
+    with pytest.raises(lm.MeasureError):
+        pm.worst({"a": case(1e-12)}, "peak_to_peak")
+
+
+def test_worst_of_another_figure_in_both_orders():
+    # the case with the larger INL is not the one with the larger peak-to-peak deviation
+    first = dict(case(2e-12), peak_to_peak=3e-12)
+    second = dict(case(1e-12), peak_to_peak=3.5e-12)
+    assert pm.worst({"a": first, "b": second}, "peak_to_peak")[1:] == (3.5e-12, "b")
+    assert pm.worst({"b": second, "a": first}, "peak_to_peak")[1:] == (3.5e-12, "b")
+    assert pm.worst({"a": first, "b": second})[1:] == (2e-12, "a")
+
+
+# stretched cases from the lock
+
+OUTPUTS = [(k + 1) * T / 8 + 6e-12 for k in range(pm.TAPS)]
+INTRINSIC = 20e-12
+
+
+def mixed(outputs, bow=lambda code: 0.0):
+    """Delays of an interpolator that mixes the taps linearly, code 16k on P(k+1), with
+    bow(code) added; only codes 0 to 111 when the wrap is left out."""
+    delays = {}
+    for code in range(pm.CODES):
+        segment, fine = divmod(code, pm.SEGMENT)
+        low = outputs[segment]
+        high = outputs[segment + 1] if segment + 1 < pm.TAPS else outputs[0] + T
+        delays[code] = (INTRINSIC + low + fine / pm.SEGMENT * (high - low) + bow(code)) % T
+    return delays
+
+
+def test_stretch_of_a_linear_mix_is_exact():
+    lock = mixed(OUTPUTS)
+    for error in (5e-12, -5e-12):
+        expected = mixed([value * (T + error) / T for value in OUTPUTS])
+        moved = pm.stretched_delays(lock, OUTPUTS, error, T)
+        assert sorted(moved) == list(range(pm.CODES - pm.SEGMENT))
+        for code in moved:
+            assert moved[code] == near(expected[code], rel=1e-9)
+
+
+def test_stretch_moves_each_code_with_its_segment():
+    # code 0 on P1 moves by e P1/T; code 104, half way from P7 to P8, by e (P7 + T/16)/T
+    moved = pm.stretched_delays(mixed(OUTPUTS), OUTPUTS, 5e-12, T)
+    assert moved[0] - mixed(OUTPUTS)[0] == near(5e-12 * OUTPUTS[0] / T)
+    assert moved[104] - mixed(OUTPUTS)[104] == near(5e-12 * (OUTPUTS[6] + T / 16) / T)
+    early = pm.stretched_delays(mixed(OUTPUTS), OUTPUTS, -5e-12, T)
+    assert early[104] - mixed(OUTPUTS)[104] == near(-5e-12 * (OUTPUTS[6] + T / 16) / T)
+
+
+def test_stretch_scales_a_bow_with_its_segment():
+    def bow(code):
+        return 0.5e-12 if code == 40 else 0.0
+
+    moved = pm.stretched_delays(mixed(OUTPUTS, bow), OUTPUTS, 5e-12, T)
+    expected = mixed([value * (T + 5e-12) / T for value in OUTPUTS])
+    assert moved[40] - expected[40] == near(0.5e-12 * (T + 5e-12) / T)
+    assert moved[41] == near(expected[41], rel=1e-9)
+
+
+def test_stretch_across_the_wrap_reads_the_same():
+    late = {code: (value + 200e-12) % T for code, value in mixed(OUTPUTS).items()}
+    moved = pm.stretched_delays(late, OUTPUTS, 5e-12, T)
+    plain = pm.stretched_delays(mixed(OUTPUTS), OUTPUTS, 5e-12, T)
+    for code in moved:
+        assert pm.nearest(moved[code] - plain[code] - 200e-12, T) == near(0.0)
+
+
+def test_stretch_needs_every_code_and_eight_taps():
+    lock = mixed(OUTPUTS)
+    short = dict(lock)
+    del short[5]
+    with pytest.raises(lm.MeasureError):
+        pm.stretched_delays(short, OUTPUTS, 5e-12, T)
+    garbled = dict(lock)
+    garbled[5] = float("nan")
+    with pytest.raises(lm.MeasureError):
+        pm.stretched_delays(garbled, OUTPUTS, 5e-12, T)
+    with pytest.raises(lm.MeasureError):
+        pm.stretched_delays(lock, OUTPUTS[:7], 5e-12, T)
+    with pytest.raises(lm.MeasureError):
+        pm.stretched_delays(lock, [-1e-12] + OUTPUTS[1:], 5e-12, T)
+    with pytest.raises(lm.MeasureError):
+        pm.stretched_delays(lock, OUTPUTS, float("nan"), T)
+    with pytest.raises(lm.MeasureError):
+        pm.stretched_delays(lock, OUTPUTS, 5e-12, 0.0)
 
 
 # code sequence
@@ -219,8 +364,8 @@ def states_of(codes):
 
 def test_schedule_steps_on_whole_periods():
     rows, stop = pm.schedule(states_of([5, 6, 7]), T, 3 * T, 2)
-    assert [time for time, _ in rows] == pytest.approx([3 * T, 5 * T, 7 * T])
-    assert stop == pytest.approx(9 * T)
+    assert [time for time, _ in rows] == near([3 * T, 5 * T, 7 * T], rel=1e-12)
+    assert stop == near(9 * T, rel=1e-12)
     with pytest.raises(lm.MeasureError):
         pm.schedule(states_of([5]), T, 0.0, 1)
 
@@ -229,17 +374,17 @@ def test_state_delays_read_the_last_edge():
     delays = [100e-12, 102e-12, 104e-12]
     rows, stop = pm.schedule(states_of([1, 2, 3]), T, 0.0, 2)
     rises, _ = clock_edges(delays)
-    assert pm.state_delays(rows, stop, rises, 0.0, T) == pytest.approx(delays)
+    assert pm.state_delays(rows, stop, rises, 0.0, T) == near(delays, rel=1e-9)
     # against a P0 phase 30 ps later
-    assert pm.state_delays(rows, stop, rises, 30e-12, T) == pytest.approx(
-        [value - 30e-12 for value in delays])
+    assert pm.state_delays(rows, stop, rises, 30e-12, T) == near(
+        [value - 30e-12 for value in delays], rel=1e-9)
 
 
 def test_code_delays_take_the_last_state_and_its_shift():
     rows, _ = pm.schedule(states_of([15, 16, 16, 17]), T, 0.0, 2)
     codes, shift = pm.code_delays(rows, [110e-12, 112e-12, 112.3e-12, 114e-12], T)
-    assert codes == pytest.approx({15: 110e-12, 16: 112.3e-12, 17: 114e-12})
-    assert shift == pytest.approx(0.3e-12)
+    assert codes == near({15: 110e-12, 16: 112.3e-12, 17: 114e-12}, rel=1e-9)
+    assert shift == near(0.3e-12)
     with pytest.raises(lm.MeasureError):
         pm.code_delays(rows, [110e-12, None, 112.3e-12, 114e-12], T)
 
@@ -324,14 +469,14 @@ def test_stretch_moves_each_tap_by_its_share():
     outputs = [k * T / 8 + 6e-12 for k in range(1, 9)]
     taps = tap_set(outputs, outputs[-1] + 1e-12)
     static = taps.stretched(taps.outputs[-1] + 3e-12, "p8")
-    assert static.outputs[-1] == pytest.approx(outputs[-1] + 3e-12, rel=1e-9)
+    assert static.outputs[-1] == near(outputs[-1] + 3e-12, rel=1e-9)
     moves = [after.time - before.time for before, after in zip(taps.rises, static.rises)]
-    assert moves == pytest.approx([3e-12 * value / outputs[-1] for value in outputs], rel=1e-9)
+    assert moves == near([3e-12 * value / outputs[-1] for value in outputs], rel=1e-9)
     assert [after.time - before.time for before, after in zip(taps.falls, static.falls)] == \
-        pytest.approx(moves, rel=1e-9)
+        near(moves, rel=1e-9)
     assert [edge.duration for edge in static.rises] == [edge.duration for edge in taps.rises]
     locked = taps.stretched(T, "p8d")
-    assert locked.delay() == pytest.approx(T, rel=1e-12)
+    assert locked.delay() == near(T, rel=1e-12)
     assert locked.outputs[0] < outputs[0]
 
 
@@ -339,8 +484,8 @@ def test_mean_taps():
     first = tap_set([k * T / 8 for k in range(1, 9)], T)
     second = tap_set([k * T / 8 + 1e-12 for k in range(1, 9)], T + 2e-12)
     mean = pm.mean_taps([first, second])
-    assert mean.outputs == pytest.approx([k * T / 8 + 0.5e-12 for k in range(1, 9)])
-    assert mean.delay() == pytest.approx(T + 1e-12)
+    assert mean.outputs == near([k * T / 8 + 0.5e-12 for k in range(1, 9)], rel=1e-9)
+    assert mean.delay() == near(T + 1e-12, rel=1e-9)
     with pytest.raises(lm.MeasureError):
         pm.mean_taps([])
 
