@@ -5,7 +5,7 @@ import argparse
 import os
 import resource
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import line_mc  # noqa: E402
@@ -18,15 +18,21 @@ import spicerun  # noqa: E402
 import window  # noqa: E402
 
 FREQUENCIES = (3.2e9, 4.0e9)
-# processes for the walks: four chunks of a case side by side
-WORKERS = 4
-# the case walked first, the cheapest (the shorter period), and the case of the supply runs
-FIRST_CASE = "4g0_lock"
+# ngspice runs at a time; sign-off runs eight bench-corners side by side
+WORKERS = 2
 SUPPLY_CASE = "4g0_lock"
 CPU_LIMIT = 600.0
 
-# tap sets: the lock, and the lock stretched by a static error beyond the worst mismatch seed
-STATIC_ERROR = 3e-12
+# Tap sets: the lock, and the lock stretched so that P8D - P0 = T + e and T - e for the
+# static phase error that the specification allows. The lock is walked over all 128
+# codes. A stretch widens the segments from P1 to P8 by only e/T (2% at 5 ps) but
+# changes the wrap from P8 round to P1 by 7e/8, so a stretched case walks only the codes
+# around the wrap (WRAP_CHUNK) and takes the others from the lock's walk, moved with
+# their taps (pimeasure.stretched_delays). The codes that both give, either side of the
+# wrap, are compared and printed as model_ps. --all-cases also walks the stretched cases
+# in full and prints how far that lies from the bench's own figures.
+STATIC_ERROR = 5e-12
+WRAP_CHUNK = (108, 4)
 
 # Core runs. One run reads every band at the search level at BAND_FREQUENCY, and the
 # other frequency reads its chosen band and the next slower one again at its own period,
@@ -49,7 +55,8 @@ FRONT_ENDS = [f"v(xcore.xline.y{k})" for k in range(1, pm.TAPS + 1)]
 # its last CKSAMP edge, at least one period after the change; the first edge after a
 # change reads up to 0.3 ps off the settled one at tt. Changes fall on the phase of P0,
 # as the controller steps on CKDIV, which is divided from the same input, so over the
-# walk a change meets every phase of CKSAMP. Chunks start mid-segment.
+# walk a change meets every phase of CKSAMP. Chunks start mid-segment, and a chunk's
+# first state only settles the run (its code is read where the chunk before it ends).
 STATE_CYCLES = 2
 WARM_CYCLES = 3
 CHUNK_STARTS = (8, 40, 72, 104)
@@ -292,6 +299,37 @@ def chunk_runs(folder, vdd, case, chunk, samplers):
     return texts, rows, stop
 
 
+def chunk_figures(period, rows, stop, rises, falls):
+    """Glitches, code delays, select shift and steps back of one chunk of a walk.
+
+    The steps are taken between the codes the chunk reads after its first, each brought
+    within half a period, and a step of zero or less is a step back (from code, to code,
+    step).
+    """
+    found = pm.glitches(rises, falls, rows[0][0], stop, period)
+    delays = pm.state_delays(rows, stop, rises, 0.0, period)
+    codes, shift = pm.code_delays(rows, delays, period)
+    order = []
+    for _, state in rows:
+        if not order or order[-1] != state.code:
+            order.append(state.code)
+    back = []
+    for earlier, later in zip(order[1:], order[2:]):
+        step = pm.nearest(codes[later] - codes[earlier], period)
+        if step <= 0:
+            back.append((earlier, later, step))
+    return {"glitches": found, "codes": codes, "shift": shift, "back": back,
+            "first": order[0]}
+
+
+def chunk_stop(result):
+    """Why a chunk ends the walks (a step back or a glitch), or None."""
+    reasons = [f"steps back from code {earlier} to {later} ({step * 1e12:+.3f} ps)"
+               for earlier, later, step in result["back"]]
+    reasons += result["glitches"]
+    return "; ".join(reasons) or None
+
+
 def case_figures(period, chunk_results):
     """Delays, glitches and linearity of one case from its chunks' results, each
     (rows, stop, rises, falls).
@@ -305,38 +343,60 @@ def case_figures(period, chunk_results):
     shift = 0.0
     found = []
     for rows, stop, rises, falls in chunk_results:
-        found += pm.glitches(rises, falls, rows[0][0], stop, period)
-        delays = pm.state_delays(rows, stop, rises, 0.0, period)
-        codes, moved = pm.code_delays(rows, delays, period)
-        shift = max(shift, moved)
-        first = rows[0][1].code
-        starts[first] = codes.pop(first)
+        chunk = chunk_figures(period, rows, stop, rises, falls)
+        found += chunk["glitches"]
+        shift = max(shift, chunk["shift"])
+        codes = dict(chunk["codes"])
+        starts[chunk["first"]] = codes.pop(chunk["first"])
         by_code.update(codes)
     if any(code not in by_code for code in starts):
         raise lm.MeasureError("a chunk's first code is not the last of another")
     seam = max(abs(pm.nearest(value - by_code[code], period)) for code, value in starts.items())
-    result = {"glitches": found, "seam": seam, "shift": shift}
+    result = {"glitches": found, "seam": seam, "shift": shift, "delays": by_code}
     result.update(pm.linearity(by_code, period))
     return result
 
 
-def supply_sensitivity(folder, vdd, case, states, samplers, pool):
-    """Delay per volt of VDD at SUPPLY_CODE, and the tap outputs' edges of both runs."""
+def stretched_figures(period, lock, outputs, error, chunk_result):
+    """Figures of a stretched case from the lock's delays and taps and the case's own walk
+    round the wrap, (rows, stop, rises, falls).
+
+    The walk's codes stand, the lock's moved delays fill in the rest, and model is the
+    largest difference between the two over the codes that both give.
+    """
+    rows, stop, rises, falls = chunk_result
+    walked = chunk_figures(period, rows, stop, rises, falls)
+    codes = dict(walked["codes"])
+    codes.pop(walked["first"])
+    by_code = pm.stretched_delays(lock, outputs, error, period)
+    shared = [code for code in codes if code in by_code]
+    if not shared:
+        raise lm.MeasureError("the wrap walk shares no code with the lock's moved delays")
+    model = max(abs(pm.nearest(codes[code] - by_code[code], period)) for code in shared)
+    by_code.update(codes)
+    result = {"glitches": walked["glitches"], "model": model, "shift": walked["shift"],
+              "delays": by_code}
+    result.update(pm.linearity(by_code, period))
+    return result
+
+
+def supply_tasks(folder, vdd, case, states, samplers):
+    """The two supply runs at SUPPLY_CODE as tasks, their schedule and stop."""
     taps = case["taps"]
     period = taps.period
     state = next(state for state in states if state.code == SUPPLY_CODE)
     begin = WARM_CYCLES * period
     rows, stop = pm.schedule([state], period, begin, SUPPLY_CYCLES - WARM_CYCLES)
-    jobs = []
+    tasks = []
     for sign, label in ((1, "high"), (-1, "low")):
         supply = vdd + sign * SUPPLY_STEP
         title = f"Ramtine interpolator on VDD {label}, {case['tag']}, code {SUPPLY_CODE}"
         probes = ["v(cksamp)"] + [f"v(p{k})" for k in range(1, pm.TAPS + 1)]
         texts = [interpolator_deck(title, supply, case["vreg"], case["band"], taps, rows, stop,
                                    probes, samplers, steps) for steps in SUPPLY_STEPS]
-        jobs.append(pool.submit(interpolator_run, folder, f"supply_{label}", texts, supply,
-                                case["vreg"]))
-    return jobs, rows, stop
+        tasks.append((("supply", label), interpolator_run,
+                      (folder, f"supply_{label}", texts, supply, case["vreg"])))
+    return tasks, rows, stop
 
 
 def tap_agreement(outputs, taps, stop):
@@ -355,23 +415,46 @@ def tap_agreement(outputs, taps, stop):
     return mean, max(abs(value - mean) for value in differences)
 
 
-def walk_jobs(pool, folder, vdd, case, parts, samplers):
-    """The chunks of one case's walk submitted to the pool: [(rows, stop, future)]."""
-    jobs = []
+def walk_tasks(folder, vdd, case, parts, samplers):
+    """The chunks of one case's walk as tasks, and each chunk's schedule and stop."""
+    tasks, schedules = [], {}
     for index, chunk in enumerate(parts):
         texts, rows, stop = chunk_runs(folder, vdd, case, chunk, samplers)
-        name = f"walk_{case['tag']}_{index}"
-        jobs.append((rows, stop, pool.submit(interpolator_run, folder, name, texts, vdd)))
-    return jobs
+        key = ("walk", case["tag"], index)
+        tasks.append((key, interpolator_run,
+                      (folder, f"walk_{case['tag']}_{index}", texts, vdd)))
+        schedules[key] = (rows, stop)
+    return tasks, schedules
 
 
-def collect(jobs):
-    """(rows, stop, rises, falls) of each chunk, in the chunks' order."""
-    results = []
-    for rows, stop, job in jobs:
-        rises, falls, _, _ = job.result()
-        results.append((rows, stop, rises, falls))
-    return results
+def run_tasks(pool, tasks, stop_when, workers=WORKERS):
+    """Run tasks [(key, function, args)] in order, at most workers at a time.
+
+    stop_when(key, result) gives a reason to stop or None. Once it gives one no task
+    starts, the ones running finish and are left out, and (results, (key, reason)) is
+    returned; else (results, None). Tasks are handed to the pool only as workers free
+    up, since a task the pool has queued can no longer be withdrawn.
+    """
+    results = {}
+    waiting = list(enumerate(tasks))
+    running = {}
+    stopped = None
+    while running or (waiting and stopped is None):
+        while waiting and stopped is None and len(running) < workers:
+            order, (key, function, args) = waiting.pop(0)
+            running[pool.submit(function, *args)] = (order, key)
+        done, _ = wait(running, return_when=FIRST_COMPLETED)
+        for future in sorted(done, key=lambda future: running[future][0]):
+            _, key = running.pop(future)
+            if stopped is not None:
+                if future.exception() is not None:
+                    print(f"pi: {key} after the stop: {future.exception()}", file=sys.stderr)
+                continue
+            results[key] = future.result()
+            reason = stop_when(key, results[key])
+            if reason:
+                stopped = (key, reason)
+    return results, stopped
 
 
 def passes(result):
@@ -391,20 +474,34 @@ def report(tag, result):
     print(f"step_min_ps_{tag} = {result['step_min'] * 1e12:.3f}")
     print(f"step_max_ps_{tag} = {result['step_max'] * 1e12:.3f}")
     print(f"inl_ps_{tag} = {result['inl'] * 1e12:.3f}")
-    print(f"monotonic_{tag} = {int(result['monotonic'] and not result['glitches'])}")
-    print(f"seam_ps_{tag} = {result['seam'] * 1e12:.3f}")
+    print(f"inl_anchored_ps_{tag} = {result['inl_anchored'] * 1e12:.3f}")
+    print(f"deviation_pp_ps_{tag} = {result['peak_to_peak'] * 1e12:.3f}")
+    print(f"monotonic_{tag} = {int(passes(result))}")
+    for key in ("seam", "model"):
+        if key in result:
+            print(f"{key}_ps_{tag} = {result[key] * 1e12:.3f}")
     print(f"select_shift_ps_{tag} = {result['shift'] * 1e12:.3f}")
     worst = max(range(pm.CODES), key=lambda code: abs(result["deviations"][code]))
     print(f"inl_code_{tag} = {worst}")
-    print(f"pi: {tag}: deviation ps " + " ".join(f"{value * 1e12:.2f}"
-                                                 for value in result["deviations"]),
-          file=sys.stderr)
+    for name, values in (("delay", result["unwrapped"]), ("deviation", result["deviations"])):
+        print(f"pi: {tag}: {name} ps " + " ".join(f"{value * 1e12:.3f}" for value in values),
+              file=sys.stderr)
+
+
+def case_tag(frequency, error=None):
+    tag = f"{frequency / 1e9:.1f}".replace(".", "g")
+    if error is None:
+        return f"{tag}_lock"
+    return f"{tag}_{'plus' if error > 0 else 'minus'}{abs(error) * 1e12:g}ps"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="write the header and netlist for a hand run at this corner")
     parser.add_argument("--folder", help="run folder of a hand run")
+    parser.add_argument("--all-cases", action="store_true",
+                        help="walk the stretched cases over all 128 codes too, and print how "
+                             "far that lies from the bench's figures")
     options = parser.parse_args()
     if options.corner:
         folder = options.folder or os.path.join(os.environ.get("TMPDIR", "/tmp"), "ramtine-runs",
@@ -415,6 +512,9 @@ def main():
 
     states = pm.steps(pm.code_sequence(folder))
     parts = pm.chunks(states, CHUNK_STARTS)
+    wrap = pm.chunks(states, sorted(WRAP_CHUNK))[-1]
+    if wrap[0].code != WRAP_CHUNK[0]:
+        raise lm.MeasureError("the wrap walk does not start at its code")
     samplers = os.path.join(folder, "samplers.sp")
     with open(samplers, "w") as handle:
         handle.write(pm.sampler_cells())
@@ -426,6 +526,7 @@ def main():
                 for frequency in FREQUENCIES}
         locks = {frequency: job.result() for frequency, job in jobs.items()}
 
+    # walks: the locks in full, then the stretched cases round the wrap
     cases = []
     for frequency in FREQUENCIES:
         found = locks[frequency]
@@ -439,58 +540,108 @@ def main():
         print(f"pi: {tag}: y rises (time/20-80%, ps) "
               + " ".join(f"{edge.time * 1e12:.2f}/{edge.duration * 1e12:.2f}" for edge in taps.rises),
               file=sys.stderr)
-        nominal = taps.stretched(period, "p8d")
-        static = taps.stretched(period + STATIC_ERROR, "p8")
-        for label, chosen in (("lock", nominal), ("static", static)):
-            cases.append({"tag": f"{tag}_{label}", "taps": chosen, "vreg": found["vreg"],
-                          "band": found["band"]})
+        for error in (None, STATIC_ERROR, -STATIC_ERROR):
+            common = {"taps": taps.stretched(period + (error or 0.0), "p8d"),
+                      "vreg": found["vreg"], "band": found["band"], "error": error,
+                      "frequency": frequency}
+            if error is None:
+                cases.append(dict(common, tag=case_tag(frequency), parts=parts, full=True))
+                continue
+            cases.append(dict(common, tag=case_tag(frequency, error), parts=[wrap], full=False))
+            if options.all_cases:
+                cases.append(dict(common, tag=case_tag(frequency, error) + "_full", parts=parts,
+                                  full=True))
     sys.stdout.flush()
 
-    # walks, the first case alone: an interpolator that steps back there has no INL worth
-    # reading, so the bench stops with monotonic = 0 and prints no inl_ps
-    ordered = sorted(cases, key=lambda case: case["tag"] != FIRST_CASE)
+    # The first chunk that steps back or glitches ends the walks, since the INL of an
+    # interpolator that steps back is no figure to design to.
+    walked = sorted(cases, key=lambda case: (case["taps"].period, case["error"] is not None,
+                                             case["full"]))
     supply_case = next(case for case in cases if case["tag"] == SUPPLY_CASE)
-    figures = {}
+    by_tag = {case["tag"]: case for case in cases}
+    tasks, schedules = [], {}
+    for case in walked:
+        case_tasks, case_schedules = walk_tasks(folder, vdd, case, case["parts"], samplers)
+        tasks += case_tasks
+        schedules.update(case_schedules)
+    supply_list, supply_rows, supply_stop = supply_tasks(folder, vdd, supply_case, states,
+                                                         samplers)
+    tasks += supply_list
+
+    def stop_when(key, result):
+        if key[0] != "walk":
+            return None
+        rows, stop = schedules[key]
+        period = by_tag[key[1]]["taps"].period
+        try:
+            return chunk_stop(chunk_figures(period, rows, stop, result[0], result[1]))
+        except lm.MeasureError as error:
+            # only a state with no CKSAMP edge gets here
+            return str(error)
+
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        first = ordered[0]
-        figures[first["tag"]] = case_figures(first["taps"].period,
-                                             collect(walk_jobs(pool, folder, vdd, first, parts,
-                                                               samplers)))
-        report(first["tag"], figures[first["tag"]])
-        stepped_back = not passes(figures[first["tag"]])
-        if not stepped_back:
-            supply_jobs, supply_rows, supply_stop = supply_sensitivity(
-                folder, vdd, supply_case, states, samplers, pool)
-            pending = [(case, walk_jobs(pool, folder, vdd, case, parts, samplers))
-                       for case in ordered[1:]]
-            for case, jobs in pending:
-                figures[case["tag"]] = case_figures(case["taps"].period, collect(jobs))
-                report(case["tag"], figures[case["tag"]])
-            supply = [job.result() for job in supply_jobs]
+        results, stopped = run_tasks(pool, tasks, stop_when)
     # the pool's workers are reaped by now, so the CPU count holds their runs
-    if stepped_back:
+    if stopped:
+        (_, tag, index), reason = stopped
         print("monotonic = 0")
-        print(f"pi: case {first['tag']} is not monotonic, so the other cases and the supply "
-              f"runs were not run and inl_ps is not printed", file=sys.stderr)
+        print(f"pi: {tag} chunk {index}: {reason}; no walk started after it and inl_ps is "
+              f"not printed", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds(before):.0f}")
         return 0
+
+    def chunk_results(case):
+        found = []
+        for index in range(len(case["parts"])):
+            key = ("walk", case["tag"], index)
+            rises, falls, _, _ = results[key]
+            found.append(schedules[key] + (rises, falls))
+        return found
+
+    figures, full = {}, {}
+    for case in walked:
+        period = case["taps"].period
+        if case["error"] is None:
+            figures[case["tag"]] = case_figures(period, chunk_results(case))
+        elif case["full"]:
+            full[case["tag"]] = case_figures(period, chunk_results(case))
+        else:
+            lock_case = by_tag[case_tag(case["frequency"])]
+            figures[case["tag"]] = stretched_figures(
+                period, figures[lock_case["tag"]]["delays"], lock_case["taps"].outputs,
+                case["error"], chunk_results(case)[0])
+    for tag, result in list(figures.items()) + list(full.items()):
+        report(tag, result)
+    for tag, result in full.items():
+        own = figures[tag[:-len("_full")]]
+        difference = max(abs(pm.nearest(result["delays"][code] - own["delays"][code],
+                                         1.0 / by_tag[tag]["frequency"]))
+                         for code in range(pm.CODES))
+        print(f"full_walk_difference_ps_{tag[:-len('_full')]} = {difference * 1e12:.3f}")
 
     monotonic, inl, worst = pm.worst(figures)
     print(f"monotonic = {monotonic}")
     print(f"inl_ps = {inl * 1e12:.3f}")
     print(f"pi: worst INL in case {worst}", file=sys.stderr)
+    _, anchored, worst = pm.worst(figures, "inl_anchored")
+    print(f"inl_anchored_ps = {anchored * 1e12:.3f}")
+    print(f"pi: worst anchored INL in case {worst}", file=sys.stderr)
+    _, spread, worst = pm.worst(figures, "peak_to_peak")
+    print(f"deviation_pp_ps = {spread * 1e12:.3f}")
+    print(f"pi: worst peak-to-peak deviation in case {worst}", file=sys.stderr)
 
     period = supply_case["taps"].period
     delays = []
-    for rises, _, _, _ in supply:
+    for label in ("high", "low"):
+        rises = results[("supply", label)][0]
         edges = [t for t in rises if supply_rows[0][0] <= t < supply_stop]
         if not edges:
             raise lm.MeasureError("CKSAMP does not run in a supply run")
         delays.append(edges[-1] % period)
     sensitivity = pm.nearest(delays[0] - delays[1], period) / (2 * SUPPLY_STEP)
     print(f"delay_per_vdd_ps_per_v = {sensitivity * 1e12:.2f}")
-    offsets = [tap_agreement(outputs, supply_case["taps"], supply_stop)
-               for _, _, outputs, _ in supply]
+    offsets = [tap_agreement(results[("supply", label)][2], supply_case["taps"], supply_stop)
+               for label in ("high", "low")]
     print(f"tap_offset_ps_4g0 = {sum(offset for offset, _ in offsets) / 2 * 1e12:.3f}")
     print(f"tap_spread_ps_4g0 = {max(spread for _, spread in offsets) * 1e12:.3f}")
 
