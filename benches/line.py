@@ -12,7 +12,9 @@ import loopmeasure as lm  # noqa: E402
 import window  # noqa: E402
 
 BANDS = range(8)
-LEVELS = {"vlo": window.LOW, "vmid": window.MID, "search": window.SEARCH, "vhi": window.HIGH}
+# VMID is left out. No figure reads it, and a band that stops the clock at VMID stops at
+# VLO as well, so the stopped-levels row keeps its verdict.
+LEVELS = {"vlo": window.LOW, "search": window.SEARCH, "vhi": window.HIGH}
 
 LOW_FREQUENCY = 3.2e9
 HIGH_FREQUENCY = 4.0e9
@@ -21,6 +23,9 @@ HIGH_FREQUENCY = 4.0e9
 # longest, which at every level is in the slowest band, so band 7 over the window stands
 # for all of them at 4.0 GHz.
 HIGH_FREQUENCY_BANDS = (7,)
+
+# transients side by side
+WORKERS = 2
 
 
 def figures(delays):
@@ -63,6 +68,13 @@ def measure(folder, vdd, bands, frequency):
     return delays, cpu
 
 
+def runs():
+    """(bands, frequency) of every transient, longest first: the bands at 3.2 GHz in
+    chunks of linemeasure.CHUNK_BANDS, then the 4.0 GHz bands in one."""
+    return ([(tuple(part), LOW_FREQUENCY) for part in linemeasure.chunks(list(BANDS))]
+            + [(HIGH_FREQUENCY_BANDS, HIGH_FREQUENCY)])
+
+
 def stopped_levels(runs):
     """(band, level name, frequency) of every level that does not pass the clock.
 
@@ -81,13 +93,14 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # the two frequencies' runs go side by side, so their CPU is read around both
+    # the runs go side by side, so their CPU is read around all of them
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        low_run = pool.submit(measure, folder, vdd, BANDS, LOW_FREQUENCY)
-        high_run = pool.submit(measure, folder, vdd, HIGH_FREQUENCY_BANDS, HIGH_FREQUENCY)
-        low, _ = low_run.result()
-        high, _ = high_run.result()
+    low, high = {}, {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [(frequency, pool.submit(measure, folder, vdd, bands, frequency))
+                   for bands, frequency in runs()]
+        for frequency, future in futures:
+            (low if frequency == LOW_FREQUENCY else high).update(future.result()[0])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     for suffix, delays in (("", low), ("_4g0", high)):

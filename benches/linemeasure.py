@@ -13,16 +13,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # near its limit takes a few cycles to reach a periodic state. Each pair of walked taps is
 # read on its own edges, so a level needs no room for one edge to cross the whole line.
 # The last READ_PAIRS edges through each pair before the next step are read, and the
-# window leaves 0.75 T for the last of them to leave its pair (a pair takes up to 0.4 T,
-# band 7 at VLO, ss_hot). The slowest level of a band settles last. With four cycles from
-# step to step, band 2 and band 6 at VLO read unsettled at ss_hot, and with five, band 7
-# at VLO and 4.0 GHz read 0.65 ps apart at tt, so that level has six. The other levels
-# read within 0.17 ps of five cycles (tt and ss_hot, every band).
+# window leaves EXIT_CYCLES for the last of them to leave its pair (a pair takes up to
+# 0.4 T, band 7 at VLO, ss_hot). The slowest level of a band settles last. With four cycles
+# from step to step, band 2 and band 6 at VLO read unsettled at ss_hot, and with five,
+# band 7 at VLO and 4.0 GHz read 0.65 ps apart at tt, so that level has six. The other
+# levels read within 0.17 ps of five cycles (tt and ss_hot, every band).
 START_CYCLES = 5
 SETTLE_CYCLES = 1.25
 SLOW_SETTLE_CYCLES = 3.25
 READ_PAIRS = 2
-WINDOW_CYCLES = 2.75
+EXIT_CYCLES = 0.75
+WINDOW_CYCLES = READ_PAIRS + EXIT_CYCLES
 # A read longer than this shows taps out of order; the slowest level that passes the
 # clock at any corner takes 1.5 cycles (band 7 at VLO, ss_hot, 3.2 GHz).
 LONGEST_CYCLES = 2.0
@@ -39,9 +40,10 @@ STEPS_PER_CYCLE = 120
 FINE_STEPS_PER_CYCLE = 160
 
 # Bands a transient. The whole line's 8 bands at 4 levels took one transient of 46 ns,
-# over the line bench's 30-minute limit when the corners' benches share the cores; two
-# bands a transient run side by side, each with its own START_CYCLES from the DC point.
-CHUNK_BANDS = 2
+# over the line bench's 30-minute limit when the corners' benches share the cores. Four
+# bands at three levels take 19 ns at 3.2 GHz, and each transient pays its own
+# START_CYCLES and operating point.
+CHUNK_BANDS = 4
 
 # Read edges that differ by more than this show a line that does not settle to one
 # delay, which happens when a stage cannot finish its swing within half a period.
@@ -89,16 +91,16 @@ def controls(vdd, enable=0):
                    for name, level in levels.items())
 
 
-def schedule(bands, levels, period):
+def schedule(bands, levels, period, reads=READ_PAIRS, slow_settle=SLOW_SETTLE_CYCLES):
     """Time spans of every band and level in one run.
 
     Bands come in the order given and, within a band, the levels fastest (highest VCTRL)
     first, so that a level that stops the clock is followed by a faster one or by the
-    next band. The slowest level of each band settles for SLOW_SETTLE_CYCLES, every other
-    one for SETTLE_CYCLES. Returns (order, spans, stop): order holds (band, index into
-    levels), spans the (step, ready, end) times in that order, and stop the end of the
-    run. A level is read on the edges that enter a pair of walked taps after ready and
-    leave it before end.
+    next band. The slowest level of each band settles for slow_settle cycles, every other
+    one for SETTLE_CYCLES, and each is read on its last reads edges. Returns (order, spans,
+    stop): order holds (band, index into levels), spans the (step, ready, end) times in
+    that order, and stop the end of the run. A level is read on the edges that enter a
+    pair of walked taps after ready and leave it before end.
 
     Every ready time falls on a rising edge of the input and every step a quarter period
     before one, so the PWL corners stay clear of the input's own.
@@ -114,16 +116,20 @@ def schedule(bands, levels, period):
             raise lm.MeasureError(f"no band {band}")
     if len(set(bands)) != len(bands):
         raise lm.MeasureError("a band is asked for twice")
+    if reads < 1:
+        raise lm.MeasureError("a level needs one read or more")
+    if slow_settle < SETTLE_CYCLES:
+        raise lm.MeasureError("the slowest level settles shorter than the others")
     fastest = sorted(range(len(levels)), key=lambda index: -levels[index])
     order = [(band, index) for band in bands for index in fastest]
-    window = WINDOW_CYCLES * period
+    window = (reads + EXIT_CYCLES) * period
     spans = []
     ready = CLOCK_START + START_CYCLES * period
     step = 0.0
     for position, (_, index) in enumerate(order):
         if position > 0:
             step = spans[-1][2]
-            settle = SLOW_SETTLE_CYCLES if index == fastest[-1] else SETTLE_CYCLES
+            settle = slow_settle if index == fastest[-1] else SETTLE_CYCLES
             ready = step + settle * period
         spans.append((step, ready, ready + window))
     return order, spans, spans[-1][2]
@@ -370,16 +376,16 @@ def pair_times(entries, exits, period, ready, end):
     return times
 
 
-def level_delays(taps, spans, period):
+def level_delays(taps, spans, period, reads=READ_PAIRS):
     """Delay P8D - P0 at the end of each span, or None where the line does not pass the clock.
 
     taps holds the rising edges of P0, the walked taps and P8D, in order along the line.
     Each read is the sum over the pairs of adjacent taps of one edge's time through the
-    pair, and the delay is the mean of the last READ_PAIRS reads. A span reads None when
-    P0 does not run at the input period over it, when an edge stops inside a pair, or when
-    the reads differ by more than SETTLED. A pair with fewer edges than READ_PAIRS inside
-    the span, or a read over LONGEST_CYCLES periods, is an error of the schedule or of the
-    tap order.
+    pair, and the delay is the mean of the last reads of them. A span reads None when P0
+    does not run at the input period over it, when an edge stops inside a pair, or when
+    the reads differ by more than SETTLED. A pair with fewer edges than reads inside the
+    span, or a read over LONGEST_CYCLES periods, is an error of the schedule or of the tap
+    order.
     """
     if period <= 0:
         raise lm.MeasureError("period must be positive")
@@ -388,24 +394,23 @@ def level_delays(taps, spans, period):
     delays = []
     for _, ready, end in spans:
         leaving = [t for t in taps[0] if ready <= t < end]
-        steady = len(leaving) >= READ_PAIRS and all(
+        steady = len(leaving) >= reads and all(
             abs(later - earlier - period) < period / 4
             for earlier, later in zip(leaving, leaving[1:]))
-        pairs = [pair_times(entries, exits, period, ready, end)
-                 for entries, exits in zip(taps, taps[1:])]
-        if not steady or any(times is None for times in pairs):
+        walked = [pair_times(entries, exits, period, ready, end)
+                  for entries, exits in zip(taps, taps[1:])]
+        if not steady or any(times is None for times in walked):
             delays.append(None)
             continue
 
-        if min(len(times) for times in pairs) < READ_PAIRS:
+        if min(len(times) for times in walked) < reads:
             raise lm.MeasureError(f"edges leave the taps later than the level at "
                                   f"{ready * 1e9:.3f} ns leaves room for")
-        reads = [sum(times[index] for times in pairs)
-                 for index in range(-READ_PAIRS, 0)]
-        if max(reads) > LONGEST_CYCLES * period:
-            raise lm.MeasureError(f"a read of {max(reads) * 1e12:.1f} ps at {ready * 1e9:.3f} ns "
+        totals = [sum(times[index] for times in walked) for index in range(-reads, 0)]
+        if max(totals) > LONGEST_CYCLES * period:
+            raise lm.MeasureError(f"a read of {max(totals) * 1e12:.1f} ps at {ready * 1e9:.3f} ns "
                                   f"is over {LONGEST_CYCLES:g} periods; are the taps in order?")
-        delays.append(sum(reads) / READ_PAIRS if max(reads) - min(reads) <= SETTLED else None)
+        delays.append(sum(totals) / reads if max(totals) - min(totals) <= SETTLED else None)
     return delays
 
 
@@ -434,9 +439,11 @@ def chunks(bands):
     return [bands[index:index + CHUNK_BANDS] for index in range(0, len(bands), CHUNK_BANDS)]
 
 
-def line_table(folder, vdd, bands, fractions, frequency):
+def line_table(folder, vdd, bands, fractions, frequency, reads=READ_PAIRS,
+               slow_settle=SLOW_SETTLE_CYCLES, workers=None):
     """Delay of each band at each VCTRL level (fractions of vdd) on the corner's dll_core,
-    CHUNK_BANDS bands a transient, the transients side by side.
+    CHUNK_BANDS bands a transient, up to workers transients side by side (all of them
+    when workers is None). reads and slow_settle set each level's schedule (schedule).
 
     Returns (rows, cpu_s), rows being (band, vctrl_v, delay_s or None) in the order of
     bands and fractions.
@@ -449,14 +456,14 @@ def line_table(folder, vdd, bands, fractions, frequency):
     period = 1.0 / frequency
     levels = [fraction * vdd for fraction in fractions]
     bands = list(bands)
-    schedule(bands, levels, period)
+    schedule(bands, levels, period, reads, slow_settle)
     blocks = circuit()
     parts = chunks(bands)
     # the runs' CPU is read around all of them, since runs side by side finish in any order
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+    with ThreadPoolExecutor(max_workers=workers or len(parts)) as pool:
         done = list(pool.map(lambda part: chunk_table(folder, vdd, part, levels, frequency,
-                                                      blocks), parts))
+                                                      blocks, reads, slow_settle), parts))
     found = {}
     for part_found, _ in done:
         found.update(part_found)
@@ -465,10 +472,11 @@ def line_table(folder, vdd, bands, fractions, frequency):
     return rows, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
 
-def chunk_table(folder, vdd, bands, levels, frequency, blocks):
+def chunk_table(folder, vdd, bands, levels, frequency, blocks, reads=READ_PAIRS,
+                slow_settle=SLOW_SETTLE_CYCLES):
     """One transient over bands at every level: ({(band, level index): delay}, CPU s)."""
     period = 1.0 / frequency
-    order, spans, stop = schedule(bands, levels, period)
+    order, spans, stop = schedule(bands, levels, period, reads, slow_settle)
     tag = f"{frequency / 1e9:.2f}".replace(".", "g")
     name = f"line_{tag}_b" + "".join(str(band) for band in bands)
     title = f"Ramtine line delay, bands {' '.join(map(str, bands))}, {frequency / 1e9:.2f} GHz"
@@ -477,5 +485,5 @@ def chunk_table(folder, vdd, bands, levels, frequency, blocks):
              for step in (STEPS_PER_CYCLE, FINE_STEPS_PER_CYCLE)]
     place, cpu = simulate(folder, name, texts)
     table = lm.read_table(os.path.join(folder, place, "out.txt"), COLUMNS)
-    delays = level_delays(tap_edges(table), spans, period)
+    delays = level_delays(tap_edges(table), spans, period, reads)
     return dict(zip(order, delays)), cpu

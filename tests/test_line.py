@@ -17,7 +17,6 @@ def even_bands(step=20, fast=200, span=60, search=10):
         vhi = fast + step * band
         delays[(band, "vhi")] = vhi * PS
         delays[(band, "search")] = (vhi + search) * PS
-        delays[(band, "vmid")] = (vhi + span / 2) * PS
         delays[(band, "vlo")] = (vhi + span) * PS
     return delays
 
@@ -87,18 +86,34 @@ def test_bench_fails_without_its_environment(monkeypatch):
 def test_stopped_levels_count_every_band_and_frequency():
     low = even_bands()
     low[(7, "vlo")] = None
-    high = {(7, "vhi"): 300 * PS, (7, "search"): 310 * PS, (7, "vmid"): None, (7, "vlo"): None}
+    high = {(7, "vhi"): 300 * PS, (7, "search"): None, (7, "vlo"): None}
     found = line.stopped_levels([(low, 3.2e9), (high, 4.0e9)])
-    assert found == [(7, "vlo", 3.2e9), (7, "vlo", 4.0e9), (7, "vmid", 4.0e9)]
+    assert found == [(7, "vlo", 3.2e9), (7, "search", 4.0e9), (7, "vlo", 4.0e9)]
     assert line.stopped_levels([(even_bands(), 3.2e9)]) == []
+
+
+def test_the_levels_are_the_ones_the_figures_read():
+    assert list(line.LEVELS) == ["vlo", "search", "vhi"]
+    assert line.LEVELS["vlo"] < line.LEVELS["search"] < line.LEVELS["vhi"]
+
+
+def test_runs_split_the_low_frequency_into_chunks_and_keep_4ghz_whole():
+    assert line.runs() == [((0, 1, 2, 3), line.LOW_FREQUENCY), ((4, 5, 6, 7), line.LOW_FREQUENCY),
+                           ((7,), line.HIGH_FREQUENCY)]
+    assert line.WORKERS == 2
 
 
 def bench(monkeypatch, tmp_path, low, high):
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
                         ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "0.7")):
         monkeypatch.setenv(name, value)
-    runs = {line.LOW_FREQUENCY: (low, 600.0), line.HIGH_FREQUENCY: (high, 80.0)}
-    monkeypatch.setattr(line, "measure", lambda folder, vdd, bands, frequency: runs[frequency])
+    runs = {line.LOW_FREQUENCY: low, line.HIGH_FREQUENCY: high}
+
+    def measure(folder, vdd, bands, frequency):
+        # each run returns its own bands alone
+        return {(band, level): delay for (band, level), delay in runs[frequency].items()
+                if band in bands}, 0.0
+    monkeypatch.setattr(line, "measure", measure)
     # the children's CPU read before and after both runs: 680 s between them
     readings = iter([100.0, 780.0])
 
@@ -109,15 +124,18 @@ def bench(monkeypatch, tmp_path, low, high):
 
 
 def test_a_stopped_level_at_4ghz_is_counted_not_failed(monkeypatch, tmp_path, capsys):
-    high = {(7, "vhi"): 300 * PS, (7, "search"): 310 * PS, (7, "vmid"): None, (7, "vlo"): None}
+    high = {(7, "vhi"): 300 * PS, (7, "search"): None, (7, "vlo"): None}
     bench(monkeypatch, tmp_path, even_bands(), high)
     assert line.main() == 0
     out, err = capsys.readouterr()
     assert "stopped_levels = 2\n" in out
     assert "f_low_ghz = 2.500\n" in out and "overlap_pct = 66.667\n" in out
-    assert "d_b7_vhi_4g0_ps = 300.00\n" in out and "d_b7_vmid_4g0_ps" not in out
-    assert "band 7 at vmid does not pass 4.0 GHz" in err
+    assert "d_b7_vhi_4g0_ps = 300.00\n" in out and "d_b7_search_4g0_ps" not in out
+    # both 3.2 GHz chunks reach the figures: band 0 and band 7 come from different runs
+    assert "f_high_ghz = 5.000\n" in out and "d_b0_vhi_ps = 200.00\n" in out
+    assert "band 7 at search does not pass 4.0 GHz" in err
     assert "band 7 at vlo does not pass 4.0 GHz" in err
+    assert "vmid" not in out + err
     assert "cpu_s = 680\n" in out
 
 

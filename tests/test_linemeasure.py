@@ -78,6 +78,17 @@ def test_spans_follow_on_and_reads_start_on_the_input_edge():
     assert stop == pytest.approx(line.CLOCK_START + (5 + 2.75 + 5 * 4 + 2 * 6) * T)
 
 
+def test_one_read_a_level_shortens_the_window_and_the_slow_settling():
+    order, spans, stop = line.schedule([0, 1], LEVELS, T, reads=1, slow_settle=2.25)
+    assert spans[0][1] == pytest.approx(line.CLOCK_START + line.START_CYCLES * T)
+    for (_, index), (step, ready, end) in zip(order[1:], spans[1:]):
+        assert ready - step == pytest.approx((2.25 if index == 0 else 1.25) * T)
+    for step, ready, end in spans:
+        assert end - ready == pytest.approx(1.75 * T)
+    # after the first level, five levels of three cycles and the two slowest of four
+    assert stop == pytest.approx(line.CLOCK_START + (5 + 1.75 + 5 * 3 + 2 * 4) * T)
+
+
 def test_the_slowest_level_settles_longest_in_any_order_of_levels():
     for levels in (LEVELS, LEVELS[::-1]):
         order, spans, _ = line.schedule([3, 4], levels, T)
@@ -106,6 +117,10 @@ def test_schedule_refuses_bad_input():
         line.schedule([8], LEVELS, T)
     with pytest.raises(lm.MeasureError):
         line.schedule([3, 3], LEVELS, T)
+    with pytest.raises(lm.MeasureError):
+        line.schedule([3], LEVELS, T, reads=0)
+    with pytest.raises(lm.MeasureError):
+        line.schedule([3], LEVELS, T, slow_settle=1.0)
 
 
 def test_sources_hold_each_band_and_level_over_its_span():
@@ -169,6 +184,27 @@ def test_known_delays_come_back_per_level():
     wanted = [250e-12, 270e-12, 290e-12, 340e-12]
     delays = line.level_delays(taps_for(wanted, spans), spans, T)
     assert delays == pytest.approx(wanted, abs=1e-15)
+
+
+def test_known_delays_come_back_from_one_read_a_level():
+    _, spans, stop = line.schedule([0], LEVELS, T, reads=1, slow_settle=2.25)
+    wanted = [250e-12, 270e-12, 290e-12, 340e-12]
+    delays = line.level_delays(taps_for(wanted, spans), spans, T, reads=1)
+    assert delays == pytest.approx(wanted, abs=1e-15)
+    # the schedule of two reads leaves one read too few in the shorter window
+    with pytest.raises(lm.MeasureError, match="room"):
+        line.level_delays(taps_for(wanted, spans), spans, T)
+
+
+def test_one_read_takes_the_last_edge_and_cannot_see_an_unsettled_line():
+    _, spans, stop = line.schedule([0], LEVELS, T)
+    taps = taps_for([250e-12] * 4, spans)
+    # every other edge reaches P8 2 ps later than the one before
+    taps[4] = [edge + (2e-12 if index % 2 else 0.0) for index, edge in enumerate(taps[4])]
+    assert line.level_delays(taps, spans, T) == [None] * 4
+    single = line.level_delays(taps, spans, T, reads=1)
+    assert all(delay in (pytest.approx(250e-12, abs=1e-15), pytest.approx(252e-12, abs=1e-15))
+               for delay in single)
 
 
 def test_delays_above_one_period_are_paired_with_their_own_edge():
@@ -374,21 +410,59 @@ def fake_table(monkeypatch, decks, delays=None):
     monkeypatch.setattr(line, "circuit", lambda: "* blocks\n")
     monkeypatch.setattr(line.lm, "read_table", lambda path, columns: {})
     monkeypatch.setattr(line, "tap_edges", lambda table: [])
-    monkeypatch.setattr(line, "level_delays", lambda taps, spans, period: [
+    monkeypatch.setattr(line, "level_delays", lambda taps, spans, period, reads: [
         delays(position) if delays else 1e-10 for position in range(len(spans))])
 
 
-def test_bands_run_two_a_deck(monkeypatch, tmp_path):
+def test_bands_run_four_a_deck(monkeypatch, tmp_path):
     decks = []
     # each run reads levels fastest first: 0.45, then 0.3, in each band
     fake_table(monkeypatch, decks, delays=lambda position: (200 + position) * 1e-12)
-    rows, _ = line.line_table(str(tmp_path), 0.7, [5, 2, 7], [3 / 7, 9 / 14], 3.2e9)
-    assert sorted(name for name, _ in decks) == ["line_3g20_b52", "line_3g20_b7"]
-    texts = dict(decks)["line_3g20_b52"]
+    rows, _ = line.line_table(str(tmp_path), 0.7, [5, 2, 7, 1, 4], [3 / 7, 9 / 14], 3.2e9)
+    assert sorted(name for name, _ in decks) == ["line_3g20_b4", "line_3g20_b5271"]
+    texts = dict(decks)["line_3g20_b5271"]
     assert "vband0 band0 0 pwl(" in texts[0] and "vforce xcore.vctrl 0 pwl(" in texts[0]
     assert [(band, round(vctrl, 4), round(delay * 1e12)) for band, vctrl, delay in rows] == [
         (5, 0.3, 201), (5, 0.45, 200), (2, 0.3, 203), (2, 0.45, 202),
-        (7, 0.3, 201), (7, 0.45, 200)]
+        (7, 0.3, 205), (7, 0.45, 204), (1, 0.3, 207), (1, 0.45, 206),
+        (4, 0.3, 201), (4, 0.45, 200)]
+
+
+def test_the_model_schedule_reaches_the_deck(monkeypatch, tmp_path):
+    decks = []
+    fake_table(monkeypatch, decks)
+    line.line_table(str(tmp_path), 0.7, [3], [3 / 7, 9 / 14], 3.2e9)
+    line.line_table(str(tmp_path), 0.7, [4], [3 / 7, 9 / 14], 3.2e9, 1, 2.25)
+    stops = {name: float(texts[0].split(".tran 1e-12 ")[1].split()[0]) for name, texts in decks}
+    # two levels: the first from the DC point, the slow one after its own settling
+    assert stops["line_3g20_b3"] == pytest.approx(
+        line.CLOCK_START + (5 + 2.75 + 3.25 + 2.75) * T, rel=1e-5)
+    assert stops["line_3g20_b4"] == pytest.approx(
+        line.CLOCK_START + (5 + 1.75 + 2.25 + 1.75) * T, rel=1e-5)
+
+
+def test_workers_bound_the_runs_at_once(monkeypatch, tmp_path):
+    import threading
+    import time
+    decks = []
+    fake_table(monkeypatch, decks)
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def slow_simulate(folder, name, texts):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return name, 0.0
+
+    monkeypatch.setattr(line, "simulate", slow_simulate)
+    line.line_table(str(tmp_path), 0.7, range(8), [3 / 7], 3.2e9, workers=1)
+    assert most[0] == 1
+    line.line_table(str(tmp_path), 0.7, range(8), [3 / 7], 3.2e9)
+    assert most[0] == 2
 
 
 def test_every_run_has_its_finer_retry(monkeypatch, tmp_path):
@@ -402,7 +476,8 @@ def test_every_run_has_its_finer_retry(monkeypatch, tmp_path):
 
 
 def test_chunks_keep_the_band_order():
-    assert line.chunks([0, 1, 2, 3, 4]) == [[0, 1], [2, 3], [4]]
+    assert line.chunks([0, 1, 2, 3, 4]) == [[0, 1, 2, 3], [4]]
+    assert line.chunks(list(range(8))) == [[0, 1, 2, 3], [4, 5, 6, 7]]
     assert line.chunks([7]) == [[7]]
 
 
