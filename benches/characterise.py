@@ -11,6 +11,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import corners  # noqa: E402
+import linemeasure  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 import pumpstart  # noqa: E402
 import spicerun  # noqa: E402
@@ -29,6 +30,13 @@ FREQUENCIES = (3.2e9, 4.0e9)
 LINE_FREQUENCY = 3.2e9
 LINE_LEVELS = (window.LOW, window.MID, window.SEARCH, window.HIGH)
 DETECTOR_LEVELS = (window.LOW, window.HIGH)
+
+# The model's line table is read once a level, and its slowest level settles one cycle
+# less than in the line bench. At tt every delay came within 0.06 ps of the line bench's
+# own two reads. With one read nothing compares two edges, so a level that has not
+# settled reads as a delay rather than as stopped.
+LINE_READS = 1
+LINE_SLOW_SETTLE_CYCLES = linemeasure.SLOW_SETTLE_CYCLES - 1
 
 # regulated line supply as a share of VDD, for bench supplies that stand in for the regulator
 VREG_SHARE = 0.88
@@ -1490,14 +1498,15 @@ def run_deck(folder, name, texts, columns):
     raise lm.MeasureError(f"{name}: no deck to run")
 
 
-def run_line(folder, vdd, bands, fractions, frequency):
-    import linemeasure
-    return linemeasure.line_table(folder, vdd, bands, fractions, frequency)
+def run_line(folder, vdd, bands, fractions, frequency, reads, slow_settle):
+    return linemeasure.line_table(folder, vdd, bands, fractions, frequency, reads,
+                                  slow_settle, workers=1)
 
 
 class Runs:
     """At most two ngspice processes at once, each deck in a worker process of its own so
-    that the CPU time of its children is its own."""
+    that the CPU time of its children is its own. The line table's transients run one
+    after another in their worker."""
 
     def __init__(self, folder):
         self.folder = folder
@@ -1514,8 +1523,10 @@ class Runs:
         return (pumpstart.reference_name(period),
                 self.pool.submit(pumpstart.reference_start, self.folder, vdd, period, "xcp"))
 
-    def line(self, bands, vdd, fractions, frequency):
-        return self.pool.submit(run_line, self.folder, vdd, list(bands), fractions, frequency)
+    def line(self, bands, vdd, fractions, frequency, reads=linemeasure.READ_PAIRS,
+             slow_settle=linemeasure.SLOW_SETTLE_CYCLES):
+        return self.pool.submit(run_line, self.folder, vdd, list(bands), fractions, frequency,
+                                reads, slow_settle)
 
     def result(self, name, future):
         outcome = future.result()
@@ -1554,7 +1565,8 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
     runs = Runs(folder)
     try:
         # The line table is the longest run by far, so it takes one worker from the start.
-        lines = runs.line(bands, vdd, line_levels, line_frequency)
+        lines = runs.line(bands, vdd, line_levels, line_frequency, LINE_READS,
+                          LINE_SLOW_SETTLE_CYCLES)
         references = {frequency: runs.reference(vdd, 1.0 / frequency)
                       for frequency in frequencies}
         supply = runs.deck("supply", supply_deck(vdd, 1.0 / SUPPLY_FREQUENCY, SUPPLY_BAND,
@@ -1720,7 +1732,8 @@ def characterise(out, corner, vdd, folder, frequencies=FREQUENCIES, bands=range(
         "a point below 0.3 T is also written one period later, since both give the detector "
         "the same edges"])
     write_line(os.path.join(out, "line.txt"), corner, line_rows, [
-        f"measured on dll_core through benches/linemeasure.py at {line_frequency / 1e9:.1f} GHz",
+        f"measured on dll_core through benches/linemeasure.py at {line_frequency / 1e9:.1f} GHz, "
+        f"{LINE_READS} read a level",
         "the pump and the false-lock detector's CKDIV-domain register are left out of that "
         "run; VCTRL is forced, and neither has a device on a tap or on VREG"])
     return sum(runs.seconds.values()), dict(runs.seconds)

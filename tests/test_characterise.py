@@ -965,12 +965,14 @@ def test_line_gates_of_the_project_line():
 
 # line table
 
-def test_every_band_goes_to_one_line_run(monkeypatch):
+def line_calls(monkeypatch):
+    """Runs with the line table recorded in place of run: (bands, frequency, reads,
+    slow_settle, workers) of each call."""
     import linemeasure
     calls = []
 
-    def fake_table(folder, vdd, bands, fractions, frequency):
-        calls.append((bands, frequency))
+    def fake_table(folder, vdd, bands, fractions, frequency, reads, slow_settle, workers):
+        calls.append((bands, frequency, reads, slow_settle, workers))
         return [(band, 0.3, 2e-10) for band in bands], 12.0
 
     monkeypatch.setattr(linemeasure, "line_table", fake_table)
@@ -981,10 +983,25 @@ def test_every_band_goes_to_one_line_run(monkeypatch):
 
     runs = ch.Runs.__new__(ch.Runs)
     runs.folder, runs.pool, runs.seconds = "runs", Pool(), {}
+    return runs, calls
+
+
+def test_every_band_goes_to_one_line_run_with_its_chunks_in_turn(monkeypatch):
+    import linemeasure
+    runs, calls = line_calls(monkeypatch)
     rows, seconds = runs.line(range(8), 0.7, [3 / 7], 3.2e9)
-    assert calls == [(list(range(8)), 3.2e9)]
+    # one worker holds the line, so the pool's two processes are all the bench starts
+    assert calls == [(list(range(8)), 3.2e9, linemeasure.READ_PAIRS,
+                      linemeasure.SLOW_SETTLE_CYCLES, 1)]
     assert [band for band, _, _ in rows] == list(range(8))
     assert seconds == 12.0
+
+
+def test_the_model_line_table_reads_once_and_settles_a_cycle_less(monkeypatch):
+    import linemeasure
+    runs, calls = line_calls(monkeypatch)
+    runs.line(range(8), 0.7, [3 / 7], 3.2e9, ch.LINE_READS, ch.LINE_SLOW_SETTLE_CYCLES)
+    assert calls[0][2:] == (1, linemeasure.SLOW_SETTLE_CYCLES - 1, 1)
 
 
 def test_detector_deck_loads_p0_and_p8d_alike(monkeypatch):
