@@ -421,9 +421,10 @@ def slow_edge_band(delay_at, first, preferred, span=INPUT_RANGE, bands=8):
 
 
 def model_comparison(folder, corner, vdd, period, band, start, vctrl_lock, errors_path,
-                     settle_start, cycles):
+                     settle_start, cycles, reference_levels):
     """The model's step run from the transistor loop's band and start, both settling time
     constants over one span, and model_error_pct. None when the model or its fit is not built.
+    reference_levels are the pump reference's settled levels at this period.
 
     Returns (span, tau_model, tau_transistor, model_error_pct, costs), costs holding the CPU
     and wall seconds of the reduced characterisation and of the model's run."""
@@ -436,7 +437,8 @@ def model_comparison(folder, corner, vdd, period, band, start, vctrl_lock, error
     tables = os.path.join(folder, "model_tables")
     began = clock.monotonic()
     seconds = stepfit.reduced_tables(tables, corner, vdd, os.path.join(folder, "model_runs"),
-                                     band, 1.0 / period, vctrl_lock)
+                                     band, 1.0 / period, vctrl_lock,
+                                     pumpstart.reference_ic(reference_levels, "xcp"))
     costs = {"cpu_reduced_s": seconds, "wall_reduced_s": clock.monotonic() - began}
 
     # the pool's workers are reaped by now, so the children's time from here is the model's
@@ -572,9 +574,10 @@ def main():
     # starting point of the closed loop
     # The pump's switched-capacitor reference runs through the whole calibration before the
     # release, but from its DC point it takes tens of ns to build up I_CP, so it starts at
-    # the level of a run of the pump alone at this corner and input frequency.
-    reference, cpu_start = pumpstart.reference_start(folder, vdd, period, PUMP)
-    held = lm.voltage_settings(reference)
+    # the level of a run of the pump alone at this corner and input frequency. The model
+    # comparison's pump decks start from the same levels.
+    reference_levels, cpu_start = pumpstart.reference_run(folder, vdd, period)
+    held = lm.voltage_settings(pumpstart.reference_ic(reference_levels, PUMP))
     held.update({"xcore.vctrl": start, "xcore.vreg": VREG_START * vdd})
     loop_levels = (band, 1, 0, 0)
     levels, seconds = settled_start(folder, vdd, period, duty, loop_levels, held)
@@ -661,7 +664,7 @@ def main():
     # while the transistor figures above still stand.
     try:
         comparison = model_comparison(folder, corner, vdd, period, band, start, vctrl_lock,
-                                      errors_path, hold_start, len(errors))
+                                      errors_path, hold_start, len(errors), reference_levels)
     except lm.MeasureError as error:
         print(f"loop: model comparison failed: {error}", file=sys.stderr)
         comparison = None

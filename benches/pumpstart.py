@@ -110,13 +110,19 @@ def reference_name(period, netlist=None):
     return f"reference_{stem}_{tag}"
 
 
-def reference_start(folder, vdd, period, instance, netlist=None, cell="charge_pump"):
-    """Run the reference deck in its own folder under folder and return the .ic text for
-    the pump at instance and the CPU seconds of the run.
+def reference_run(folder, vdd, period, netlist=None, cell="charge_pump"):
+    """Run the reference deck in its own folder under folder and return the settled levels
+    and the CPU seconds of the run.
 
     Each step of REFERENCE_STEPS is tried in turn after a 'timestep too small'.
     """
     name = reference_name(period, netlist)
     texts = [(step, reference_deck(vdd, period, step, netlist, cell)) for step in REFERENCE_STEPS]
     table, _, seconds = ch.run_deck(folder, name, texts, COLUMNS)
-    return reference_ic(reference_levels(table, period), instance), seconds
+    return reference_levels(table, period), seconds
+
+
+def reference_start(folder, vdd, period, instance, netlist=None, cell="charge_pump"):
+    """reference_run, returning the .ic text for the pump at instance and the CPU seconds."""
+    levels, seconds = reference_run(folder, vdd, period, netlist, cell)
+    return reference_ic(levels, instance), seconds

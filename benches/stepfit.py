@@ -136,12 +136,13 @@ def reduced_levels(lock):
     return [lock + offset for offset in sorted(REDUCED_OFFSETS)]
 
 
-def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
+def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock, reference):
     """Tables for the model's step mode alone: one band and one input frequency.
 
     The line is read at three levels around vctrl_lock, the detector near zero skew with
-    VCTRL held at lock, and C_LF from a current step that starts at lock. params.txt
-    holds only vdd_v and c_lf_ff. Returns CPU seconds.
+    VCTRL held at lock, and C_LF from a current step that starts at lock. The pump decks
+    start from reference, the .ic text of the settled reference at this frequency for the
+    pump at xcp. params.txt holds only vdd_v and c_lf_ff. Returns CPU seconds.
     """
     if band not in range(8):
         raise lm.MeasureError(f"no band {band}")
@@ -159,8 +160,6 @@ def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
     runs = ch.Runs(folder)
     try:
         line = runs.line([band], vdd, fractions, frequency)
-        name, reference = runs.reference(vdd, period)
-        start, _ = runs.result(name, reference)
         plans = {}
         detectors = {}
         for offset in REDUCED_DETECTOR:
@@ -169,10 +168,10 @@ def reduced_tables(out, corner, vdd, folder, band, frequency, vctrl_lock):
             name = f"reduced_detector_{level * 1e3:.0f}mv"
             plans[name] = (level, plan)
             detectors[name] = runs.deck(name, [
-                (step, ch.detector_deck(plan, vdd, level, start, step))
+                (step, ch.detector_deck(plan, vdd, level, reference, step))
                 for step in (ch.DETECTOR_STEP, ch.STEP)], ch.DETECTOR_COLUMNS)
         capacitance = runs.deck("reduced_loop_capacitance", [
-            (step, ch.loop_capacitance_deck(vdd, period, vctrl_lock, gates, start, step,
+            (step, ch.loop_capacitance_deck(vdd, period, vctrl_lock, gates, reference, step,
                                             presets=False))
             for step in (ch.PUMP_STEP, ch.STEP)], ["v(vctrl)"])
 

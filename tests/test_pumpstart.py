@@ -185,6 +185,18 @@ def test_start_returns_the_ic_text_of_the_instance(environment, monkeypatch, tmp
     assert "dll_core_seed3.sp" in decks[1][1]
 
 
+def test_run_returns_the_settled_levels_for_any_instance(environment, monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, reference_table((0.2500, 0.2490, 0.2485)))
+    levels, seconds = pumpstart.reference_run(str(tmp_path), VDD, T)
+    assert levels == {node: pytest.approx(level, abs=2e-4)
+                      for node, level in zip(pumpstart.NODES, (0.2500, 0.2490, 0.2485))}
+    assert [name for name, _ in decks] == ["reference_4g0"]
+    # one run serves the core's pump and the pump alone
+    core = pumpstart.reference_ic(levels, "xcore.xpump")
+    alone = pumpstart.reference_ic(levels, "xcp")
+    assert core.replace("xcore.xpump.", "xcp.") == alone
+
+
 def test_start_fails_without_output(environment, monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, None)
     with pytest.raises(lm.MeasureError):

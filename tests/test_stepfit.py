@@ -152,11 +152,49 @@ def test_reduced_skews_cover_the_model_reader_range():
     assert len(ch.detector_rows(3.2e9, 0.38, [(skew * 1.25, 0.0) for skew, _ in points])) > 0
 
 
+REFERENCE = ".ic v(xcp.nref)=0.31 v(xcp.nfa)=0.22 v(xcp.nbias)=0.28\n"
+
+
 def test_reduced_tables_refuse_a_lock_outside_the_window(tmp_path):
     with pytest.raises(lm.MeasureError):
-        stepfit.reduced_tables(str(tmp_path), "tt", 0.7, str(tmp_path), 2, 4e9, 0.2)
+        stepfit.reduced_tables(str(tmp_path), "tt", 0.7, str(tmp_path), 2, 4e9, 0.2, REFERENCE)
     with pytest.raises(lm.MeasureError):
-        stepfit.reduced_tables(str(tmp_path), "tt", 0.7, str(tmp_path), 9, 4e9, 0.38)
+        stepfit.reduced_tables(str(tmp_path), "tt", 0.7, str(tmp_path), 9, 4e9, 0.38, REFERENCE)
+
+
+def test_reduced_pump_decks_start_from_the_reference_they_are_given(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(open(os.path.join(ROOT, "spice", f"{block}.sp")).read() + "\n"
+                               for block in ("delay_line", "charge_pump")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    decks = {}
+
+    class Runs:
+        def __init__(self, folder):
+            self.seconds = {}
+
+        def line(self, *arguments):
+            return None
+
+        def reference(self, *arguments):
+            raise AssertionError("the reduced set ran its own reference")
+
+        def deck(self, name, texts, columns):
+            decks[name] = [text for _, text in texts]
+
+        def result(self, name, future):
+            raise lm.MeasureError("no run here")
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(stepfit.ch, "Runs", Runs)
+    with pytest.raises(lm.MeasureError, match="no run here"):
+        stepfit.reduced_tables(str(tmp_path), "tt", 0.7, str(tmp_path), 4, 4e9, 0.38, REFERENCE)
+    assert sorted(decks) == ["reduced_detector_380mv", "reduced_loop_capacitance"]
+    for texts in decks.values():
+        assert all(REFERENCE in text for text in texts)
 
 
 def test_reduced_levels_around_lock():
