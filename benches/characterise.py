@@ -32,9 +32,9 @@ LINE_LEVELS = (window.LOW, window.MID, window.SEARCH, window.HIGH)
 DETECTOR_LEVELS = (window.LOW, window.HIGH)
 
 # The model's line table is read once a level, and its slowest level settles one cycle
-# less than in the line bench. At tt every delay came within 0.06 ps of the line bench's
-# own two reads. With one read nothing compares two edges, so a level that has not
-# settled reads as a delay rather than as stopped.
+# less than in the line bench. Every delay came within 0.06 ps at tt and 0.22 ps at
+# ss_hot of the line bench's own two reads. With one read nothing compares two edges, so
+# a level that has not settled reads as a delay rather than as stopped.
 LINE_READS = 1
 LINE_SLOW_SETTLE_CYCLES = linemeasure.SLOW_SETTLE_CYCLES - 1
 

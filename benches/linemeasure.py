@@ -10,8 +10,11 @@ import spicerun
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Schedule in input cycles. The first level starts from the DC point, where a slow band
-# near its limit takes a few cycles to reach a periodic state. Each pair of walked taps is
-# read on its own edges, so a level needs no room for one edge to cross the whole line.
+# near its limit takes a few cycles to reach a periodic state. Some node takes about 3.5 ns
+# to settle from there, so at ss_hot the first band of a run reads up to 1 ps slow after
+# START_CYCLES, where band 2 after band 1 reads within 0.03 ps of a 40-cycle start. Each
+# pair of walked taps is read on its own edges, so a level needs no room for one edge to
+# cross the whole line.
 # The last READ_PAIRS edges through each pair before the next step are read, and the
 # window leaves EXIT_CYCLES for the last of them to leave its pair (a pair takes up to
 # 0.4 T, band 7 at VLO, ss_hot). The slowest level of a band settles last. With four cycles

@@ -162,6 +162,20 @@ Line bench paired the wrong edges
    Pairing P8 with P0 by edge count was one period off where band 7 at 4 GHz lost its first
    edge after the operating point. Each P0 edge is now walked through P2, P4 and P6 to P8.
 
+First band of a line run read up to 1 ps slow at ss_hot (open)
+   Each line transient starts from the operating point with the clock stopped, and some
+   node of dll_core then takes about 3.5 ns to reach its running level, so five start
+   cycles leave the first band of the transient slow. In runs by hand at ss_hot on 3.2 GHz
+   (linemeasure's chunk table, schematic, at 4fd0012), band 2 alone read 253.38 ps at VHI
+   after 5 start cycles, 252.81 ps after 15 and 252.37 ps after 40, where it reads
+   252.35 ps after band 1 in the same run. Band 0 read 215.82 against 214.81 ps at VHI
+   and 279.89 against 278.97 ps at VLO (5 against 40 cycles). With four bands a transient
+   (77dd2c3) bands 2 and 6 no longer start a run, so they moved by up to 1.06 ps at
+   ss_hot and overlap_pct went from 68.81 to 70.44%. Bands 0 and 4 at 3.2 GHz and band 7
+   at 4.0 GHz still start one, and f_high_ghz reads 4.634 GHz at ss_hot where 40 start
+   cycles would give 4.655 GHz. Forty cycles in each of the three runs would lengthen
+   them by about 70%, and the slow node has not been found yet.
+
 Phase detector
 --------------
 
