@@ -80,6 +80,13 @@ clo vlo 0 1f
 closs clkloss 0 1f
 """ + "".join(f"cfld{k} fld{k} 0 1f\n" for k in range(1, 9))
 
+# Gates that the cut detector leaves off its input buffers' outputs, at 0.058 fF a fin (as
+# the taps' Cya_load). Left bare, these nodes switched within a fraction of a step, and
+# at ff_cold Newton diverged on them and stopped the run.
+DETECTOR_LOADS = "".join(f"cdet_{node} xcore.xdetector.{node} 0 {{{fins * 0.058:.3f}f*cap_scale}}\n"
+                         for node, fins in (("cku", 6), ("ckd", 6), ("p0a", 8), ("p8a", 8),
+                                            ("p0b", 3), ("p8b", 3)))
+
 
 def controls(vdd, enable=0):
     """Static sources on the core's control inputs: detector armed as enable says (disarmed
@@ -325,6 +332,7 @@ cpad ckin 0 60f
 {controls(vdd)}
 {CORE}
 {LOADS}
+{DETECTOR_LOADS}
 * VCTRL forced and the band bits stepped
 {sources}
 * VREG starts where the running line holds it: unloaded, the regulator sits high at 105 C
