@@ -475,6 +475,59 @@ pi bench over its CPU budget (open)
    third or more with the machine's load. The core runs that find the lock (350 to 500
    s) are untouched.
 
+Core transients stopping on their time step
+   Line runs stopped part-way with "timestep too small" and "trouble with node ckin" at
+   T/80 at tt and at T/120 at ff_cold, where every 3.2 GHz line run of the line bench
+   stopped within 0.3 to 3.1 ns and ran again at T/160. Every retry at a shorter step
+   failed as well, down to 1e-23 s. The kit's BSIM-CMG has no voltage limiting, so a
+   Newton step that diverges throws a node by volts, and ngspice's OSDI devices take
+   their next iterate from the failed solution, so after one failure every retry starts
+   from those values and the matrix soon holds NaN ("ckin" is only the first node that
+   ngspice checks). With ``set ngdebug`` the retries show a singular matrix from the
+   first one on. A scratch build of the kit's model that prints every iterate beyond
+   1.5 V showed where the first divergence starts, in two places.
+
+   The first is the interpolator's selector. A deselected input had its tap's devices
+   next to the selector's output M and its select devices at the rails, so its middle
+   nodes floated between two off devices near mid-supply, with 0.15 fF of wire load and
+   no junction capacitance (the kit's models give none without junction areas), and were
+   dumped onto M at each edge of the tap. In a tt line run at T/80 with the detector's
+   outputs loaded, the node between Xo's P7 input and its off select device went to
+   -23 V within three iterates, and the run stopped there. The select devices now
+   sit next to M and the tap's devices at the rails, so a deselected input's middle
+   nodes stay at a rail. The second is the line runs' cut of the phase detector. Without
+   the flops and arming logic, the detector's input buffers drove CKU, CKD, P0A and P8A
+   bare, and at ff_cold those nodes switched within a fraction of a step (P0B reached
+   -353 V in the failing iterate). The line runs now load them with the gates they leave
+   out, at 0.058 fF a fin.
+
+   With both mends the line bench at ff_cold (schematic, by hand with two ngspice runs at
+   a time) ran all five runs at T/120, where four of them had gone on to T/160 before,
+   and took 516 CPU s against 820. The detector loads alone did the same (593 CPU s,
+   with other runs sharing the machine), and the selector mend moved no ff_cold delay by
+   more than 0.013 ps. Band 7 at 4.0 GHz, at T/120 in every run, moved by 0.006 ps at
+   most. The 3.2 GHz delays read 0.03 to 0.37 ps longer at T/120 than at the T/160 of
+   the runs before.
+   At tt, where no line run stopped before or after, every delay of the line bench moved
+   by 0.010 ps at most (overlap 68.91 against 68.89%), and bands 4 and 5 run side by side
+   before and after took 129.9 and 128.9 CPU s. The interpolator's block bench at tt
+   (codes 0 to 17) read INL 0.14 ps at 4.0 GHz against 0.27 ps before and 0.24 against
+   0.21 ps at 3.2 GHz, with CKSAMP 1.7 to 1.9 ps earlier at every code, since the
+   deselected inputs no longer dump charge onto M. The pi bench at tt (by hand, one run
+   after the other on the same machine) read INL 2.771 ps against 3.046 ps before in the
+   3.2 GHz case with the taps stretched (2.703 against 3.043 ps at 4.0 GHz), 0.743 and
+   0.457 ps at the lock against 0.722 and 0.407 ps, and a delay per volt of VDD of
+   -38.89 against -26.56 ps/V, in 1012 against 1103 CPU s. The pi bench was not run at
+   ss_hot or ff_cold.
+
+   The line runs stay at T/120 (linemeasure's STEPS_PER_CYCLE). With both mends the line
+   bench at tt and T/80 still stopped in two of its five runs (bands 0 and 1 at 9.43 ns,
+   bands 6 and 7 at 2.14 ns), the first on a tap driver's output (P2 thrown to -1.6 V),
+   and the runs that did finish at T/80 read up to 1.10 ps off T/120 (band 3 at VMID),
+   more than the 0.5 ps within which the bench takes two reads as one delay. The tap
+   drivers' outputs switch within one step at T/80, so a coarser step needs more than
+   these two mends.
+
 Regulator
 ---------
 
