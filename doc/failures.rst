@@ -484,8 +484,8 @@ Core transients stopping on their time step
    their next iterate from the failed solution, so after one failure every retry starts
    from those values and the matrix soon holds NaN ("ckin" is only the first node that
    ngspice checks). With ``set ngdebug`` the retries show a singular matrix from the
-   first one on. A scratch build of the kit's model that prints every iterate beyond
-   1.5 V showed where the first divergence starts, in two places.
+   first one on. A copy of the kit's model that prints every iterate beyond 1.5 V
+   (``scripts/newton-probe``) showed where the first divergence starts, in two places.
 
    The first is the interpolator's selector. A deselected input had its tap's devices
    next to the selector's output M and its select devices at the rails, so its middle
@@ -527,6 +527,12 @@ Core transients stopping on their time step
    more than the 0.5 ps within which the bench takes two reads as one delay. The tap
    drivers' outputs switch within one step at T/80, so a coarser step needs more than
    these two mends.
+
+   line_mc at ff_cold (seed 1, 3.2 GHz, by hand) ran every level at T/120 before and
+   after, in 363 and 364 CPU s, with seed 1's spacing error at 2.514 and 2.539 ps. Its
+   pump reference runs stop at their 4 ps step in both, 0.18 ns in, and go on at 2.5 ps.
+   The probe puts that divergence in the window comparators' strong-arm (sn at -3.9 V)
+   at the first CKDIV edge. It is not mended.
 
 Regulator
 ---------
