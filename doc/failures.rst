@@ -487,46 +487,41 @@ Core transients stopping on their time step
    first one on. A copy of the kit's model that prints every iterate beyond 1.5 V
    (``scripts/newton-probe``) showed where the first divergence starts, in two places.
 
-   The first is the interpolator's selector. A deselected input had its tap's devices
+   The first is the interpolator's selector. A deselected input has its tap's devices
    next to the selector's output M and its select devices at the rails, so its middle
-   nodes floated between two off devices near mid-supply, with 0.15 fF of wire load and
-   no junction capacitance (the kit's models give none without junction areas), and were
+   nodes float between two off devices near mid-supply, with 0.15 fF of wire load and
+   no junction capacitance (the kit's models give none without junction areas), and are
    dumped onto M at each edge of the tap. In a tt line run at T/80 with the detector's
    outputs loaded, the node between Xo's P7 input and its off select device went to
-   -23 V within three iterates, and the run stopped there. The select devices now
-   sit next to M and the tap's devices at the rails, so a deselected input's middle
-   nodes stay at a rail. The second is the line runs' cut of the phase detector. Without
-   the flops and arming logic, the detector's input buffers drove CKU, CKD, P0A and P8A
-   bare, and at ff_cold those nodes switched within a fraction of a step (P0B reached
-   -353 V in the failing iterate). The line runs now load them with the gates they leave
-   out, at 0.058 fF a fin.
+   -23 V within three iterates, and the run stopped there. The second is the line runs'
+   cut of the phase detector. Without the flops and arming logic, the detector's input
+   buffers drove CKU, CKD, P0A and P8A bare, and at ff_cold those nodes switched within
+   a fraction of a step (P0B reached -353 V in the failing iterate).
 
-   With both mends the line bench at ff_cold (schematic, by hand with two ngspice runs at
-   a time) ran all five runs at T/120, where four of them had gone on to T/160 before,
-   and took 516 CPU s against 820. The detector loads alone did the same (593 CPU s,
-   with other runs sharing the machine), and the selector mend moved no ff_cold delay by
-   more than 0.013 ps. Band 7 at 4.0 GHz, at T/120 in every run, moved by 0.006 ps at
-   most. The 3.2 GHz delays read 0.03 to 0.37 ps longer at T/120 than at the T/160 of
-   the runs before.
-   At tt, where no line run stopped before or after, every delay of the line bench moved
-   by 0.010 ps at most (overlap 68.91 against 68.89%), and bands 4 and 5 run side by side
-   before and after took 129.9 and 128.9 CPU s. The interpolator's block bench at tt
-   (codes 0 to 17) read INL 0.14 ps at 4.0 GHz against 0.27 ps before and 0.24 against
-   0.21 ps at 3.2 GHz, with CKSAMP 1.7 to 1.9 ps earlier at every code, since the
-   deselected inputs no longer dump charge onto M. The pi bench at tt (by hand, one run
-   after the other on the same machine) read INL 2.771 ps against 3.046 ps before in the
-   3.2 GHz case with the taps stretched (2.703 against 3.043 ps at 4.0 GHz), 0.743 and
-   0.457 ps at the lock against 0.722 and 0.407 ps, and a delay per volt of VDD of
-   -38.89 against -26.56 ps/V, in 1012 against 1103 CPU s. The pi bench was not run at
-   ss_hot or ff_cold.
+   Fix: the line runs now load those four nodes with the gates they leave out, at
+   0.058 fF a fin. The line bench at ff_cold (schematic, by hand with two ngspice runs at
+   a time) then ran all five runs at T/120, where four of them had gone on to T/160
+   before, and took 593 CPU s against 820 with other runs sharing the machine. The
+   3.2 GHz delays read 0.03 to 0.37 ps longer at T/120 than at the T/160 of the runs
+   before, and band 7 at 4.0 GHz, at T/120 in every run, moved by 0.006 ps at most.
 
-   The line runs stay at T/120 (linemeasure's STEPS_PER_CYCLE). With both mends the line
+   Not adopted: the select devices next to M, with the tap's devices at the rails, so a
+   deselected input's middle nodes stay at a rail. It ran at T/80 in that run, moved no
+   line delay by more than 0.013 ps at tt or ff_cold, and the interpolator's block bench
+   at tt (codes 0 to 17) read INL 0.14 ps at 4.0 GHz against 0.27 ps and 0.24 against
+   0.21 ps at 3.2 GHz, with CKSAMP 1.7 to 1.9 ps earlier at every code. The pi bench at tt
+   (by hand, code-0-anchored INL with 3 ps of stretch) read 2.771 ps against 3.046 ps, but
+   its delay per volt of VDD rose from -26.56 to -38.89 ps/V, which is not explained and
+   would fall on the supply-jitter row, and the step it was meant to allow still stops
+   (below). It waits for the ripple bench to judge it.
+
+   The line runs stay at T/120 (linemeasure's STEPS_PER_CYCLE). With both changes the line
    bench at tt and T/80 still stopped in two of its five runs (bands 0 and 1 at 9.43 ns,
    bands 6 and 7 at 2.14 ns), the first on a tap driver's output (P2 thrown to -1.6 V),
    and the runs that did finish at T/80 read up to 1.10 ps off T/120 (band 3 at VMID),
    more than the 0.5 ps within which the bench takes two reads as one delay. The tap
    drivers' outputs switch within one step at T/80, so a coarser step needs more than
-   these two mends.
+   these two changes.
 
    line_mc at ff_cold (seed 1, 3.2 GHz, by hand) ran every level at T/120 before and
    after, in 363 and 364 CPU s, with seed 1's spacing error at 2.514 and 2.539 ps. Its
