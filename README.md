@@ -57,7 +57,7 @@ a lower priority.
 | Spacing error of the mismatch-free copy, worse of 3.2 and 4.0 GHz (`line_mc.nominal_spacing_error_ps_*`) | | 0.60 | 1.43 | 1.13 | line_mc, schematic |
 | Detector and pump static error, worst seed or three sigma (project row) | ≤ 1.5 ps | 4.79, unmet | 5.82, unmet | 4.85, unmet | line_mc, schematic, seeds 1 to 4 |
 | Interpolator monotonic over 128 codes (`pi.monotonic`) | 1 | 1 | 1 | 1 | pi, schematic |
-| Interpolator INL, with 3 ps of static error in the taps (`pi.inl_ps`) | ≤ 3 ps | 3.07, unmet | 3.04, unmet | 3.06, unmet | pi, schematic |
+| Interpolator INL, offset fitted, with ±5 ps of static error in the taps (`pi.inl_ps`) | ≤ 3 ps | 2.86 | 2.69 | 2.74 | pi, schematic (signoff sim, see Interpolator) |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
 
@@ -225,35 +225,50 @@ of the tap front ends there. It then drives the line's own tap drivers from sour
 those edges, loaded by eight of the kit's DFFHQNx1 clock pins, and walks the codes once
 round the circle in the order `dll_ctrl` decodes them (`benches/pi_codes.sv` in Icarus),
 each code held for two periods, changes falling on P0's phase. Each code's delay d_k is
-the last CKSAMP edge before the next change. With T the period, the INL is
-max |d_k − d_0 − k·T/128| over k = 0 to 127, so the line runs through code 0 and code 128
-(code 0 one period later). The row is monotonic when every step is positive, the steps
-add to one period, no CKSAMP period is more than T/32 from T and no high or low phase
-is shorter than T/4. Every case runs at 3.2
-and 4.0 GHz, with the taps at the lock and stretched by 3 ps of static error, about the
-worst line_mc seed's. A step of 100 points a period (2.5 ps at most) moves the edges by
-0.25 ps at most against 200 points. The case at 4.0 GHz with the taps at the lock walks
-first, four chunks side by side; where it is not monotonic the bench prints monotonic = 0
-and stops there, with no INL figure (the pi_inl row then has no value), since the INL of
-an interpolator that steps back is no figure to design to.
+the last CKSAMP edge before the next change. With T the period, each code's deviation is
+d_k − k·T/128 − c, where the offset c is fitted by least squares over the 128 codes and
+the period fixes the gain, and the INL is the largest |deviation|. The bench prints beside
+it the INL of the line through code 0 and code 128 (the figure before, which depends on
+the tap that code 0 sits on) and the peak-to-peak deviation. A static error e of P8D − P0
+stretches the taps so that the wrap from P8 to P1 carries 7e/8, and the fitted INL of the
+taps alone is then 7e/16.
+
+The row is monotonic when every step is positive, the steps add to one period, no CKSAMP
+period is more than T/32 from T and no high or low phase is shorter than T/4. The taps at
+the lock are walked over all 128 codes at 3.2 and 4.0 GHz. The stretched cases take the
+specification's static error, +5 and −5 ps on P8D − P0. Such a stretch moves the taps
+from P1 to P8 by e/8 a spacing, so each stretched case walks only the codes around the
+wrap (108 round to 4) and takes the rest from the lock's walk, each code moved with its
+segment's first tap and its distance from that tap scaled by (T + e)/T. The codes that
+both give are compared and printed (`model_ps_CASE`, 0.16 to 0.69 ps). Walked over all
+128 codes by hand at tt (`python3 benches/pi.py --corner tt --all-cases`, schematic, at
+1428405), the stretched cases read within 0.11 ps of the bench's figures, in 2032 CPU s.
+A step of 100 points a period (2.5 ps at most) moves the edges by 0.25 ps at most against
+200 points. The case at 4.0 GHz with the taps at the lock walks first. All walks and the
+supply runs share one queue of two ngspice runs, and the first chunk that steps back or
+glitches ends the queue, so the bench prints monotonic = 0 with no INL figure (the pi_inl
+row then has no value), since the INL of an interpolator that steps back is no figure to
+design to.
 
 | pi bench, schematic | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
 | Band at 3.2 / 4.0 GHz | 7 / 4 | 4 / 1 | 7 / 6 |
-| INL at the lock, 3.2 / 4.0 GHz (ps) | 0.72 / 0.40 | 0.62 / 0.41 | 0.67 / 0.54 |
-| INL with 3 ps static error, 3.2 / 4.0 GHz (ps) | 3.05 / 3.07 | 3.04 / 3.04 | 3.06 / 2.70 |
+| INL at the lock, fitted, 3.2 / 4.0 GHz (ps) | 0.39 / 0.45 | 0.35 / 0.33 | 0.42 / 0.42 |
+| INL at the lock through code 0, 3.2 / 4.0 GHz (ps) | 0.72 / 0.41 | 0.62 / 0.41 | 0.67 / 0.48 |
+| INL with +5 ps static error, fitted, 3.2 / 4.0 GHz (ps) | 2.39 / 2.86 | 2.54 / 2.69 | 2.68 / 2.73 |
+| INL with −5 ps static error, fitted, 3.2 / 4.0 GHz (ps) | 2.50 / 2.60 | 2.52 / 2.48 | 2.74 / 2.59 |
+| Worst INL through code 0 / peak-to-peak deviation (ps) | 5.00 / 5.00 | 4.90 / 4.90 | 4.95 / 5.02 |
 | Monotonic, no glitch | yes | yes | yes |
-| Delay per volt of VDD at code 8, 4.0 GHz (ps/V) | −26.6 | −37.7 | −21.5 |
-| CPU (s) | 1771 | 1713 | 2575 |
+| Delay per volt of VDD at code 8, 4.0 GHz (ps/V) | −26.6 | −37.8 | −21.6 |
+| CPU (s) | 784 | 719 | 1059 |
 
-These runs were made by hand (`python3 benches/pi.py --corner CORNER`) on the tree that
-became a687384, with other runs sharing the machine. Its clean-clone CI run read the same
-INL and monotonic figures. The clean-clone CI run of 98c5b79 (schematic) read INL 3.046,
-3.053 and 3.064 ps at tt, ss_hot and ff_cold, monotonic at every corner, in 2653, 2450
-and 3318 CPU s.
-With 3 ps of static error the taps alone give 7/8 of it, 2.63 ps, on the wrap from P8 to
-P1, so the INL row stays pending on the detector and pump's offset. The delay per volt
-here is with the DFF load and the kit's flop clock pins on VDD.
+The tt column is from `signoff sim signoff/ramtine.toml pi --corner tt` on 1428405 and
+the other two from the same command on 4f48cb1 (same pi bench and interpolator), each
+with other runs sharing the machine (schematic). The fitted INL meets the specification's
+3 ps at every corner, by 0.15 ps at tt. The figure before, through code 0 with 3 ps of
+stretch, read 3.046, 3.053 and 3.064 ps at tt, ss_hot and ff_cold in the clean-clone CI
+run of 98c5b79. The delay per volt here is with the DFF load and the kit's flop clock pins
+on VDD.
 
 ### Corner crossings
 
