@@ -1,11 +1,14 @@
 """Random threshold mismatch written into a copy of a netlist as BSIM-CMG delvtrand."""
 
+import hashlib
 import math
-import random
 import re
+from statistics import NormalDist
 
 # threshold sigma of a one-fin device; a device of n fins has SIGMA_ONE_FIN / sqrt(n)
 SIGMA_ONE_FIN = 0.020
+
+UNIT_NORMAL = NormalDist()
 
 
 class MismatchError(Exception):
@@ -133,21 +136,32 @@ def device_fins(code, known=None):
     return fins
 
 
+def draw(seed, path, sigma):
+    """Gaussian value of one device, keyed on the seed and the device's path.
+
+    The first 53 bits of SHA-256 of "seed/path" give a uniform number, and its normal
+    quantile scaled by sigma is the value, so a device added or moved anywhere else in the
+    netlist leaves every other draw as it was.
+    """
+    digest = hashlib.sha256(f"{seed}/{path}".encode()).digest()
+    uniform = ((int.from_bytes(digest[:8], "big") >> 11) + 0.5) / 2 ** 53
+    return sigma * UNIT_NORMAL.inv_cdf(uniform)
+
+
 def write(text, seed, tops, keep=None):
     """Copy of the tops and everything under them, each device with its own delvtrand.
 
     Every instance of a subcircuit below a top gets a renamed copy of its own, so that
-    no two physical devices share a line. The draw is random.Random(seed).gauss with
-    sigma SIGMA_ONE_FIN/sqrt(nfin), one draw per device in netlist order, top by top.
-    keep, if given, is a test on the device path ("charge_pump.xcmp_hi.nn_inp"): a
-    device it rejects still takes its draw, so the others keep their values, but gets 0.
+    no two physical devices share a line. Each device's value is draw(seed, path, sigma)
+    with sigma SIGMA_ONE_FIN/sqrt(nfin) and path its instance path in lower case
+    ("charge_pump.xcmp_hi.nn_inp"). keep, if given, is a test on that path, and a device
+    it rejects gets 0.
 
     Returns (netlist text, {device path: value in volts}).
     """
     cells = parse(text)
     if not tops:
         raise MismatchError("no top cell named")
-    draw = random.Random(seed)
     values = {}
     blocks = []
     taken = set(cells)
@@ -171,12 +185,11 @@ def write(text, seed, tops, keep=None):
             instance = stripped.split()[0].lower()
             if instance[0] == "n":
                 sigma = SIGMA_ONE_FIN / math.sqrt(device_fins(code, known))
-                value = draw.gauss(0.0, sigma)
                 device = ".".join(path + [instance])
                 if device in values:
                     raise MismatchError(f"device {device} appears twice")
-                if keep is not None and not keep(device):
-                    value = 0.0
+                kept = keep is None or keep(device)
+                value = draw(seed, device, sigma) if kept else 0.0
                 values[device] = value
                 lines.append(f"{code} delvtrand={value:.6e}{comment}")
             elif instance[0] == "x":

@@ -1,3 +1,4 @@
+import hashlib
 import math
 import os
 import re
@@ -76,6 +77,58 @@ def test_other_seed_other_values():
     _, first = mismatch.write(CELL, 7, ["pair"])
     _, second = mismatch.write(CELL, 8, ["pair"])
     assert all(first[name] != second[name] for name in first)
+
+
+# draws keyed on seed and path
+
+def normal_quantile(uniform):
+    """Inverse of the unit normal CDF by bisection on erf."""
+    low, high = -10.0, 10.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if 0.5 * (1 + math.erf(middle / math.sqrt(2))) < uniform:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def test_draw_known_answer():
+    digest = hashlib.sha256(b"1/pair.nk").digest()
+    uniform = ((int.from_bytes(digest[:8], "big") >> 11) + 0.5) / 2 ** 53
+    assert mismatch.draw(1, "pair.nk", 0.010) == pytest.approx(0.010 * normal_quantile(uniform),
+                                                               abs=1e-12)
+    assert mismatch.draw(1, "pair.nk", 0.010) == pytest.approx(-0.016271916173, abs=1e-12)
+    _, values = mismatch.write(CELL, 1, ["pair"])
+    assert values["pair.nk"] == pytest.approx(-0.016271916173, abs=1e-12)
+
+
+def test_draw_follows_seed_and_path():
+    assert mismatch.draw(1, "pair.nk", 0.01) != mismatch.draw(2, "pair.nk", 0.01)
+    assert mismatch.draw(1, "pair.nk", 0.01) != mismatch.draw(1, "pair.x1.nn", 0.01)
+    assert mismatch.draw(1, "pair.nk", 0.02) == pytest.approx(2 * mismatch.draw(1, "pair.nk", 0.01))
+
+
+def test_added_device_rerolls_nothing():
+    _, before = mismatch.write(CELL, 4, ["pair"])
+    added = CELL.replace(".subckt inv A Y VDD VSS\n",
+                         ".subckt inv A Y VDD VSS\nNfirst Y A VSS VSS nmos_slvt l=20n nfin=3\n")
+    added = added.replace("X1 A M VDD VSS inv\n", "X0 A Z VDD VSS inv\nX1 A M VDD VSS inv\n")
+    _, after = mismatch.write(added, 4, ["pair"])
+    # x0 brings three devices, and each of x1 and x2 one more
+    assert len(after) == len(before) + 5
+    assert {name: after[name] for name in before} == before
+    assert {"pair.x0.nfirst", "pair.x1.nfirst", "pair.x2.nfirst", "pair.x0.nn"} <= set(after)
+
+
+def test_line_order_rerolls_nothing():
+    _, before = mismatch.write(CELL, 4, ["pair"])
+    swapped = CELL.replace("Np Y A VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins\n"
+                           "Nn Y A VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin\n",
+                           "Nn Y A VSS VSS nmos_slvt l=20n nfin=1 $ 1 fin\n"
+                           "Np Y A VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins\n")
+    assert swapped != CELL
+    assert mismatch.write(swapped, 4, ["pair"])[1] == before
 
 
 def test_keep_zeroes_the_rest_and_holds_the_draw():
