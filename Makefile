@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ramtine.toml
 
-.PHONY: all setup model loop test crossings pd-cp line-mc-seeds plots behavioural wire-load clean
+.PHONY: all setup model loop test crossings pd-cp line-mc-seeds line-mc-seeds-ss-hot plots behavioural wire-load clean
 
 all: test
 
@@ -34,6 +34,11 @@ pd-cp: setup
 # ngspice runs, written to doc/line_mc_seeds.rst
 line-mc-seeds: setup
 	$(PYTHON) benches/line_mc_seeds.py $(LINE_MC_SEEDS_FLAGS)
+
+# the same record at ss_hot alone on four ngspice runs, written to doc/line_mc_seeds_ss_hot.rst
+line-mc-seeds-ss-hot: setup
+	$(PYTHON) benches/line_mc_seeds.py --corners ss_hot --workers 4 \
+		--out doc/line_mc_seeds_ss_hot.rst $(LINE_MC_SEEDS_FLAGS)
 
 # every bench at every corner at the corners' wire load and at twice it, written to doc/wire_load.rst
 wire-load: setup model

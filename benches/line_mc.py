@@ -6,7 +6,7 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import linemeasure  # noqa: E402
@@ -23,10 +23,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREQUENCIES = (3.2e9, 4.0e9)
 
 # Every device of dll_core gets delvtrand of sigma 20 mV/sqrt(nfin) (mismatch.SIGMA_ONE_FIN),
-# drawn from random.Random(seed). The mismatch-free copy is written the same way with every
-# draw set to zero, and gives each frequency's band and the first guess of each seed's zero.
-# Which four seeds are drawn moves the worst seed by up to 1.4 ps (ss_hot), so each row
-# takes the larger of its worst seed and |mean| + 3 sigma over the seeds (spread_figures).
+# keyed on the seed and the device's path (mismatch.draw). The mismatch-free copy is written
+# the same way with every draw set to zero, and gives each frequency's band and the first
+# guess of each seed's zero. Which four seeds are drawn moves the worst seed by up to 1.4 ps
+# (ss_hot), so each row takes the larger of its worst seed and |mean| + 3 sigma over the
+# seeds (spread_figures).
 SEEDS = (1, 2, 3, 4)
 NOMINAL = "nominal"
 CPU_LIMIT = 1200.0
@@ -140,8 +141,7 @@ def seed_netlist(source, seed):
     """The blocks and dll_core with the seed's mismatch (none for NOMINAL), less the
     false-lock detector's CKDIV-domain register and its samplers' StrongARMs and latches.
 
-    The left-out devices take their draws, so every other device keeps its value; they
-    load no tap (see linemeasure.circuit).
+    The left-out devices load no tap (see linemeasure.circuit).
     """
     if seed == NOMINAL:
         text, values = mismatch.write(source, 1, ["dll_core"], keep=lambda path: False)
@@ -623,8 +623,17 @@ def worst(results, key="error"):
 
 # Spread over the seeds
 
+# Stages and taps are alike, so the seven spacings inside the line (P1-P2 to P7-P8, one stage
+# each) share one sigma. Their degrees of freedom count seven a seed, an upper bound, since
+# neighbouring spacings share a tap. The wrap from P8 to the next P1 carries 7/8 of the
+# static error with the opposite sign besides a stage's worth of its own.
+INNER_SPACINGS = 7
+WRAP_SHARE = 7 / 8
+
+
 def pooled_sigma(groups):
-    """Sample sigma of the values in groups (one list a frequency), pooled over the groups.
+    """Sample sigma of the values in groups (one list a frequency, or a spacing at a
+    frequency), pooled over the groups.
 
     Each value's deviation is taken from its own group's mean, and the squares are summed
     over every group and divided by the total count less the number of groups. A mean
@@ -658,6 +667,30 @@ def three_sigma(groups):
     return max(abs(mean) for mean in means) + 3 * sigma, means, sigma
 
 
+def seed_dof(groups):
+    """Degrees of freedom of a sigma pooled over frequencies: the seeds less one.
+
+    A seed's values at the frequencies come from one draw of its devices, so they count
+    as one sample, not as one each.
+    """
+    return min(len(group) for group in groups) - 1
+
+
+def combined_dof(parts):
+    """Welch-Satterthwaite degrees of freedom of a sum of variances [(variance, dof)].
+
+    With every variance zero the sum of the dofs is returned, the formula's limit when the
+    variances stand in proportion to their dofs.
+    """
+    if not parts or any(not variance >= 0 or not dof > 0 for variance, dof in parts):
+        raise lm.MeasureError("a combined sigma needs variances of zero or more and positive "
+                              "degrees of freedom")
+    total = sum(variance for variance, _ in parts)
+    if total == 0:
+        return float(sum(dof for _, dof in parts))
+    return total ** 2 / sum(variance ** 2 / dof for variance, dof in parts)
+
+
 def by_frequency(results, frequencies, value):
     """[[value(result) of every seed] for each frequency]; each result holds 'frequency'."""
     stray = {result["frequency"] for result in results} - set(frequencies)
@@ -671,35 +704,62 @@ def by_frequency(results, frequencies, value):
 def spread_figures(results, frequencies):
     """Seed spread of the spacing and the static error, in seconds.
 
-    results hold each seed's 'frequency', 'period', 'spacings' and 'static'. Spacing k
-    (the eighth is the wrap) takes three_sigma of its signed error spacing_k - T/8, and
-    the spacing's three-sigma figure is the largest over k. The static error takes
-    three_sigma of its signed value. Each row's figure is the larger of its worst seed
-    and its three-sigma figure.
+    results hold each seed's 'frequency', 'period', 'spacings' and 'static'. Every
+    spacing's signed error, spacing - T/8, has its mean at each frequency. The seven inner
+    spacings pool into one sigma, and their figure is the largest |mean| + 3 sigma over
+    spacing and frequency. The wrap's residual, its error plus WRAP_SHARE of the static
+    error, has a sigma of its own, and the wrap's sigma adds WRAP_SHARE of the static
+    error's sigma to it in quadrature. The spacing's three-sigma figure is the larger of
+    the inner and the wrap figure. The static error takes three_sigma of its signed value.
+    Each row's figure is the larger of its worst seed and its three-sigma figure. Every
+    sigma comes with its degrees of freedom (seed_dof, combined_dof); each spacing's own
+    sigma is returned for comparison and enters no figure.
     """
     errors = by_frequency(results, frequencies,
                           lambda result: signed_spacing_errors(result["spacings"],
                                                                result["period"]))
-    spacing = [three_sigma([[seed[k] for seed in group] for group in errors])
-               for k in range(8)]
-    worst_spacing = max(abs(error) for group in errors for seed in group for error in seed)
-    spacing_three = max(figure for figure, _, _ in spacing)
-
     statics = by_frequency(results, frequencies, lambda result: result["static"])
+    columns = [[[seed[k] for seed in group] for group in errors] for k in range(8)]
+    own = [pooled_sigma(column) for column in columns]
+    means = [[sum(group) / len(group) for group in column] for column in columns]
+    worst_spacing = max(abs(error) for group in errors for seed in group for error in seed)
+
+    inner = [group for column in columns[:INNER_SPACINGS] for group in column]
+    inner_sigma = pooled_sigma(inner)
+    inner_dof = INNER_SPACINGS * seed_dof(errors)
+    inner_three = max(abs(mean) for column in means[:INNER_SPACINGS] for mean in column) \
+        + 3 * inner_sigma
+
     static_three, static_means, static_sigma = three_sigma(statics)
+    static_dof = seed_dof(statics)
+    residual = [[seed[-1] + WRAP_SHARE * static for seed, static in zip(group, static_group)]
+                for group, static_group in zip(errors, statics)]
+    residual_sigma = pooled_sigma(residual)
+    residual_dof = seed_dof(residual)
+    parts = [((WRAP_SHARE * static_sigma) ** 2, static_dof), (residual_sigma ** 2, residual_dof)]
+    wrap_sigma = math.sqrt(sum(variance for variance, _ in parts))
+    wrap_three = max(abs(mean) for mean in means[-1]) + 3 * wrap_sigma
     worst_static = max(abs(value) for group in statics for value in group)
 
+    spacing_three = max(inner_three, wrap_three)
     return {"spacing_worst_seed": worst_spacing,
             "spacing_three_sigma": spacing_three,
             "spacing": max(worst_spacing, spacing_three),
-            "spacing_three_sigmas": [figure for figure, _, _ in spacing],
-            "spacing_means": [means for _, means, _ in spacing],
-            "spacing_sigmas": [sigma for _, _, sigma in spacing],
+            "spacing_means": means,
+            "spacing_sigmas": own,
+            "inner_sigma": inner_sigma,
+            "inner_dof": inner_dof,
+            "inner_three_sigma": inner_three,
+            "wrap_residual_sigma": residual_sigma,
+            "wrap_sigma": wrap_sigma,
+            "wrap_dof": combined_dof(parts),
+            "wrap_three_sigma": wrap_three,
             "static_worst_seed": worst_static,
             "static_three_sigma": static_three,
             "static": max(worst_static, static_three),
             "static_means": static_means,
-            "static_sigma": static_sigma}
+            "static_sigma": static_sigma,
+            "static_dof": static_dof}
 
 
 class Seed:
@@ -840,7 +900,23 @@ def report(result, frequency):
           f"{result.runs} runs, {result.cpu:.0f} CPU s", file=sys.stderr, flush=True)
 
 
+def nominal_run(folder, vdd, frequency, tap):
+    """The mismatch-free copy at one frequency, which every seed reads."""
+    global _finest
+    _finest = 0
+    netlist = os.path.join(folder, f"dll_core_{NOMINAL}.sp")
+    if not os.path.exists(netlist):
+        raise lm.MeasureError(f"{netlist} was not written")
+    result = Seed(folder, vdd, frequency, NOMINAL, netlist, tap).measure()
+    result.finest = _finest
+    report(result, frequency)
+    return result
+
+
 def seed_run(folder, vdd, frequency, tap, seed, nominal):
+    """One seed at one frequency, from the copy's finest time step."""
+    global _finest
+    _finest = nominal.finest
     netlist = os.path.join(folder, f"dll_core_seed{seed}.sp")
     if not os.path.exists(netlist):
         raise lm.MeasureError(f"{netlist} was not written")
@@ -849,24 +925,23 @@ def seed_run(folder, vdd, frequency, tap, seed, nominal):
     return result
 
 
-def frequency_runs(folder, vdd, frequency, tap, seeds, workers=1):
-    """The mismatch-free copy, then every seed, at one frequency.
+def all_runs(folder, vdd, frequencies, tap, seeds, workers=1):
+    """{frequency: [the mismatch-free copy, then every seed]} on one pool of workers.
 
-    A seed reads only the copy's runs, so with workers above 1 the seeds run side by side
-    in that many processes, each of which starts with the copy's finest time step.
+    The copies at every frequency go first, and a frequency's seeds join the pool as soon
+    as its copy is done, so at most workers ngspice runs go at once.
     """
-    netlist = os.path.join(folder, f"dll_core_{NOMINAL}.sp")
-    if not os.path.exists(netlist):
-        raise lm.MeasureError(f"{netlist} was not written")
-    nominal = Seed(folder, vdd, frequency, NOMINAL, netlist, tap).measure()
-    report(nominal, frequency)
-    if workers <= 1:
-        return [nominal] + [seed_run(folder, vdd, frequency, tap, seed, nominal)
-                            for seed in seeds]
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(seed_run, folder, vdd, frequency, tap, seed, nominal)
-                for seed in seeds]
-        return [nominal] + [job.result() for job in jobs]
+        copies = {pool.submit(nominal_run, folder, vdd, frequency, tap): frequency
+                  for frequency in frequencies}
+        found, jobs = {}, {}
+        for job in as_completed(copies):
+            frequency = copies[job]
+            found[frequency] = job.result()
+            jobs[frequency] = [pool.submit(seed_run, folder, vdd, frequency, tap, seed,
+                                           found[frequency]) for seed in seeds]
+        return {frequency: [found[frequency]] + [job.result() for job in jobs[frequency]]
+                for frequency in frequencies}
 
 
 def main():
@@ -876,8 +951,8 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--frequencies", type=float, nargs="+", default=list(FREQUENCIES),
                         help="input frequencies in Hz")
-    parser.add_argument("--workers", type=int, default=1,
-                        help="processes a frequency for the seeds (the record's runs)")
+    parser.add_argument("--workers", type=int, default=2,
+                        help="ngspice runs at once, over every frequency and seed")
     options = parser.parse_args()
     if options.workers < 1:
         parser.error("--workers needs one worker or more")
@@ -908,12 +983,8 @@ def main():
     print(f"detector_tap_p8d = {int(tap == 'p8d')}")
     sys.stdout.flush()
 
-    # the two frequencies side by side, each a process with its own ngspice (and with
-    # --workers, that many more for its seeds)
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(frequency_runs, folder, vdd, frequency, tap, seeds, options.workers)
-                for frequency in frequencies]
-        runs = [job.result() for job in jobs]
+    found = all_runs(folder, vdd, frequencies, tap, seeds, options.workers)
+    runs = [found[frequency] for frequency in frequencies]
 
     results = []
     for frequency, found in zip(frequencies, runs):
@@ -946,8 +1017,13 @@ def main():
         for suffix, mean in zip(suffixes, spread["spacing_means"][k]):
             print(f"spacing_mean_ps_k{k + 1}_{suffix} = {mean * 1e12:.3f}")
         print(f"spacing_sigma_ps_k{k + 1} = {spread['spacing_sigmas'][k] * 1e12:.3f}")
-        print(f"spacing_three_sigma_ps_k{k + 1} = "
-              f"{spread['spacing_three_sigmas'][k] * 1e12:.3f}")
+    print(f"spacing_inner_sigma_ps = {spread['inner_sigma'] * 1e12:.3f}")
+    print(f"spacing_inner_dof = {spread['inner_dof']}")
+    print(f"spacing_inner_three_sigma_ps = {spread['inner_three_sigma'] * 1e12:.3f}")
+    print(f"spacing_wrap_residual_sigma_ps = {spread['wrap_residual_sigma'] * 1e12:.3f}")
+    print(f"spacing_wrap_sigma_ps = {spread['wrap_sigma'] * 1e12:.3f}")
+    print(f"spacing_wrap_dof = {spread['wrap_dof']:.1f}")
+    print(f"spacing_wrap_three_sigma_ps = {spread['wrap_three_sigma'] * 1e12:.3f}")
     spacing = worst(results)
     print(f"spacing_worst_seed_ps = {spacing['error'] * 1e12:.3f}")
     print(f"spacing_three_sigma_ps = {spread['spacing_three_sigma'] * 1e12:.3f}")
@@ -962,6 +1038,7 @@ def main():
     for suffix, mean in zip(suffixes, spread["static_means"]):
         print(f"static_mean_ps_{suffix} = {mean * 1e12:.3f}")
     print(f"static_sigma_ps = {spread['static_sigma'] * 1e12:.3f}")
+    print(f"static_dof = {spread['static_dof']}")
     print(f"static_three_sigma_ps = {spread['static_three_sigma'] * 1e12:.3f}")
     print(f"worst_static_error_abs_ps = {spread['static'] * 1e12:.3f}")
     print(f"worst_static_seed = {static['seed']}")

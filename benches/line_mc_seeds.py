@@ -20,9 +20,10 @@ SEEDS = tuple(range(1, 21))
 ROWS = ("phase_spacing", "pd_cp_static_error")
 SPACINGS = ("P1-P2", "P2-P3", "P3-P4", "P4-P5", "P5-P6", "P6-P7", "P7-P8", "P8-P1 (wrap)")
 
-# Each line_mc run holds two ngspice processes, one a frequency, so the three corners at
-# once take six cores.
+# Each line_mc run holds WORKERS ngspice processes, so the three corners at once take six
+# cores.
 CORNERS_AT_ONCE = 3
+WORKERS = 2
 
 SEED_FIGURE = re.compile(r"^spacing_error_ps_seed(\d+)_(\d+g\d)$")
 FREQUENCY_FIGURE = re.compile(r"^cpu_s_(\d+g\d)$")
@@ -101,11 +102,14 @@ def parse(output, seeds=None):
         raise RecordError(f"the output has seeds {sorted(found)}, not {sorted(seeds)}")
 
     names = ["seeds", "cpu_s", "spacing_worst_seed_ps", "spacing_three_sigma_ps",
-             "spacing_error_ps", "static_worst_seed_abs_ps", "static_sigma_ps",
+             "spacing_error_ps", "static_worst_seed_abs_ps", "static_sigma_ps", "static_dof",
              "static_three_sigma_ps", "worst_static_error_abs_ps"]
+    names += [f"spacing_{part}_{figure}" for part in ("inner", "wrap")
+              for figure in ("sigma_ps", "dof", "three_sigma_ps")]
+    names += ["spacing_wrap_residual_sigma_ps"]
     names += [f"static_mean_ps_{suffix}" for suffix in suffixes]
     for k in range(1, 9):
-        names += [f"spacing_sigma_ps_k{k}", f"spacing_three_sigma_ps_k{k}"]
+        names += [f"spacing_sigma_ps_k{k}"]
         names += [f"spacing_mean_ps_k{k}_{suffix}" for suffix in suffixes]
     missing = [name for name in names if name not in figures]
     if missing:
@@ -124,24 +128,27 @@ def parse(output, seeds=None):
             "spacing_three_sigma": ps("spacing_three_sigma_ps"),
             "spacing": ps("spacing_error_ps"),
             "spacings": [{"means": [ps(f"spacing_mean_ps_k{k}_{suffix}") for suffix in suffixes],
-                          "sigma": ps(f"spacing_sigma_ps_k{k}"),
-                          "three_sigma": ps(f"spacing_three_sigma_ps_k{k}")}
+                          "sigma": ps(f"spacing_sigma_ps_k{k}")}
                          for k in range(1, 9)],
+            "inner": {"sigma": ps("spacing_inner_sigma_ps"), "dof": ps("spacing_inner_dof"),
+                      "three_sigma": ps("spacing_inner_three_sigma_ps")},
+            "wrap": {"sigma": ps("spacing_wrap_sigma_ps"), "dof": ps("spacing_wrap_dof"),
+                     "three_sigma": ps("spacing_wrap_three_sigma_ps"),
+                     "residual_sigma": ps("spacing_wrap_residual_sigma_ps")},
             "static_worst_seed": ps("static_worst_seed_abs_ps"),
             "static_means": [ps(f"static_mean_ps_{suffix}") for suffix in suffixes],
             "static_sigma": ps("static_sigma_ps"),
+            "static_dof": ps("static_dof"),
             "static_three_sigma": ps("static_three_sigma_ps"),
             "static": ps("worst_static_error_abs_ps")}
 
 
-def corner_job(corner, folder, seeds=SEEDS, bench=BENCH, workers=1):
+def corner_job(corner, folder, seeds=SEEDS, bench=BENCH, workers=WORKERS):
     """One corner of the bench in a folder of its own, with the revision before and after.
-    workers above 1 runs the seeds of each frequency that many at a time."""
+    The bench runs workers ngspice runs at once."""
     place = os.path.join(folder, corner)
     command = [sys.executable, bench, "--corner", corner, "--folder", place,
-               "--seeds"] + [str(seed) for seed in seeds]
-    if workers > 1:
-        command += ["--workers", str(workers)]
+               "--seeds"] + [str(seed) for seed in seeds] + ["--workers", str(workers)]
     started = revision()
     try:
         status, output, errors, seconds = crossings.run(command, place,
@@ -194,13 +201,23 @@ def corner_section(result):
               f"{result['cpu_s']:.0f} CPU s.", ""]
 
     header = (("Spacing",) + tuple(f"Mean {frequency:.1f} GHz (ps)" for frequency in frequencies)
-              + ("Sigma (ps)", "|mean| + 3 sigma (ps)"))
+              + ("Own sigma (ps)",))
     rows = [(name,) + tuple(f"{mean:.3f}" for mean in spacing["means"])
-            + (f"{spacing['sigma']:.3f}", f"{spacing['three_sigma']:.3f}")
+            + (f"{spacing['sigma']:.3f}",)
             for name, spacing in zip(SPACINGS, record["spacings"])]
     rows.append(("Static error",) + tuple(f"{mean:.3f}" for mean in record["static_means"])
-                + (f"{record['static_sigma']:.3f}", f"{record['static_three_sigma']:.3f}"))
+                + (f"{record['static_sigma']:.3f}",))
     lines += crossings.table(rows, header) + [""]
+
+    inner, wrap = record["inner"], record["wrap"]
+    rows = [("P1-P2 to P7-P8, pooled", f"{inner['sigma']:.3f}", f"{inner['dof']:g}",
+             f"{inner['three_sigma']:.3f}"),
+            ("P8-P1 (wrap)", f"{wrap['sigma']:.3f}", f"{wrap['dof']:g}",
+             f"{wrap['three_sigma']:.3f}"),
+            ("Static error", f"{record['static_sigma']:.3f}", f"{record['static_dof']:g}",
+             f"{record['static_three_sigma']:.3f}")]
+    lines += crossings.table(rows, ("Figure", "Sigma (ps)", "Degrees of freedom",
+                                    "|mean| + 3 sigma (ps)")) + [""]
 
     lines += [f"The worst seed's spacing error is {record['spacing_worst_seed']:.3f} ps and "
               f"the largest |mean| + 3 sigma {record['spacing_three_sigma']:.3f} ps, so "
@@ -229,15 +246,23 @@ def document(results, command, limit):
              "|mean| + 3 sigma over the seeds. This record runs the bench at more seeds to show",
              "where those figures settle, and it gates nothing.",
              "",
-             "For each spacing (P1-P2 to P7-P8, and the wrap from P8 to the next cycle's P1) we",
-             "take every seed's signed error, spacing - T/8. The mean is taken at each",
-             "frequency on its own. Sigma is pooled over the frequencies, as the squared",
-             "deviations from each frequency's own mean summed and divided by the number of",
-             "values less the number of frequencies. A spacing's figure is the larger |mean|",
-             "plus 3 sigma, and the row's three-sigma figure is the largest over the eight",
-             "spacings. The static error is treated the same way. As an example, errors of",
-             "+1 and +3 ps at 3.2 GHz and +5 and +7 ps at 4.0 GHz give means of 2 and 6 ps,",
-             "a pooled sigma of 1.41 ps and a figure of 10.24 ps.",
+             "For each spacing we take every seed's signed error, spacing - T/8, and its mean",
+             "at each frequency on its own. A sigma is pooled as the squared deviations from",
+             "each group's own mean, summed and divided by the number of values less the",
+             "number of groups. The seven spacings inside the line (P1-P2 to P7-P8) are one",
+             "stage each, so they share one sigma pooled over spacing and frequency, and",
+             "their figure is the largest |mean| over spacing and frequency plus 3 sigma. The",
+             "wrap from P8 to the next cycle's P1 carries 7/8 of the static error with the",
+             "opposite sign. Its sigma adds 7/8 of the static error's sigma in quadrature to",
+             "the sigma of its residual (the wrap's error plus 7/8 of the static error), and",
+             "its figure is its largest |mean| plus 3 sigma. The row's three-sigma figure is",
+             "the larger of the two. The static error takes |mean| + 3 sigma of its own.",
+             "",
+             "A seed's values at the two frequencies come from one draw, so a sigma has the",
+             "seeds less one degrees of freedom, seven times that for the inner spacings (an",
+             "upper bound, since neighbouring spacings share a tap), and the wrap's follow",
+             "from Welch and Satterthwaite. Each spacing's own sigma is listed for comparison",
+             "and enters no figure.",
              "",
              "Every figure is from the schematic (pre-layout, ASAP7 models, ngspice 45), made by",
              f"``{command}``.",
@@ -271,8 +296,8 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--folder", default=os.path.join(os.environ.get("TMPDIR", "/tmp"),
                                                          "ramtine-runs", "line_mc_seeds"))
-    parser.add_argument("--workers", type=int, default=1,
-                        help="bench processes a frequency for the seeds, at each corner")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help="ngspice runs at once at each corner")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "line_mc_seeds.rst"))
     options = parser.parse_args()
     if options.workers < 1:

@@ -683,12 +683,16 @@ def seed_result(frequency, errors, static, seed=1):
 
 
 def spacing_case():
-    # spacing 3 reads +1 and +3 ps at 3.2 GHz, +5 and +7 ps at 4.0 GHz, the rest exact
+    # spacing 3 reads +1 and +3 ps at 3.2 GHz, +5 and +7 ps at 4.0 GHz; the wrap carries
+    # -7/8 of each static error and a residual of -/+0.5 ps at 3.2 GHz and +/-1 ps at 4.0 GHz
     results = []
-    for frequency, values, statics in ((3.2e9, (1, 3), (-1, -3)), (4.0e9, (5, 7), (-2, -2))):
-        for seed, (value, static) in enumerate(zip(values, statics), start=1):
+    for frequency, values, statics, residuals in ((3.2e9, (1, 3), (-1, -3), (0.5, -0.5)),
+                                                  (4.0e9, (5, 7), (-2, -2), (1, -1))):
+        for seed, (value, static, residual) in enumerate(zip(values, statics, residuals),
+                                                         start=1):
             errors = [0.0] * 8
             errors[2] = value * PS
+            errors[7] = (-7 / 8 * static + residual) * PS
             results.append(seed_result(frequency, errors, static * PS, seed))
     return results
 
@@ -697,33 +701,106 @@ def test_spread_figures_of_a_known_set():
     results = spacing_case()
     for order in (results, results[::-1]):
         found = line_mc.spread_figures(order, (3.2e9, 4.0e9))
-        assert found["spacing_sigmas"][2] == pytest.approx(math.sqrt(2) * PS, rel=1e-6)
+        # inner: squares 2 + 2 over 28 values less 14 means, seven spacings of one seed each
+        assert found["inner_sigma"] == pytest.approx(math.sqrt(2 / 7) * PS, rel=1e-6)
+        assert found["inner_dof"] == 7
+        assert found["inner_three_sigma"] == pytest.approx((6 + 3 * math.sqrt(2 / 7)) * PS,
+                                                           rel=1e-6)
         assert found["spacing_means"][2] == pytest.approx([2 * PS, 6 * PS], rel=1e-6)
+        assert found["spacing_sigmas"][2] == pytest.approx(math.sqrt(2) * PS, rel=1e-6)
         assert found["spacing_sigmas"][0] == pytest.approx(0.0, abs=1e-18)
+
+        # wrap: means 1.75 ps, residual squares 0.5 + 2 over 2, static sigma 1 ps
+        assert found["spacing_means"][7] == pytest.approx([1.75 * PS, 1.75 * PS], rel=1e-6)
+        assert found["wrap_residual_sigma"] == pytest.approx(math.sqrt(1.25) * PS, rel=1e-6)
+        assert found["wrap_sigma"] == pytest.approx(math.sqrt(49 / 64 + 1.25) * PS, rel=1e-6)
+        assert found["wrap_dof"] == pytest.approx((49 / 64 + 1.25) ** 2
+                                                  / ((49 / 64) ** 2 + 1.25 ** 2), rel=1e-6)
+        assert found["wrap_three_sigma"] == pytest.approx(
+            (1.75 + 3 * math.sqrt(49 / 64 + 1.25)) * PS, rel=1e-6)
+
+        # the inner figure is the larger here, and above the worst seed
         assert found["spacing_worst_seed"] == pytest.approx(7 * PS, rel=1e-6)
-        assert found["spacing_three_sigma"] == pytest.approx((6 + 3 * math.sqrt(2)) * PS,
-                                                             rel=1e-6)
-        # three sigma is the larger here
+        assert found["spacing_three_sigma"] == found["inner_three_sigma"]
         assert found["spacing"] == found["spacing_three_sigma"]
 
         # static: means -2 and -2 ps, squares 2 over 4 - 2 values
         assert found["static_means"] == pytest.approx([-2 * PS, -2 * PS], rel=1e-9)
         assert found["static_sigma"] == pytest.approx(1 * PS, rel=1e-9)
+        assert found["static_dof"] == 1
         assert found["static_three_sigma"] == pytest.approx(5 * PS, rel=1e-9)
         assert found["static_worst_seed"] == pytest.approx(3 * PS, rel=1e-9)
         assert found["static"] == pytest.approx(5 * PS, rel=1e-9)
 
 
+def wrap_case(sign=-1.0):
+    """Four seeds at one frequency, inner spacings exact, static errors -3, -1, +1, +3 ps
+    and the wrap carrying sign * 7/8 of each."""
+    results = []
+    for seed, static in enumerate((-3, -1, 1, 3), start=1):
+        errors = [0.0] * 7 + [sign * 7 / 8 * static * PS]
+        results.append(seed_result(3.2e9, errors, static * PS, seed))
+    return results
+
+
+def test_wrap_takes_the_static_sigma():
+    # static sigma sqrt(20/3) ps and no residual: the wrap's sigma is 7/8 of it
+    results = wrap_case()
+    for order in (results, results[::-1]):
+        found = line_mc.spread_figures(order, (3.2e9,))
+        static_sigma = math.sqrt(20 / 3)
+        assert found["wrap_residual_sigma"] == pytest.approx(0.0, abs=1e-18)
+        assert found["wrap_sigma"] == pytest.approx(7 / 8 * static_sigma * PS, rel=1e-6)
+        assert found["wrap_three_sigma"] == pytest.approx(21 / 8 * static_sigma * PS, rel=1e-6)
+        assert found["wrap_dof"] == pytest.approx(3, rel=1e-9)
+        assert found["inner_three_sigma"] == pytest.approx(0.0, abs=1e-18)
+        assert found["spacing"] == found["wrap_three_sigma"]
+
+
+def test_wrap_with_the_static_error_on_the_wrong_side_reads_wider():
+    # a wrap that moved with the static error would be a swapped sign: its residual is
+    # then 7/4 of each static error
+    found = line_mc.spread_figures(wrap_case(sign=1.0), (3.2e9,))
+    static_sigma = math.sqrt(20 / 3)
+    assert found["wrap_residual_sigma"] == pytest.approx(7 / 4 * static_sigma * PS, rel=1e-6)
+    assert found["wrap_sigma"] == pytest.approx(math.sqrt(49 / 64 + 49 / 16) * static_sigma * PS,
+                                                rel=1e-6)
+
+
 def test_worst_seed_wins_over_a_tight_spread():
-    # one seed of twelve at +10 ps: |mean| + 3 sigma is 0.83 + 3 x 2.89 = 9.49 ps
-    results = [seed_result(3.2e9, [10 * PS] + [0.0] * 7, -10 * PS, seed=1)]
+    # one seed of twelve with P1-P2 at +10 ps: the seven inner spacings pool squares of
+    # 100 x 11/12 over 84 - 7, so |mean| + 3 sigma is 0.83 + 3 x 1.09 = 4.11 ps
+    results = [seed_result(3.2e9, [10 * PS] + [0.0] * 7, 0.0, seed=1)]
     results += [seed_result(3.2e9, [0.0] * 8, 0.0, seed=seed) for seed in range(2, 13)]
     for order in (results, results[::-1]):
         found = line_mc.spread_figures(order, (3.2e9,))
-        assert found["spacing_three_sigma"] == pytest.approx(9.49 * PS, abs=0.01 * PS)
+        assert found["inner_sigma"] == pytest.approx(math.sqrt(100 * 11 / 12 / 77) * PS,
+                                                     rel=1e-6)
+        assert found["inner_dof"] == 77
+        assert found["spacing_three_sigma"] == pytest.approx(4.107 * PS, abs=0.001 * PS)
         assert found["spacing"] == pytest.approx(10 * PS, rel=1e-6)
+
+
+def test_worst_static_seed_wins_over_a_tight_spread():
+    # one seed of twelve at -10 ps: |mean| + 3 sigma is 0.83 + 3 x 2.89 = 9.49 ps
+    results = [seed_result(3.2e9, [0.0] * 7 + [70 / 8 * PS], -10 * PS, seed=1)]
+    results += [seed_result(3.2e9, [0.0] * 8, 0.0, seed=seed) for seed in range(2, 13)]
+    for order in (results, results[::-1]):
+        found = line_mc.spread_figures(order, (3.2e9,))
         assert found["static_three_sigma"] == pytest.approx(9.49 * PS, abs=0.01 * PS)
         assert found["static"] == pytest.approx(10 * PS, rel=1e-9)
+        assert found["static_dof"] == 11
+
+
+def test_degrees_of_freedom_known_answers():
+    assert line_mc.seed_dof([[1, 2, 3, 4], [5, 6, 7, 8]]) == 3
+    assert line_mc.combined_dof([(1.0, 3), (1.0, 3)]) == pytest.approx(6)
+    assert line_mc.combined_dof([(4.0, 3), (0.0, 3)]) == pytest.approx(3)
+    assert line_mc.combined_dof([(0.0, 3), (4.0, 5)]) == pytest.approx(5)
+    assert line_mc.combined_dof([(0.0, 3), (0.0, 5)]) == pytest.approx(8)
+    for parts in ([], [(-1.0, 3)], [(1.0, 0)], [(float("nan"), 3)]):
+        with pytest.raises(lm.MeasureError):
+            line_mc.combined_dof(parts)
 
 
 def test_spread_of_a_missing_frequency_or_a_single_seed_fails():

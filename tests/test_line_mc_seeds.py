@@ -30,7 +30,11 @@ def test_run_of_two_seeds(output):
     assert record["frequencies"] == [3.2, 4.0]
     third = record["spacings"][2]
     assert third["means"] == [-0.150, -0.100]
-    assert third["sigma"] == 1.601 and third["three_sigma"] == 4.952
+    assert third["sigma"] == 1.601
+    assert record["inner"] == {"sigma": 1.551, "dof": 7, "three_sigma": 4.952}
+    assert record["wrap"] == {"sigma": 0.953, "dof": 1.3, "three_sigma": 3.210,
+                              "residual_sigma": 0.320}
+    assert record["static_dof"] == 1
     assert record["spacing_worst_seed"] == 1.400
     assert record["spacing_three_sigma"] == record["spacing"] == 4.952
     assert record["static_means"] == [-0.100, -0.550]
@@ -47,7 +51,8 @@ def test_garbled_line_fails(output):
 
 
 @pytest.mark.parametrize("name", ["spacing_sigma_ps_k8", "spacing_mean_ps_k1_4g0",
-                                  "spacing_three_sigma_ps_k4", "spacing_error_ps",
+                                  "spacing_inner_dof", "spacing_wrap_three_sigma_ps",
+                                  "static_dof", "spacing_error_ps",
                                   "static_mean_ps_3g2", "worst_static_error_abs_ps", "seeds"])
 def test_missing_figure_fails(output, name):
     with pytest.raises(line_mc_seeds.RecordError, match="no "):
@@ -102,6 +107,7 @@ def test_record_names_its_generator_and_every_corner(runs):
     assert "schematic (pre-layout" in text
     assert "Seeds 1, 2 at 3.2 and 4.0 GHz" in text
     assert "4.952" in text and "3.628" in text and "-0.550" in text
+    assert "P1-P2 to P7-P8, pooled  1.551       7" in text
     for run in runs:
         assert f"\n{run['corner']}\n" in text
         assert run["folder"] in text and run["revision"] in text
