@@ -435,3 +435,83 @@ were read with their benches, and the mismatch bench was run on seeds 5 to 8.
      - State every capacitor's area at a stated density in the datasheet.
      - Pending ``M5``.
 
+
+Review of the interpolator and the sign-off run
+-----------------------------------------------
+
+The interpolator on VREG, the pi bench and its INL, line_mc's three-sigma figures, the
+logic bench's tables and the CPU of every bench were read again, and the whole CI ran on a
+clean clone of 34427f7 with an empty HOME in 45.7 minutes and about 18,800 CPU s, where
+the clean-clone run of 98c5b79, with the same figures, took 96 minutes and 39,300 CPU s on
+a slower host.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 38 30 19
+
+   * - Ref
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - high
+     - CI's cost against its 120 minutes. Hosts differ about 2.1 times in speed, and with
+       the ripple and noise benches, the flow and a fourth fault the slower host would pass
+       120 minutes. Benches simulated more than their figures read, up to 30 ngspice
+       processes shared the 8 cores, and at ff_cold many core runs stopped on their time
+       step and ran again finer.
+     - CI prints a host figure, the CPU of a kit-only ring deck, before the sign-off. The
+       line bench no longer reads VMID, the model's line table reads once a level and
+       settles one cycle less at VLO, the loop runs its pump reference once, the pi bench
+       walks the stretched cases only around the wrap and its fault ends at the first chunk
+       that steps back, and every bench keeps a pool of two ngspice runs. The Newton stops
+       at ff_cold came from the detector's input buffers left bare by the line runs' cut,
+       which now carry the gates that the cut leaves out (in the design failures).
+     - The host figure in CI's log and the run-time table in the README, with each
+       bench's CPU at tt before and after on one host. CI's CPU is not yet down to 70% of
+       34427f7's, and line_mc, loop and pi are over their budgets a corner: pending
+       ``ci-time`` and ``bench-cpu-budget``.
+   * - Q2
+     - high
+     - Tracking with temperature after lock. At ss and 4.0 GHz a loop locked at 0 C in
+       band 2 settles above VHI when held at 105 C, so a lane that warms after lock
+       steps its band with VCTRL preset to VMID and every phase jumps.
+     - Lock placed nearer the window's centre, a band step in lock that presets VCTRL to
+       the old delay, and the tracking range after lock stated in supply and temperature.
+     - Pending ``Q2`` (with ``M2``).
+   * - Q3
+     - medium
+     - The logic bench judges tables committed before the line was scaled, C_LF was cut
+       and the detector was resized, so its zero failures say nothing of the landed
+       circuits.
+     - The logic cases run on each corner's fresh tables inside the model bench, and the
+       committed tables come from a make target with a test that fails when their
+       netlists change.
+     - Pending ``Q3``.
+   * - Q4
+     - medium
+     - INL was measured from the line through code 0, so it depended on which tap code 0
+       sat on, and the stretched cases took a typed 3 ps of static error.
+     - INL is the largest deviation of the 128 codes from the staircase of T/128 with its
+       offset fitted by least squares (7e/16 for a static error e). The bench prints the
+       INL through code 0 and the peak-to-peak deviation beside it, and the stretched
+       cases take the specification's +5 and −5 ps.
+     - The pi bench at every corner (2.86, 2.69 and 2.74 ps at tt, ss_hot and ff_cold by
+       ``signoff sim``, schematic, in the README's interpolator section), and the known
+       answers of ``tests/test_pimeasure.py`` (7e/16 fitted and 7e/8 through code 0 for
+       either sign).
+   * - Q5
+     - medium
+     - Three sigma on four seeds took the largest of sixteen \|mean\| + 3σ, each σ with
+       about three degrees of freedom, so CI's figures read 1.12 to 1.52 times the 20-seed
+       record. Draws followed netlist order, and each seed's static error was read while
+       the pump's current still drifted 20 to 70 nA.
+     - The seven inner spacings pool into one σ, the wrap's figure comes from its own
+       residual and 7/8 of the static error's σ, and every figure prints its degrees of
+       freedom. Each device's draw is keyed on its seed and instance path. A hold of
+       each level until the pump's current drifts under 5 nA a CKDIV cycle was simulated
+       and not adopted (in the design failures).
+     - line_mc at every corner, ``tests/test_mismatch.py`` and ``tests/test_line_mc.py``;
+       the 20-seed record at ss_hot on the keyed draws (``make line-mc-seeds-ss-hot``).
+       The hold stands in pending ``line-mc-hold``.

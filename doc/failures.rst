@@ -930,3 +930,21 @@ Static error read to about 0.5 ps
    20 to 70 nA over a level at tt, worth 0.4 to 1 ps. Each seed's static error is good to
    about ±0.5 ps, so the mismatch-free copy reads up to 1.1 ps at ff_cold where the loop
    bench reads 0.60 ps.
+
+Static error read on a pump current that still creeps (open)
+   Held at one VCTRL, a seed's pump current creeps toward its settled value with a time
+   constant of about 15 ns at tt, far longer than the ten cycles a level takes. Seed 4 at
+   3.2 GHz, started from a fresh operating point with its own reference, went from +161 to
+   +54 nA over 31 cycles at 0.3688 V and from -236 to -40 nA over 63 cycles at 0.3765 V,
+   still rising (runs by hand, schematic). The current falls by only about 12 nA per mV of
+   VCTRL there while the delay falls by 0.58 ps per mV, so 20 nA of current is worth about
+   1 ps of static error.
+   Tried and not adopted: every zero level held until its drift falls under 5 nA a CKDIV
+   cycle, each run continued from the last one's node voltages. That leaves about the drift
+   times the time constant, 30 to 40 nA, the held levels took up to 25 chunks of four
+   cycles, and line_mc at tt (signoff sim, schematic) went from 1619 to 3342 CPU s. Seed 4
+   at 3.2 GHz read -0.85 ps with the fixed schedule and -5.27 ps held, and the bench's
+   worst static error went from 3.70 to 7.16 ps. Starting a seed from the copy's node
+   voltages with the reference moved by its own pump run did not shorten the holds, so the
+   slow node is not the reference's offset. The node that creeps is not found yet, and the
+   static error of the fixed schedule may be off by several ps on a seed like seed 4.
