@@ -53,33 +53,40 @@ a lower priority.
 | Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.25 | 0.93 | 0.45 | loop, schematic |
 | Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 3.8 | 8.4 | 0.1 | loop, schematic and model |
 | Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 2.05 | 1.61 | 2.60 | loop, schematic |
-| Adjacent-phase spacing error under mismatch, worst seed or three sigma (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.76, unmet | 7.37, unmet | 6.03, unmet | line_mc, schematic, seeds 1 to 4 |
+| Adjacent-phase spacing error under mismatch, worst seed or three sigma (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.76, unmet | 7.37, unmet | 6.03, unmet | line_mc, schematic, seeds 1 to 4, earlier statistics (below) |
 | Spacing error of the mismatch-free copy, worse of 3.2 and 4.0 GHz (`line_mc.nominal_spacing_error_ps_*`) | | 0.60 | 1.43 | 1.13 | line_mc, schematic |
-| Detector and pump static error, worst seed or three sigma (project row) | ≤ 1.5 ps | 4.79, unmet | 5.82, unmet | 4.85, unmet | line_mc, schematic, seeds 1 to 4 |
+| Detector and pump static error, worst seed or three sigma (project row) | ≤ 1.5 ps | 4.79, unmet | 5.82, unmet | 4.85, unmet | line_mc, schematic, seeds 1 to 4, earlier draws (below) |
 | Interpolator monotonic over 128 codes (`pi.monotonic`) | 1 | 1 | 1 | 1 | pi, schematic |
 | Interpolator INL, offset fitted, with ±5 ps of static error in the taps (`pi.inl_ps`) | ≤ 3 ps | 2.86 | 2.69 | 2.74 | pi, schematic (signoff sim, see Interpolator) |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
 
-Since a687384 both mismatch rows read the larger of the worst seed and |mean| + 3σ over
-the seeds, taken for each of the eight spacings and for the static error, with the mean
-at each frequency and σ pooled over the two frequencies (deviations from each frequency's
-own mean). With four seeds that is about twice the worst seed. `make line-mc-seeds`
+Both mismatch rows read the larger of the worst seed and |mean| + 3σ over the seeds. The
+seven inner spacings (P1 to P2 up to P7 to P8), one stage each, pool into one σ over the
+seeds and both frequencies, with at most 21 degrees of freedom at four seeds since
+neighbouring spacings share a tap. The wrap from P8 to the next cycle's P1 carries 7/8 of
+each seed's static error, so its σ combines its own residual with 7/8 of the static error's
+σ (about 5 degrees of freedom), and the static error's σ has 3. The bench prints each
+figure's degrees of freedom. Each device's threshold draw is keyed on the seed and the
+device's instance path, so a device added elsewhere re-rolls nothing. At tt
+(`signoff sim`, schematic, a9fbb1c) the spacing error reads 4.58 ps (inner 2.70 ps, wrap
+4.58 ps) and the static error 3.70 ps, where 34427f7 with the earlier statistics and draws
+read 5.90 and 4.38 ps. `make line-mc-seeds-ss-hot` runs seeds 1 to 20 at ss_hot on these
+draws and statistics and writes `doc/line_mc_seeds_ss_hot.rst`. Each seed's static error
+is read on a pump current that still creeps (design failures), so a seed's figure may be
+off by more than the bench's ±0.5 ps.
+
+The records made before the keyed draws read as follows. `make line-mc-seeds`
 runs seeds 1 to 20 at each corner. Its record `doc/line_mc_seeds.rst` (schematic, at
 dc59fb8, the same figures as at c23d390) reads a spacing error of 3.87 ps at tt and
 4.82 ps at ss_hot at three sigma (worst seed 2.96 and 3.56 ps), and a static error of
-3.76 and 4.41 ps (σ 1.01 and 1.25 ps, worst seed 2.32 and 2.78 ps). Its ff_cold run
-stopped at seed 19, which found no operating point at 3.2 GHz. The bench's sixth start
-(continuation in the threshold shifts, in the design failures) found it, and the ff_cold
-rerun at 7834e9e, `doc/line_mc_seeds_ff_cold.rst` (schematic, seeds 1 to 20, four seeds
-of a frequency at a time, 18,103 CPU s), reads a spacing error of 4.71 ps at three sigma
-(worst seed 3.39 ps) and a static error of 4.33 ps (σ 1.14 ps, worst seed 3.13 ps).
-The tt and ss_hot records were not rerun at 7834e9e; there every seed found its
-operating point at the first five starts, which 7834e9e leaves as they were. All three
-corners miss both limits at 20 seeds, and the wrap from P8 to P1 sets the spacing
-figure. The table above
-gives CI's four seeds. The rest of this paragraph describes the worst-seed figures of
-f2ce2dd.
+3.76 and 4.41 ps (σ 1.01 and 1.25 ps, worst seed 2.32 and 2.78 ps). The ff_cold rerun at
+7834e9e, `doc/line_mc_seeds_ff_cold.rst` (schematic, seeds 1 to 20, 18,103 CPU s), reads
+a spacing error of 4.71 ps at three sigma (worst seed 3.39 ps) and a static error of
+4.33 ps (σ 1.14 ps, worst seed 3.13 ps). All three corners miss both limits at 20 seeds,
+and the wrap from P8 to P1 sets the spacing figure.
+
+The rest of this part describes the worst-seed figures of f2ce2dd.
 Spacing error is the largest |spacing − T/8| over the eight spacings P1 to P2, ..., P7 to
 P8 and the wrap from P8 to the next cycle's P1, for each mismatch seed in the band the
 controller would choose and with VCTRL where that seed's own detector and pump deliver
@@ -137,58 +144,60 @@ before the line was scaled for matching and the detector and pump sized for it.
 
 ### Run time
 
-CPU seconds of one bench at one corner in the clean-clone CI run of 0b71f49 (empty HOME,
-green: SIGNOFF OPEN, 657 tests, three faults caught), against the budget that keeps CI
-with its faults within 45 minutes on eight cores. That run took 101 minutes in all: the
-rows 4521 s (75 minutes) and the faults 1305 s (22 minutes). The clean-clone CI run of
-98c5b79 (green, the same code but for the pi bench's CPU count) took 96 minutes, about
-39,300 CPU s with its faults (the interpolator fault's pi bench 815, 808 and 1081 CPU s,
-the loop-capacitor fault's model bench 1504, 1447 and 1838). Signoff ran eight benches
-at a time, each with up to four ngspice processes, so the cores were shared by more
-processes than there are, and every figure below is the CPU of a run that shared them.
-Benches over budget and the CI time stand in `signoff/pending` (bench-cpu-budget,
-characterisation-cpu, ci-time).
+Hosts differ about 2.1 times in speed, so CI prints a host figure before the sign-off: the
+CPU time of `benches/host_figure.sp`, a ring of 31 of the kit's inverters run for 2 ns at
+tt, which depends on the kit and ngspice alone. Each bench's CPU below is given in seconds
+and in units of that figure. The budgets a corner are set on the faster host.
 
-| Bench | Budget | tt | ss_hot | ff_cold |
+| Bench | Budget (CPU s) | tt before (CPU s) | tt after (CPU s) | tt after (host units) |
 | --- | --- | --- | --- | --- |
-| line | 500 | 1090 | 1014 | 1521 |
-| model (characterisation and the 10 MHz sweep) | 800 | 1741 | 1716 | 2235 |
-| loop (reference runs, search, transistor loop, short characterisation) | 900 | 1478 | 1545 | 1752 |
-| line_mc (four processes) | 1,200 | 2974 | 3066 | 3781 |
-| pi (four processes for the walks) | 600 | 2726 | 2596 | 3696 |
-| ripple (not built) | 1,200 | | | |
+| line | 400 | 619 | 376 | 31 |
+| model (characterisation and the 10 MHz sweep) | 600 | 812 | 601 | 50 |
+| loop (reference runs, search, transistor loop, short characterisation) | 650 | 708 | 675 | 56 |
+| line_mc | 1,100 | 1615 | 1619 | 135 |
+| pi | 600 | 1038 | 784 | 65 |
+| the interpolator fault's pi bench | | | 286 | 24 |
+| ripple (not built) | 1,000 | | | |
 | noise (not built) | 300 | | | |
 
-In that run's faults the interpolator fault's pi bench read monotonic = 0 at every corner
-after its first case (schematic); its printed CPU then left out the walks' workers, which
-is mended at 98c5b79. Its rows' CPU comes to about 32,900 s, against 21,600 s that eight
-cores give in 45 minutes. The run before, of 0b276aa, was red on time-outs (the loop at
-50 minutes, line_mc and pi at 40, at every corner). Run at tt with signoff sim on the
-tree of 41cecbe, three benches side by side and then two: line 977, model 1570, loop
-1262, line_mc 2830 and pi 2639 CPU s; before that change, at 2a00eae with five benches
-side by side, loop 1968, line_mc 4321 and pi 3819, and the model bench 2024 alone at
-817a470.
+Every figure in this table is from `signoff sim signoff/ramtine.toml BENCH --corner tt`
+on this machine, one bench at a time with two ngspice runs, while other runs shared the
+machine (host figure 12.0 CPU s). Before is the benches of 34427f7, the pi bench there
+with its walks on two workers (1364 CPU s on its own four). After is 4fd0012 for line,
+model and loop, 1428405 for pi and its fault, and a9fbb1c for line_mc. At ss_hot and
+ff_cold the pi bench took 719 and 1059 CPU s, and the model bench 535 at ss_hot against
+695 before. The line bench at ff_cold, run by hand, took 593 CPU s against 820, since no
+line run stops on its time step there any more (design failures, core transients
+stopping on their time step).
+
+The cuts are these. The line bench no longer reads VMID, which no figure uses, and runs
+its eight 3.2 GHz bands as two transients of four bands side by side. The model bench's
+line table reads one edge a level and settles 2.25 cycles at VLO (the line bench reads two
+and settles 3.25), which moved the bandwidth at 3.2 GHz from 42.29 to 42.24 MHz at tt and
+its range by 0.1 MHz, and left the lock time and the wrong-cycle count as they were. The
+loop bench runs the pump's reference once for the transistor loop and the model
+comparison. The pi bench walks the taps at the lock over all 128 codes but each stretched
+case only around the wrap, and its queue ends at the first chunk that steps back. Every
+bench keeps a pool of two ngspice runs, so signoff's eight benches at a time give about
+16 processes on the eight cores, where up to 30 shared them before. Benches still share no
+results. The line bench's delays moved by 0.23 ps at most at tt (bands 2 and 6, which no
+longer start a transient), and its overlap from 68.91 to 68.89%.
+
+The whole CI's CPU is not yet at 70% of 34427f7's: bench by bench at tt the rows came to
+about 85% of before, and line_mc, a quarter of CI, is unchanged. The clean-clone CI run of
+34427f7 on the faster host took 45.7 minutes and about 18,800 CPU s, and that of 98c5b79
+on a slower one 96 minutes and 39,300 CPU s. Benches over budget and the CI time stand in
+`signoff/pending` (bench-cpu-budget, characterisation-cpu, ci-time).
 
 The core's runs start at T/120 and go on to T/160 after a stop on the time step (line_mc
-and pi to T/200): on this machine runs at T/80 stopped within the first nanoseconds, and
-T/120 costs about 8% more CPU than T/90 (see the design failures). The core's operating
-point is found by source stepping alone, with gmin stepping only where that fails. The
-line table (8 bands at 4 levels at 3.2 GHz) runs as four transients of two bands side by
-side, in the line bench and again in the model bench, each on its own corner's files.
-The model's own sweep (81 inputs on the 10 MHz grid, and
-the lock runs from reset) takes about 20 CPU seconds. Every bench deck names KLU as its
-solver (ngspice's default here is Sparse 1.3), and the line runs keep of the phase
-detector only its input buffers and of each false-lock sampler only its tap's inverters
-(see the design failures). In the runs at tt of 41cecbe (schematic) every figure came within 0.07 ps
-(line_mc), 0.02 ps (line) and 0.01 MHz (model bandwidth) of the runs before, and the
-loop's static error, power and lock were unchanged.
-The loop's time limit is 80 minutes and line_mc's and pi's 60 (they were 50 and 40, and
-all three timed out in CI's run of 0b276aa while the machine was shared by more
-processes than cores; in the clean-clone CI run of 98c5b79 the loop at ss_hot, started
-with the first benches, finished 59 minutes later, one minute inside the 60 it then had);
-a limit only stops a bench that hangs, and the CPU budgets above stay open.
-The loop at ff_cold passed 30 minutes in the clean-clone CI run of a687384, with the pi
-bench sharing the machine.
+and pi to T/200). A step of T/80 still stops the line runs at tt on the tap drivers'
+outputs, and the runs that finish there read up to 1.1 ps off T/120 (design failures).
+The core's operating point is found by source stepping alone, with gmin stepping only
+where that fails. Every bench deck names KLU as its solver (ngspice's default here is
+Sparse 1.3), and the line runs keep of the phase detector only its input buffers, loaded
+by the gates they leave out, and of each false-lock sampler only its tap's inverters. A
+time limit only stops a bench that hangs: the loop's is 80 minutes and line_mc's and pi's
+60.
 
 ### Line coverage
 
@@ -196,8 +205,8 @@ The line bench measures the delay from P0 to P8 of every band on `dll_core`, so 
 taps carry their real loads: the whole interpolator, the detector's input buffers and each
 false-lock sampler's inverter chain (the parts behind those, which load no tap, are left
 out of the line runs). VCTRL is forced to the
-pump's own levels as fractions of VDD (VLO 3/7, the search level 41/70, VMID 15/28 and VHI
-9/14) at 3.2 GHz in every band and at 4.0 GHz in band 7. With d_b(V) the delay of band b at
+pump's own levels as fractions of VDD (VLO 3/7, the search level 41/70 and VHI 9/14) at
+3.2 GHz in every band and at 4.0 GHz in band 7. With d_b(V) the delay of band b at
 level V, the span of a band is d_b(VLO) − d_b(VHI). f_low is 1/d_7(VLO), f_high is
 1/d_0(VHI), and the overlap of bands b and b+1 is d_b(VLO) − d_{b+1}(VHI) divided by the
 narrower of the two spans. `overlap_pct` is the least overlap over the seven pairs. The
