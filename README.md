@@ -417,11 +417,12 @@ the loop's numbers with `make behavioural`.
 The project needs `signoff`, the machine's sign-off command, which judges every row of the
 specification on the project's benches at the tt, ss_hot and ff_cold corners
 (`signoff run signoff/ramtine.toml`). Only `SIGNOFF PASS` on its last line is signed off.
+`make test`, which CI runs, first prints the host figure (`benches/host_figure.py`) and
+then runs the unit tests and the sign-off.
 Until then the verdict is `SIGNOFF OPEN`, and every row, part and fault not met or not
 built yet stands in `signoff/pending` with its reason. CI prints that list. Today it holds
 the spacing and static-error rows, which the detector and pump's random offset sets and
-which line_mc now judges at three sigma, the interpolator's INL with 3 ps of the line's
-static error, the rows whose benches come later (supply ripple and the controller's
+which line_mc now judges at three sigma, the rows whose benches come later (supply ripple and the controller's
 place-and-route flow), the band 7 level that stops at 4.0 GHz at ss_hot, the benches over
 their CPU budget, the review cases still open, and the listed misses of the block benches
 and unit tests. Three planted slips in `tests/faults/` (a loop capacitor one tenth of its
