@@ -417,8 +417,8 @@ the loop's numbers with `make behavioural`.
 The project needs `signoff`, the machine's sign-off command, which judges every row of the
 specification on the project's benches at the tt, ss_hot and ff_cold corners
 (`signoff run signoff/ramtine.toml`). Only `SIGNOFF PASS` on its last line is signed off.
-`make test`, which CI runs, first prints the host figure (`benches/host_figure.py`) and
-then runs the unit tests and the sign-off.
+`make test`, which CI runs, runs the unit tests, prints the host figure
+(`benches/host_figure.py`) and then runs the sign-off.
 Until then the verdict is `SIGNOFF OPEN`, and every row, part and fault not met or not
 built yet stands in `signoff/pending` with its reason. CI prints that list. Today it holds
 the spacing and static-error rows, which the detector and pump's random offset sets and
