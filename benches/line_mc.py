@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import struct
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
@@ -93,10 +92,6 @@ CONTINUATION = (0.5, 0.75, 0.9, 1.0)
 
 CLOCK_START = 100e-12
 CLOCK_EDGE = 25e-12
-
-# A run stops TAIL periods after its last read, with the input clock low, so that the next
-# run can start from its node voltages.
-TAIL = 0.75
 LINE_TAPS = [f"p{k}" for k in range(9)]
 
 _finest = 0
@@ -110,23 +105,17 @@ class Segment:
         self.step, self.ready, self.end = step, ready, end
 
 
-def schedule(plan, period, clock_start=CLOCK_START, continued=False):
-    """Segments of one run from plan [(band, vctrl, kind)], kind 'band' or 'zero'.
-
-    A run continued from the last one's node voltages (continued) gives its first level
-    the settling of a VCTRL step.
-    """
+def schedule(plan, period):
+    """Segments of one run from plan [(band, vctrl, kind)], kind 'band' or 'zero'."""
     if period <= 0 or not plan:
         raise lm.MeasureError("a run needs a positive period and one level or more")
     segments = []
-    end = clock_start
+    end = CLOCK_START
     for position, (band, vctrl, kind) in enumerate(plan):
         if band not in range(8) or kind not in ("band", "zero"):
             raise lm.MeasureError(f"no band {band} or kind {kind}")
         step = 0.0 if position == 0 else end
-        if position == 0 and continued:
-            settle = LEVEL_SETTLE_CYCLES
-        elif position == 0:
+        if position == 0:
             settle = BAND_START_CYCLES if kind == "band" else START_CYCLES
         elif kind == "band" and vctrl == plan[position - 1][1]:
             settle = BAND_SETTLE_CYCLES
@@ -186,14 +175,14 @@ def columns(tap):
         + ["v(xcore.vreg)", "i(vforce)"]
 
 
-def clock_source(vdd, period, start="low", clock_start=CLOCK_START):
-    """The input clock, with its rising edges from clock_start + k T. A high start adds a
+def clock_source(vdd, period, start="low"):
+    """The input clock, with its rising edges from CLOCK_START + k T. A high start adds a
     source in series that holds the input high at the operating point and ramps away by
-    CLOCK_START / 2. The free, gmin, band0, continue and state starts have the clock low, as
-    the low start does; what else they change is in the deck."""
-    pulse = (f"pulse(0 {vdd:g} {clock_start:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+    CLOCK_START / 2. The free, gmin, band0 and continue starts have the clock low, as the low
+    start does; what else they change is in the deck."""
+    pulse = (f"pulse(0 {vdd:g} {CLOCK_START:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
              f"{period / 2 - CLOCK_EDGE:.6g} {period:.6g})")
-    if start in ("low", "free", "gmin", "band0", "continue", "state"):
+    if start in ("low", "free", "gmin", "band0", "continue"):
         return f"vck src 0 {pulse}\n"
     if start == "high":
         return f"vck src kick {pulse}\nvkick kick 0 pwl(0 {vdd:g} {CLOCK_START / 2:g} 0)\n"
@@ -201,13 +190,10 @@ def clock_source(vdd, period, start="low", clock_start=CLOCK_START):
 
 
 def deck(title, netlist, reference, vdd, period, segments, tap, steps_per_cycle, start="low",
-         vreg=None, nodesets="", probe=False, state="", clock_start=CLOCK_START):
+         vreg=None, nodesets="", probe=False):
     """The run's deck. nodesets (the continue start's) go after the deck's own initial
     conditions; probe makes it a deck that only finds the operating point and writes every
-    node voltage to op.raw (ascii). The state start takes every node's initial condition
-    from state (state_lines) in place of the deck's own. Every other deck writes its taps
-    to out.txt and every vector to end.raw (binary), whose last point the next run starts
-    from."""
+    node voltage to op.raw (ascii)."""
     spans = [(segment.step, segment.ready, segment.end) for segment in segments]
     order = [(segment.band, index) for index, segment in enumerate(segments)]
     if start == "band0":
@@ -215,29 +201,20 @@ def deck(title, netlist, reference, vdd, period, segments, tap, steps_per_cycle,
         spans = [spans[0], (CLOCK_START / 2, None, None)] + spans[1:]
     sources = linemeasure.control_sources(vdd, [segment.vctrl for segment in segments],
                                           order, spans)
-    stop = segments[-1].end + TAIL * period
-    analysis = PROBE if probe else f""".tran 1e-12 {stop:.9g} 0 {period / steps_per_cycle:.4g}
+    stop = segments[-1].end + period / 4
+    analysis = PROBE if probe else f""".tran 1e-12 {stop:.6g} 0 {period / steps_per_cycle:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata out.txt {' '.join(columns(tap)[1:])}
-write end.raw
 .endc"""
-    if start == "state":
-        if not state:
-            raise lm.MeasureError("the state start needs the node voltages of a run")
-        conditions = state
-    else:
-        conditions = (f".{'nodeset' if start in ('free', 'band0') else 'ic'} v(xcore.vreg)="
-                      f"{f'{vreg:.4f}' if vreg else '{0.88*vdd}'}\n{reference}"
-                      f"{pumpstart.latch_nodesets('xcore.xpump', vdd)}{nodesets}")
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {netlist}
 
 vdd vdd 0 {vdd:g}
-{clock_source(vdd, period, start, clock_start)}rsrc src ckin 50
+{clock_source(vdd, period, start)}rsrc src ckin 50
 cpad ckin 0 60f
 
 {linemeasure.controls(vdd, enable=1)}
@@ -245,81 +222,14 @@ cpad ckin 0 60f
 {linemeasure.LOADS}
 * VCTRL forced, band bits stepped; i(vforce) is the pump's net current into VCTRL
 {sources}
-{conditions}
+.{"nodeset" if start in ("free", "band0") else "ic"} v(xcore.vreg)={f"{vreg:.4f}" if vreg else "{0.88*vdd}"}
+{reference}{pumpstart.latch_nodesets("xcore.xpump", vdd)}{nodesets}
 * Gmin stepping mostly fails on this core and takes about 17 CPU s to give up, so source
 * stepping goes first except at the gmin and band0 starts.
 .options{spicerun.SOLVER} method=trap rshunt=1e9{"" if start in ("gmin", "band0") else spicerun.SOURCE_STEPPING}
 {analysis}
 .end
 """
-
-
-def last_point(data):
-    """{node: volts} at the last point of an ngspice binary raw file, node voltages only
-    (no branch currents, no device-internal nodes named with '#'), and its time."""
-    marker = b"Binary:\n"
-    at = data.find(marker)
-    if at < 0:
-        raise lm.MeasureError("not a binary raw file")
-    lines = data[:at].decode(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:"))
-                    .split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:"))
-                     .split(":")[1])
-        flags = next(line for line in lines if line.startswith("Flags:")).split(":")[1].split()
-        start = lines.index("Variables:") + 1
-    except (StopIteration, ValueError, IndexError) as error:
-        raise lm.MeasureError(f"garbled raw file header: {error}") from None
-    if flags != ["real"] or count < 2 or points < 1:
-        raise lm.MeasureError(f"a raw file of {count} real variables and one point or more is "
-                              f"needed, not flags {' '.join(flags)}")
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3 or fields[0] != str(len(names)):
-            raise lm.MeasureError(f"garbled variable line '{line.strip()}'")
-        names.append((fields[1], fields[2]))
-    if len(names) != count or names[0][0] != "time":
-        raise lm.MeasureError("the raw file's variables are not time and the nodes")
-    body = data[at + len(marker):]
-    if len(body) < points * count * 8:
-        raise lm.MeasureError(f"the raw file holds {len(body)} bytes for {points} points")
-    row = struct.unpack(f"<{count}d", body[(points - 1) * count * 8:points * count * 8])
-    if any(not math.isfinite(value) for value in row):
-        raise lm.MeasureError("the raw file's last point holds a value that is not finite")
-    found = {}
-    for (name, kind), value in zip(names[1:], row[1:]):
-        match = re.fullmatch(r"v\((.+)\)", name, re.IGNORECASE)
-        if kind == "voltage" and match and "#" not in name:
-            found[match.group(1).lower()] = value
-        elif kind == "voltage" and "#" not in name and "(" not in name:
-            found[name.lower()] = value
-    if not found:
-        raise lm.MeasureError("no node voltage in the raw file")
-    return found, row[0]
-
-
-def driven_nodes(text):
-    """Nodes that a deck's own top-level voltage sources drive."""
-    driven = set()
-    for words, _ in linemeasure.logical_lines(text):
-        if words and words[0][0] == "v" and len(words) > 2:
-            driven.update(node for node in words[1:3] if node != "0")
-    return driven
-
-
-def state_lines(voltages, driven):
-    """.ic lines for every node of voltages that no source of the deck drives."""
-    return "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(voltages.items())
-                   if node.lower() not in driven)
-
-
-def next_clock_start(time, clock_start, period):
-    """Delay of the next run's first rising input edge, for a run that ended at time with
-    its rising edges at clock_start + k T."""
-    delay = period - (time - clock_start) % period
-    return period if delay < 1e-6 * period else delay
 
 
 # The continue start's steps: the transient's operating point and two tiny steps after it,
@@ -855,14 +765,10 @@ def spread_figures(results, frequencies):
 class Seed:
     """The runs of one mismatch copy at one frequency.
 
-    A copy's first run starts from its operating point, with VREG held where the
-    mismatch-free copy's last run left it and the pump's reference where a run of the
-    copy's own pump left it. From 0.88 VDD the regulator takes about ten cycles to settle,
-    by up to 10 mV (ss_hot), which would move the band reads by a few ps. Every later run
-    starts from the node voltages at the end of the one before (the state start), with the
-    input clock in phase, which saves the operating point and a start cycle. A run whose
-    state start fails is run again from its operating point, with VREG held where the
-    last run left it.
+    VREG starts each run where the copy's last run left it, and a seed's first run where
+    the mismatch-free copy's did. From 0.88 VDD the regulator takes about ten cycles to
+    settle, by up to 10 mV (ss_hot), which would move the band reads by a few ps. The
+    pump's reference starts where a run of the copy's own pump left it.
     """
 
     def __init__(self, folder, vdd, frequency, seed, netlist, tap, vreg=None):
@@ -880,65 +786,25 @@ class Seed:
         self.start = 0
         self.band_read = True
         self.cpu = 0.0
-        self.state = None
 
     def run(self, plan):
+        segments = schedule(plan, self.period)
         name = f"{self.tag}_run{self.runs}"
         self.runs += 1
         title = (f"Ramtine line under mismatch, {self.tag.split('_')[0]}, "
                  f"{1e-9 / self.period:.1f} GHz")
-        segments, seconds = None, 0.0
 
-        # from the last run's node voltages
-        if self.state is not None:
-            voltages, clock_start = self.state
-            segments = schedule(plan, self.period, clock_start, continued=True)
-            steps = STEPS_PER_CYCLE[_finest]
-            bare = deck(title, self.netlist, "", self.vdd, self.period, segments, self.tap,
-                        steps, clock_start=clock_start)
-            place = name + "_state"
-            before = loop.child_cpu()
-            try:
-                spicerun.run(self.folder, place,
-                             deck(title, self.netlist, "", self.vdd, self.period, segments,
-                                  self.tap, steps, "state",
-                                  state=state_lines(voltages, driven_nodes(bare)),
-                                  clock_start=clock_start),
-                             gmin_fallback=False)
-            except lm.MeasureError as error:
-                print(f"line_mc: {error}; run again from its operating point", file=sys.stderr,
-                      flush=True)
-                segments = None
-            seconds += loop.child_cpu() - before
+        def text(steps, start, netlist=None, nodesets="", probe=False):
+            return deck(title, netlist or self.netlist, self.reference, self.vdd, self.period,
+                        segments, self.tap, steps, start, self.vreg, nodesets, probe)
 
-        # from its operating point
-        if segments is None:
-            clock_start = CLOCK_START
-            segments = schedule(plan, self.period)
-
-            def text(steps, start, netlist=None, nodesets="", probe=False):
-                return deck(title, netlist or self.netlist, self.reference, self.vdd,
-                            self.period, segments, self.tap, steps, start, self.vreg,
-                            nodesets, probe)
-
-            # a copy whose operating point needed another start keeps it
-            place, steps, self.start, more = simulate(self.folder, name, text, self.start,
-                                                      self.netlist)
-            seconds += more
+        # a copy whose operating point needed another start keeps it
+        place, steps, self.start, seconds = simulate(self.folder, name, text, self.start,
+                                                     self.netlist)
         self.cpu += seconds
-        cycles = (segments[-1].end - clock_start) / self.period
+        cycles = (segments[-1].end - CLOCK_START) / self.period
         print(f"line_mc: {place}: {len(segments)} level(s), {cycles:.0f} cycles at T/{steps}, "
               f"{seconds:.0f} CPU s", file=sys.stderr, flush=True)
-
-        # every node's vector is large, so only the last point is kept
-        end = os.path.join(self.folder, place, "end.raw")
-        try:
-            with open(end, "rb") as handle:
-                voltages, time = last_point(handle.read())
-        except OSError as error:
-            raise lm.MeasureError(f"{place}: no end.raw: {error}") from None
-        os.remove(end)
-        self.state = (voltages, next_clock_start(time, clock_start, self.period))
 
         table, edges = read_run(os.path.join(self.folder, place, "out.txt"), self.tap)
         self.vreg = lm.average_power(table["time"], table["v(xcore.vreg)"], 1.0,

@@ -1,7 +1,5 @@
 import math
 import os
-import re
-import struct
 import sys
 
 import tomllib
@@ -824,89 +822,3 @@ def test_spread_of_a_nan_fails():
     results[2]["spacings"][4] = float("nan")
     with pytest.raises(lm.MeasureError):
         line_mc.spread_figures(results, (3.2e9, 4.0e9))
-
-
-# runs continued from the last one's node voltages
-
-def test_continued_run_settles_as_after_a_step():
-    fresh = line_mc.schedule([(5, 0.40, "zero")], T)
-    continued = line_mc.schedule([(5, 0.40, "zero")], T, clock_start=0.25 * T, continued=True)
-    assert fresh[0].ready == pytest.approx(line_mc.CLOCK_START + line_mc.START_CYCLES * T)
-    assert continued[0].ready == pytest.approx((0.25 + line_mc.LEVEL_SETTLE_CYCLES) * T)
-    assert continued[0].end - continued[0].ready == pytest.approx(line_mc.AVERAGE_CYCLES * T)
-    bands = line_mc.schedule([(5, 0.40, "band"), (6, 0.40, "band")], T, 0.25 * T, True)
-    assert bands[0].ready == pytest.approx((0.25 + line_mc.LEVEL_SETTLE_CYCLES) * T)
-    assert bands[1].ready - bands[0].end == pytest.approx(line_mc.BAND_SETTLE_CYCLES * T)
-
-
-def test_run_stops_with_the_clock_low_and_writes_its_vectors(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    segments = line_mc.schedule([(3, 0.35, "band"), (3, 0.36, "zero")], T)
-    text = line_mc.deck("t", "core.sp", "", 0.7, T, segments, "p8d", 80, "low", 0.62)
-    stop = float(re.search(r"^\.tran 1e-12 (\S+) ", text, re.MULTILINE).group(1))
-    assert stop == pytest.approx(segments[-1].end + 0.75 * T)
-    assert "\nwrite end.raw\n" in text
-    # the input's rising edges fall at CLOCK_START + k T, so the stop is 3/4 into a period
-    assert ((stop - line_mc.CLOCK_START) / T) % 1 == pytest.approx(0.75)
-
-
-def binary_raw(rows, variables=RAW_VARIABLES, points=None, flags="real"):
-    header = ["Title: t", "Plotname: Transient Analysis", f"Flags: {flags}",
-              f"No. Variables: {len(variables)}",
-              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(variables)]
-    body = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
-    return ("\n".join(header) + "\nBinary:\n").encode() + body
-
-
-def test_last_point_of_a_binary_raw():
-    rows = [(0.0, 1.0, 0.5, 0.25, -0.3, 1e-6), (2e-9, 0.9, 0.4, 0.25, -0.2, 2e-6)]
-    voltages, time = line_mc.last_point(binary_raw(rows))
-    # the last row's, node voltages only
-    assert time == 2e-9
-    assert voltages == {"a": 0.9, "x1.b": 0.4, "c": -0.2}
-    voltages, time = line_mc.last_point(binary_raw(rows[::-1]))
-    assert time == 0.0 and voltages == {"a": 1.0, "x1.b": 0.5, "c": -0.3}
-
-
-def test_garbled_or_cut_binary_raw_fails():
-    rows = [(0.0, 1.0, 0.5, 0.25, -0.3, 1e-6), (2e-9, 0.9, 0.4, 0.25, -0.2, 2e-6)]
-    good = binary_raw(rows)
-    for bad in (good[:-8], binary_raw(rows, points=3), binary_raw(rows, flags="complex"),
-                good.replace(b"Binary:", b"Values:"), b"",
-                binary_raw([rows[0], (2e-9, float("nan"), 0.4, 0.25, -0.2, 2e-6)]),
-                good.replace(b"\t1\tv(a)", b"\t7\tv(a)")):
-        with pytest.raises(lm.MeasureError):
-            line_mc.last_point(bad)
-
-
-def test_state_lines_leave_the_driven_nodes():
-    deck = ("t\nvdd vdd 0 0.7\nvck src 0 pulse(0 0.7 1e-10)\nrsrc src ckin 50\n"
-            "vforce xcore.vctrl 0 pwl(\n+ 0 0.4)\nvband0 band0 0 pwl(0 0)\n")
-    driven = line_mc.driven_nodes(deck)
-    assert driven == {"vdd", "src", "xcore.vctrl", "band0"}
-    lines = line_mc.state_lines({"xcore.vctrl": 0.4, "ckin": 0.01, "xcore.p0": 0.6,
-                                 "band0": 0.0}, driven)
-    assert lines == ".ic v(ckin)=0.01\n.ic v(xcore.p0)=0.6\n"
-
-
-def test_state_deck_takes_every_condition_from_the_state(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    segments = line_mc.schedule([(3, 0.36, "zero")], T, 0.25 * T, continued=True)
-    text = line_mc.deck("t", "core.sp", ".ic v(xcore.xpump.nref)=0.3\n", 0.7, T, segments,
-                        "p8d", 80, "state", 0.62, state=".ic v(xcore.p0)=0.6\n",
-                        clock_start=0.25 * T)
-    assert ".ic v(xcore.p0)=0.6" in text
-    assert "xcore.vreg)=" not in text and "nref" not in text and ".nodeset" not in text
-    assert f"pulse(0 0.7 {0.25 * T:.6g} " in text
-    with pytest.raises(lm.MeasureError):
-        line_mc.deck("t", "core.sp", "", 0.7, T, segments, "p8d", 80, "state", 0.62,
-                     clock_start=0.25 * T)
-
-
-def test_next_clock_keeps_the_phase():
-    # a run that stopped 3/4 into a period has its next rising edge a quarter period on
-    assert line_mc.next_clock_start(line_mc.CLOCK_START + 10.75 * T, line_mc.CLOCK_START, T) \
-        == pytest.approx(0.25 * T)
-    assert line_mc.next_clock_start(0.25 * T + 5.5 * T, 0.25 * T, T) == pytest.approx(0.5 * T)
-    assert line_mc.next_clock_start(0.25 * T + 5 * T, 0.25 * T, T) == pytest.approx(T)
