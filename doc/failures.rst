@@ -930,3 +930,16 @@ Static error read to about 0.5 ps
    20 to 70 nA over a level at tt, worth 0.4 to 1 ps. Each seed's static error is good to
    about ±0.5 ps, so the mismatch-free copy reads up to 1.1 ps at ff_cold where the loop
    bench reads 0.60 ps.
+
+Static error read from the last run's node voltages moved by up to 2.2 ps
+   To save the operating point and a start cycle, each run of a seed was started from the
+   node voltages at the end of the run before (.ic on every undriven node, input clock
+   kept in phase, two cycles of settling as after a VCTRL step). With signoff sim at tt
+   (schematic, eb852b5, run side by side with e54b0ee) seed 2's static error read
+   -4.150 ps at 3.2 GHz against -1.907 ps from fresh operating points, and -3.170 against
+   -1.763 ps at 4.0 GHz, and seed 4's read -1.674 against -0.848 ps at 3.2 GHz. At seed 2's
+   second level (3.2 GHz, 0.3851 V) the pump's current read +36.8 nA continued from the
+   first level and -26.3 nA from its operating point, so the current at a forced VCTRL
+   still depends on where the core came from, as the slow creep of the pump's current
+   would suggest. The search then took two more runs, and the bench took 1656 CPU s
+   against 1555 s. Every run again starts from its own operating point (6e7bbb5).
