@@ -768,7 +768,8 @@ class Seed:
     VREG starts each run where the copy's last run left it, and a seed's first run where
     the mismatch-free copy's did. From 0.88 VDD the regulator takes about ten cycles to
     settle, by up to 10 mV (ss_hot), which would move the band reads by a few ps. The
-    pump's reference starts where a run of the copy's own pump left it.
+    pump's reference starts where a run of the copy's own pump left it, and a seed's pump
+    run starts from the mismatch-free copy's settled levels (pumpstart.START_PERIODS).
     """
 
     def __init__(self, folder, vdd, frequency, seed, netlist, tap, vreg=None):
@@ -830,8 +831,18 @@ class Seed:
         """
         with open(self.netlist) as handle:
             cell = pump_cell(handle.read())
-        self.reference, seconds = pumpstart.reference_start(
-            self.folder, self.vdd, self.period, "xcore.xpump", self.netlist, cell)
+        start = None if nominal is None else nominal.levels
+        try:
+            self.levels, seconds = pumpstart.reference_run(
+                self.folder, self.vdd, self.period, self.netlist, cell, start)
+        except lm.MeasureError as error:
+            if start is None:
+                raise
+            print(f"line_mc: {self.tag}: {error}; reference run again from its operating point",
+                  file=sys.stderr, flush=True)
+            self.levels, seconds = pumpstart.reference_run(
+                self.folder, self.vdd, self.period, self.netlist, cell)
+        self.reference = pumpstart.reference_ic(self.levels, "xcore.xpump")
         self.cpu += seconds
         print(f"line_mc: {self.tag}: {self.reference.strip()}, {seconds:.0f} CPU s",
               file=sys.stderr, flush=True)

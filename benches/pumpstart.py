@@ -22,6 +22,12 @@ PRESET_PERIODS = 4
 REFERENCE_STEPS = (4e-12, 2.5e-12)
 REFERENCE_AGREE = 0.5e-3
 
+# A run from another copy's settled levels (start) keeps PRESET low and lasts START_PERIODS.
+# From the mismatch-free copy's levels, 1.4 mV off, seed 1's reference (tt, 3.2 GHz) moved
+# by less than 0.01 mV a period after the 10th, by hand. In line_mc at tt the four seeds'
+# levels came within 0.09 mV of their runs from the operating point at both frequencies.
+START_PERIODS = 12
+
 def latch_nodesets(pump, vdd):
     """.nodeset line that starts the window comparators' latches decided low.
 
@@ -34,25 +40,32 @@ def latch_nodesets(pump, vdd):
 
 # reference run
 
-def reference_deck(vdd, period, step, netlist=None, cell="charge_pump"):
+def reference_deck(vdd, period, step, netlist=None, cell="charge_pump", start=None):
     """The pump alone with CKDIV at F/8 from its operating point, PRESET high for the
-    first PRESET_PERIODS and low to the end of REFERENCE_PERIODS.
+    first PRESET_PERIODS and low to the end of REFERENCE_PERIODS; with start ({node:
+    volts}), from those levels with PRESET low for START_PERIODS.
 
     period is the input period. netlist replaces $SIGNOFF_NETLIST, and cell names the
     pump's subcircuit in it (a mismatch copy renames the pump inside the core).
     """
     divided = CKDIV_RATIO * period
-    stop = REFERENCE_PERIODS * divided
     source = netlist or os.environ["SIGNOFF_NETLIST"]
-    controls = ch.pump_controls(vdd, period, preset_changes=[(PRESET_PERIODS * divided, 0)],
-                                preset_initial=1, cell=cell)
+    if start is None:
+        stop = REFERENCE_PERIODS * divided
+        controls = ch.pump_controls(vdd, period, preset_changes=[(PRESET_PERIODS * divided, 0)],
+                                    preset_initial=1, cell=cell)
+        conditions = ""
+    else:
+        stop = START_PERIODS * divided
+        controls = ch.pump_controls(vdd, period, cell=cell)
+        conditions = reference_ic(start, "xcp")
     return f"""Ramtine pump: reference start-up, {1e-9 / period:.2f} GHz
 .include {os.environ['SIGNOFF_HEADER']}
 .include {source}
 vdd vdd 0 {vdd:.6g}
 {controls}
 vhold vctrl 0 {window.MID * vdd:.6f}
-.options{spicerun.SOLVER} method=trap
+{conditions}.options{spicerun.SOLVER} method=trap
 .control
 tran {step:g} {stop:.6e} 0 {step:g}
 {ch.wrdata(COLUMNS)}.endc
@@ -110,14 +123,15 @@ def reference_name(period, netlist=None):
     return f"reference_{stem}_{tag}"
 
 
-def reference_run(folder, vdd, period, netlist=None, cell="charge_pump"):
+def reference_run(folder, vdd, period, netlist=None, cell="charge_pump", start=None):
     """Run the reference deck in its own folder under folder and return the settled levels
     and the CPU seconds of the run.
 
     Each step of REFERENCE_STEPS is tried in turn after a 'timestep too small'.
     """
     name = reference_name(period, netlist)
-    texts = [(step, reference_deck(vdd, period, step, netlist, cell)) for step in REFERENCE_STEPS]
+    texts = [(step, reference_deck(vdd, period, step, netlist, cell, start))
+             for step in REFERENCE_STEPS]
     table, _, seconds = ch.run_deck(folder, name, texts, COLUMNS)
     return reference_levels(table, period), seconds
 

@@ -144,6 +144,31 @@ def test_deck_reads_another_netlist_and_cell(environment):
     assert " vlo vdd 0 charge_pump_dll_core_xpump\n" in text
 
 
+def test_deck_from_settled_levels_keeps_preset_low(environment):
+    levels = {"nref": 0.2748, "nfa": 0.2747, "nbias": 0.2746}
+    text = pumpstart.reference_deck(VDD, T, 4e-12, "seed3.sp", "charge_pump_dll_core_xpump",
+                                    levels)
+    preset = source_points(text, "vpre")
+    assert {value for _, value in preset} == {VDD}
+    assert ".ic v(xcp.nref)=0.2748 v(xcp.nfa)=0.2747 v(xcp.nbias)=0.2746\n" in text
+    stop = pumpstart.START_PERIODS * DIVIDED
+    tran = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert tran == [["tran", "4e-12", f"{stop:.6e}", "0", "4e-12"]]
+    assert ".ic" not in pumpstart.reference_deck(VDD, T, 4e-12)
+    with pytest.raises(lm.MeasureError):
+        pumpstart.reference_deck(VDD, T, 4e-12, start={"nref": 0.27})
+
+
+def test_run_from_settled_levels_reads_the_last_periods(environment, monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, reference_table(
+        (0.2500, 0.2490, 0.2485), stop=pumpstart.START_PERIODS * DIVIDED))
+    start = {"nref": 0.2510, "nfa": 0.2500, "nbias": 0.2495}
+    levels, _ = pumpstart.reference_run(str(tmp_path), VDD, T, start=start)
+    assert levels == {node: pytest.approx(level, abs=2e-4)
+                      for node, level in zip(pumpstart.NODES, (0.2500, 0.2490, 0.2485))}
+    assert ".ic v(xcp.nref)=0.251 " in decks[0][1]
+
+
 # run
 def write_table(path, table):
     names = ["time"] + pumpstart.COLUMNS
