@@ -948,3 +948,16 @@ Static error read on a pump current that still creeps (open)
    voltages with the reference moved by its own pump run did not shorten the holds, so the
    slow node is not the reference's offset. The node that creeps is not found yet, and the
    static error of the fixed schedule may be off by several ps on a seed like seed 4.
+
+Static error read from the last run's node voltages moved by up to 2.2 ps
+   To save the operating point and a start cycle, each run of a seed was started from the
+   node voltages at the end of the run before (.ic on every undriven node, input clock
+   kept in phase, two cycles of settling as after a VCTRL step). With signoff sim at tt
+   (schematic, eb852b5, run side by side with e54b0ee) seed 2's static error read
+   -4.150 ps at 3.2 GHz against -1.907 ps from fresh operating points, and -3.170 against
+   -1.763 ps at 4.0 GHz, and seed 4's read -1.674 against -0.848 ps at 3.2 GHz. At seed 2's
+   second level (3.2 GHz, 0.3851 V) the pump's current read +36.8 nA continued from the
+   first level and -26.3 nA from its operating point, so the current at a forced VCTRL
+   still depends on where the core came from, as the slow creep of the pump's current
+   would suggest. The search then took two more runs, and the bench took 1656 CPU s
+   against 1555 s. Every run again starts from its own operating point (6e7bbb5).
