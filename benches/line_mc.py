@@ -83,12 +83,14 @@ SEARCH_RUNS = 4
 # clock starts, VREG guessed and gmin stepping allowed (the band0 start). Seed 19 at
 # ff_cold, 3.2 GHz, found none at those five starts at any step, nor with the copy's own
 # node voltages as nodesets, and found it by continuation in the threshold shifts: the
-# operating point of the low start's deck with every delvtrand scaled by 0.5, then 0.75,
-# 0.9 and 1.0, each step given the one before's node voltages as nodesets, and the run
-# then started with the last step's (the continue start).
+# operating point of the low start's deck with every delvtrand scaled by 0.5 and then in
+# steps of 0.1 up to 1.0, each step given the one before's node voltages as nodesets, and
+# the run then started with the last step's (the continue start). Seed 3 at ss_hot,
+# 3.2 GHz, failed the step from 0.5 to 0.75 on the keyed draws, and passed every step of
+# 0.1; each step is an operating point of about 2 CPU s.
 STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 200)
 STARTS = ("low", "high", "free", "gmin", "band0", "continue")
-CONTINUATION = (0.5, 0.75, 0.9, 1.0)
+CONTINUATION = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 
 CLOCK_START = 100e-12
 CLOCK_EDGE = 25e-12

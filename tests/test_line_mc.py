@@ -530,13 +530,14 @@ def test_continue_start_scales_the_shifts_and_chains_the_nodesets(monkeypatch, t
                                               str(netlist))
     assert place == "a_continue" and steps == 120 and start == 5
     steps_run = [(name, text) for name, text in tried if name.startswith("a_continue")]
-    assert [name for name, _ in steps_run] == ["a_continue_x0p5", "a_continue_x0p75",
+    assert [name for name, _ in steps_run] == ["a_continue_x0p5", "a_continue_x0p6",
+                                               "a_continue_x0p7", "a_continue_x0p8",
                                                "a_continue_x0p9", "a_continue_x1",
                                                "a_continue"]
     # each step's deck is a probe of its own scaled copy
-    assert "a_continue_x0p75.sp probe=True" in steps_run[1][1]
-    assert (tmp_path / "a_continue_x0p75.sp").read_text().split("delvtrand=")[1].strip() \
-        == "1.500000e-02"
+    assert "a_continue_x0p6.sp probe=True" in steps_run[1][1]
+    assert (tmp_path / "a_continue_x0p6.sp").read_text().split("delvtrand=")[1].strip() \
+        == "1.200000e-02"
     # the first step has no nodesets, the later ones the case's node voltages, less the
     # deck's own .ic node, the device-internal node and the current
     assert ".nodeset" not in steps_run[0][1]

@@ -70,7 +70,7 @@ each seed's static error, so its σ combines its own residual with 7/8 of the st
 figure's degrees of freedom. Each device's threshold draw is keyed on the seed and the
 device's instance path, so a device added elsewhere re-rolls nothing. At tt
 (`signoff sim`, schematic, a9fbb1c) the spacing error reads 4.58 ps (inner 2.70 ps, wrap
-4.58 ps) and the static error 3.70 ps, where 34427f7 with the earlier statistics and draws
+4.58 ps) and the static error 3.70 ps (4.52 and 3.63 ps at e887aa2), where 34427f7 with the earlier statistics and draws
 read 5.90 and 4.38 ps. `make line-mc-seeds-ss-hot` runs seeds 1 to 20 at ss_hot on these
 draws and statistics and writes `doc/line_mc_seeds_ss_hot.rst`. Each seed's static error
 is read on a pump current that still creeps (design failures), so a seed's figure may be
@@ -154,7 +154,7 @@ and in units of that figure. The budgets a corner are set on the faster host.
 | line | 400 | 619 | 376 | 31 |
 | model (characterisation and the 10 MHz sweep) | 600 | 812 | 601 | 50 |
 | loop (reference runs, search, transistor loop, short characterisation) | 650 | 708 | 675 | 56 |
-| line_mc | 1,100 | 1615 | 1619 | 135 |
+| line_mc | 1,100 | 1615 | 1475 | 123 |
 | pi | 600 | 1038 | 784 | 65 |
 | the interpolator fault's pi bench | | | 286 | 24 |
 | ripple (not built) | 1,000 | | | |
@@ -164,7 +164,8 @@ Every figure in this table is from `signoff sim signoff/ramtine.toml BENCH --cor
 on this machine, one bench at a time with two ngspice runs, while other runs shared the
 machine (host figure 12.0 CPU s). Before is the benches of 34427f7, the pi bench there
 with its walks on two workers (1364 CPU s on its own four). After is 4fd0012 for line,
-model and loop, 1428405 for pi and its fault, and a9fbb1c for line_mc. At ss_hot and
+model and loop, 1428405 for pi and its fault, and e887aa2 for line_mc (1567 CPU s at
+e54b0ee run beside it). At ss_hot and
 ff_cold the pi bench took 719 and 1059 CPU s, and the model bench 535 at ss_hot against
 695 before. The line bench at ff_cold, run by hand, took 593 CPU s against 820, since no
 line run stops on its time step there any more (design failures, core transients
@@ -174,8 +175,10 @@ The cuts are these. The line bench no longer reads VMID, which no figure uses, a
 its eight 3.2 GHz bands as two transients of four bands side by side. The model bench's
 line table reads one edge a level and settles 2.25 cycles at VLO (the line bench reads two
 and settles 3.25), which moved the bandwidth at 3.2 GHz from 42.29 to 42.24 MHz at tt and
-its range by 0.1 MHz, and left the lock time and the wrong-cycle count as they were. The
-loop bench runs the pump's reference once for the transistor loop and the model
+its range by 0.1 MHz, and left the lock time and the wrong-cycle count as they were. Each
+line_mc seed's pump reference starts from the mismatch-free copy's settled levels, which
+halved those runs and moved no seed's static error by more than 0.14 ps. The loop bench
+runs the pump's reference once for the transistor loop and the model
 comparison. The pi bench walks the taps at the lock over all 128 codes but each stretched
 case only around the wrap, and its queue ends at the first chunk that steps back. Every
 bench keeps a pool of two ngspice runs, so signoff's eight benches at a time give about
@@ -184,7 +187,7 @@ results. The line bench's delays moved by 0.23 ps at most at tt (bands 2 and 6, 
 longer start a transient), and its overlap from 68.91 to 68.89%.
 
 The whole CI's CPU is not yet at 70% of 34427f7's: bench by bench at tt the rows came to
-about 85% of before, and line_mc, a quarter of CI, is unchanged. The clean-clone CI run of
+about 82% of before, and line_mc, a quarter of CI, went only from 1615 to 1475 CPU s. The clean-clone CI run of
 34427f7 on the faster host took 45.7 minutes and about 18,800 CPU s, and that of 98c5b79
 on a slower one 96 minutes and 39,300 CPU s. Benches over budget and the CI time stand in
 `signoff/pending` (bench-cpu-budget, characterisation-cpu, ci-time).
