@@ -86,8 +86,9 @@ SEARCH_RUNS = 4
 # operating point of the low start's deck with every delvtrand scaled by 0.5 and then in
 # steps of 0.1 up to 1.0, each step given the one before's node voltages as nodesets, and
 # the run then started with the last step's (the continue start). Seed 3 at ss_hot,
-# 3.2 GHz, failed the step from 0.5 to 0.75 on the keyed draws, and passed every step of
-# 0.1; each step is an operating point of about 2 CPU s.
+# 3.2 GHz, failed the step from 0.5 to 0.75 on the keyed draws and passed every step of
+# 0.1 by hand; each step is an operating point of about 2 CPU s. At 4.0 GHz its second run
+# still fails the step from 0.6 to 0.7, and from 0.6 to 0.65.
 STEPS_PER_CYCLE = (linemeasure.STEPS_PER_CYCLE, linemeasure.FINE_STEPS_PER_CYCLE, 200)
 STARTS = ("low", "high", "free", "gmin", "band0", "continue")
 CONTINUATION = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0)

@@ -512,6 +512,7 @@ a slower host.
        freedom. Each device's draw is keyed on its seed and instance path. A hold of
        each level until the pump's current drifts under 5 nA a CKDIV cycle was simulated
        and not adopted (in the design failures).
-     - line_mc at every corner, ``tests/test_mismatch.py`` and ``tests/test_line_mc.py``;
-       the 20-seed record at ss_hot on the keyed draws (``make line-mc-seeds-ss-hot``).
-       The hold stands in pending ``line-mc-hold``.
+     - line_mc at every corner, ``tests/test_mismatch.py`` and ``tests/test_line_mc.py``.
+       The 20-seed record at ss_hot on the keyed draws (``make line-mc-seeds-ss-hot``)
+       stopped at seed 3, which finds no operating point at ss_hot, and is not made
+       (pending ``line-mc-op-ss_hot``). The hold stands in pending ``line-mc-hold``.

@@ -961,3 +961,16 @@ Static error read from the last run's node voltages moved by up to 2.2 ps
    still depends on where the core came from, as the slow creep of the pump's current
    would suggest. The search then took two more runs, and the bench took 1656 CPU s
    against 1555 s. Every run again starts from its own operating point (6e7bbb5).
+
+No operating point for seed 3 at ss_hot on the keyed draws (open)
+   With each device's draw keyed on its seed and path every seed was drawn anew, and
+   seed 3 at ss_hot found no operating point for its second run at 3.2 and 4.0 GHz at any
+   of the six starts and steps (the 20-seed record at ss_hot, at e54b0ee, stopped there).
+   Its continue start failed the step of the threshold shifts from 0.5 to 0.75 at 3.2 GHz.
+   By hand that deck passed every step of 0.1 from 0.5 to 1.0, so the continue start now
+   steps by 0.1 (3ffecbb), and in a run of ``benches/line_mc.py --corner ss_hot --seeds 3``
+   the 3.2 GHz second run then ran at the band0 start. At 4.0 GHz the second run still
+   fails every start, and its continuation stops between 0.6 and 0.65 of the shifts, so
+   smaller steps do not reach it and the operating point of that deck may not lie on the
+   branch that the continuation follows. Cause not found; line_mc at ss_hot stops there
+   with no figure, and the 20-seed record at ss_hot on the keyed draws is not made.

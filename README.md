@@ -72,7 +72,9 @@ device's instance path, so a device added elsewhere re-rolls nothing. At tt
 (`signoff sim`, schematic, a9fbb1c) the spacing error reads 4.58 ps (inner 2.70 ps, wrap
 4.58 ps) and the static error 3.70 ps (4.52 and 3.63 ps at e887aa2), where 34427f7 with the earlier statistics and draws
 read 5.90 and 4.38 ps. `make line-mc-seeds-ss-hot` runs seeds 1 to 20 at ss_hot on these
-draws and statistics and writes `doc/line_mc_seeds_ss_hot.rst`. Each seed's static error
+draws and statistics. Its run at e54b0ee stopped at seed 3, whose second run at ss_hot
+finds no operating point, and so does CI's line_mc at ss_hot (`signoff/pending`,
+line-mc-op-ss_hot). Each seed's static error
 is read on a pump current that still creeps (design failures), so a seed's figure may be
 off by more than the bench's ±0.5 ps.
 
