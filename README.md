@@ -35,31 +35,38 @@ sequence from reset on CKDIV, judges lock, and steps the interpolator's code.
 Every figure below is from the schematic (pre-layout, ASAP7 models, ngspice 45) or from
 the event-driven model run on tables that the same bench characterised from the schematic
 at that corner. Nothing is from an extracted layout. The figures come from the whole
-`make test` on a clean clone of revision c23d390 with an empty HOME
-(`build/signoff/ramtine/spec/BENCH/CORNER/command.log` of that run). Its rows took
-2784 s (46 minutes) on eight cores, with the 20-seed line_mc run sharing the machine at
-a lower priority.
+`make test` on a clean clone of revision 8bac93f with an empty HOME
+(`build/signoff/ramtine/spec/BENCH/CORNER/command.log` of that run): green, SIGNOFF OPEN,
+15 of 23 items, 710 tests, the three faults caught, 41.5 minutes on eight cores with the
+rows 1748 s and the faults 643 s, host figure 9.2 CPU s.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Bench, source |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.740 | 2.283 | 3.043 | line, schematic |
-| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.027 | 4.626 | 7.020 | line, schematic |
-| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 69.0 | 70.4 | 66.1 | line, schematic |
+| Lowest frequency the bands reach (`line.f_low_ghz`) | ≤ 3.2 GHz | 2.740 | 2.285 | 3.043 | line, schematic |
+| Highest frequency the bands reach (`line.f_high_ghz`) | ≥ 4.0 GHz | 6.027 | 4.634 | 7.020 | line, schematic |
+| Overlap of adjacent bands (`line.overlap_pct`) | ≥ 10% | 68.9 | 70.4 | 66.1 | line, schematic |
 | Window levels where a band stops the clock (project row) | 0 | 0 | 1, unmet | 0 | line, schematic |
 | Lock time from reset, worst (`model.lock_ns`) | ≤ 600 ns | 382.3 | 382.3 | 382.3 | model on that corner's tables |
 | Locks on the wrong cycle (`model.wrong_cycle_locks`) | 0 | 0 | 0 | 0 | model on that corner's tables |
-| Loop bandwidth, 3.2 to 4.0 GHz on a 10 MHz grid (`model.bw_mhz`) | 25 to 75 MHz | 39.4 to 49.1 | 38.0 to 46.8 | 33.7 to 46.2 | model on that corner's tables |
+| Loop bandwidth, 3.2 to 4.0 GHz on a 10 MHz grid (`model.bw_mhz`) | 25 to 75 MHz | 39.4 to 49.0 | 37.5 to 46.7 | 33.7 to 46.2 | model on that corner's tables |
 | Closed loop on transistors locks and holds (`loop.locked`) | 1 | 1 | 1 | 1 | loop, schematic |
 | Static phase error, before trim (`loop.static_error_ps`) | ≤ 5 ps | 0.25 | 0.93 | 0.45 | loop, schematic |
-| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 3.8 | 8.4 | 0.1 | loop, schematic and model |
+| Model against transistor loop (`loop.model_error_pct`) | ≤ 20% | 4.6 | 7.6 | 0.1 | loop, schematic and model |
 | Power in lock (`loop.power_mw`) | ≤ 4 mW at tt | 2.05 | 1.61 | 2.60 | loop, schematic |
-| Adjacent-phase spacing error under mismatch, worst seed or three sigma (`line_mc.spacing_error_ps`) | ≤ 3 ps | 5.76, unmet | 7.37, unmet | 6.03, unmet | line_mc, schematic, seeds 1 to 4, earlier statistics (below) |
-| Spacing error of the mismatch-free copy, worse of 3.2 and 4.0 GHz (`line_mc.nominal_spacing_error_ps_*`) | | 0.60 | 1.43 | 1.13 | line_mc, schematic |
-| Detector and pump static error, worst seed or three sigma (project row) | ≤ 1.5 ps | 4.79, unmet | 5.82, unmet | 4.85, unmet | line_mc, schematic, seeds 1 to 4, earlier draws (below) |
+| Adjacent-phase spacing error under mismatch, worst seed or three sigma (`line_mc.spacing_error_ps`) | ≤ 3 ps | 4.52, unmet | no figure | 4.51, unmet | line_mc, schematic, seeds 1 to 4 |
+| Spacing error of the mismatch-free copy, worse of 3.2 and 4.0 GHz (`line_mc.nominal_spacing_error_ps_*`) | | 0.60 | | 1.13 | line_mc, schematic |
+| Detector and pump static error, worst seed or three sigma (project row) | ≤ 1.5 ps | 3.63, unmet | no figure | 3.70, unmet | line_mc, schematic, seeds 1 to 4 |
 | Interpolator monotonic over 128 codes (`pi.monotonic`) | 1 | 1 | 1 | 1 | pi, schematic |
-| Interpolator INL, offset fitted, with ±5 ps of static error in the taps (`pi.inl_ps`) | ≤ 3 ps | 2.86 | 2.69 | 2.74 | pi, schematic (signoff sim, see Interpolator) |
+| Interpolator INL, offset fitted, with ±5 ps of static error in the taps (`pi.inl_ps`) | ≤ 3 ps | 2.86 | 2.69 | 2.74 | pi, schematic |
 | Logic bench failures (`logic.failures`) | 0 at tt | 0 | | | logic, model on committed tt tables |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 at tt | 0 | | | logic, Icarus |
+
+line_mc at ss_hot stopped with no figure: seed 3 on the keyed draws finds no operating
+point for its second run at 4.0 GHz (design failures, and `signoff/pending`). At tt and
+ff_cold the spacing figure is set by the wrap (inner spacings 2.69 and 2.47 ps at three
+sigma with 21 degrees of freedom, wrap 4.52 and 4.51 ps with 5.6 and 5.8) and the static
+error's σ is 0.98 and 0.91 ps (3 degrees of freedom). In the run of 98c5b79, on the
+earlier statistics and draws, the same rows read 5.90 and 6.03 ps and 4.38 and 4.87 ps.
 
 Both mismatch rows read the larger of the worst seed and |mean| + 3σ over the seeds. The
 seven inner spacings (P1 to P2 up to P7 to P8), one stage each, pool into one σ over the
@@ -151,19 +158,22 @@ CPU time of `benches/host_figure.sp`, a ring of 31 of the kit's inverters run fo
 tt, which depends on the kit and ngspice alone. Each bench's CPU below is given in seconds
 and in units of that figure. The budgets a corner are set on the faster host.
 
-| Bench | Budget (CPU s) | tt before (CPU s) | tt after (CPU s) | tt after (host units) |
-| --- | --- | --- | --- | --- |
-| line | 400 | 619 | 376 | 31 |
-| model (characterisation and the 10 MHz sweep) | 600 | 812 | 601 | 50 |
-| loop (reference runs, search, transistor loop, short characterisation) | 650 | 708 | 675 | 56 |
-| line_mc | 1,100 | 1615 | 1475 | 123 |
-| pi | 600 | 1038 | 784 | 65 |
-| the interpolator fault's pi bench | | | 286 | 24 |
-| ripple (not built) | 1,000 | | | |
-| noise (not built) | 300 | | | |
+| Bench | Budget (CPU s) | tt before | tt after | CI tt | CI ss_hot | CI ff_cold | CI tt (host units) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| line | 400 | 619 | 376 | 411 | 397 | 441 | 45 |
+| model (characterisation and the 10 MHz sweep) | 600 | 812 | 601 | 639 | 616 | 684 | 69 |
+| loop (reference runs, search, transistor loop, short characterisation) | 650 | 708 | 675 | 686 | 713 | 768 | 75 |
+| line_mc | 1,100 | 1615 | 1475 | 1242 | stopped | 1503 | 135 |
+| pi | 600 | 1038 | 784 | 837 | 804 | 1063 | 91 |
+| the loop-capacitor fault's model bench | | 812 | 601 | 630 | 600 | 584 | 68 |
+| the interpolator fault's pi bench | | | 286 | 296 | 295 | 320 | 32 |
+| ripple (not built) | 1,000 | | | | | | |
+| noise (not built) | 300 | | | | | | |
 
-Every figure in this table is from `signoff sim signoff/ramtine.toml BENCH --corner tt`
-on this machine, one bench at a time with two ngspice runs, while other runs shared the
+The CI columns are the clean-clone CI run of 8bac93f (host figure 9.2 CPU s), where
+line_mc at ss_hot stopped after about 1,300 CPU s in the runs that finished. The before
+and after columns are from `signoff sim signoff/ramtine.toml BENCH --corner tt` on the
+same machine, one bench at a time with two ngspice runs, while other runs shared the
 machine (host figure 12.0 CPU s). Before is the benches of 34427f7, the pi bench there
 with its walks on two workers (1364 CPU s on its own four). After is 4fd0012 for line,
 model and loop, 1428405 for pi and its fault, and e887aa2 for line_mc (1567 CPU s at
@@ -189,9 +199,11 @@ results. The line bench's delays moved by 0.23 ps at most at tt (bands 2 and 6, 
 longer start a transient), and its overlap from 68.91 to 68.89%.
 
 The whole CI's CPU is not yet at 70% of 34427f7's: bench by bench at tt the rows came to
-about 82% of before, and line_mc, a quarter of CI, went only from 1615 to 1475 CPU s. The clean-clone CI run of
-34427f7 on the faster host took 45.7 minutes and about 18,800 CPU s, and that of 98c5b79
-on a slower one 96 minutes and 39,300 CPU s. Benches over budget and the CI time stand in
+about 82% of before, and line_mc, a quarter of CI, went only from 1615 to 1475 CPU s. The
+clean-clone CI run of 8bac93f took 41.5 minutes and about 14,900 CPU s (the rows about
+12,100 with line_mc at ss_hot stopped early, the faults 2,725, the unit tests 80), where
+that of 34427f7 on a host of the faster kind took 45.7 minutes and about 18,800 CPU s and
+that of 98c5b79 on a slower one 96 minutes and 39,300 CPU s. Benches over budget and the CI time stand in
 `signoff/pending` (bench-cpu-budget, characterisation-cpu, ci-time).
 
 The core's runs start at T/120 and go on to T/160 after a stop on the time step (line_mc
