@@ -76,7 +76,7 @@ each seed's static error, so its σ combines its own residual with 7/8 of the st
 σ (about 5 degrees of freedom), and the static error's σ has 3. The bench prints each
 figure's degrees of freedom. Each device's threshold draw is keyed on the seed and the
 device's instance path, so a device added elsewhere re-rolls nothing. At tt
-(`signoff sim`, schematic, a9fbb1c) the spacing error reads 4.58 ps (inner 2.70 ps, wrap
+(`signoff sim`, schematic, the line_mc of e54b0ee) the spacing error reads 4.58 ps (inner 2.70 ps, wrap
 4.58 ps) and the static error 3.70 ps (4.52 and 3.63 ps at e887aa2), where 34427f7 with the earlier statistics and draws
 read 5.90 and 4.38 ps. `make line-mc-seeds-ss-hot` runs seeds 1 to 20 at ss_hot on these
 draws and statistics. Its run at e54b0ee stopped at seed 3, whose second run at ss_hot
