@@ -171,7 +171,9 @@ First band of a line run read up to 1 ps slow at ss_hot (open)
    252.35 ps after band 1 in the same run. Band 0 read 215.82 against 214.81 ps at VHI
    and 279.89 against 278.97 ps at VLO (5 against 40 cycles). With four bands a transient
    (77dd2c3) bands 2 and 6 no longer start a run, so they moved by up to 1.06 ps at
-   ss_hot and overlap_pct went from 68.81 to 70.44%. Bands 0 and 4 at 3.2 GHz and band 7
+   ss_hot, and overlap_pct reads 70.44% where the model bench's table at 1933c60 (two
+bands a transient, the same decks) read 68.81%; the line bench of the clean-clone CI run of
+c23d390 read 70.4%, so which reading is nearer the settled line is not settled here. Bands 0 and 4 at 3.2 GHz and band 7
    at 4.0 GHz still start one, and f_high_ghz reads 4.634 GHz at ss_hot where 40 start
    cycles would give 4.655 GHz. Forty cycles in each of the three runs would lengthen
    them by about 70%, and the slow node has not been found yet.
